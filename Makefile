@@ -1,0 +1,44 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SC_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+export LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: all netlist trim test signoff function-tt logic clean
+
+all: netlist trim
+
+netlist: $(NETLISTS)
+
+# xschem needs its own settings folder, and exits 1 without a netlist when
+# several start in the same second, so each run gets a private HOME
+build/xschem/%.spice: cells/xschem/%.sch
+	@mkdir -p $(@D) build/xschem/home/$*/.xschem
+	HOME=$(CURDIR)/build/xschem/home/$* xschem --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o $(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+trim: build/trim/trim.spice
+
+build/trim/trim.spice: rtl/trim.sv synth/trim.ys synth/netlist_to_spice.py
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -c synth/trim.ys > build/trim/synth.log 2>&1 || { tail -20 build/trim/synth.log; exit 1; }
+	$(PYTHON) synth/netlist_to_spice.py build/trim/trim.json $(SC_HD)/spice/sky130_fd_sc_hd.spice trim $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+function-tt: all
+	signoff sim signoff/passive_guard.toml function --corner tt
+
+logic:
+	signoff sim signoff/passive_guard.toml logic --corner tt
+
+# signoff's last line is the verdict; only SIGNOFF PASS is signed off
+signoff: all
+	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

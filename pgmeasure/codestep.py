@@ -1,0 +1,179 @@
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import regulator
+from .spice import ROOT, Corner, SimulationError, emit, read_table, run_ngspice
+from .verilog import MODEL_SOURCES, TRIM_SOURCES, run_icarus
+
+TRIM_VDD = 1.62
+TRIM_TEMP = 25.0
+CLOCK_S = 50e-9
+COPIES = 256
+SWEEP_STEP = 0.005
+NEVER_UV = 9_999_999
+
+
+@dataclass
+class CodeResult:
+    code: int
+    trim_fail: bool
+    vwl: dict
+    write0: list
+    write1: list
+    fall_per_cycle: float
+    rise_per_cycle: float
+    cpu_s: float = 0.0
+    extra: dict = field(default_factory=dict)
+
+
+def mismatch_on(header):
+    hit = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", header, re.MULTILINE | re.IGNORECASE)
+    if hit is None:
+        raise SimulationError("the header does not set MC_MM_SWITCH")
+    return float(hit.group(1)) != 0.0
+
+
+def threshold_deck(header, copies, vdd, vwl_low):
+    lines = ["* weak-driver write thresholds, one dc sweep of the word line", header,
+             ".option num_threads=1",
+             f"vsupply vdd 0 {vdd:g}",
+             "vword vwl 0 0",
+             f"vdata1 dhigh 0 {vdd:g}",
+             "vdata0 dlow 0 0",
+             f"venable wen 0 {vdd:g}",
+             f"vweak weak 0 {vdd:g}"]
+    nodesets = []
+    for index in range(copies):
+        # a zero is written against a cell at one, and a one against a cell at zero;
+        # the other bitline stays precharged
+        lines.append(f"xzero{index} bla{index} vdd vwl vdd 0 bitcell")
+        lines.append(f"xdrivezero{index} bla{index} vdd dlow wen weak vdd 0 write_driver")
+        lines.append(f"xone{index} vdd blb{index} vwl vdd 0 bitcell")
+        lines.append(f"xdriveone{index} vdd blb{index} dhigh wen weak vdd 0 write_driver")
+        nodesets.append(f".nodeset v(xzero{index}.q)={vdd:g} v(xzero{index}.qb)=0 "
+                        f"v(xone{index}.q)=0 v(xone{index}.qb)={vdd:g}")
+    lines += nodesets
+    saved = " ".join(f"v(xzero{i}.q) v(xone{i}.q)" for i in range(copies))
+    lines += [".control", "set num_threads=1", "set wr_singlescale",
+              f"save {saved}",
+              f"dc vword {vwl_low:g} {vdd + 1e-6:g} {SWEEP_STEP:g}",
+              f"wrdata thresholds.dat {saved}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing(sweep, node, level, falling):
+    """First sweep value at which node crosses level, by linear interpolation;
+    None where it never does."""
+    for k in range(1, len(sweep)):
+        before, after = node[k - 1] - level, node[k] - level
+        crossed = (before > 0 >= after) if falling else (before < 0 <= after)
+        if crossed:
+            return sweep[k - 1] + (sweep[k] - sweep[k - 1]) * before / (before - after)
+    return None
+
+
+def write_thresholds(corner, header, workdir, vdd, vwl_low):
+    copies = COPIES if mismatch_on(header) else 1
+    deck = threshold_deck(header + corner.netlist(), copies, vdd, vwl_low)
+    run_ngspice(deck, workdir, "code_thresholds")
+    columns = read_table(Path(workdir) / "thresholds.dat", list(range(2 * copies + 1)))
+    sweep = columns[0]
+    write0, write1 = [], []
+    for index in range(copies):
+        write0.append(crossing(sweep, columns[1 + 2 * index], vdd / 2, falling=True))
+        write1.append(crossing(sweep, columns[2 + 2 * index], vdd / 2, falling=False))
+    if copies == 1:
+        write0, write1 = write0 * COPIES, write1 * COPIES
+    return write0, write1
+
+
+def microvolts(value):
+    return NEVER_UV if value is None else int(round(value * 1e6))
+
+
+def run_trim(vwl, fall, rise, write0, write1, workdir):
+    data = [microvolts(vwl[c]) for c in range(32)]
+    data += [max(1, microvolts(fall)), max(1, microvolts(rise))]
+    data += [microvolts(v) for v in write0] + [microvolts(v) for v in write1]
+    path = Path(workdir) / "trim_model.dat"
+    path.write_text("\n".join(str(v) for v in data) + "\n")
+    output = run_icarus(TRIM_SOURCES + MODEL_SOURCES + [ROOT / "model/trim_harness.sv"],
+                        "trim_harness", workdir, "code_trim", plusargs=[f"+data={path}"])
+    code = re.search(r"^trim_code = (\d+)\s*$", output, re.MULTILINE)
+    fail = re.search(r"^trim_fail = ([01])\s*$", output, re.MULTILINE)
+    if code is None or fail is None:
+        raise SimulationError(f"the trim harness printed no code:\n{output}")
+    return int(code.group(1)), fail.group(1) == "1"
+
+
+def find_code(corner, workdir=None):
+    """The code that the production trim picks on this corner's process: vwl and
+    write thresholds from transistors at 1.62 V, 25 C and no aging, then the trim
+    RTL against a stateful model of the array built from them."""
+    started = time.process_time()
+    children = os.times()
+    workdir = Path(workdir or corner.workdir) / "code"
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    vwl = regulator.loaded_vwl(corner, list(range(32)), vdd=TRIM_VDD, temp=TRIM_TEMP,
+                               workdir=workdir, name="code_vwl")
+    if sorted(vwl) != list(range(32)):
+        raise SimulationError("the regulator run did not give every code")
+    down_s = regulator.code_step_settle(corner, 31, 0, vdd=TRIM_VDD, temp=TRIM_TEMP,
+                                        workdir=workdir, name="code_fall")
+    up_s = regulator.code_step_settle(corner, 0, 31, vdd=TRIM_VDD, temp=TRIM_TEMP,
+                                      workdir=workdir, name="code_rise")
+    span = vwl[31] - vwl[0]
+    if span <= 0 or down_s <= 0 or up_s <= 0:
+        raise SimulationError("the word-line level does not rise with the code")
+    fall = span / max(1.0, down_s / CLOCK_S)
+    rise = span / max(1.0, up_s / CLOCK_S)
+
+    header = corner.header(vdd=TRIM_VDD, temp=TRIM_TEMP)
+    low = max(0.0, vwl[0] - 0.15)
+    write0, write1 = write_thresholds(corner, header, workdir, TRIM_VDD, low)
+    code, fail = run_trim(vwl, fall, rise, write0, write1, workdir)
+
+    own = time.process_time() - started
+    after = os.times()
+    cpu = own + (after.children_user - children.children_user) + \
+        (after.children_system - children.children_system)
+    worst0 = max((v for v in write0 if v is not None), default=math.nan)
+    worst1 = max((v for v in write1 if v is not None), default=math.nan)
+    return CodeResult(code, fail, vwl, write0, write1, fall, rise, cpu,
+                      {"worst_write0_v": worst0, "worst_write1_v": worst1,
+                       "never0": sum(v is None for v in write0),
+                       "never1": sum(v is None for v in write1),
+                       "fall_s": down_s, "rise_s": up_s})
+
+
+def report(bench, result):
+    emit(bench, "code", result.code)
+    emit(bench, "trim_fail", int(result.trim_fail))
+    emit(bench, "trim_vdd_v", TRIM_VDD)
+    emit(bench, "code_vwl_v", result.vwl[result.code])
+    emit(bench, "code_cpu_s", result.cpu_s)
+
+
+def main():
+    try:
+        corner = Corner()
+        result = find_code(corner)
+    except SimulationError as error:
+        print(f"code: {error}", file=sys.stderr)
+        return 1
+    report("code", result)
+    for c in range(32):
+        print(f"vwl at code {c}: {result.vwl[c]:.4f} V")
+    print(f"worst weak-write thresholds: {result.extra}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+from dataclasses import dataclass
+
+from .spice import ROOT, SimulationError, include
+
+PERIOD = 50e-9
+FIRST_EDGE = 40e-9
+SETUP = 20e-9
+EDGE = 0.1e-9
+SAMPLE_AFTER_EDGE = 40e-9
+ROWS = 16
+COLUMNS = 16
+
+CORE_LEVELS = ["cells/spice/io.sp", "cells/spice/timing.sp", "cells/spice/decoder.sp",
+               "cells/spice/wl_drivers.sp", "cells/spice/column.sp", "cells/spice/array.sp",
+               "cells/spice/passive_guard_core.sp"]
+TRIM_NETLIST = "build/trim/trim.spice"
+
+
+@dataclass
+class Access:
+    write: bool
+    row: int
+    data: int = 0
+
+
+def checkerboard(row, inverse=False):
+    word = 0xAAAA if row % 2 else 0x5555
+    return word ^ 0xFFFF if inverse else word
+
+
+def cell_node(row, column, prefix="xcore."):
+    return f"{prefix}xarray.xcolumn{column}.xcell{row}"
+
+
+def initial_state(pattern, vdd, prefix="xcore."):
+    """.ic lines that store pattern(row) in every row."""
+    lines = []
+    for row in range(ROWS):
+        word = pattern(row)
+        for column in range(COLUMNS):
+            bit = (word >> column) & 1
+            node = cell_node(row, column, prefix)
+            high, low = (vdd, 0.0) if bit else (0.0, vdd)
+            lines.append(f".ic v({node}.q)={high:g} v({node}.qb)={low:g}")
+    return lines
+
+
+def pwl(points):
+    """points: (time, level) in order; a step at each change, with a real edge."""
+    text = []
+    level = points[0][1]
+    text.append(f"0 {level:g}")
+    for time, new in points[1:]:
+        if new != level:
+            text.append(f"{time:.12g} {level:g} {time + EDGE:.12g} {new:g}")
+            level = new
+    return "pwl(" + " ".join(text) + ")"
+
+
+def edge_time(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def stimulus(accesses, vdd, idle_before=0, extra_cycles=2, clock_cycles=None):
+    """Sources and bench drivers for clk, cen, we, a0..a3 and d0..d15. Each input
+    leaves an ideal source into a sky130_fd_sc_hd__buf_2 on the bench supply vio,
+    so the macro sees a real edge from a real output and its own supply carries
+    none of the drivers' current. Returns (lines, end time, read samples)."""
+    cycles = idle_before + len(accesses) + extra_cycles
+    end = edge_time(cycles)
+    names = ["cen", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(COLUMNS)]
+    points = {name: [(0.0, 0.0)] for name in names}
+    samples = []
+    for index, access in enumerate(accesses):
+        cycle = idle_before + index
+        change = edge_time(cycle) - SETUP
+        values = {"cen": vdd, "we": vdd if access.write else 0.0}
+        for b in range(4):
+            values[f"a{b}"] = vdd if (access.row >> b) & 1 else 0.0
+        for b in range(COLUMNS):
+            values[f"d{b}"] = vdd if (access.data >> b) & 1 else 0.0
+        for name in names:
+            points[name].append((change, values[name]))
+        if not access.write:
+            samples.append((edge_time(cycle) + SAMPLE_AFTER_EDGE, access.row))
+    after = edge_time(idle_before + len(accesses)) - SETUP
+    points["cen"].append((after, 0.0))
+    points["we"].append((after, 0.0))
+
+    clock = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        if clock_cycles is not None and cycle not in clock_cycles:
+            continue
+        clock.append((edge_time(cycle), vdd))
+        clock.append((edge_time(cycle) + PERIOD / 2, 0.0))
+
+    lines = [f"vbench vio 0 {vdd:g}",
+             f"vclk_src clk_src 0 {pwl(clock)}",
+             "xclk_drv clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2"]
+    for name in names:
+        lines.append(f"v{name}_src {name}_src 0 {pwl(points[name])}")
+        lines.append(f"x{name}_drv {name}_src 0 0 vio vio {name} sky130_fd_sc_hd__buf_2")
+    return lines, end, samples
+
+
+def static_inputs(code, vdd, vref, ret=0.0, test_weak=0.0):
+    """Code pins, retention, test_weak and vref, each through a source resistance."""
+    lines = []
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"vcode{bit}_src code{bit}_src 0 {level:g}")
+        lines.append(f"rcode{bit} code{bit}_src code{bit} 1k")
+    lines.append(f"vweak_src test_weak_src 0 {test_weak:g}")
+    lines.append("rweak test_weak_src test_weak 1k")
+    # the 1.2 V reference arrives through about 1 kohm of bandgap output and wire
+    lines.append(f"vref_src vref_src 0 {vref:g}")
+    lines.append("rref vref_src vref 1k")
+    return lines
+
+
+def core_includes():
+    return "".join(include(ROOT / path) for path in CORE_LEVELS)
+
+
+def trim_include():
+    path = ROOT / TRIM_NETLIST
+    if not path.is_file():
+        raise SimulationError(f"the trim netlist {TRIM_NETLIST} is not built; run make trim")
+    return include(path)
+
+
+def core_instance():
+    data = " ".join(f"d{b}" for b in range(COLUMNS))
+    dout = " ".join(f"q{b}" for b in range(COLUMNS))
+    code = " ".join(f"code{b}" for b in range(5))
+    return (f"xcore clk cen we a0 a1 a2 a3 {data} {dout} ret {code} test_weak vref vwl vdd 0 "
+            "passive_guard_core")
+
+
+def sample_measures(samples, prefix="read"):
+    """One measure a bit of each read; returns (lines, names)."""
+    lines, names = [], []
+    for index, (time, row) in enumerate(samples):
+        for column in range(COLUMNS):
+            name = f"{prefix}{index}_{column}"
+            lines.append(f"meas tran {name} find v(q{column}) at={time:.12g}")
+            lines.append(f"print {name}")
+            names.append(name)
+    return lines, names
+
+
+def count_errors(values, samples, expected, vdd, prefix="read"):
+    """Bits read against the words expected for each sampled row; a level
+    between the rails counts as an error."""
+    errors = 0
+    checked = 0
+    for index, (time, row) in enumerate(samples):
+        word = expected[index]
+        for column in range(COLUMNS):
+            level = values[f"{prefix}{index}_{column}"]
+            bit = (word >> column) & 1
+            good = level > 0.8 * vdd if bit else level < 0.2 * vdd
+            errors += 0 if good else 1
+            checked += 1
+    return errors, checked

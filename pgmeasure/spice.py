@@ -1,0 +1,140 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SC_HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
+    "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands a command bench, from its environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        try:
+            self.name = env["SIGNOFF_CORNER"]
+            self.process = env["SIGNOFF_PROCESS"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.header_path = Path(env["SIGNOFF_HEADER"])
+            self.netlist_path = Path(env["SIGNOFF_NETLIST"])
+            self.workdir = Path(env["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing} is unset") from None
+        seed = env.get("SIGNOFF_SEED", "")
+        self.seed = int(seed) if seed.strip() else None
+        self.params = {}
+        for key, value in env.items():
+            if key.startswith("SIGNOFF_") and key[8:].lower() in ("vref", "dvt_pd_aged", "dvt_pu_aged"):
+                self.params[key[8:].lower()] = float(value)
+        for needed in ("vref", "dvt_pd_aged", "dvt_pu_aged"):
+            if needed not in self.params:
+                raise SimulationError(f"corner parameter {needed} is missing")
+
+    def header(self, vdd=None, temp=None, mismatch=None, seed=None):
+        """The kit header, with the supply, temperature or mismatch replaced where asked."""
+        if not self.header_path.is_file():
+            raise SimulationError(f"no header at {self.header_path}")
+        lines = []
+        for line in self.header_path.read_text().splitlines():
+            low = line.strip().lower()
+            if temp is not None and low.startswith(".temp"):
+                line = f".temp {temp:g}"
+            elif vdd is not None and re.match(r"\.param\s+vdd\s*=", low):
+                line = f".param vdd={vdd:g}"
+            elif mismatch is not None and re.match(r"\.param\s+mc_mm_switch\s*=", low):
+                line = f".param MC_MM_SWITCH={1 if mismatch else 0}"
+            elif seed is not None and re.match(r"\.option\s+seed\s*=", low):
+                line = f".option seed={seed}"
+            lines.append(line)
+        return "\n".join(lines) + "\n"
+
+    def netlist(self):
+        if not self.netlist_path.is_file():
+            raise SimulationError(f"no cell netlist at {self.netlist_path}")
+        return self.netlist_path.read_text()
+
+
+def include(path):
+    path = Path(path)
+    if not path.is_absolute():
+        path = ROOT / path
+    if not path.is_file():
+        raise SimulationError(f"missing netlist {path}")
+    return f".include {path}\n"
+
+
+def run_ngspice(deck, workdir, name, timeout=1800):
+    """Runs one batch deck and returns its log; any error of ngspice raises."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from None
+    log = proc.stdout + proc.stderr
+    log_path.write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log_path}")
+    for pattern in (r"^\s*Error", r"timestep too small", r"singular matrix",
+                    r"no convergence", r"simulation\(s\) aborted", r"failed!"):
+        hit = re.search(pattern, log, re.MULTILINE | re.IGNORECASE)
+        if hit:
+            line = log[log.rfind("\n", 0, hit.start()) + 1:log.find("\n", hit.end())]
+            raise SimulationError(f"{name}: {line.strip()}; see {log_path}")
+    return log
+
+
+def read_values(log, names):
+    """Values echoed as 'name = number'; a missing or garbled one raises."""
+    values = {}
+    for name in names:
+        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if not hits:
+            raise SimulationError(f"value {name} was not printed")
+        text = hits[-1]
+        if not re.fullmatch(NUMBER, text):
+            raise SimulationError(f"value {name} is not a number: {text!r}")
+        values[name] = float(text)
+    return values
+
+
+def read_table(path, columns):
+    """A wrdata file: rows of x,y pairs; returns the columns asked for, by index."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing data file {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise SimulationError(f"garbled line in {path}: {line!r}") from None
+    if not rows:
+        raise SimulationError(f"empty data file {path}")
+    width = len(rows[0])
+    if any(len(r) != width for r in rows) or max(columns) >= width:
+        raise SimulationError(f"ragged or narrow data in {path}")
+    return [[r[c] for r in rows] for c in columns]
+
+
+def emit(bench, name, value):
+    """Prints a figure as signoff reads it; bench names the figure's group only."""
+    if value != value or value in (float("inf"), float("-inf")):
+        raise SimulationError(f"{bench}.{name} is not a finite number")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,56 @@
+import pytest
+
+from pgmeasure.codestep import crossing, microvolts, mismatch_on, NEVER_UV
+from pgmeasure.spice import SimulationError
+
+
+def test_falling_crossing_interpolates():
+    sweep = [1.0, 1.1, 1.2, 1.3]
+    node = [1.62, 1.62, 0.62, 0.0]
+    assert crossing(sweep, node, 0.81, falling=True) == pytest.approx(1.181, abs=1e-6)
+
+
+def test_rising_crossing_is_not_taken_for_a_falling_one():
+    sweep = [1.0, 1.1, 1.2]
+    node = [0.0, 0.0, 1.62]
+    assert crossing(sweep, node, 0.81, falling=True) is None
+    assert crossing(sweep, node, 0.81, falling=False) == pytest.approx(1.15)
+
+
+def test_never_flipping_cell_is_coded_as_never():
+    assert microvolts(None) == NEVER_UV
+    assert microvolts(1.2345) == 1234500
+
+
+def test_mismatch_switch_is_read():
+    assert mismatch_on(".param MC_MM_SWITCH=1\n")
+    assert not mismatch_on(".param mc_mm_switch = 0\n")
+    with pytest.raises(SimulationError):
+        mismatch_on(".param vdd=1.8\n")
+
+
+def ladder():
+    return {c: 1.0 + 0.015 * c for c in range(32)}
+
+
+def test_trim_on_the_model_finds_the_weakest_cell(tmp_path):
+    from pgmeasure.codestep import run_trim
+    write0 = [1.10] * 256
+    write1 = [1.12] * 256
+    write1[77] = 1.0 + 0.015 * 17 - 0.001
+    code, fail = run_trim(ladder(), 0.1, 0.1, write0, write1, tmp_path)
+    assert (code, fail) == (17 + 4, False)
+
+
+def test_trim_on_the_model_flags_a_cell_that_never_writes(tmp_path):
+    from pgmeasure.codestep import run_trim
+    write0 = [1.10] * 256
+    write0[5] = None
+    code, fail = run_trim(ladder(), 0.1, 0.1, write0, [1.1] * 256, tmp_path)
+    assert fail
+
+
+def test_trim_harness_refuses_a_short_data_file(tmp_path):
+    from pgmeasure.codestep import run_trim
+    with pytest.raises(SimulationError):
+        run_trim(ladder(), 0.1, 0.1, [1.1] * 10, [1.1] * 10, tmp_path)

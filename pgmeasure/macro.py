@@ -62,7 +62,8 @@ def edge_time(cycle):
 
 
 def stimulus(accesses, vdd, idle_before=0, extra_cycles=2, clock_cycles=None):
-    """Sources and bench drivers for clk, cen, we, a0..a3 and d0..d15. Each input
+    """Sources and bench drivers for clk, cen, we, a0..a3 and d0..d15; an access
+    of None is a cycle with cen low. Each input
     leaves an ideal source into a sky130_fd_sc_hd__buf_2 on the bench supply vio,
     so the macro sees a real edge from a real output and its own supply carries
     none of the drivers' current. Returns (lines, end time, read samples)."""
@@ -74,6 +75,9 @@ def stimulus(accesses, vdd, idle_before=0, extra_cycles=2, clock_cycles=None):
     for index, access in enumerate(accesses):
         cycle = idle_before + index
         change = edge_time(cycle) - SETUP
+        if access is None:
+            points["cen"].append((change, 0.0))
+            continue
         values = {"cen": vdd, "we": vdd if access.write else 0.0}
         for b in range(4):
             values[f"a{b}"] = vdd if (access.row >> b) & 1 else 0.0
@@ -163,3 +167,61 @@ def count_errors(values, samples, expected, vdd, prefix="read"):
             errors += 0 if good else 1
             checked += 1
     return errors, checked
+
+
+def top_instance():
+    data = " ".join(f"d{b}" for b in range(COLUMNS))
+    dout = " ".join(f"q{b}" for b in range(COLUMNS))
+    code_in = " ".join(f"code_in{b}" for b in range(5))
+    code_out = " ".join(f"code_out{b}" for b in range(5))
+    return (f"xtop clk cen we a0 a1 a2 a3 {data} {dout} ret rst_n trim_start {code_in} code_load "
+            f"{code_out} trim_done trim_fail vref vdd 0 passive_guard")
+
+
+def top_controls(code, vdd, vref, load_cycle, ret_points=((0.0, 0.0),)):
+    """Reset released before the first edge, the code restored through code_in
+    and code_load at load_cycle, and ret as given; all through bench drivers."""
+    load_on = edge_time(load_cycle) - SETUP
+    load_off = edge_time(load_cycle + 1) - SETUP
+    signals = {
+        "rst_n": [(0.0, 0.0), (10e-9, vdd)],
+        "trim_start": [(0.0, 0.0)],
+        "code_load": [(0.0, 0.0), (load_on, vdd), (load_off, 0.0)],
+        "ret": [(time, vdd if level else 0.0) for time, level in ret_points],
+    }
+    for bit in range(5):
+        signals[f"code_in{bit}"] = [(0.0, vdd if (code >> bit) & 1 else 0.0)]
+    lines = []
+    for name, points in signals.items():
+        lines.append(f"v{name}_src {name}_src 0 {pwl(points)}")
+        lines.append(f"x{name}_drv {name}_src 0 0 vio vio {name} sky130_fd_sc_hd__buf_2")
+    lines.append(f"vref_src vref_src 0 {vref:g}")
+    lines.append("rref vref_src vref 1k")
+    return lines
+
+
+def top_includes():
+    return core_includes() + trim_include() + include(ROOT / "cells/spice/passive_guard.sp")
+
+
+def top_cell_state(pattern, vdd):
+    return initial_state(pattern, vdd, prefix="xtop.xcore.")
+
+
+CODE_NAMES = [f"code_out_{bit}" for bit in range(5)]
+
+
+def code_measures(time):
+    return [f"meas tran code_out_{bit} find v(code_out{bit}) at={time:.12g}" for bit in range(5)]
+
+
+def check_code(values, code, vdd):
+    """The macro's code_out must show the code that the bench restored."""
+    read = 0
+    for bit in range(5):
+        level = values[f"code_out_{bit}"]
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise SimulationError(f"code_out{bit} sits between the rails at {level:.3f} V")
+        read |= (level > vdd / 2) << bit
+    if read != code:
+        raise SimulationError(f"code_out shows {read}, not the restored code {code}")

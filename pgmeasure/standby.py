@@ -1,0 +1,74 @@
+import sys
+
+from . import macro
+from .codestep import find_code, report
+from .function import operating_point_failed
+from .spice import Corner, SimulationError, emit, read_values, run_ngspice
+
+BENCH = "standby"
+LOAD_CYCLE = 1
+SETTLE_CYCLES = 30
+RETENTION_S = 4e-6
+MEASURE_S = 2e-6
+WAKE_S = 3e-6
+
+
+def deck(corner, code):
+    vdd = corner.vdd
+    period = macro.PERIOD
+    writes = [macro.Access(True, row, macro.checkerboard(row, inverse=True)) for row in (0, 15)]
+    first = LOAD_CYCLE + 1 + SETTLE_CYCLES
+    ret_on = macro.edge_time(first + len(writes)) + 10e-9
+    ret_off = ret_on + RETENTION_S
+    resume = first + len(writes) + int((RETENTION_S + WAKE_S) / period) + 2
+    reads = [macro.Access(False, row) for row in (0, 7, 15)]
+    expected = [macro.checkerboard(0, inverse=True), macro.checkerboard(7),
+                macro.checkerboard(15, inverse=True)]
+    accesses = writes + [None] * (resume - first - len(writes)) + reads
+    clocked = set(range(LOAD_CYCLE + 1)) | set(range(first, first + len(writes) + 1)) | \
+        set(range(resume - 1, resume + len(reads) + 2))
+    stimulus, end, samples = macro.stimulus(accesses, vdd, idle_before=first, clock_cycles=clocked)
+    lines = [f"* {BENCH}: passive_guard in retention, code {code}",
+             corner.header(), corner.netlist(), macro.top_includes(), ".option num_threads=1",
+             f"vsupply vdd 0 {vdd:g}", macro.top_instance()]
+    lines += stimulus
+    lines += macro.top_controls(code, vdd, corner.params["vref"], LOAD_CYCLE,
+                                ret_points=((0.0, 0), (ret_on, 1), (ret_off, 0)))
+    lines += macro.top_cell_state(macro.checkerboard, vdd)
+    measures, names = macro.sample_measures(samples)
+    lines += [".control", "set num_threads=1",
+              "save " + " ".join(f"v(q{b})" for b in range(16)) + " i(vsupply) v(xtop.vwl) "
+              + " ".join(f"v(code_out{b})" for b in range(5)),
+              f"tran 1n {end:.12g} 0 2n"]
+    lines += measures
+    lines += [f"meas tran supply avg i(vsupply) from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}",
+              f"meas tran vwl_retention max v(xtop.vwl) from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}",
+              ] + macro.code_measures(ret_on) + ["print supply vwl_retention", ".endc", ".end"]
+    names += ["supply", "vwl_retention"] + macro.CODE_NAMES
+    return "\n".join(lines) + "\n", names, samples, expected
+
+
+def main():
+    try:
+        corner = Corner()
+        result = find_code(corner)
+        report(BENCH, result)
+        text, names, samples, expected = deck(corner, result.code)
+        log = run_ngspice(text, corner.workdir, "standby")
+        if operating_point_failed(log):
+            raise SimulationError("the operating point did not converge")
+        values = read_values(log, names)
+        macro.check_code(values, result.code, corner.vdd)
+    except SimulationError as error:
+        print(f"{BENCH}: {error}", file=sys.stderr)
+        return 1
+    errors, checked = macro.count_errors(values, samples, expected, corner.vdd)
+    emit(BENCH, "supply_na", -1e9 * values["supply"])
+    emit(BENCH, "vwl_retention_mv", 1e3 * values["vwl_retention"])
+    emit(BENCH, "errors", errors)
+    emit(BENCH, "bits_checked", checked)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from pgmeasure.regulator import (_positive_value, alter_code, code_bits, loaded_vwl, settle_time, static_code,
+                                 tail_average)
+from pgmeasure.spice import SimulationError
+
+
+def exponential(start, final, tau, event=1e-6, stop=10e-6, step=1e-9):
+    times = [index * step for index in range(int(round(stop / step)) + 1)]
+    values = [start if t < event else final + (start - final) * math.exp(-(t - event) / tau) for t in times]
+    return times, values
+
+
+def test_settle_of_a_first_order_step():
+    # a 0.465 V fall with tau = 0.3 us reaches 7.5 mV at tau ln(0.465 / 0.0075)
+    times, values = exponential(1.595, 1.130, 0.3e-6)
+    expected = 0.3e-6 * math.log(0.465 / 0.0075)
+    assert settle_time(times, values, 1e-6, 1.130, 0.0075) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_in_both_directions():
+    falling = exponential(1.595, 1.130, 0.3e-6)
+    rising = exponential(1.130, 1.595, 0.6e-6)
+    assert settle_time(*falling, 1e-6, 1.130, 0.0075) == pytest.approx(1.2375e-6, rel=0.01)
+    assert settle_time(*rising, 1e-6, 1.595, 0.0075) == pytest.approx(2.475e-6, rel=0.01)
+
+
+def test_settle_counts_a_late_excursion():
+    times, values = exponential(1.595, 1.130, 0.1e-6)
+    values = [v + (0.02 if 5e-6 <= t < 5.1e-6 else 0) for t, v in zip(times, values)]
+    assert settle_time(times, values, 1e-6, 1.130, 0.0075) == pytest.approx(4.1e-6, rel=0.01)
+
+
+def test_settle_failures():
+    times, values = exponential(1.595, 1.130, 3e-6)
+    with pytest.raises(SimulationError):
+        settle_time(times, values, 1e-6, 1.130, 0.0075)
+    times, values = exponential(1.595, 1.130, 0.3e-6)
+    with pytest.raises(SimulationError):
+        settle_time(times, values, 20e-6, 1.130, 0.0075)
+    with pytest.raises(SimulationError):
+        settle_time(times[:-1], values, 1e-6, 1.130, 0.0075)
+    with pytest.raises(SimulationError):
+        settle_time(times, values[:10] + [float("nan")] + values[11:], 1e-6, 1.130, 0.0075)
+    with pytest.raises(SimulationError):
+        settle_time(times, values, 1e-6, 1.130, 0)
+    with pytest.raises(SimulationError):
+        settle_time(list(reversed(times)), values, 1e-6, 1.130, 0.0075)
+
+
+def test_tail_average():
+    times = [0, 1, 2, 3, 4]
+    assert tail_average(times, [0, 1, 2, 3, 4], 2) == pytest.approx(3)
+    assert tail_average(times, [0, 1, 2, 3, 4], 1.5) == pytest.approx(2.75)
+    assert tail_average(times, [4, 3, 2, 1, 0], 2) == pytest.approx(1)
+    with pytest.raises(SimulationError):
+        tail_average(times, [0, 1, 2, 3, 4], 4)
+
+
+def test_code_bits():
+    assert code_bits(0) == [0, 0, 0, 0, 0]
+    assert code_bits(1) == [1, 0, 0, 0, 0]
+    assert code_bits(22) == [0, 1, 1, 0, 1]
+    assert code_bits(31) == [1, 1, 1, 1, 1]
+    for bad in (-1, 32, 2.5):
+        with pytest.raises(SimulationError):
+            code_bits(bad)
+
+
+def test_code_sources():
+    text = static_code(2, 1.62)
+    assert "Vcode0 code0_source 0 dc 0" in text and "Vcode1 code1_source 0 dc 1.62" in text
+    assert alter_code(16, 1.8).splitlines()[4] == "alter vcode4 dc=1.8"
+    assert alter_code(16, 1.8).splitlines()[0] == "alter vcode0 dc=0"
+
+
+def test_measured_vwl_is_checked():
+    assert _positive_value("vwl_code3 = 1.41035\n", "vwl_code3", 1.62) == pytest.approx(1.41035)
+    for log in ("", "vwl_code3 = -1\n", "vwl_code3 = 1.9\n", "vwl_code3 = nan\n", "vwl_code3 = 1.4.1\n"):
+        with pytest.raises(SimulationError):
+            _positive_value(log, "vwl_code3", 1.62)
+
+
+def test_loaded_vwl_fails_without_a_corner(tmp_path):
+    corner = SimpleNamespace(header=lambda **_: (_ for _ in ()).throw(SimulationError("no header")),
+                             netlist=lambda: "")
+    with pytest.raises(SimulationError):
+        loaded_vwl(corner, [31], 1.62, 25, tmp_path)
+    with pytest.raises(SimulationError):
+        loaded_vwl(corner, [], 1.62, 25, tmp_path)
+    with pytest.raises(SimulationError):
+        loaded_vwl(corner, [40], 1.62, 25, tmp_path)

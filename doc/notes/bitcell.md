@@ -1,0 +1,66 @@
+# Bitcell, precharge and write driver
+
+## Cells
+
+| cell | ports | devices |
+|---|---|---|
+| bitcell | bl blb wl vdd vss | PDL, PDR, PGL, PGR nfet_01v8 W 0.42 L 0.15; PUL, PUR pfet_01v8_hvt W 0.42 L 0.8 |
+| precharge | bl blb pre_n vdd | PPRE_BL, PPRE_BLB pfet_01v8 W 0.84; PEQUALIZE W 0.42 |
+| write_driver | bl blb d wen weak vdd vss | data devices NDATA_BL, NDATA_BLB into a shared tail; strong tail NENABLE, NSTRONG (W 1); test-mode divider PLEVEL, RTOP 43.08 um and RBOTTOM 7.54 um of res_high_po W 0.35, NWEAK_ENABLE, NWEAK; inverters for d and weak and a NAND of wen and weak |
+
+The read margin comes from the word-line underdrive, so the pull-downs are no wider than the access devices. The write trip of this cell is set by the access device against the pull-up that holds the high node, so the pull-ups are long high-vt devices.
+
+In a normal write the data device pulls the selected bitline through the three-high strong stack to ground. In test mode (wen and weak high) the strong stack is off and a res_high_po divider from vdd to ground holds the tail, and with it the selected bitline, near 0.32 V at 1.62 V. A weak write therefore passes only a cell that flips with its bitline at that level. The ratio is set by two resistors, so it moves little across process (0.31 to 0.33 V at the trip over the five processes). The divider draws about 35 uA per column in test mode and nothing otherwise.
+
+The precharge restores a bitline of 16 cells plus a 20 fF wire estimate from 0 V to 99% in 0.71 ns at ss, 1.62 V, 0 C.
+
+## Margins bench
+
+`python3 -m pgmeasure.margins` takes the code from the code step and the loaded word-line level from the regulator, then simulates one bitcell at the corner's supply and temperature with PDL raised by dvt_pd_aged and PUR by dvt_pu_aged (a cell that stored q=0 for ten years). One ngspice run holds both butterfly sweeps, with the loop opened by a forcing resistor that is switched between 1 ohm and 1 Tohm, and a slow transient that follows the worst-case write sequence: q is set to 1 through blb, bl ramps from vdd to 0 in 2 us while blb stays at vdd, and then blb ramps the same way. Writability is the lower of the two bitline levels at which q and qb cross, which is the write of q=0 into the stressed cell. A measurement takes about 0.5 s of CPU.
+
+`python3 -m pgmeasure.margins sweep` runs the design sweep below from the same environment.
+
+## Design sweep at tt
+
+Aged cell, 25 C, bitlines at vdd for the butterfly. Run with SIGNOFF_* set by hand to the tt header (MC_MM_SWITCH=0) and the three netlists of `make netlist`.
+
+| vdd - vwl (V) | SNM at 1.62 V (mV) | writability at 1.62 V (mV) | SNM at 1.98 V (mV) | writability at 1.98 V (mV) |
+|---|---|---|---|---|
+| 0.20 | 277 | 553 | 288 | 810 |
+| 0.30 | 318 | 456 | 327 | 716 |
+| 0.40 | 359 | 360 | 366 | 619 |
+| 0.45 | 379 | 313 | 385 | 570 |
+| 0.50 | 399 | 267 | 404 | 522 |
+| 0.55 | 419 | 219 | 423 | 476 |
+| 0.60 | 438 | 173 | 441 | 428 |
+| 0.70 | 475 | 82 | 479 | 335 |
+
+Underdrives from 0.2 to 0.5 V keep both margins (SNM above 270 mV, writability above 250 mV) at both supply ends. Writability falls almost one for one with the word-line level and is set at 1.62 V.
+
+A 20-sample mismatch run of the aged cell gave an SNM sigma of 44 mV (1.62 V, underdrive 0.40 V, mean 345 mV) and 48 mV (1.98 V, underdrive 0.20 V, mean 266 mV), and a writability sigma of 43 mV. With 4 sigma near 190 mV, the SNM mean needs to stay above about 250 mV at every corner.
+
+## Weak-path write threshold
+
+Lowest word-line level at which the test-mode driver writes a fresh nominal cell at 1.62 V and 25 C (DC sweep of vwl, the released bitline held at vdd).
+
+| process | write of 0 (V) | write of 1 (V) | bitline before the flip (V) |
+|---|---|---|---|
+| tt | 1.177 | 1.177 | 0.323 |
+| ss | 1.236 | 1.236 | 0.319 |
+| ff | 1.124 | 1.124 | 0.327 |
+| sf | 1.040 | 1.040 | 0.311 |
+| fs | 1.314 | 1.314 | 0.334 |
+
+The tt row is from the sweep mode of the bench. The other rows are from a scratch deck with the same cell and driver sizes. Every threshold lies between code 0 and code 31 (underdrive 0.31 to 0.58 V), which leaves room for the guard band at fs.
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| At fs the weak threshold was 1.464 V, above the 1.42 V of code 31 at 1.62 V, so the trim would find no code (writability 273 mV at underdrive 0.2 V). | Pull-ups of L 0.15 held the high node too hard against the access device. | Pull-ups lengthened to L 0.8: writability 433 mV at underdrive 0.2 V at fs, threshold 1.314 V. The worst SNM (sf, 1.98 V, 0 C, aged, underdrive 0.2 V) fell from 261 to 214 mV. |
+| After that change the weak driver held the bitline at 0.2 V, which would trim the cell to a writability near 200 mV. | The weaker cell draws less current from the divider. | RBOTTOM raised from 3 to 7 kohm, level 0.32 V. |
+| The write sweep checker rejected runs with a bitline that rose. | The flip kicked the bitline through the 100 ohm source with no capacitance on it. | 20 fF wire estimate on each bitline, gear integration, and monotonicity required only up to the flip. |
+
+## Signoff run
+
+`signoff sim signoff/passive_guard.toml margins --corner tt` printed code 21, vwl 1.437 V, read SNM 352.9 mV (lobe q0 352.9, lobe q1 414.5), writability 523.2 mV (write of 0 523.2, write of 1 550.1). No sampled run and no other corner was run.

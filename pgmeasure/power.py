@@ -7,7 +7,7 @@ from .spice import Corner, SimulationError, emit, read_values, run_ngspice
 
 BENCH = "power"
 LOAD_CYCLE = 1
-SETTLE_CYCLES = 30
+SETTLE_CYCLES = 40
 PAIRS = 10
 
 

@@ -38,6 +38,24 @@ class Corner:
         for needed in ("vref", "dvt_pd_aged", "dvt_pu_aged"):
             if needed not in self.params:
                 raise SimulationError(f"corner parameter {needed} is missing")
+        self._flat = None
+
+    def _flattened(self):
+        # the kit's MOSFET cards are moved out of their subcircuits once a run,
+        # which takes whole-macro decks from minutes to seconds of expansion
+        if self._flat is None:
+            from .kit import flattened_files
+            if not self.header_path.is_file():
+                raise SimulationError(f"no header at {self.header_path}")
+            if not self.netlist_path.is_file():
+                raise SimulationError(f"no cell netlist at {self.netlist_path}")
+            header = self.header_path.read_text()
+            netlist = self.netlist_path.read_text()
+            if "models_fet.spice" in header:
+                self._flat = flattened_files(header, [netlist], self.workdir / "kit")
+            else:
+                self._flat = ({}, [netlist])
+        return self._flat
 
     def header(self, vdd=None, temp=None, mismatch=None, seed=None):
         """The kit header, with the supply, temperature or mismatch replaced where asked."""
@@ -55,12 +73,11 @@ class Corner:
             elif seed is not None and re.match(r"\.option\s+seed\s*=", low):
                 line = f".option seed={seed}"
             lines.append(line)
-        return "\n".join(lines) + "\n"
+        from .kit import replace_includes
+        return replace_includes("\n".join(lines) + "\n", self._flattened()[0])
 
     def netlist(self):
-        if not self.netlist_path.is_file():
-            raise SimulationError(f"no cell netlist at {self.netlist_path}")
-        return self.netlist_path.read_text()
+        return self._flattened()[1][0]
 
 
 def include(path):

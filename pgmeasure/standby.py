@@ -7,7 +7,7 @@ from .spice import Corner, SimulationError, emit, read_values, run_ngspice
 
 BENCH = "standby"
 LOAD_CYCLE = 1
-SETTLE_CYCLES = 30
+SETTLE_CYCLES = 40
 RETENTION_S = 4e-6
 MEASURE_S = 2e-6
 WAKE_S = 3e-6

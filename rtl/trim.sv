@@ -1,5 +1,5 @@
 module trim #(
-  parameter int unsigned SETTLE_CYCLES = 40,
+  parameter int unsigned SETTLE_CYCLES = 64,
   parameter int unsigned GUARD_CODES = 4,
   parameter logic [4:0] DEFAULT_CODE = 5'd31
 ) (

@@ -1,4 +1,9 @@
+import sys
+from pathlib import Path
+
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from pgmeasure.codestep import crossing, microvolts, mismatch_on, NEVER_UV
 from pgmeasure.spice import SimulationError
@@ -54,3 +59,35 @@ def test_trim_harness_refuses_a_short_data_file(tmp_path):
     from pgmeasure.codestep import run_trim
     with pytest.raises(SimulationError):
         run_trim(ladder(), 0.1, 0.1, [1.1] * 10, [1.1] * 10, tmp_path)
+
+
+def kit_corner(tmp_path, pd, pu, monkeypatch):
+    import os
+    from pgmeasure.spice import Corner, ROOT
+    from test_kit import COMBINED, header
+    cells = sorted((ROOT / "build/xschem").glob("*.spice"))
+    if not COMBINED.is_dir() or len(cells) < 5:
+        pytest.skip("needs the sky130A kit and the netlisted cells (make netlist)")
+    folder = tmp_path / f"dvt_{pd}_{pu}"
+    folder.mkdir()
+    (folder / "header.spice").write_text(header().replace(".temp 25", ".temp 70") + ".param vdd=1.98\n"
+                                         f".param vref=1.2\n.param dvt_pd_aged={pd}\n.param dvt_pu_aged={pu}\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.98",
+           "SIGNOFF_TEMP": "70", "SIGNOFF_HEADER": str(folder / "header.spice"),
+           "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder),
+           "SIGNOFF_SEED": "", "SIGNOFF_VREF": "1.2", "SIGNOFF_DVT_PD_AGED": str(pd),
+           "SIGNOFF_DVT_PU_AGED": str(pu)}
+    return Corner(env)
+
+
+def test_code_step_ignores_the_aging_shifts(tmp_path, monkeypatch):
+    from pgmeasure.codestep import find_code
+    fresh = find_code(kit_corner(tmp_path, 0.0, 0.0, monkeypatch))
+    aged = find_code(kit_corner(tmp_path, 0.052, 0.1, monkeypatch))
+    doubled = find_code(kit_corner(tmp_path, 0.104, 0.2, monkeypatch))
+    assert fresh.code == aged.code == doubled.code
+    assert fresh.vwl == aged.vwl == doubled.vwl
+    assert fresh.write0 == aged.write0 and fresh.write1 == doubled.write1

@@ -60,6 +60,7 @@ def corner_env(tmp_path, **changes):
 
 
 def test_header_replaces_supply_temperature_and_mismatch(tmp_path):
+    (tmp_path / "cells.spice").write_text("* no cells\n")
     corner = Corner(corner_env(tmp_path))
     text = corner.header(vdd=1.62, temp=25, mismatch=True, seed=9)
     assert ".param vdd=1.62" in text and ".temp 25" in text

@@ -1,0 +1,119 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pgmeasure import kit
+from pgmeasure.spice import SimulationError
+
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+DEVICES = """vg g 0 0.75
+vd d 0 1.1
+vs s 0 0
+vdd vdd 0 1.8
+XA a g s s sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XB b g s s sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=2 ad=0.3 as=0.5 pd=3 ps=5
+XC c g vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.8 w=0.42 nf=1
+XD e g vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
+XE f g s s sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1
+XF h g vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=5 nf=1
+Xinv g vss vss vdd vdd y sky130_fd_sc_hd__inv_1
+vss vss 0 0
+va a d 0
+vb b d 0
+vc c s 0
+ve e s 0
+vf f d 0
+vh h s 0
+vy y i 0
+ri i 0 10k
+"""
+
+NAMES = ["i(va)", "i(vb)", "i(vc)", "i(ve)", "i(vf)", "i(vh)", "i(vy)"]
+
+
+def header(mismatch=0, seed=3):
+    lines = [f".param MC_MM_SWITCH={mismatch}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]:
+        lines.append(f".include {COMBINED}/continuous/{name}.spice")
+    lines += [f".include {COMBINED}/corners/tt.spice",
+              f".include {COMBINED}/corners/tt/specialized_cells.spice",
+              f".include {COMBINED}/rescap/res_typical__cap_typical.spice",
+              f".include {COMBINED}/rescap/res_typical__cap_typical__lin.spice",
+              f'.include "{LIBRARY}"', f".option seed={seed}", ".temp 25"]
+    return "\n".join(lines) + "\n"
+
+
+def currents(tmp_path, name, head, body):
+    deck = f"* {name}\n{head}{body}.control\nset num_threads=1\nop\nprint {' '.join(NAMES)}\n.endc\n.end\n"
+    path = tmp_path / f"{name}.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300)
+    values = {}
+    for probe in NAMES:
+        hit = re.search(rf"^{re.escape(probe)} = (\S+)", run.stdout, re.MULTILINE)
+        assert hit, run.stdout[-2000:] + run.stderr[-2000:]
+        values[probe] = float(hit.group(1))
+    return values
+
+
+@pytest.mark.skipif(not COMBINED.is_dir(), reason="the sky130A kit is not installed")
+def test_flattened_models_give_the_kit_currents(tmp_path):
+    plain = currents(tmp_path, "plain", header(), DEVICES)
+    flat_header, (body,) = kit.flatten(header(), [DEVICES], tmp_path / "flat")
+    flat = currents(tmp_path, "flat", flat_header, body)
+    assert "__flat" in body and "__flat" in (tmp_path / "flat/library0.spice").read_text()
+    for probe in NAMES:
+        assert abs(plain[probe]) > 1e-9
+        assert flat[probe] == pytest.approx(plain[probe], rel=1e-6)
+
+
+def twin_spread(tmp_path, name, head, body, count):
+    probes = " ".join(f"i(v{k})" for k in range(count))
+    deck = f"* {name}\n{head}{body}.control\nset num_threads=1\nop\nprint {probes}\n.endc\n.end\n"
+    (tmp_path / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300)
+    values = [float(v) for v in re.findall(r"^i\(v\d+\) = (\S+)", run.stdout, re.MULTILINE)]
+    assert len(values) == count, run.stdout[-2000:]
+    mean = sum(values) / count
+    return (sum((v - mean) ** 2 for v in values) / (count - 1)) ** 0.5 / abs(mean)
+
+
+@pytest.mark.skipif(not COMBINED.is_dir(), reason="the sky130A kit is not installed")
+def test_flattened_models_keep_one_mismatch_draw_per_instance(tmp_path):
+    count = 40
+    body = "vg g 0 0.75\nvd d 0 1.1\n" + "".join(
+        f"X{k} n{k} g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1\nv{k} n{k} d 0\n" for k in range(count))
+    plain = twin_spread(tmp_path, "plain_twins", header(mismatch=1), body, count)
+    flat_header, (flat_body,) = kit.flatten(header(mismatch=1), [body], tmp_path / "flat")
+    flat = twin_spread(tmp_path, "flat_twins", flat_header, flat_body, count)
+    # the draws come in another order, so only their spread can agree
+    assert plain > 0.02
+    assert 0.6 < flat / plain < 1.6
+
+
+def test_spice_numbers():
+    assert kit.spice_number("420000u") == pytest.approx(0.42)
+    assert kit.spice_number("0.15") == 0.15
+    assert kit.spice_number("2meg") == 2e6
+    with pytest.raises(SimulationError):
+        kit.spice_number("w")
+
+
+def test_evaluate_is_arithmetic_only():
+    assert kit.evaluate("89.1*nf/w+443.5", {"nf": 2.0, "w": 0.5}) == pytest.approx(799.9)
+    with pytest.raises(SimulationError):
+        kit.evaluate("__import__('os')", {})
+
+
+def test_header_without_fet_models_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        kit.flatten(".include other.spice\n", [""], tmp_path)

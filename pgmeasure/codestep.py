@@ -38,30 +38,37 @@ def mismatch_on(header):
     return float(hit.group(1)) != 0.0
 
 
-def threshold_deck(header, copies, vdd, vwl_low):
+def threshold_deck(header, copies, vdd, vwl_low, vwl_high):
+    """Cells written against the weak driver, one DC sweep of the word line.
+
+    The idle bitline of each copy is held at vdd through 100 ohm, as its
+    precharge leaves it. A first operating point with that bitline pulled to
+    ground and the word line at vdd presets every cell to the value that the
+    sweep writes against; the sweep starts from that solution. Node sets
+    would do the same, but make every ngspice iteration many times slower."""
     lines = ["* weak-driver write thresholds, one dc sweep of the word line", header,
              ".option num_threads=1",
              f"vsupply vdd 0 {vdd:g}",
-             "vword vwl 0 0",
+             f"vword vwl 0 {vdd:g}",
+             "vhold hold 0 0",
              f"vdata1 dhigh 0 {vdd:g}",
              "vdata0 dlow 0 0",
-             f"venable wen 0 {vdd:g}",
+             "venable wen 0 0",
              f"vweak weak 0 {vdd:g}"]
-    nodesets = []
     for index in range(copies):
-        # a zero is written against a cell at one, and a one against a cell at zero;
-        # the other bitline stays precharged
-        lines.append(f"xzero{index} bla{index} vdd vwl vdd 0 bitcell")
-        lines.append(f"xdrivezero{index} bla{index} vdd dlow wen weak vdd 0 write_driver")
-        lines.append(f"xone{index} vdd blb{index} vwl vdd 0 bitcell")
-        lines.append(f"xdriveone{index} vdd blb{index} dhigh wen weak vdd 0 write_driver")
-        nodesets.append(f".nodeset v(xzero{index}.q)={vdd:g} v(xzero{index}.qb)=0 "
-                        f"v(xone{index}.q)=0 v(xone{index}.qb)={vdd:g}")
-    lines += nodesets
+        lines.append(f"rzero{index} hold zero_idle{index} 100")
+        lines.append(f"xzero{index} zero_bl{index} zero_idle{index} vwl vdd 0 bitcell")
+        lines.append(f"xdrivezero{index} zero_bl{index} zero_idle{index} dlow wen weak vdd 0 write_driver")
+        lines.append(f"rone{index} hold one_idle{index} 100")
+        lines.append(f"xone{index} one_idle{index} one_blb{index} vwl vdd 0 bitcell")
+        lines.append(f"xdriveone{index} one_idle{index} one_blb{index} dhigh wen weak vdd 0 write_driver")
     saved = " ".join(f"v(xzero{i}.q) v(xone{i}.q)" for i in range(copies))
     lines += [".control", "set num_threads=1", "set wr_singlescale",
+              "op",
+              f"alter vhold dc={vdd:g}",
+              f"alter venable dc={vdd:g}",
               f"save {saved}",
-              f"dc vword {vwl_low:g} {vdd + 1e-6:g} {SWEEP_STEP:g}",
+              f"dc vword {vwl_low:.6g} {vwl_high:.6g} {SWEEP_STEP:g}",
               f"wrdata thresholds.dat {saved}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -69,7 +76,10 @@ def threshold_deck(header, copies, vdd, vwl_low):
 
 def crossing(sweep, node, level, falling):
     """First sweep value at which node crosses level, by linear interpolation;
-    None where it never does."""
+    the first value where it starts past the level, and None where it never
+    gets there."""
+    if (node[0] <= level) if falling else (node[0] >= level):
+        return sweep[0]
     for k in range(1, len(sweep)):
         before, after = node[k - 1] - level, node[k] - level
         crossed = (before > 0 >= after) if falling else (before < 0 <= after)
@@ -78,9 +88,9 @@ def crossing(sweep, node, level, falling):
     return None
 
 
-def write_thresholds(corner, header, workdir, vdd, vwl_low):
+def write_thresholds(corner, header, workdir, vdd, vwl_low, vwl_high):
     copies = COPIES if mismatch_on(header) else 1
-    deck = threshold_deck(header + corner.netlist(), copies, vdd, vwl_low)
+    deck = threshold_deck(header + corner.netlist(), copies, vdd, vwl_low, vwl_high)
     run_ngspice(deck, workdir, "code_thresholds")
     columns = read_table(Path(workdir) / "thresholds.dat", list(range(2 * copies + 1)))
     sweep = columns[0]
@@ -135,9 +145,11 @@ def find_code(corner, workdir=None):
     fall = span / max(1.0, down_s / CLOCK_S)
     rise = span / max(1.0, up_s / CLOCK_S)
 
+    # only the span of the codes matters: a cell written below code 0 passes
+    # at every code, one not written above code 31 at none
     header = corner.header(vdd=TRIM_VDD, temp=TRIM_TEMP)
-    low = max(0.0, vwl[0] - 0.15)
-    write0, write1 = write_thresholds(corner, header, workdir, TRIM_VDD, low)
+    write0, write1 = write_thresholds(corner, header, workdir, TRIM_VDD, vwl[0] - 0.02,
+                                      min(TRIM_VDD, vwl[31] + 0.02))
     code, fail = run_trim(vwl, fall, rise, write0, write1, workdir)
 
     own = time.process_time() - started

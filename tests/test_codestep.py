@@ -15,11 +15,15 @@ def test_falling_crossing_interpolates():
     assert crossing(sweep, node, 0.81, falling=True) == pytest.approx(1.181, abs=1e-6)
 
 
-def test_rising_crossing_is_not_taken_for_a_falling_one():
+def test_rising_and_falling_crossings_are_told_apart():
     sweep = [1.0, 1.1, 1.2]
-    node = [0.0, 0.0, 1.62]
-    assert crossing(sweep, node, 0.81, falling=True) is None
-    assert crossing(sweep, node, 0.81, falling=False) == pytest.approx(1.15)
+    assert crossing(sweep, [0.0, 0.0, 1.62], 0.81, falling=False) == pytest.approx(1.15)
+    assert crossing(sweep, [1.62, 1.62, 1.62], 0.81, falling=True) is None
+
+
+def test_cell_flipped_from_the_start_takes_the_first_level():
+    assert crossing([1.0, 1.1], [0.1, 0.0], 0.81, falling=True) == 1.0
+    assert crossing([1.0, 1.1], [1.5, 1.6], 0.81, falling=False) == 1.0
 
 
 def test_never_flipping_cell_is_coded_as_never():
@@ -66,8 +70,9 @@ def kit_corner(tmp_path, pd, pu, monkeypatch):
     from pgmeasure.spice import Corner, ROOT
     from test_kit import COMBINED, header
     cells = sorted((ROOT / "build/xschem").glob("*.spice"))
-    if not COMBINED.is_dir() or len(cells) < 5:
-        pytest.skip("needs the sky130A kit and the netlisted cells (make netlist)")
+    # a missing kit or cell is a failure, never a skip: make test builds the cells first
+    assert COMBINED.is_dir(), "the sky130A kit's combined models are missing"
+    assert len(cells) >= 5, "the netlisted cells are missing (make netlist)"
     folder = tmp_path / f"dvt_{pd}_{pu}"
     folder.mkdir()
     (folder / "header.spice").write_text(header().replace(".temp 25", ".temp 70") + ".param vdd=1.98\n"

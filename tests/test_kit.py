@@ -64,8 +64,8 @@ def currents(tmp_path, name, head, body):
     return values
 
 
-@pytest.mark.skipif(not COMBINED.is_dir(), reason="the sky130A kit is not installed")
 def test_flattened_models_give_the_kit_currents(tmp_path):
+    assert COMBINED.is_dir(), "the sky130A kit is not installed"
     plain = currents(tmp_path, "plain", header(), DEVICES)
     flat_header, (body,) = kit.flatten(header(), [DEVICES], tmp_path / "flat")
     flat = currents(tmp_path, "flat", flat_header, body)
@@ -87,8 +87,8 @@ def twin_spread(tmp_path, name, head, body, count):
     return (sum((v - mean) ** 2 for v in values) / (count - 1)) ** 0.5 / abs(mean)
 
 
-@pytest.mark.skipif(not COMBINED.is_dir(), reason="the sky130A kit is not installed")
 def test_flattened_models_keep_one_mismatch_draw_per_instance(tmp_path):
+    assert COMBINED.is_dir(), "the sky130A kit is not installed"
     count = 40
     body = "vg g 0 0.75\nvd d 0 1.1\n" + "".join(
         f"X{k} n{k} g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1\nv{k} n{k} d 0\n" for k in range(count))

@@ -14,7 +14,7 @@ TRIM_VDD = 1.62
 TRIM_TEMP = 25.0
 CLOCK_S = 50e-9
 COPIES = 256
-SWEEP_STEP = 0.005
+BATCH = 4
 NEVER_UV = 9_999_999
 
 
@@ -38,18 +38,30 @@ def mismatch_on(header):
     return float(hit.group(1)) != 0.0
 
 
-def threshold_deck(header, copies, vdd, vwl_low, vwl_high):
-    """Cells written against the weak driver, one DC sweep of the word line.
+def word_line_levels(vwl):
+    """The sweep's levels: one below code 0, at the same spacing as codes 0 and 1,
+    then the level of each code. A cell that flips at level k is written at code
+    k and above, so the levels between codes add nothing to the trim."""
+    return [vwl[0] - (vwl[1] - vwl[0])] + [vwl[c] for c in range(32)]
 
-    The idle bitline of each copy is held at vdd through 100 ohm, as its
-    precharge leaves it. A first operating point with that bitline pulled to
-    ground and the word line at vdd presets every cell to the value that the
-    sweep writes against; the sweep starts from that solution. Node sets
-    would do the same, but make every ngspice iteration many times slower."""
+
+def threshold_deck(header, copies, vdd, levels):
+    """Cells written against the weak driver, one DC sweep of the word line
+    through the given levels.
+
+    The sweep steps an index, and a table source turns it into the level, so
+    that each point falls on a code. The idle bitline of each copy is held at
+    vdd through 100 ohm, as its precharge leaves it. A first operating point
+    with that bitline pulled to ground and the word line at vdd presets every
+    cell to the value that the sweep writes against; the sweep starts from that
+    solution. Node sets would do the same, but make every ngspice iteration
+    many times slower."""
+    table = ", ".join(f"{k:d}, {level:.6f}" for k, level in enumerate(levels))
     lines = ["* weak-driver write thresholds, one dc sweep of the word line", header,
              ".option num_threads=1",
              f"vsupply vdd 0 {vdd:g}",
-             f"vword vwl 0 {vdd:g}",
+             f"vindex index 0 {len(levels) - 1:d}",
+             f"bword vwl 0 v = pwl(v(index), {table})",
              "vhold hold 0 0",
              f"vdata1 dhigh 0 {vdd:g}",
              "vdata0 dlow 0 0",
@@ -68,10 +80,18 @@ def threshold_deck(header, copies, vdd, vwl_low, vwl_high):
               f"alter vhold dc={vdd:g}",
               f"alter venable dc={vdd:g}",
               f"save {saved}",
-              f"dc vword {vwl_low:.6g} {vwl_high:.6g} {SWEEP_STEP:g}",
+              f"dc vindex 0 {len(levels) - 1:d} 1",
               f"wrdata thresholds.dat {saved}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def level_at(levels, index):
+    """The word-line level at a fractional sweep index; None stays None."""
+    if index is None:
+        return None
+    low = min(int(index), len(levels) - 2)
+    return levels[low] + (index - low) * (levels[low + 1] - levels[low])
 
 
 def crossing(sweep, node, level, falling):
@@ -88,17 +108,45 @@ def crossing(sweep, node, level, falling):
     return None
 
 
-def write_thresholds(corner, header, workdir, vdd, vwl_low, vwl_high):
-    copies = COPIES if mismatch_on(header) else 1
-    deck = threshold_deck(header + corner.netlist(), copies, vdd, vwl_low, vwl_high)
-    run_ngspice(deck, workdir, "code_thresholds")
-    columns = read_table(Path(workdir) / "thresholds.dat", list(range(2 * copies + 1)))
-    sweep = columns[0]
+def batch_seed(seed, batch):
+    """The seed of one threshold deck in a mismatch run: distinct for every
+    sample below 1000 and every deck below 1000, and never a sample's own."""
+    if not 0 <= batch < 1000:
+        raise SimulationError(f"threshold deck {batch} is out of range")
+    return 1000 * (seed + 1) + batch
+
+
+def write_thresholds(corner, header, workdir, vdd, levels):
+    """Weak-write thresholds of COPIES cells in each direction, in volts of vwl.
+
+    Without mismatch every copy is the same, so one pair stands for all. With
+    it, the copies run BATCH pairs to a deck: each cell that flips at a sweep
+    point sends ngspice into gmin stepping over the whole circuit, so one deck
+    of all copies costs far more than the same copies in small decks."""
+    pairs = COPIES if mismatch_on(header) else 1
+    if pairs > 1 and corner.seed is None:
+        raise SimulationError("a mismatch run without a seed")
+    netlist = corner.netlist()
     write0, write1 = [], []
-    for index in range(copies):
-        write0.append(crossing(sweep, columns[1 + 2 * index], vdd / 2, falling=True))
-        write1.append(crossing(sweep, columns[2 + 2 * index], vdd / 2, falling=False))
-    if copies == 1:
+    for first in range(0, pairs, BATCH):
+        count = min(BATCH, pairs - first)
+        batch = first // BATCH
+        if pairs > 1:
+            # each deck draws its own cells: the sample's seed alone would give
+            # every deck the same draws
+            folder = Path(workdir) / f"thresholds_{batch:03d}"
+            deck_header = corner.header(vdd=vdd, temp=TRIM_TEMP, leaf=True, seed=batch_seed(corner.seed, batch))
+        else:
+            folder, deck_header = Path(workdir) / "thresholds", header
+        run_ngspice(threshold_deck(deck_header + netlist, count, vdd, levels), folder, "code_thresholds")
+        columns = read_table(folder / "thresholds.dat", list(range(2 * count + 1)))
+        sweep = columns[0]
+        if [round(v) for v in sweep] != list(range(len(levels))):
+            raise SimulationError(f"{folder.name}: the sweep did not step through every level")
+        for index in range(count):
+            write0.append(level_at(levels, crossing(sweep, columns[1 + 2 * index], vdd / 2, falling=True)))
+            write1.append(level_at(levels, crossing(sweep, columns[2 + 2 * index], vdd / 2, falling=False)))
+    if pairs == 1:
         write0, write1 = write0 * COPIES, write1 * COPIES
     return write0, write1
 
@@ -145,11 +193,8 @@ def find_code(corner, workdir=None):
     fall = span / max(1.0, down_s / CLOCK_S)
     rise = span / max(1.0, up_s / CLOCK_S)
 
-    # only the span of the codes matters: a cell written below code 0 passes
-    # at every code, one not written above code 31 at none
-    header = corner.header(vdd=TRIM_VDD, temp=TRIM_TEMP)
-    write0, write1 = write_thresholds(corner, header, workdir, TRIM_VDD, vwl[0] - 0.02,
-                                      min(TRIM_VDD, vwl[31] + 0.02))
+    header = corner.header(vdd=TRIM_VDD, temp=TRIM_TEMP, leaf=True)
+    write0, write1 = write_thresholds(corner, header, workdir, TRIM_VDD, word_line_levels(vwl))
     code, fail = run_trim(vwl, fall, rise, write0, write1, workdir)
 
     own = time.process_time() - started

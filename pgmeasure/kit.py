@@ -184,6 +184,9 @@ def flattened_files(header, netlists, workdir):
     original = Path(fets[0]).read_text()
     flattener = Flattener(original)
     rewritten = [flattener.rewrite(text) for text in netlists]
+    # the cards that the netlists alone need, for decks of the leaf cells only,
+    # which then skip the kit's 2 MB and the standard cells' variants
+    (workdir / "models_fet_cells.spice").write_text(flattener.models(keep_devices=False))
     replacements = {}
     for index, path in enumerate(p for p in includes if p.endswith("sky130_fd_sc_hd.spice")):
         target = workdir / f"library{index}.spice"
@@ -202,6 +205,21 @@ def replace_includes(header, replacements):
         found = re.match(INCLUDE, line)
         if found and found.group(1) in replacements:
             line = f".include {replacements[found.group(1)]}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def leaf_header(header, replacements):
+    """A flattened header for decks of the leaf cells alone: the cells' own
+    model cards, and no standard-cell library."""
+    out = []
+    for line in header.splitlines():
+        found = re.match(INCLUDE, line)
+        if found and found.group(1).endswith("sky130_fd_sc_hd.spice"):
+            continue
+        if found and found.group(1).endswith("models_fet.spice"):
+            flat = Path(replacements[found.group(1)]).with_name("models_fet_cells.spice")
+            line = f".include {flat}"
         out.append(line)
     return "\n".join(out) + "\n"
 

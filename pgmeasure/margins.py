@@ -246,7 +246,7 @@ def sweep(corner, supplies=(TRIM_VDD, 1.98), underdrives=None):
     cells = probe_cell(corner.netlist(), corner.params["dvt_pd_aged"], corner.params["dvt_pu_aged"])
     rows = []
     for vdd in supplies:
-        header = corner.header(vdd=vdd)
+        header = corner.header(vdd=vdd, leaf=True)
         for underdrive in underdrives:
             name = f"sweep_{vdd:g}_{underdrive:g}"
             try:
@@ -254,7 +254,7 @@ def sweep(corner, supplies=(TRIM_VDD, 1.98), underdrives=None):
             except WriteFailure:
                 result = None
             rows.append((vdd, underdrive, result))
-    fresh = corner.header(vdd=TRIM_VDD, temp=TRIM_TEMP)
+    fresh = corner.header(vdd=TRIM_VDD, temp=TRIM_TEMP, leaf=True)
     weak = [weak_threshold(fresh, corner.netlist(), TRIM_VDD, data, corner.workdir, f"weak_{data}")
             for data in (0, 1)]
     return rows, weak
@@ -287,7 +287,7 @@ def main(argv):
                      workdir=corner.workdir / "regulator", name="vwl")[code]
 
     cells = probe_cell(corner.netlist(), corner.params["dvt_pd_aged"], corner.params["dvt_pu_aged"])
-    result = measure(corner.header(), cells, corner.vdd, vwl, corner.workdir, "margins")
+    result = measure(corner.header(leaf=True), cells, corner.vdd, vwl, corner.workdir, "margins")
 
     emit("margins", "code", code)
     emit("margins", "vwl_v", vwl)

@@ -86,7 +86,7 @@ def offset_deck(header, netlist, differences, vdd):
 
 def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS):
     """Flip points of copies of sense_amp in one fixed-seed mismatch run."""
-    header = corner.header(mismatch=True, seed=seed)
+    header = corner.header(mismatch=True, seed=seed, leaf=True)
     netlist = corner.netlist()
     runs = []
 

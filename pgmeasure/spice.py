@@ -57,8 +57,9 @@ class Corner:
                 self._flat = ({}, [netlist])
         return self._flat
 
-    def header(self, vdd=None, temp=None, mismatch=None, seed=None):
-        """The kit header, with the supply, temperature or mismatch replaced where asked."""
+    def header(self, vdd=None, temp=None, mismatch=None, seed=None, leaf=False):
+        """The kit header, with the supply, temperature or mismatch replaced where
+        asked; leaf gives one for decks of the leaf cells alone, which load faster."""
         if not self.header_path.is_file():
             raise SimulationError(f"no header at {self.header_path}")
         lines = []
@@ -73,8 +74,12 @@ class Corner:
             elif seed is not None and re.match(r"\.option\s+seed\s*=", low):
                 line = f".option seed={seed}"
             lines.append(line)
-        from .kit import replace_includes
-        return replace_includes("\n".join(lines) + "\n", self._flattened()[0])
+        from .kit import leaf_header, replace_includes
+        text = "\n".join(lines) + "\n"
+        replacements = self._flattened()[0]
+        if leaf and replacements:
+            return leaf_header(text, replacements)
+        return replace_includes(text, replacements)
 
     def netlist(self):
         return self._flattened()[1][0]

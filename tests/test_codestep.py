@@ -96,3 +96,38 @@ def test_code_step_ignores_the_aging_shifts(tmp_path, monkeypatch):
     assert fresh.code == aged.code == doubled.code
     assert fresh.vwl == aged.vwl == doubled.vwl
     assert fresh.write0 == aged.write0 and fresh.write1 == doubled.write1
+
+
+def test_sweep_levels_start_one_code_step_below_code_zero():
+    from pgmeasure.codestep import word_line_levels
+    vwl = {c: 1.0 + 0.015 * c + (0.002 if c == 31 else 0.0) for c in range(32)}
+    levels = word_line_levels(vwl)
+    assert len(levels) == 33
+    assert levels[0] == pytest.approx(0.985)
+    assert levels[1] == vwl[0] and levels[32] == vwl[31]
+
+
+def test_fractional_sweep_index_maps_onto_the_code_levels():
+    from pgmeasure.codestep import level_at
+    levels = [0.9, 1.0, 1.2, 1.3]
+    assert level_at(levels, 1.5) == pytest.approx(1.1)
+    assert level_at(levels, 0.0) == pytest.approx(0.9)
+    assert level_at(levels, 3.0) == pytest.approx(1.3)
+    assert level_at(levels, None) is None
+
+
+def test_cell_written_between_two_codes_passes_from_the_upper_one():
+    # flips between sweep points 2 and 3, so it is written at the level of index 3
+    levels = [0.985, 1.0, 1.015, 1.03, 1.045]
+    from pgmeasure.codestep import level_at
+    threshold = level_at(levels, crossing([0, 1, 2, 3, 4], [1.6, 1.6, 1.5, 0.1, 0.0], 0.81, falling=True))
+    assert levels[2] < threshold < levels[3]
+
+
+def test_threshold_decks_draw_apart():
+    from pgmeasure.codestep import batch_seed
+    seeds = {batch_seed(sample, batch) for sample in range(1, 301) for batch in range(64)}
+    assert len(seeds) == 300 * 64
+    assert not seeds & set(range(1, 301))
+    with pytest.raises(SimulationError):
+        batch_seed(1, 1000)

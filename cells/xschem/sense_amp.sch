@@ -63,13 +63,13 @@ C {devices/lab_pin.sym} 720 390 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 420 0 0 {name=l42 sig_type=std_logic lab=sae}
 C {devices/lab_pin.sym} 720 450 0 0 {name=l43 sig_type=std_logic lab=dr}
 C {devices/lab_pin.sym} 720 420 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 280 0 0 {name=PQA L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 280 0 0 {name=PQA L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 280 0 0 {name=l46 sig_type=std_logic lab=xl}
 C {devices/lab_pin.sym} 920 310 0 0 {name=l47 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {output latch} 840 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 280 0 0 {name=PQB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output latch, hvt pull-ups: an off pfet_01v8 leaks 20 nA at ff} 840 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 280 0 0 {name=PQB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 250 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 280 0 0 {name=l50 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1120 310 0 0 {name=l51 sig_type=std_logic lab=q}
@@ -84,12 +84,12 @@ C {devices/lab_pin.sym} 920 530 0 0 {name=l57 sig_type=std_logic lab=nq}
 C {devices/lab_pin.sym} 880 560 0 0 {name=l58 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 920 590 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 560 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 280 0 0 {name=PBA L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 280 0 0 {name=PBA L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 250 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 280 0 0 {name=l62 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1320 310 0 0 {name=l63 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1320 280 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 280 0 0 {name=PBB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 280 0 0 {name=PBB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 280 0 0 {name=l66 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1520 310 0 0 {name=l67 sig_type=std_logic lab=qb}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1320 530 0 0 {name=l73 sig_type=std_logic lab=nqb}
 C {devices/lab_pin.sym} 1280 560 0 0 {name=l74 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1320 590 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 560 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 280 0 0 {name=POUT L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 280 0 0 {name=POUT L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 250 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 280 0 0 {name=l78 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1720 310 0 0 {name=l79 sig_type=std_logic lab=dout}

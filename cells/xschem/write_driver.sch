@@ -6,6 +6,7 @@ S {}
 E {}
 T {1 um three-high stack: 20 fF bitline low in well under 1 ns} 780 -160 0 0 0.3 0.3 {}
 T {test-mode divider: selected bitline held near 0.32 V at 1.62 V, ratio set by res_high_po} 780 -130 0 0 0.3 0.3 {}
+T {hvt data inverter: held off with d high in retention} -60 -100 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=bl}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=blb}
 C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=d}
@@ -13,7 +14,7 @@ C {devices/ipin.sym} -300 -210 0 0 {name=p4 lab=wen}
 C {devices/ipin.sym} -300 -180 0 0 {name=p5 lab=weak}
 C {devices/iopin.sym} -300 -150 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 -120 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=PINV_D W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=PINV_D W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=d}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=dn}

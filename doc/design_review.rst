@@ -67,7 +67,8 @@ says so, and the open item is listed in ``signoff/pending``.
        about 2.8 sigma, so the code came out 2 to 3 steps low.
      - likely miss of read SNM
      - The code step sweeps 256 one-cell copies in each direction, each with
-       its own mismatch draw in a sampled run, in one DC sweep of vwl.
+       its own mismatch draw in a sampled run. The copies run four pairs to a
+       deck, each deck with its own seed, stepped through the 32 code levels.
      - margins samples; the whole-macro trim on transistors is not yet run
        (pending)
    * - R7
@@ -107,7 +108,8 @@ says so, and the open item is listed in ``signoff/pending``.
        took gigabytes.
      - likely miss of CI time
      - Coarse tstep with tmax of 1 ns, a written initial state, only measured
-       nodes saved, a code step in seconds. The kit's binned model cards are
+       nodes saved, a short code step (still about 45 s of CPU in a sampled
+       run against 20 s, pending). The kit's binned model cards are
        also moved out of their subcircuits at run time, because ngspice
        copies them into every instance and expanded the whole macro in
        minutes and gigabytes.

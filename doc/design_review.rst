@@ -68,7 +68,8 @@ says so, and the open item is listed in ``signoff/pending``.
      - likely miss of read SNM
      - The code step sweeps 256 one-cell copies in each direction, each with
        its own mismatch draw in a sampled run. The copies run four pairs to a
-       deck, each deck with its own seed, stepped through the 32 code levels.
+       deck, each deck with its own seed, solved at each of the 32 code levels
+       from the unwritten state.
      - margins samples; the whole-macro trim on transistors is not yet run
        (pending)
    * - R7
@@ -108,7 +109,7 @@ says so, and the open item is listed in ``signoff/pending``.
        took gigabytes.
      - likely miss of CI time
      - Coarse tstep with tmax of 1 ns, a written initial state, only measured
-       nodes saved, a short code step (still about 45 s of CPU in a sampled
+       nodes saved, a short code step (still about 48 s of CPU in a sampled
        run against 20 s, pending). The kit's binned model cards are
        also moved out of their subcircuits at run time, because ngspice
        copies them into every instance and expanded the whole macro in

@@ -46,26 +46,24 @@ def word_line_levels(vwl):
 
 
 def threshold_deck(header, copies, vdd, levels):
-    """Cells written against the weak driver, one DC sweep of the word line
-    through the given levels.
+    """Cells written against the weak driver, one operating point at each level.
 
-    The sweep steps an index, and a table source turns it into the level, so
-    that each point falls on a code. The idle bitline of each copy is held at
-    vdd through 100 ohm, as its precharge leaves it. A first operating point
-    with that bitline pulled to ground and the word line at vdd presets every
-    cell to the value that the sweep writes against; the sweep starts from that
-    solution. Node sets would do the same, but make every ngspice iteration
-    many times slower."""
-    table = ", ".join(f"{k:d}, {level:.6f}" for k, level in enumerate(levels))
-    lines = ["* weak-driver write thresholds, one dc sweep of the word line", header,
+    Each cell stores the complement of the data that its driver writes, through
+    node sets, and each level is solved on its own from those node sets. A cell
+    is written at a level only where its unwritten state has gone. A DC sweep
+    would not do: ngspice solves its first point from scratch, and again every
+    point that fails to converge, so a bistable cell can land in either state
+    and stay there. The idle bitline of each copy is held at vdd through
+    100 ohm, as its precharge leaves it."""
+    lines = ["* weak-driver write thresholds, one operating point a level", header,
              ".option num_threads=1",
              f"vsupply vdd 0 {vdd:g}",
-             f"vindex index 0 {len(levels) - 1:d}",
-             f"bword vwl 0 v = pwl(v(index), {table})",
-             "vhold hold 0 0",
+             "vindex index 0 0",
+             f"vword vwl 0 {levels[0]:.6f}",
+             f"vhold hold 0 {vdd:g}",
              f"vdata1 dhigh 0 {vdd:g}",
              "vdata0 dlow 0 0",
-             "venable wen 0 0",
+             f"venable wen 0 {vdd:g}",
              f"vweak weak 0 {vdd:g}"]
     for index in range(copies):
         lines.append(f"rzero{index} hold zero_idle{index} 100")
@@ -74,15 +72,21 @@ def threshold_deck(header, copies, vdd, levels):
         lines.append(f"rone{index} hold one_idle{index} 100")
         lines.append(f"xone{index} one_idle{index} one_blb{index} vwl vdd 0 bitcell")
         lines.append(f"xdriveone{index} one_idle{index} one_blb{index} dhigh wen weak vdd 0 write_driver")
+
+    # unwritten states
+    for index in range(copies):
+        lines.append(f".nodeset v(xzero{index}.q)={vdd:g} v(xzero{index}.qb)=0 "
+                     f"v(xone{index}.q)=0 v(xone{index}.qb)={vdd:g}")
+
     saved = " ".join(f"v(xzero{i}.q) v(xone{i}.q)" for i in range(copies))
-    lines += [".control", "set num_threads=1", "set wr_singlescale",
-              "op",
-              f"alter vhold dc={vdd:g}",
-              f"alter venable dc={vdd:g}",
-              f"save {saved}",
-              f"dc vindex 0 {len(levels) - 1:d} 1",
-              f"wrdata thresholds.dat {saved}",
-              ".endc", ".end"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set appendwrite"]
+    for step, level in enumerate(levels):
+        lines += [f"alter vindex dc={step:d}",
+                  f"alter vword dc={level:.6f}",
+                  "op",
+                  f"wrdata thresholds.dat v(index) {saved}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -95,17 +99,22 @@ def level_at(levels, index):
 
 
 def crossing(sweep, node, level, falling):
-    """First sweep value at which node crosses level, by linear interpolation;
-    the first value where it starts past the level, and None where it never
-    gets there."""
-    if (node[0] <= level) if falling else (node[0] >= level):
+    """Sweep value past which node stays across level, interpolated from the
+    last point where it was short of it; the first sweep value where it never
+    was, and None where it ends short.
+
+    A solution short of the level proves the unwritten state still exists
+    there, while one across it may be the other state of a bistable cell. A
+    write only gets easier up the sweep, so the last unwritten point bounds
+    the threshold."""
+    short = [(v > level) if falling else (v < level) for v in node]
+    if not any(short):
         return sweep[0]
-    for k in range(1, len(sweep)):
-        before, after = node[k - 1] - level, node[k] - level
-        crossed = (before > 0 >= after) if falling else (before < 0 <= after)
-        if crossed:
-            return sweep[k - 1] + (sweep[k] - sweep[k - 1]) * before / (before - after)
-    return None
+    last = max(k for k, s in enumerate(short) if s)
+    if last == len(sweep) - 1:
+        return None
+    before, after = node[last] - level, node[last + 1] - level
+    return sweep[last] + (sweep[last + 1] - sweep[last]) * before / (before - after)
 
 
 def batch_seed(seed, batch):
@@ -138,14 +147,18 @@ def write_thresholds(corner, header, workdir, vdd, levels):
             deck_header = corner.header(vdd=vdd, temp=TRIM_TEMP, leaf=True, seed=batch_seed(corner.seed, batch))
         else:
             folder, deck_header = Path(workdir) / "thresholds", header
+        data = folder / "thresholds.dat"
+        data.unlink(missing_ok=True)
         run_ngspice(threshold_deck(deck_header + netlist, count, vdd, levels), folder, "code_thresholds")
-        columns = read_table(folder / "thresholds.dat", list(range(2 * count + 1)))
-        sweep = columns[0]
+
+        # the first column is the operating point's scale, then the level index
+        columns = read_table(data, list(range(2 * count + 2)))
+        sweep = columns[1]
         if [round(v) for v in sweep] != list(range(len(levels))):
-            raise SimulationError(f"{folder.name}: the sweep did not step through every level")
+            raise SimulationError(f"{folder.name}: the run did not solve every level")
         for index in range(count):
-            write0.append(level_at(levels, crossing(sweep, columns[1 + 2 * index], vdd / 2, falling=True)))
-            write1.append(level_at(levels, crossing(sweep, columns[2 + 2 * index], vdd / 2, falling=False)))
+            write0.append(level_at(levels, crossing(sweep, columns[2 + 2 * index], vdd / 2, falling=True)))
+            write1.append(level_at(levels, crossing(sweep, columns[3 + 2 * index], vdd / 2, falling=False)))
     if pairs == 1:
         write0, write1 = write0 * COPIES, write1 * COPIES
     return write0, write1

@@ -78,6 +78,11 @@ def offset_deck(header, netlist, differences, vdd):
                   f"Cblb{index} blb{index} 0 40f",
                   f"Xsa{index} bl{index} blb{index} sae dout{index} vdd 0 sense_amp",
                   f"Cout{index} dout{index} 0 5f"]
+
+    # the output latch starts from a read of 0. Left to the operating point it
+    # sits at its metastable level and its resolution kicks back into the
+    # StrongARM's outputs while they regenerate, which no read in the array sees
+    lines += [f".ic v(xsa{index}.q)=0 v(xsa{index}.qb)={vdd:g}" for index in range(len(differences))]
     lines += [".tran 25p 2.6n 0 50p"]
     lines += [f".meas tran out{index} find v(dout{index}) at=2.5n" for index in range(len(differences))]
     lines += [".end"]

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from pgmeasure.access import MEASURES, access_deck, access_figures, skew_of, storage_nodes
-from pgmeasure.offset import bisect_flips, decision_of, offset_stats
+from pgmeasure.offset import bisect_flips, decision_of, offset_deck, offset_stats
 from pgmeasure.spice import SimulationError, read_values
 
 CASES = Path(__file__).parent / "cases"
@@ -149,3 +149,10 @@ def test_deck_skews_the_blb_input_and_ages_the_far_cell():
     assert "Xcell15 bl blb wl15 vdd 0 bitcell_aged" in deck
     assert ".ic v(xcell15.left)=0 v(xcell15.right)=1.8" in deck
     assert ".ic v(xcell0.left)=1.8 v(xcell0.right)=0" in deck
+
+
+def test_offset_deck_presets_every_output_latch():
+    deck = offset_deck("* header", "* netlist", [0.01, -0.01, 0.0], 1.8)
+    for index in range(3):
+        assert f".ic v(xsa{index}.q)=0 v(xsa{index}.qb)=1.8" in deck
+    assert deck.index(".ic") < deck.index(".tran")

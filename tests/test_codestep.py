@@ -131,3 +131,22 @@ def test_threshold_decks_draw_apart():
     assert not seeds & set(range(1, 301))
     with pytest.raises(SimulationError):
         batch_seed(1, 1000)
+
+
+def test_written_solution_below_an_unwritten_one_is_not_taken():
+    # the operating point landed in the written state at the first levels, but
+    # the cell is still unwritten at index 3, so the write comes after it
+    sweep = [0, 1, 2, 3, 4, 5]
+    node = [0.01, 0.02, 1.60, 1.33, 0.04, 0.05]
+    assert crossing(sweep, node, 0.81, falling=True) == pytest.approx(3 + 0.52 / 1.29, abs=1e-6)
+    rising = [1.6, 1.6, 0.0, 0.15, 1.62, 1.62]
+    assert crossing(sweep, rising, 0.81, falling=False) == pytest.approx(3 + 0.66 / 1.47, abs=1e-6)
+
+
+def test_threshold_deck_solves_each_level_from_the_unwritten_state():
+    from pgmeasure.codestep import threshold_deck
+    deck = threshold_deck("* header", 2, 1.62, [0.9, 1.0, 1.1])
+    assert ".nodeset v(xzero1.q)=1.62 v(xzero1.qb)=0 v(xone1.q)=0 v(xone1.qb)=1.62" in deck
+    assert deck.count("\nop\n") == 3
+    assert "alter vword dc=1.100000" in deck
+    assert " dc " not in deck.split(".control")[1]

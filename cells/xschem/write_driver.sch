@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {1 um three-high stack: 20 fF bitline low in well under 1 ns} 780 -160 0 0 0.3 0.3 {}
-T {test-mode divider: selected bitline held near 0.32 V at 1.62 V, ratio set by res_high_po} 780 -130 0 0 0.3 0.3 {}
+T {test-mode divider: selected bitline held near 0.25 V at 1.62 V, ratio set by res_high_po} 780 -130 0 0 0.3 0.3 {}
 T {hvt data inverter: held off with d high in retention} -60 -100 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=bl}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=blb}
@@ -83,7 +83,7 @@ C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=RTOP W=0.35 L=43.08 model=re
 C {devices/lab_pin.sym} 1400 170 0 0 {name=l53 lab=top}
 C {devices/lab_pin.sym} 1400 230 0 0 {name=l54 lab=tail}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=RBOTTOM W=0.35 L=7.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=RBOTTOM W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 370 0 0 {name=l56 lab=tail}
 C {devices/lab_pin.sym} 1400 430 0 0 {name=l57 lab=bottom}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l58 lab=vss}

@@ -6,11 +6,11 @@
 |---|---|---|
 | bitcell | bl blb wl vdd vss | PDL, PDR, PGL, PGR nfet_01v8 W 0.42 L 0.15; PUL, PUR pfet_01v8_hvt W 0.42 L 0.8 |
 | precharge | bl blb pre_n vdd | PPRE_BL, PPRE_BLB pfet_01v8 W 0.84; PEQUALIZE W 0.42 |
-| write_driver | bl blb d wen weak vdd vss | data devices NDATA_BL, NDATA_BLB into a shared tail; strong tail NENABLE, NSTRONG (W 1); test-mode divider PLEVEL, RTOP 43.08 um and RBOTTOM 7.54 um of res_high_po W 0.35, NWEAK_ENABLE, NWEAK; inverters for d and weak and a NAND of wen and weak |
+| write_driver | bl blb d wen weak vdd vss | data devices NDATA_BL, NDATA_BLB into a shared tail; strong tail NENABLE, NSTRONG (W 1); test-mode divider PLEVEL, RTOP 43.08 um and RBOTTOM 4.8 um of res_high_po W 0.35, NWEAK_ENABLE, NWEAK; inverters for d and weak and a NAND of wen and weak |
 
 The read margin comes from the word-line underdrive, so the pull-downs are no wider than the access devices. The write trip of this cell is set by the access device against the pull-up that holds the high node, so the pull-ups are long high-vt devices.
 
-In a normal write the data device pulls the selected bitline through the three-high strong stack to ground. In test mode (wen and weak high) the strong stack is off and a res_high_po divider from vdd to ground holds the tail, and with it the selected bitline, near 0.32 V at 1.62 V. A weak write therefore passes only a cell that flips with its bitline at that level. The ratio is set by two resistors, so it moves little across process (0.31 to 0.33 V at the trip over the five processes). The divider draws about 35 uA per column in test mode and nothing otherwise.
+In a normal write the data device pulls the selected bitline through the three-high strong stack to ground. In test mode (wen and weak high) the strong stack is off and a res_high_po divider from vdd to ground holds the tail, and with it the selected bitline, near 0.25 V at 1.62 V. A weak write therefore passes only a cell that flips with its bitline at that level. The ratio is set by two resistors, so it moves little across process (0.24 to 0.26 V at the trip over the five processes). The divider draws about 35 uA per column in test mode and nothing otherwise.
 
 The precharge restores a bitline of 16 cells plus a 20 fF wire estimate from 0 V to 99% in 0.71 ns at ss, 1.62 V, 0 C.
 
@@ -45,13 +45,13 @@ Lowest word-line level at which the test-mode driver writes a fresh nominal cell
 
 | process | write of 0 (V) | write of 1 (V) | bitline before the flip (V) |
 |---|---|---|---|
-| tt | 1.177 | 1.177 | 0.323 |
-| ss | 1.236 | 1.236 | 0.319 |
-| ff | 1.124 | 1.124 | 0.327 |
-| sf | 1.040 | 1.040 | 0.311 |
-| fs | 1.314 | 1.314 | 0.334 |
+| tt | 1.101 | 1.101 | 0.251 |
+| ss | 1.161 | 1.161 | 0.249 |
+| ff | 1.045 | 1.045 | 0.252 |
+| sf | 0.963 | 0.963 | 0.240 |
+| fs | 1.239 | 1.239 | 0.263 |
 
-The tt row is from the sweep mode of the bench. The other rows are from a scratch deck with the same cell and driver sizes. Every threshold lies between code 0 and code 31 (underdrive 0.31 to 0.58 V), which leaves room for the guard band at fs.
+Each row is `pgmeasure.margins.weak_threshold` run by hand in the folders of `signoff sim signoff/passive_guard.toml margins --corner tt,fs,ss,sf,ff --samples 2`, with the header set to 1.62 V and 25 C. Every threshold of a nominal cell lies between code 3 and code 20. A sampled run needs more, because the trim serves the weakest of 256 cells: at fs, 2 samples needed codes 28 and 30, so the guard band passes 31 (see the design failures).
 
 ## Design failures
 
@@ -59,6 +59,7 @@ The tt row is from the sweep mode of the bench. The other rows are from a scratc
 |---|---|---|
 | At fs the weak threshold was 1.464 V, above the 1.42 V of code 31 at 1.62 V, so the trim would find no code (writability 273 mV at underdrive 0.2 V). | Pull-ups of L 0.15 held the high node too hard against the access device. | Pull-ups lengthened to L 0.8: writability 433 mV at underdrive 0.2 V at fs, threshold 1.314 V. The worst SNM (sf, 1.98 V, 0 C, aged, underdrive 0.2 V) fell from 261 to 214 mV. |
 | After that change the weak driver held the bitline at 0.2 V, which would trim the cell to a writability near 200 mV. | The weaker cell draws less current from the divider. | RBOTTOM raised from 3 to 7 kohm, level 0.32 V. |
+| At fs, in a sampled run, the weakest of 256 cells needed code 30 and two cells were not written at 31, so the trim raised trim_fail. | A weak level of 0.32 V, and a spread of the weakest of 256 cells of 8 to 10 codes above the nominal cell. | RBOTTOM cut from 7.54 to 4.8 um, level 0.25 V: nominal codes fell by 4, and the nominal writability at ss is 310 mV at code 20. Two fs samples still need codes 28 and 30, so the guard band saturates and trim_fail rises. A lower level would take the weakest cell at ss below the row, so this stays open (listed in `signoff/pending`). |
 | The write sweep checker rejected runs with a bitline that rose. | The flip kicked the bitline through the 100 ohm source with no capacitance on it. | 20 fF wire estimate on each bitline, gear integration, and monotonicity required only up to the flip. |
 
 ## Signoff run

@@ -6,9 +6,9 @@ These are the failures met while putting the macro together and making its bench
 
 **Whole-macro decks took minutes to load.** A deck of 1,500 kit MOSFETs took 40 s and 1.6 GB before the first timepoint, and the whole macro several minutes and gigabytes. Each sky130 MOSFET is a subcircuit that holds its binned model cards, and ngspice copies every card into every instance and finds models by a linear search. The fix is `pgmeasure/kit.py`, which moves the cards out to global scope at run time, one set for each value of the only instance parameter that they read (swx_nrds). Mismatch stays on the instance line, so each device still gets its own draw. `tests/test_kit.py` compares drain currents against the kit's own subcircuits and checks the spread of 40 mismatched twins.
 
-**Node sets slowed the code step's sweep.** Presetting 512 cells with `.nodeset` made every ngspice iteration of the sweep about 9 s. The cells are now preset by a first operating point with the idle bitline pulled to ground and the word line at vdd, and the sweep starts from that solution.
+**Node sets slowed the code step's sweep.** Presetting 512 cells with `.nodeset` in one DC sweep made every ngspice iteration of the sweep about 9 s. The cells were then preset by a first operating point with the idle bitline pulled to ground, and the sweep started from that solution (but see below).
 
-**One deck of 256 pairs took minutes.** The weak-write threshold sweep of 256 cell pairs ran more than 3.5 CPU-minutes a sample. Every cell that flips at a sweep point sends ngspice into gmin stepping over the whole circuit, so the cost grows with the square of the copies (8 pairs took 2.3 s, 32 pairs 167 s). The copies now run four pairs to a deck. The sweep also steps through the 32 code levels and one below, instead of every 5 mV, since a cell written between two codes passes from the upper one. A sample's code step fell to 45 s of CPU, which is still above the 20 s budget (listed in `signoff/pending`).
+**One deck of 256 pairs took minutes.** The weak-write threshold sweep of 256 cell pairs ran more than 3.5 CPU-minutes a sample. Every cell that flips at a sweep point sends ngspice into gmin stepping over the whole circuit, so the cost grows with the square of the copies (8 pairs took 2.3 s, 32 pairs 167 s). The copies now run four pairs to a deck. The sweep also steps through the 32 code levels and one below, instead of every 5 mV, since a cell written between two codes passes from the upper one. A sample's code step fell to about 45 s of CPU, which is still above the 20 s budget (listed in `signoff/pending`).
 
 **All threshold decks drew the same cells.** Split into decks, every deck took the sample's seed, so 128 decks of two pairs held only two distinct pairs, and the code came out 14 where 256 distinct pairs give 27 (tt, sample 1 of the margins bench, run by hand). Each deck now takes a seed of its own, derived from the sample's seed and the deck's number, and `tests/test_codestep.py` checks that no two of them meet.
 
@@ -19,3 +19,10 @@ These are the failures met while putting the macro together and making its bench
 **Figures were not read.** The first benches printed `bench.name = value`, and signoff reads `name = value` under the bench's own name. `pgmeasure.spice.emit` prints the bare name.
 
 **A missing kit made tests skip.** Two kit tests and the code-step aging test were marked to skip without the kit or the netlisted cells, so a broken build would have passed. They now fail, and `make test` builds the cells first.
+
+**The code came out 4 at fs.** The full run of `signoff run signoff/passive_guard.toml` gave code 4 at fs, and writability 45.9 mV there. ngspice solves the first point of a DC sweep from scratch, not from the operating point before it, and again every point that fails to converge. At fs the nominal cell landed in its written state at the first level, stayed there by continuation, and so counted as written at every code, where its real threshold lies at code 25. The threshold decks now solve one operating point at each level, each from node sets on the unwritten state (cheap at four pairs a deck), and the threshold is taken after the last level at which the unwritten state is still found, since a write only gets easier up the levels. The nominal codes then came out tt 20, ss 24, ff 17, sf 12 and fs 29 (`signoff sim signoff/passive_guard.toml access --corner tt,ss,ff,sf,fs`), and a sample's code step takes about 48 s of CPU.
+
+**The offset run read against the input.** After the output latch of the sense amplifier took hvt pull-ups, the offset run at tt stopped with a copy that read 0 at +60 mV. The operating point leaves the output latch at its metastable level, because both its set and reset inputs are high before sae. It then resolves while the StrongARM regenerates and kicks back into its outputs, which no read in the array sees. Each copy's output latch now starts from a read of 0. The offset then came out 4.7 mV sigma and 14.4 mV mean at tt; the mean is the kickback of a latch that flips from 0 to 1, and the access bench skews the latch by the mean plus 6 sigma.
+
+**Standby at ff was over the row.** Attempt 1 at row 5 of the specification (standby at most 1000 nA at ff, 1.98 V, 70 C): the whole-macro run gave 1595 nA. An off pfet_01v8 of W 0.84 leaks 20.8 nA at ff and 70 C, and each sense amplifier held four of them off in its output latch, about 42 nA a column with sae low. The output-latch pull-ups, the output inverter and the write driver's data inverter became pfet_01v8_hvt (a lone amplifier then leaks 0.26 nA). The full run `signoff run signoff/passive_guard.toml` then gave 56.2 nA at ff, which meets the row and the 500 nA stretch row.
+

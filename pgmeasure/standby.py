@@ -8,9 +8,12 @@ from .spice import Corner, SimulationError, emit, read_values, run_ngspice
 BENCH = "standby"
 LOAD_CYCLE = 1
 SETTLE_CYCLES = 40
-RETENTION_S = 4e-6
+# the regulator's shut-down tail (the reservoir falling through the pull-down)
+# lasts about 6 us, so the last 2 of 10 us give the settled retention current
+RETENTION_S = 10e-6
 MEASURE_S = 2e-6
-WAKE_S = 3e-6
+# the datasheet's wait after ret falls
+WAKE_S = 6e-6
 
 
 def deck(corner, code):
@@ -30,6 +33,8 @@ def deck(corner, code):
     stimulus, end, samples = macro.stimulus(accesses, vdd, idle_before=first, clock_cycles=clocked)
     lines = [f"* {BENCH}: passive_guard in retention, code {code}",
              corner.header(), corner.netlist(), macro.top_includes(), ".option num_threads=1",
+             # klu: 3 times faster than the default solver here, same figures (tt)
+             ".option klu",
              f"vsupply vdd 0 {vdd:g}", macro.top_instance()]
     lines += stimulus
     lines += macro.top_controls(code, vdd, corner.params["vref"], LOAD_CYCLE,
@@ -39,7 +44,7 @@ def deck(corner, code):
     lines += [".control", "set num_threads=1",
               "save " + " ".join(f"v(q{b})" for b in range(16)) + " i(vsupply) v(xtop.vwl) "
               + " ".join(f"v(code_out{b})" for b in range(5)),
-              f"tran 1n {end:.12g} 0 2n"]
+              f"tran 1n {end:.12g} 0 10n"]
     lines += measures
     lines += [f"meas tran supply avg i(vsupply) from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}",
               f"meas tran vwl_retention max v(xtop.vwl) from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}",

@@ -59,9 +59,19 @@ Each row is `pgmeasure.margins.weak_threshold` run by hand in the folders of `si
 |---|---|---|
 | At fs the weak threshold was 1.464 V, above the 1.42 V of code 31 at 1.62 V, so the trim would find no code (writability 273 mV at underdrive 0.2 V). | Pull-ups of L 0.15 held the high node too hard against the access device. | Pull-ups lengthened to L 0.8: writability 433 mV at underdrive 0.2 V at fs, threshold 1.314 V. The worst SNM (sf, 1.98 V, 0 C, aged, underdrive 0.2 V) fell from 261 to 214 mV. |
 | After that change the weak driver held the bitline at 0.2 V, which would trim the cell to a writability near 200 mV. | The weaker cell draws less current from the divider. | RBOTTOM raised from 3 to 7 kohm, level 0.32 V. |
-| At fs, in a sampled run, the weakest of 256 cells needed code 30 and two cells were not written at 31, so the trim raised trim_fail. | A weak level of 0.32 V, and a spread of the weakest of 256 cells of 8 to 10 codes above the nominal cell. | RBOTTOM cut from 7.54 to 4.8 um, level 0.25 V: nominal codes fell by 4, and the nominal writability at ss is 310 mV at code 20. Two fs samples still need codes 28 and 30, so the guard band saturates and trim_fail rises. A lower level would take the weakest cell at ss below the row, so this stays open (listed in `signoff/pending`). |
+| At fs, in a sampled run, the weakest of 256 cells needed code 30 and two cells were not written at 31, so the trim raised trim_fail. | A weak level of 0.32 V, and a spread of the weakest of 256 cells of 8 to 10 codes above the nominal cell. | RBOTTOM cut from 7.54 to 4.8 um, level 0.25 V: nominal codes fell by 4, and the nominal writability at ss is 310 mV at code 20. In the full run 19 of 20 fs samples still need code 28 or more, so the guard band saturates and trim_fail rises. A lower level would take the weakest cell at ss toward the row. The next step is a ladder with fewer fixed units, which moves code 31 toward a smaller underdrive if the pass device keeps its loop gain there, and this stays open (listed in `signoff/pending`). |
 | The write sweep checker rejected runs with a bitline that rose. | The flip kicked the bitline through the 100 ohm source with no capacitance on it. | 20 fF wire estimate on each bitline, gear integration, and monotonicity required only up to the flip. |
 
 ## Signoff run
 
-`signoff sim signoff/passive_guard.toml margins --corner tt` printed code 21, vwl 1.437 V, read SNM 352.9 mV (lobe q0 352.9, lobe q1 414.5), writability 523.2 mV (write of 0 523.2, write of 1 550.1). No sampled run and no other corner was run.
+From the full run of `signoff run signoff/passive_guard.toml` on 2026-12-25, schematic, aged cell at each corner's supply and temperature. The nominal columns are the run without mismatch, the sampled columns the 20-sample run, each sample with its own code step.
+
+| corner | nominal code | nominal SNM (mV) | nominal writability (mV) | sampled codes | SNM mean (mV) | SNM sigma (mV) | lowest sampled writability (mV) | samples with trim_fail |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 16 | 382.8 | 451.3 | 23 to 28 | 321.9 | 29.0 | 492.7 | 0 |
+| ss, 1.62 V, 0 C | 20 | 393.1 | 309.7 | 27 to 31 | 328.4 | 28.2 | 352.0 | 1 |
+| ff, 1.98 V, 70 C | 12 | 323.2 | 597.8 | 19 to 24 | 260.3 | 28.4 | 644.8 | 0 |
+| sf, 1.98 V, 0 C | 7 | 347.1 | 549.9 | 14 to 20 | 291.7 | 27.9 | 591.2 | 0 |
+| fs, 1.62 V, 70 C | 24 | 400.1 | 334.6 | 31 | 347.6 | 25.6 | 344.4 | 19 |
+
+The goal of row 3, the worst mean less four times the worst sigma, is 260.3 - 4 x 29.0 = 144.2 mV against 60 mV. At fs the guard band passes 31 in 19 of 20 samples, so trim_fail rises there and the code stays at 31, where both margins still meet their rows.

@@ -26,3 +26,7 @@ These are the failures met while putting the macro together and making its bench
 
 **Standby at ff was over the row.** Attempt 1 at row 5 of the specification (standby at most 1000 nA at ff, 1.98 V, 70 C): the whole-macro run gave 1595 nA. An off pfet_01v8 of W 0.84 leaks 20.8 nA at ff and 70 C, and each sense amplifier held four of them off in its output latch, about 42 nA a column with sae low. The output-latch pull-ups, the output inverter and the write driver's data inverter became pfet_01v8_hvt (a lone amplifier then leaks 0.26 nA). The full run `signoff run signoff/passive_guard.toml` then gave 56.2 nA at ff, which meets the row and the 500 nA stretch row.
 
+
+**Power and standby ran out of time.** In the full run of `signoff run signoff/passive_guard.toml` the power bench did not finish in its 30 minutes, and standby at tt did not finish in the run table. passive_guard holds the trim's 404 sc_hd cells beside the core, and ngspice's default sparse solver took 1,554 s of CPU for the power deck at tt (run by hand on the deck that signoff wrote). With `.option klu` the same deck took 525 s and gave the same supply current to seven digits (73.18 uA). Removing tmax changed neither figure nor time. The function deck fell from 374 s to 256 s with klu, with the same sampled outputs but one last digit of one sample time. klu is now set in the function, standby and power decks.
+
+**Standby measured the regulator's shut-down tail.** The standby bench averaged the supply over the last 2 us of 4 us in retention, and gave 56.7 nA at tt and 56.0 nA at ff, nearly equal where leakage should grow several times. A copy of the deck with each block on its own supply branch and ret held for 10 us (run by hand at tt and ff) showed the regulator drawing 4.3 uA in the first microsecond of retention, 17 nA (tt) in the fourth and 0.1 to 1.7 nA after the seventh, while the reservoir falls through the small output pull-down. Settled, the macro drew 8.5 nA at tt (trim 3.7 nA, array 2.8 nA) and 35 nA at ff (trim 18.5 nA, array 6.4 nA, write drivers and io most of the rest). The bench now holds retention for 10 us and averages the last 2 us, and waits the datasheet's 6 us after ret falls before reading back. `signoff sim signoff/passive_guard.toml standby --corner tt` and `--corner ff` then gave 8.46 nA and 34.9 nA with no read errors.

@@ -26,17 +26,18 @@ The bench first measures the offset of sense_amp in a fixed-seed mismatch run (s
 |---|---|---|
 | delay cells fail the model check at ss | dlygate4sd3_1 holds a long pfet_01v8_hvt whose ss bin has negative Dsub and Pclm | the chains use clkdlybuf4s50_1 |
 | offset sigma 47 mV at tt | minimum-length latch and reset devices, and an input pair with a large overdrive at a common mode near vdd, so the latch's own mismatch is referred to the input with little gain | input pair 4/1, latch pairs 2/0.5, reset devices 1/0.5, tail 1/0.5; sigma 10.4 mV at tt |
-| read at ss does not develop with 0.67 V underdrive | at ss, 1.62 V, 0 C a word line at 0.95 V barely turns on the access device of the aged cell | open; depends on the code that the trim selects |
+| read at ss does not develop with 0.67 V underdrive | at ss, 1.62 V, 0 C a word line at 0.95 V barely turns on the access device of the aged cell | the trim selects code 20 at ss (underdrive 0.38 V), where the read takes 6.07 ns |
 
 ## Results
 
-These runs used an explicit word-line level in place of the code step, which was not yet available, and stand-in bitcell, precharge and write_driver netlists of the expected ports and device names. They are schematic figures. The offset is the same run for both ss rows.
+Schematic, at the code that the code step selects, from `signoff sim signoff/passive_guard.toml access --corner tt` and `--corner ss,ff,sf,fs`. The offset comes from the same fixed-seed run (seed 7, 24 copies) at each corner, with each output latch starting from a read of 0. The ss row matches the full run of `signoff run signoff/passive_guard.toml`.
 
-| corner | vdd - vwl (V) | offset sigma (mV) | offset mean (mV) | bitline difference at sae (mV) | clock to wl (ns) | clock to sae (ns) | clock to dout (ns) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 0.30 | 10.4 | -1.7 | 1804 | 1.33 | 3.23 | 3.92 |
-| ss, 1.62 V, 0 C | 0.30 | 13.4 | 5.6 | 1640 | 2.30 | 4.93 | 5.98 |
-| ss, 1.62 V, 0 C | 0.45 | 13.4 | 5.6 | 152 | 3.52 | 4.93 | 6.04 |
-| ss, 1.62 V, 0 C | 0.67 | not formed | not formed | -0.6 | not formed | 4.93 | no read |
+| corner | code | vwl (V) | offset sigma (mV) | offset mean (mV) | bitline difference at sae (mV) | clock to wl (ns) | clock to sae (ns) | clock to dout (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 16 | 1.361 | 4.68 | 14.4 | 1792 | 1.41 | 3.23 | 4.00 |
+| ss, 1.62 V, 0 C | 20 | 1.239 | 4.43 | 18.5 | 1444 | 2.65 | 4.93 | 6.07 |
+| ff, 1.98 V, 70 C | 12 | 1.481 | 4.76 | 16.5 | 1915 | 1.02 | 2.48 | 3.10 |
+| sf, 1.98 V, 0 C | 7 | 1.397 | 5.17 | 17.4 | 1891 | 1.39 | 2.80 | 3.38 |
+| fs, 1.62 V, 70 C | 24 | 1.301 | 4.42 | 20.6 | 1614 | 1.63 | 3.81 | 4.89 |
 
-The sense-enable chain starts from wl_en and does not follow the word line's slower rise on a low vwl, so the margin shrinks quickly with deeper underdrive at ss. The limit of 8 ns at ss is met down to 0.45 V of underdrive.
+The bitline difference at sae is more than 300 sigma of the offset at every corner, so the sense-enable chain is far longer than the offset needs. It is not shortened yet, because read access meets its row with 1.9 ns to spare at ss.

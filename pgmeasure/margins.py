@@ -279,19 +279,19 @@ def main(argv):
         print_sweep(*sweep(corner))
         return
 
-    from .codestep import find_code
+    from .codestep import find_code, report
     from .regulator import loaded_vwl
 
-    code = int(find_code(corner).code)
+    step = find_code(corner)
+    code = int(step.code)
     vwl = loaded_vwl(corner, [code], vdd=corner.vdd, temp=corner.temp,
                      workdir=corner.workdir / "regulator", name="vwl")[code]
 
     cells = probe_cell(corner.netlist(), corner.params["dvt_pd_aged"], corner.params["dvt_pu_aged"])
     result = measure(corner.header(leaf=True), cells, corner.vdd, vwl, corner.workdir, "margins")
 
-    emit("margins", "code", code)
+    report("margins", step)
     emit("margins", "vwl_v", vwl)
-    emit("margins", "trim_vdd_v", TRIM_VDD)
     emit("margins", "read_snm_mv", result["read_snm"] * 1e3)
     emit("margins", "lobe_q0_mv", result["lobe_q0"] * 1e3)
     emit("margins", "lobe_q1_mv", result["lobe_q1"] * 1e3)

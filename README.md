@@ -1,0 +1,80 @@
+# passive-guard
+
+passive-guard is a 256-bit retention SRAM hard macro on SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C) for the always-on domain of a wearable. It keeps calibration words for years, so its 16 by 16 array of 6T cells is sized for the worst ten-year asymmetric bias-temperature shift (pull-down threshold +52 mV, pull-up threshold magnitude +100 mV), not for time-zero mismatch alone. A regulator holds the word lines a trimmed underdrive below vdd, which buys the read margin, and a production trim in SystemVerilog picks the deepest underdrive at which every cell still writes through a weakened driver, plus a guard band for the aging. The datasheet is `doc/datasheet.md`.
+
+```
+                 vref          code[4:0]             ret
+                   |              |                   |
+        +----------v--------------v-------------------v---+
+        | wl_regulator   vwl = vdd - vref R(code) / Rref   |
+        +-------------------------+-----------------------+
+                                  | vwl
+ clk, cen, we, a[3:0] -> io flops -> decoder (sc_hd) -> wl_drivers (sc_hd on vwl) -> wl[15:0]
+ clk -> timing: pre_n, wl_en, sae                                     |
+                    +-------------------------------------------------v--+
+        pre_n ----> | precharge x16                                      |
+                    | bitcell array 16 x 16 (pfet_01v8_hvt pull-ups)     |
+ d[15:0] -> flops ->| write_driver x16 (weak test-mode path)             |
+        sae ------> | sense_amp x16 (StrongARM) -> q[15:0]               |
+                    +----------------------------------------------------+
+ trim (sc_hd): rst_n, trim_start, code_in, code_load -> code[4:0], test_weak, code_out, trim_done, trim_fail
+```
+
+The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are xschem schematics in `cells/xschem`, netlisted at build time. The wl_regulator schematic is typed out by `wl_regulator_sch.py` beside it, and the others are hand-written. The levels above them are SPICE in `cells/spice`: decoder, wl_drivers, timing, io, passive_guard_core, and passive_guard, which adds the trim's sc_hd netlist, are hand-written, and column and array are typed out by `regular.py` beside them. The trim is `rtl/trim.sv`, synthesised with Yosys to sky130_fd_sc_hd and written out as SPICE by `synth/netlist_to_spice.py`. The benches and their measurements are the Python package `pgmeasure`. Design notes, with the failures met and their fixes, are in `doc/notes`, and the design review's table is `doc/design_review.rst`.
+
+## Results
+
+All figures are from the schematic with estimated wire loads, from the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit ec7bd3b. The limits are the specification's. Rows not met or not built are listed in `signoff/pending`.
+
+| row | limit | figure | corner |
+|---|---|---|---|
+| function_typical | 0 bit errors | 0 of 288 bits | tt |
+| function | 0 bit errors | 0 of 288 bits at each corner | tt, ss, ff, sf, fs |
+| read_access | at most 8 ns | 6.07 ns, schematic column (not extracted) | ss |
+| read_snm_mean | at least 60 mV | 260.3 mV, the lowest mean of 20 samples | ff |
+| read_snm_sigma | at most 232.5 mV | 29.0 mV, the highest | tt |
+| mean minus 4 sigma (goal) | at least 60 mV | 144.2 mV | worst mean and worst sigma |
+| writability | at least 250 mV | 309.7 mV, the lowest | ss |
+| standby | at most 1000 nA | 34.9 nA, settled after 8 us in retention | ff |
+| standby_stretch | at most 500 nA | 34.9 nA | ff |
+| active_current | at most 100 uA | 73.2 uA at code 16 | tt |
+| regulator_phase_margin | at least 45 deg | 58.2 deg, the lowest | ff |
+| regulator_startup | at most 10 us | 5.26 us, the slowest | ss |
+| logic_bench | 0 failed checks | 0 | none |
+| logic_reset | 0 unknown outputs | 0 | none |
+| model_agreement | at most 15 % | not built | |
+| read_pfail_stretch | at most 1e-6 per cell | not built | |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, and no negative slack | not built | |
+
+## Tools
+
+The project needs ngspice, xschem, Yosys, Icarus Verilog, GNU make, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. signoff runs every bench at the corners of the locked limits and holds each figure to its limit. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+
+Build the cells and the trim, then run the function bench at tt:
+
+    make function-tt
+
+Run the tests:
+
+    make test
+
+`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what `.ci/run` does after the tests.
+
+## How the code is found
+
+A trim of the whole macro on transistors is too long for CI, so every bench that needs a code starts with its own code step (`pgmeasure.codestep`). At the corner's process, 1.62 V, 25 C and no aging, the regulator gives vwl for every code under 20 MHz word-line pulses, and 256 one-cell copies give the weak-write threshold in each direction, each copy with its own mismatch draw in a sampled run. Icarus then runs `rtl/trim.sv` against `model/array_write_model.sv`, a stateful model of the array built from those figures, and prints the code. The measuring decks then apply the corner's supply, temperature and aged shifts.
+
+## Run table
+
+CPU time and peak memory of each bench at tt, one core each (`/usr/bin/time -v signoff sim signoff/passive_guard.toml BENCH --corner tt -j 1`, 2026-12-25, at commit ec7bd3b). Peak memory is that of the largest single process.
+
+| bench | rows | CPU time (s) | peak memory (MB) |
+|---|---|---|---|
+| function | function_typical, function | 256.8 | 137 |
+| access | read_access | 36.6 | 103 |
+| margins (20 samples) | read_snm_mean, read_snm_sigma, writability | 1579.9 | 103 |
+| standby | standby, standby_stretch | 520.4 | 216 |
+| power | active_current | 759.8 | 217 |
+| loop | regulator_phase_margin | 5.5 | 103 |
+| startup | regulator_startup | 10.7 | 103 |
+| logic | logic_bench, logic_reset | 2.2 | 102 |

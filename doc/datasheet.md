@@ -1,0 +1,73 @@
+# passive-guard datasheet
+
+passive-guard is a 256-bit SRAM hard macro for the always-on domain of a wearable, on SKY130 at 1.8 V. It holds 16 words of 16 bits and keeps them through years of static stress. The 6T cell has long pfet_01v8_hvt pull-ups, and its read margin comes from a regulated word-line underdrive. A production trim sets the underdrive of each die as deep as the cells still allow a write, plus a guard band for ten years of bias-temperature shift. In retention the regulator, precharge, sense amplifiers and write drivers are off and the macro draws tens of nanoamps.
+
+Every figure below comes from the schematic with estimated wire loads. The array is not drawn yet, and no figure comes from an extracted layout or from the model.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| clk | in | clock, 20 MHz; an access starts at the rising edge |
+| cen | in | access enable, sampled at the rising edge of clk |
+| we | in | high for a write, low for a read |
+| a[3:0] | in | row address |
+| d[15:0] | in | write data |
+| q[15:0] | out | read data, valid after the sense amplifiers fire and held until the next read |
+| ret | in | retention: regulator off, word lines low, no access |
+| rst_n | in | asynchronous reset of the trim: test mode off, flags low, code 31 |
+| code_in[4:0], code_load | in | a stored code, taken at the rising edge of clk while code_load is high |
+| trim_start | in | starts the production trim, sampled at the rising edge of clk |
+| code_out[4:0] | out | the code in use |
+| trim_done | out | the trim has finished |
+| trim_fail | out | no code passed, or the guard band would pass code 31 |
+| vref | in | 1.2 V reference |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Operation
+
+An access uses the high phase of clk. At the rising edge the input flops take cen, we, a and d, precharge is released and the selected word line rises to vwl. In a read the sense amplifiers fire after a delay chain and q takes the row. In a write the write drivers pull one bitline of each column low. At the falling edge the word line falls and the bitlines are precharged again. Each access is one whole row, so there is no column select or byte mask.
+
+The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.21 V) and code 0 the deepest (about 0.69 V), in steps of about 15 mV. The underdrive moves by at most 5 mV from 1.62 to 1.98 V, so the code found at 1.62 V serves the whole supply range.
+
+After rst_n the code is 31. The system restores the stored code through code_in and code_load, and must not access the macro for 3.2 us (64 cycles at 20 MHz) after rst_n rises or after code_load, so that vwl can settle on the new code. The slowest simulated full-range code step is 1.95 us (code 31 to 0 at ss).
+
+## Retention
+
+While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.3 us at ss).
+
+## Production trim
+
+The trim runs once at production test, at 1.62 V and 25 C, with trim_start. It takes 2,184 cycles (109 us at 20 MHz). It searches the 32 codes in five probes and then tests code 31. Before each probe it waits 64 cycles for vwl to settle after every code change. For each polarity of the checkerboard it presets the complement with the normal write driver at code 31, writes the pattern through the weak test-mode driver at the candidate code, and reads it back. The weak driver holds the written bitline near 0.25 V, so a code passes only where every cell flips with its bitline at that level. The lowest passing code plus a guard band of 4 codes is the result, shown on code_out and kept until rst_n or code_load. trim_fail rises if no code passes or the guard band would pass 31, and the code then stays at 31. The array's contents are lost by the trim. Outside the trim the trim logic's clock is gated off.
+
+## Characteristics
+
+The limits are the specification's. Codes are those that the trim selects at each corner, found in simulation as described in the README.
+
+| parameter | condition | value | limit | run |
+|---|---|---|---|---|
+| bit errors, checkerboard and inverse | 20 MHz, each corner at its code | 0 of 288 | 0 | A |
+| selected code (nominal cells) | tt, ss, ff, sf, fs | 16, 20, 12, 7, 24 | | A |
+| selected code (20 mismatch samples) | tt / ss / ff / sf / fs | 23-28 / 27-31 / 19-24 / 14-20 / 31 | | A |
+| vwl droop in a read or write | 20 MHz, worst corner | 7.0 mV (ff) | | A |
+| clock to q, far row, latch skewed by its offset mean plus 6 sigma | ss, 1.62 V, 0 C | 6.07 ns | at most 8 ns | A |
+| sense amplifier offset | ss, 24 copies, seed 7 | sigma 4.4 mV, mean 18.5 mV | | A |
+| aged read SNM, lowest mean of 20 samples | ff, 1.98 V, 70 C | 260.3 mV | at least 60 mV | A |
+| aged read SNM, highest sigma of 20 samples | tt | 29.0 mV | at most 232.5 mV | A |
+| aged read SNM, lowest mean minus 4 highest sigma | all corners | 144.2 mV | at least 60 mV (goal) | A |
+| aged writability, lowest | ss, 1.62 V, 0 C | 309.7 mV | at least 250 mV | A |
+| retention current, settled | ff, 1.98 V, 70 C | 34.9 nA | at most 1000 nA (500 nA stretch) | A |
+| retention current, settled | tt, 1.8 V, 25 C | 8.5 nA | | B |
+| active current, alternating write and read | tt, 20 MHz, code 16 | 73.2 uA | at most 100 uA | A |
+| regulator idle current | tt / ss / ff | 18.4 / 15.9 / 21.7 uA | | A |
+| regulator phase margin, lowest of main and servo loops | ff | 58.2 deg | at least 45 deg | A |
+| regulator start-up, ret falls to vwl within 1% | ss | 5.26 us | at most 10 us | A |
+| code step 31 to 0 / 0 to 31, within 1% | ss | 1.95 / 1.18 us | | A |
+| underdrive at codes 0, 15, 31 | tt, 1.62 V, 20 MHz pulses | 688.6, 461.2, 209.8 mV | | C |
+| underdrive change, 1.62 to 1.98 V | tt, codes 0, 15, 31 | at most 5 mV | | C |
+
+Runs: A, `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit ec7bd3b; B, `signoff sim signoff/passive_guard.toml standby --corner tt` at the same commit; C, `benches/vwl_vs_vdd.py` on the folder of `signoff sim signoff/passive_guard.toml loop --corner tt` (design notes, regulator).
+
+## Known limitations
+
+At fs, in a sampled run, the weakest of 256 cells can need code 28 or more, so the guard band passes 31 and trim_fail rises. The items still open are listed in `signoff/pending`.

@@ -109,8 +109,9 @@ says so, and the open item is listed in ``signoff/pending``.
        took gigabytes.
      - likely miss of CI time
      - Coarse tstep with tmax of 1 ns, a written initial state, only measured
-       nodes saved, a short code step (still about 48 s of CPU in a sampled
-       run against 20 s, pending). The kit's binned model cards are
+       nodes saved, the KLU solver in the whole-macro decks, a short code
+       step (still 58 to 80 s of CPU in a sampled run against 20 s,
+       pending). The kit's binned model cards are
        also moved out of their subcircuits at run time, because ngspice
        copies them into every instance and expanded the whole macro in
        minutes and gigabytes.

@@ -1,6 +1,6 @@
 # passive-guard datasheet
 
-passive-guard is a 256-bit SRAM hard macro for the always-on domain of a wearable, on SKY130 at 1.8 V. It holds 16 words of 16 bits and keeps them through years of static stress. The 6T cell has long pfet_01v8_hvt pull-ups, and its read margin comes from a regulated word-line underdrive. A production trim sets the underdrive of each die as deep as the cells still allow a write, plus a guard band for ten years of bias-temperature shift. In retention the regulator, precharge, sense amplifiers and write drivers are off and the macro draws tens of nanoamps.
+passive-guard is a 256-bit SRAM hard macro for the always-on domain of a wearable, on SKY130 at 1.8 V. It holds 16 words of 16 bits and keeps them through years of static stress. The 6T cell has long pfet_01v8_hvt pull-ups, and its read margin comes from a regulated word-line underdrive. A production trim sets the underdrive of each die as deep as the cells still allow a write, plus a guard band for ten years of bias-temperature shift. In retention the regulator, precharge, sense amplifiers and write drivers are off and the macro draws 8.5 nA at tt and 34.9 nA at ff (runs B and A, listed under Characteristics).
 
 Every figure below comes from the schematic with estimated wire loads. The array is not drawn yet, and no figure comes from an extracted layout or from the model.
 
@@ -28,17 +28,17 @@ Every figure below comes from the schematic with estimated wire loads. The array
 
 An access uses the high phase of clk. At the rising edge the input flops take cen, we, a and d, precharge is released and the selected word line rises to vwl. In a read the sense amplifiers fire after a delay chain and q takes the row. In a write the write drivers pull one bitline of each column low. At the falling edge the word line falls and the bitlines are precharged again. Each access is one whole row, so there is no column select or byte mask.
 
-The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.21 V) and code 0 the deepest (about 0.69 V), in steps of about 15 mV. The underdrive moves by at most 5 mV from 1.62 to 1.98 V, so the code found at 1.62 V serves the whole supply range.
+The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.21 V) and code 0 the deepest (about 0.69 V), in steps of about 15 mV. The underdrive moves by at most 5 mV from 1.62 to 1.98 V, so the code found at 1.62 V serves the whole supply range (run C, tt).
 
-After rst_n the code is 31. The system restores the stored code through code_in and code_load, and must not access the macro for 3.2 us (64 cycles at 20 MHz) after rst_n rises or after code_load, so that vwl can settle on the new code. The slowest simulated full-range code step is 1.95 us (code 31 to 0 at ss).
+After rst_n the code is 31. The system restores the stored code through code_in and code_load, and must not access the macro for 3.2 us (64 cycles at 20 MHz) after rst_n rises or after code_load, so that vwl can settle on the new code. The slowest simulated full-range code step is 1.95 us (code 31 to 0 at ss, run A).
 
 ## Retention
 
-While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.3 us at ss).
+While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.3 us at ss, run A).
 
 ## Production trim
 
-The trim runs once at production test, at 1.62 V and 25 C, with trim_start. It takes 2,184 cycles (109 us at 20 MHz). It searches the 32 codes in five probes and then tests code 31. Before each probe it waits 64 cycles for vwl to settle after every code change. For each polarity of the checkerboard it presets the complement with the normal write driver at code 31, writes the pattern through the weak test-mode driver at the candidate code, and reads it back. The weak driver holds the written bitline near 0.25 V, so a code passes only where every cell flips with its bitline at that level. The lowest passing code plus a guard band of 4 codes is the result, shown on code_out and kept until rst_n or code_load. trim_fail rises if no code passes or the guard band would pass 31, and the code then stays at 31. The array's contents are lost by the trim. Outside the trim the trim logic's clock is gated off.
+The trim runs once at production test, at 1.62 V and 25 C, with trim_start. It takes 2,184 cycles (109 us at 20 MHz), as counted in every Icarus run of the trim in the code steps of run A. It searches the 32 codes in five probes and then tests code 31. Before each probe it waits 64 cycles for vwl to settle after every code change. For each polarity of the checkerboard it presets the complement with the normal write driver at code 31, writes the pattern through the weak test-mode driver at the candidate code, and reads it back. The weak driver holds the written bitline near 0.25 V (0.24 to 0.26 V over the five processes at 1.62 V, design notes, bitcell), so a code passes only where every cell flips with its bitline at that level. The lowest passing code plus a guard band of 4 codes is the result, shown on code_out and kept until rst_n or code_load. trim_fail rises if no code passes or the guard band would pass 31, and the code then stays at 31. The array's contents are lost by the trim. Outside the trim the trim logic's clock is gated off.
 
 ## Characteristics
 

@@ -32,9 +32,7 @@ def operating_point_failed(log):
 def deck(corner, code, accesses):
     vdd = corner.vdd
     lines = [f"* {BENCH}: passive_guard_core at 20 MHz, code {code}", corner.header(),
-             corner.netlist(), macro.core_includes(), ".option num_threads=1",
-             # klu: a quarter less CPU than the default solver, same figures (tt)
-             ".option klu",
+             corner.netlist(), macro.core_includes(), *macro.OPTIONS,
              f"vsupply vdd 0 {vdd:g}", "vret ret 0 0"]
     lines += macro.static_inputs(code, vdd, corner.params["vref"])
     lines.append(macro.core_instance())

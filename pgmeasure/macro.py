@@ -15,6 +15,11 @@ CORE_LEVELS = ["cells/spice/io.sp", "cells/spice/timing.sp", "cells/spice/decode
                "cells/spice/passive_guard_core.sp"]
 TRIM_NETLIST = "build/trim/trim.spice"
 
+# one thread a run; KLU solves the whole-macro matrix with the same figures in
+# a third of the default solver's CPU time (power at tt) and a quarter less
+# (function at tt)
+OPTIONS = [".option num_threads=1", ".option klu"]
+
 
 @dataclass
 class Access:

@@ -25,9 +25,7 @@ def deck(corner, code):
     stimulus, end, samples = macro.stimulus(accesses, vdd, idle_before=first, clock_cycles=clocked)
     start, stop = macro.edge_time(first), macro.edge_time(first + len(accesses))
     lines = [f"* {BENCH}: passive_guard, alternating writes and reads at 20 MHz, code {code}",
-             corner.header(), corner.netlist(), macro.top_includes(), ".option num_threads=1",
-             # klu: 3 times faster than the default solver here, same figures (tt)
-             ".option klu",
+             corner.header(), corner.netlist(), macro.top_includes(), *macro.OPTIONS,
              f"vsupply vdd 0 {vdd:g}", macro.top_instance()]
     lines += [line for line in stimulus]
     lines += macro.top_controls(code, vdd, corner.params["vref"], LOAD_CYCLE)

@@ -32,9 +32,7 @@ def deck(corner, code):
         set(range(resume - 1, resume + len(reads) + 2))
     stimulus, end, samples = macro.stimulus(accesses, vdd, idle_before=first, clock_cycles=clocked)
     lines = [f"* {BENCH}: passive_guard in retention, code {code}",
-             corner.header(), corner.netlist(), macro.top_includes(), ".option num_threads=1",
-             # klu: 3 times faster than the default solver here, same figures (tt)
-             ".option klu",
+             corner.header(), corner.netlist(), macro.top_includes(), *macro.OPTIONS,
              f"vsupply vdd 0 {vdd:g}", macro.top_instance()]
     lines += stimulus
     lines += macro.top_controls(code, vdd, corner.params["vref"], LOAD_CYCLE,

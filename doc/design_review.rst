@@ -108,8 +108,9 @@ says so, and the open item is listed in ``signoff/pending``.
        bench 11 to 19 CPU-minutes a corner, and a 10 ps step without tmax
        took gigabytes.
      - likely miss of CI time
-     - Coarse tstep with tmax of 1 ns, a written initial state, only measured
-       nodes saved, the KLU solver in the whole-macro decks, a short code
+     - Coarse tstep with tmax of 1 ns (10 ns in standby), a written initial
+       state, only measured nodes saved, the KLU solver in the whole-macro
+       decks, a short code
        step (still 58 to 80 s of CPU in a sampled run against 20 s,
        pending). The kit's binned model cards are
        also moved out of their subcircuits at run time, because ngspice

@@ -153,7 +153,8 @@ says so, and the open item is listed in ``signoff/pending``.
        the datasheet has passed after ``rst_n``, ``code_load`` or the fall of
        ``ret``.
      - startup bench ``code_step_down_us`` and ``code_step_up_us``; power
-       and standby load the code and wait 2 us before accessing
+       and standby load the code and wait the datasheet's 64 cycles before
+       accessing
    * - S5
      - The servo amplifier that sets vref across Rref had no stability check.
      - blocks regulator_phase_margin as stated

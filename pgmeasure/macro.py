@@ -20,6 +20,10 @@ TRIM_NETLIST = "build/trim/trim.spice"
 # (function at tt)
 OPTIONS = [".option num_threads=1", ".option klu"]
 
+# the datasheet's wait before the first access after rst_n or code_load
+# (3.2 us at 20 MHz), which covers the slowest full-range code step
+SETTLE_CYCLES = 64
+
 
 @dataclass
 class Access:

@@ -7,7 +7,6 @@ from .spice import Corner, SimulationError, emit, read_values, run_ngspice
 
 BENCH = "power"
 LOAD_CYCLE = 1
-SETTLE_CYCLES = 40
 PAIRS = 10
 
 
@@ -19,7 +18,7 @@ def deck(corner, code):
         word = macro.checkerboard(row, inverse=True)
         accesses += [macro.Access(True, row, word), macro.Access(False, row)]
         expected.append(word)
-    first = LOAD_CYCLE + 1 + SETTLE_CYCLES
+    first = LOAD_CYCLE + 1 + macro.SETTLE_CYCLES
     # the clock stops while the word-line level settles to the restored code
     clocked = set(range(LOAD_CYCLE + 1)) | set(range(first, first + len(accesses) + 2))
     stimulus, end, samples = macro.stimulus(accesses, vdd, idle_before=first, clock_cycles=clocked)

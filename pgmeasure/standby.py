@@ -7,7 +7,6 @@ from .spice import Corner, SimulationError, emit, read_values, run_ngspice
 
 BENCH = "standby"
 LOAD_CYCLE = 1
-SETTLE_CYCLES = 40
 # the regulator's shut-down tail (the reservoir falling through the pull-down)
 # lasts about 6 us, so the last 2 of 10 us give the settled retention current
 RETENTION_S = 10e-6
@@ -20,7 +19,7 @@ def deck(corner, code):
     vdd = corner.vdd
     period = macro.PERIOD
     writes = [macro.Access(True, row, macro.checkerboard(row, inverse=True)) for row in (0, 15)]
-    first = LOAD_CYCLE + 1 + SETTLE_CYCLES
+    first = LOAD_CYCLE + 1 + macro.SETTLE_CYCLES
     ret_on = macro.edge_time(first + len(writes)) + 10e-9
     ret_off = ret_on + RETENTION_S
     resume = first + len(writes) + int((RETENTION_S + WAKE_S) / period) + 2

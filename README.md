@@ -24,7 +24,7 @@ The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are x
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit ec7bd3b. The limits are the specification's. Rows not met or not built are listed in `signoff/pending`.
+All figures are from the schematic with estimated wire loads, from the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit ec7bd3b. Power and standby were run again at commit fbda2f4, which raised their wait after code_load to 64 cycles, with `signoff sim` (power at tt, standby at tt and ff), and gave the same figures to three digits. The limits are the specification's. Rows not met or not built are listed in `signoff/pending`.
 
 | row | limit | figure | corner |
 |---|---|---|---|
@@ -66,15 +66,15 @@ A trim of the whole macro on transistors is too long for CI, so every bench that
 
 ## Run table
 
-CPU time and peak memory of each bench at tt, one core each (`/usr/bin/time -v signoff sim signoff/passive_guard.toml BENCH --corner tt -j 1`, 2026-12-25, at commit ec7bd3b). Peak memory is that of the largest single process.
+CPU time and peak memory of each bench at tt, one core each (`/usr/bin/time -v signoff sim signoff/passive_guard.toml BENCH --corner tt -j 1`, 2026-12-25, at commit ec7bd3b, and power and standby at fbda2f4). Peak memory is that of the largest single process.
 
 | bench | rows | CPU time (s) | peak memory (MB) |
 |---|---|---|---|
 | function | function_typical, function | 256.8 | 137 |
 | access | read_access | 36.6 | 103 |
 | margins (20 samples) | read_snm_mean, read_snm_sigma, writability | 1579.9 | 103 |
-| standby | standby, standby_stretch | 520.4 | 216 |
-| power | active_current | 759.8 | 217 |
+| standby | standby, standby_stretch | 453.5 | 216 |
+| power | active_current | 701.0 | 217 |
 | loop | regulator_phase_margin | 5.5 | 103 |
 | startup | regulator_startup | 10.7 | 103 |
 | logic | logic_bench, logic_reset | 2.2 | 102 |

@@ -66,7 +66,7 @@ The limits are the specification's. Codes are those that the trim selects at eac
 | underdrive at codes 0, 15, 31 | tt, 1.62 V, 20 MHz pulses | 688.6, 461.2, 209.8 mV | | C |
 | underdrive change, 1.62 to 1.98 V | tt, codes 0, 15, 31 | at most 5 mV | | C |
 
-Runs: A, `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit ec7bd3b; B, `signoff sim signoff/passive_guard.toml standby --corner tt` at the same commit; C, `benches/vwl_vs_vdd.py` on the folder of `signoff sim signoff/passive_guard.toml loop --corner tt` (design notes, regulator).
+Runs: A, `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit ec7bd3b; B, `signoff sim signoff/passive_guard.toml standby --corner tt` at the same commit. At commit fbda2f4, which raised the wait after code_load in the power and standby benches to 64 cycles, `signoff sim` gave the same retention and active currents to three digits (power at tt, standby at tt and ff); C, `benches/vwl_vs_vdd.py` on the folder of `signoff sim signoff/passive_guard.toml loop --corner tt` (design notes, regulator).
 
 ## Known limitations
 

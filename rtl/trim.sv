@@ -1,6 +1,6 @@
 module trim #(
   parameter int unsigned SETTLE_CYCLES = 64,
-  parameter int unsigned GUARD_CODES = 4,
+  parameter int unsigned GUARD_CODES = 2,
   parameter logic [4:0] DEFAULT_CODE = 5'd31
 ) (
   input  logic        clk,

@@ -2,7 +2,7 @@
 
 module trim_bench;
 
-  localparam int GUARD = 4;
+  localparam int GUARD = 2;
   localparam int DEFAULT_CODE = 31;
 
   logic clk = 1'b0;
@@ -172,7 +172,7 @@ module trim_bench;
     expect_result("only_code_31_passes", DEFAULT_CODE, 1'b1);
 
     // guard band past 31
-    thresholds(29, 9);
+    thresholds(31 - GUARD + 1, 9);
     expect_result("guard_saturates", DEFAULT_CODE, 1'b1);
 
     thresholds(31 - GUARD, 9);

@@ -111,8 +111,8 @@ mos("MATAIL", N, "amp_tail", "mirror_gate", "vss", "vss", 1, 4, "1 uA tail")
 mos("MBLEED", N, "vwl", "mirror_gate", "vss", "vss", 6, 4, "bleeder, 8 uA")
 
 # ladder
-string("RLAD", "vdd", "ladder_13", 13, node_prefix="ladder", words="offset of 13 units, 0.2 V at code 31")
-node, count = "ladder_13", 13
+string("RLAD", "vdd", "ladder_9", 9, node_prefix="ladder", words="offset of 9 units, 0.14 V at code 31")
+node, count = "ladder_9", 9
 for bit in (4, 3, 2, 1, 0):
     units = 2 ** bit
     top = node

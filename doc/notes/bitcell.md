@@ -53,13 +53,31 @@ Lowest word-line level at which the test-mode driver writes a fresh nominal cell
 
 Each row is `pgmeasure.margins.weak_threshold` run by hand in the folders of `signoff sim signoff/passive_guard.toml margins --corner tt,fs,ss,sf,ff --samples 2`, with the header set to 1.62 V and 25 C. Every threshold of a nominal cell lies between code 3 and code 20. A sampled run needs more, because the trim serves the weakest of 256 cells: at fs, 2 samples needed codes 28 and 30, so the guard band passes 31 (see the design failures).
 
+## Guard band
+
+The trim runs on fresh cells at 1.62 V and 25 C, so the code that it finds holds a cell that just flips with its bitline at the weak driver's level. The guard band adds the codes of word-line level that the cell loses on its way to the worst operating condition, which is 1.62 V and 0 C, aged. `benches/guard_band.py` measures the nominal cell at the nominal code of each corner, fresh and aged, at the trim conditions and at the four ends of the range (folders of `signoff sim signoff/passive_guard.toml margins --corner tt,ss,ff,sf,fs --samples 0`, 9-unit ladder offset).
+
+| process | code | writability at trim conditions (mV) | taken by the aged shifts, worst condition (mV) | aged at 1.62 V, 0 C, below trim conditions (mV) | aged writability per code at 1.62 V, 0 C (mV) |
+|---|---|---|---|---|---|
+| tt | 10 | 289.3 | 0.1 | 8.5 | 14.6 |
+| ss | 14 | 288.8 | 0.7 | 9.8 | 14.6 |
+| ff | 6 | 282.8 | 0.3 | 8.4 | 14.6 |
+| sf | 2 | 291.3 | 0.0 | 8.7 | 14.1 |
+| fs | 18 | 289.5 | 0.3 | 9.8 | 14.6 |
+
+The aged shifts take less than 1 mV, a tenth of a code, from the write of 0 that limits writability, and they add about 25 mV to the write of 1, because the aged pull-up of the right half holds its node more weakly. The write of 0 into the stressed cell is set by the unaged left pull-up against the access device. The larger term is the cold end of the range, up to 9.8 mV below the trim conditions. The weak driver's level at the trip is 240 mV at the lowest (sf), 10 mV under the 250 mV of the writability row. The guard band is therefore
+
+    guard = ceil((250 mV - 240 mV + 9.8 mV) / 14.1 mV) = ceil(1.40) = 2 codes
+
+which rtl/trim.sv holds as GUARD_CODES. The first landed trim used 4 codes, set before the aging was measured.
+
 ## Design failures
 
 | failure | cause | fix |
 |---|---|---|
 | At fs the weak threshold was 1.464 V, above the 1.42 V of code 31 at 1.62 V, so the trim would find no code (writability 273 mV at underdrive 0.2 V). | Pull-ups of L 0.15 held the high node too hard against the access device. | Pull-ups lengthened to L 0.8: writability 433 mV at underdrive 0.2 V at fs, threshold 1.314 V. The worst SNM (sf, 1.98 V, 0 C, aged, underdrive 0.2 V) fell from 261 to 214 mV. |
 | After that change the weak driver held the bitline at 0.2 V, which would trim the cell to a writability near 200 mV. | The weaker cell draws less current from the divider. | RBOTTOM raised from 3 to 7 kohm, level 0.32 V. |
-| At fs, in a sampled run, the weakest of 256 cells needed code 30 and two cells were not written at 31, so the trim raised trim_fail. | A weak level of 0.32 V, and a spread of the weakest of 256 cells of 8 to 10 codes above the nominal cell. | RBOTTOM cut from 7.54 to 4.8 um, level 0.25 V: nominal codes fell by 4, and the nominal writability at ss is 310 mV at code 20. In the full run 19 of 20 fs samples still need code 28 or more, so the guard band saturates and trim_fail rises. A lower level would take the weakest cell at ss toward the row. The next step is a ladder with fewer fixed units, which moves code 31 toward a smaller underdrive if the pass device keeps its loop gain there, and this stays open (listed in `signoff/pending`). |
+| At fs, in a sampled run, the weakest of 256 cells needed code 30 and two cells were not written at 31, so the trim raised trim_fail. | A weak level of 0.32 V, and a spread of the weakest of 256 cells of 8 to 10 codes above the nominal cell. | RBOTTOM cut from 7.54 to 4.8 um, level 0.25 V: nominal codes fell by 4, and the nominal writability at ss is 310 mV at code 20. In the full run 19 of 20 fs samples still need code 28 or more, so the guard band saturates and trim_fail rises. A lower level would take the weakest cell at ss toward the row. The ladder's fixed units were then cut from 13 to 9, which moves code 31 to 0.145 V of underdrive, and the guard band was derived again as 2 codes (above, and design notes, regulator). Every one of the 20 fs samples then trims without trim_fail, at codes 26 to 30. |
 | The write sweep checker rejected runs with a bitline that rose. | The flip kicked the bitline through the 100 ohm source with no capacitance on it. | 20 fF wire estimate on each bitline, gear integration, and monotonicity required only up to the flip. |
 
 ## Signoff run

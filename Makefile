@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SC_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 export LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all netlist trim test signoff function-tt logic clean
+.PHONY: all netlist trim test signoff function-tt logic crossings clean
 
 all: netlist trim
 
@@ -35,6 +35,13 @@ function-tt: all
 
 logic:
 	signoff sim signoff/passive_guard.toml logic --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_high_supply,ff_low_supply,ff_passives_high,ss_passives_low
+crossings: all
+	@for bench in loop startup margins access; do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
+	    --out build/signoff/crossings.$$bench || exit 1; done
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off
 signoff: all

@@ -6,9 +6,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SC_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 export LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all netlist trim test signoff function-tt logic clean
+.PHONY: all netlist trim layout test signoff function-tt logic clean
 
-all: netlist trim
+all: netlist trim layout
 
 netlist: $(NETLISTS)
 
@@ -19,6 +19,13 @@ build/xschem/%.spice: cells/xschem/%.sch
 	HOME=$(CURDIR)/build/xschem/home/$* xschem --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+layout: build/layout/sram_array.gds
+
+build/layout/sram_array.gds: layout/sram_array.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1 </dev/null || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
 
 trim: build/trim/trim.spice
 

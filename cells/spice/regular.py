@@ -1,4 +1,4 @@
-"""Types out the regular levels of the array, column.sp and array.sp, beside itself."""
+"""Types out the regular levels of the array, column.sp, array.sp and sram_array.sp, beside itself."""
 from pathlib import Path
 
 ROWS = 16
@@ -37,6 +37,27 @@ def array():
     return "\n".join(lines) + "\n"
 
 
+def sram_array():
+    """The drawn block: cells and precharge with no wire estimate, since the
+    extracted layout carries its own wires. Instance xcell_r{row}_c{column}
+    and xprecharge_c{column}."""
+    bitlines = " ".join(f"bl{c}" for c in range(COLUMNS))
+    complements = " ".join(f"blb{c}" for c in range(COLUMNS))
+    word_lines = " ".join(f"wl{r}" for r in range(ROWS))
+    lines = ["* written by cells/spice/regular.py",
+             f".subckt sram_array {bitlines} {complements} {word_lines} pre_n vdd vss", ""]
+    for c in range(COLUMNS):
+        lines.append(f"xprecharge_c{c} bl{c} blb{c} pre_n vdd precharge")
+    lines.append("")
+    lines.append("* cells, row 0 beside the sense amplifier and write driver")
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            lines.append(f"xcell_r{r}_c{c} bl{c} blb{c} wl{r} vdd vss bitcell")
+    lines.append(".ends sram_array")
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "column.sp").write_text(column())
     (HERE / "array.sp").write_text(array())
+    (HERE / "sram_array.sp").write_text(sram_array())

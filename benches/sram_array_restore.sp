@@ -6,39 +6,41 @@ vss vss 0 0
 * array, word lines held low
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pre_n vdd vss sram_array
 
-* each column loaded by its sense amplifier and write driver, both idle
-xsense0 bl0 blb0 vss dout0 vdd vss sense_amp
-xsense1 bl1 blb1 vss dout1 vdd vss sense_amp
-xsense2 bl2 blb2 vss dout2 vdd vss sense_amp
-xsense3 bl3 blb3 vss dout3 vdd vss sense_amp
-xsense4 bl4 blb4 vss dout4 vdd vss sense_amp
-xsense5 bl5 blb5 vss dout5 vdd vss sense_amp
-xsense6 bl6 blb6 vss dout6 vdd vss sense_amp
-xsense7 bl7 blb7 vss dout7 vdd vss sense_amp
-xsense8 bl8 blb8 vss dout8 vdd vss sense_amp
-xsense9 bl9 blb9 vss dout9 vdd vss sense_amp
-xsense10 bl10 blb10 vss dout10 vdd vss sense_amp
-xsense11 bl11 blb11 vss dout11 vdd vss sense_amp
-xsense12 bl12 blb12 vss dout12 vdd vss sense_amp
-xsense13 bl13 blb13 vss dout13 vdd vss sense_amp
-xsense14 bl14 blb14 vss dout14 vdd vss sense_amp
-xsense15 bl15 blb15 vss dout15 vdd vss sense_amp
-xwrite0 bl0 blb0 vss vss vss vdd vss write_driver
-xwrite1 bl1 blb1 vss vss vss vdd vss write_driver
-xwrite2 bl2 blb2 vss vss vss vdd vss write_driver
-xwrite3 bl3 blb3 vss vss vss vdd vss write_driver
-xwrite4 bl4 blb4 vss vss vss vdd vss write_driver
-xwrite5 bl5 blb5 vss vss vss vdd vss write_driver
-xwrite6 bl6 blb6 vss vss vss vdd vss write_driver
-xwrite7 bl7 blb7 vss vss vss vdd vss write_driver
-xwrite8 bl8 blb8 vss vss vss vdd vss write_driver
-xwrite9 bl9 blb9 vss vss vss vdd vss write_driver
-xwrite10 bl10 blb10 vss vss vss vdd vss write_driver
-xwrite11 bl11 blb11 vss vss vss vdd vss write_driver
-xwrite12 bl12 blb12 vss vss vss vdd vss write_driver
-xwrite13 bl13 blb13 vss vss vss vdd vss write_driver
-xwrite14 bl14 blb14 vss vss vss vdd vss write_driver
-xwrite15 bl15 blb15 vss vss vss vdd vss write_driver
+* column circuits: an idle sense_amp and write_driver with d low load the
+* bitline on the side of the open data device with 13.4 fF (ramp charge at tt),
+* rounded up to 14 fF on every bitline
+cbl0 bl0 vss 14f
+cblb0 blb0 vss 14f
+cbl1 bl1 vss 14f
+cblb1 blb1 vss 14f
+cbl2 bl2 vss 14f
+cblb2 blb2 vss 14f
+cbl3 bl3 vss 14f
+cblb3 blb3 vss 14f
+cbl4 bl4 vss 14f
+cblb4 blb4 vss 14f
+cbl5 bl5 vss 14f
+cblb5 blb5 vss 14f
+cbl6 bl6 vss 14f
+cblb6 blb6 vss 14f
+cbl7 bl7 vss 14f
+cblb7 blb7 vss 14f
+cbl8 bl8 vss 14f
+cblb8 blb8 vss 14f
+cbl9 bl9 vss 14f
+cblb9 blb9 vss 14f
+cbl10 bl10 vss 14f
+cblb10 blb10 vss 14f
+cbl11 bl11 vss 14f
+cblb11 blb11 vss 14f
+cbl12 bl12 vss 14f
+cblb12 blb12 vss 14f
+cbl13 bl13 vss 14f
+cblb13 blb13 vss 14f
+cbl14 bl14 vss 14f
+cblb14 blb14 vss 14f
+cbl15 bl15 vss 14f
+cblb15 blb15 vss 14f
 
 * pre_n from the timing block's and2_4, fed through 1 kohm with a 100 ps edge
 vclock late 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)

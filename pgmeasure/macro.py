@@ -10,9 +10,10 @@ SAMPLE_AFTER_EDGE = 40e-9
 ROWS = 16
 COLUMNS = 16
 
+# sram_array is not among them: it comes extracted from its layout, in the
+# netlist that signoff hands the bench
 CORE_LEVELS = ["cells/spice/io.sp", "cells/spice/timing.sp", "cells/spice/decoder.sp",
-               "cells/spice/wl_drivers.sp", "cells/spice/column.sp", "cells/spice/array.sp",
-               "cells/spice/passive_guard_core.sp"]
+               "cells/spice/wl_drivers.sp", "cells/spice/passive_guard_core.sp"]
 TRIM_NETLIST = "build/trim/trim.spice"
 
 # one thread a run; KLU solves the whole-macro matrix with the same figures in
@@ -37,8 +38,12 @@ def checkerboard(row, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
-def cell_node(row, column, prefix="xcore."):
-    return f"{prefix}xarray.xcolumn{column}.xcell{row}"
+def cell_node(row, column, node, prefix="xcore."):
+    """A storage node (q or qb) of one cell of the extracted array, whose flat
+    net names follow the schematic's instances (xcell_r3_c5/q becomes xcell_r3_c5_q)."""
+    if node not in ("q", "qb"):
+        raise ValueError(f"a cell has no storage node {node}")
+    return f"{prefix}xarray.xcell_r{row}_c{column}_{node}"
 
 
 def initial_state(pattern, vdd, prefix="xcore."):
@@ -48,9 +53,9 @@ def initial_state(pattern, vdd, prefix="xcore."):
         word = pattern(row)
         for column in range(COLUMNS):
             bit = (word >> column) & 1
-            node = cell_node(row, column, prefix)
             high, low = (vdd, 0.0) if bit else (0.0, vdd)
-            lines.append(f".ic v({node}.q)={high:g} v({node}.qb)={low:g}")
+            lines.append(f".ic v({cell_node(row, column, 'q', prefix)})={high:g} "
+                         f"v({cell_node(row, column, 'qb', prefix)})={low:g}")
     return lines
 
 

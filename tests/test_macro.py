@@ -44,6 +44,18 @@ def test_count_errors_missing_bit_fails():
 
 def test_initial_state_stores_the_pattern():
     lines = macro.initial_state(lambda row: 0x0001 if row == 0 else 0, 1.8)
-    assert ".ic v(xcore.xarray.xcolumn0.xcell0.q)=1.8 v(xcore.xarray.xcolumn0.xcell0.qb)=0" in lines
-    assert ".ic v(xcore.xarray.xcolumn1.xcell0.q)=0 v(xcore.xarray.xcolumn1.xcell0.qb)=1.8" in lines
+    assert ".ic v(xcore.xarray.xcell_r0_c0_q)=1.8 v(xcore.xarray.xcell_r0_c0_qb)=0" in lines
+    assert ".ic v(xcore.xarray.xcell_r0_c1_q)=0 v(xcore.xarray.xcell_r0_c1_qb)=1.8" in lines
+    assert ".ic v(xcore.xarray.xcell_r15_c15_q)=0 v(xcore.xarray.xcell_r15_c15_qb)=1.8" in lines
     assert len(lines) == 256
+
+
+def test_cell_node_follows_the_extracted_names():
+    assert macro.cell_node(15, 0, "qb") == "xcore.xarray.xcell_r15_c0_qb"
+    assert macro.cell_node(2, 11, "q", prefix="") == "xarray.xcell_r2_c11_q"
+    with pytest.raises(ValueError):
+        macro.cell_node(0, 0, "bl")
+
+
+def test_core_levels_leave_the_array_to_the_extracted_netlist():
+    assert not any("array" in path or "column" in path for path in macro.CORE_LEVELS)

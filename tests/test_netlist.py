@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from pgmeasure.netlist import shifted_variant, subckt_text
+from pgmeasure.netlist import aged_cell, shifted_variant, subckt_text
 from pgmeasure.spice import SimulationError
 
 CELL = """* cells
@@ -36,3 +38,59 @@ def test_unknown_device_fails():
 def test_unknown_subckt_fails():
     with pytest.raises(SimulationError):
         subckt_text(CELL, "other")
+
+
+FLAT = (Path(__file__).parent / "cases" / "flat_two_cells.spice").read_text()
+
+
+def device_line(text, name):
+    return next(line for line in text.splitlines() if line.split()[:1] == [name])
+
+
+def test_aged_cell_finds_the_devices_by_their_nets():
+    text = aged_cell(FLAT, "flat", "flat_aged", "xcell_r15_c0", {"XPDL": 0.052, "XPUR": 0.1})
+    assert ".subckt flat_aged bl0 blb0 wl14 wl15 vdd vss" in text
+    # PDL (gate qb, channel q to vss) is X4, written source first
+    assert "Vxcell_r15_c0_xpdl_shift xcell_r15_c0_qb xcell_r15_c0_qb_xcell_r15_c0_xpdl_shifted dc 0.052" in text
+    assert device_line(text, "X4").startswith("X4 vss xcell_r15_c0_qb_xcell_r15_c0_xpdl_shifted xcell_r15_c0_q vss")
+    assert "w=0.42 l=0.15" in device_line(text, "X4")
+    # PUR (gate q, channel qb to vdd) is X7; a pfet's gate is raised
+    assert "Vxcell_r15_c0_xpur_shift xcell_r15_c0_q_xcell_r15_c0_xpur_shifted xcell_r15_c0_q dc 0.1" in text
+    assert device_line(text, "X7").startswith("X7 xcell_r15_c0_qb xcell_r15_c0_q_xcell_r15_c0_xpur_shifted vdd")
+
+
+def test_aged_cell_leaves_other_devices_alone():
+    text = aged_cell(FLAT, "flat", "flat_aged", "xcell_r15_c0", {"XPDL": 0.052, "XPUR": 0.1})
+    for name in ["X1", "X2", "X3", "X5", "X6", "X8", "X9", "X10", "X11", "X12"]:
+        assert device_line(text, name) == device_line(FLAT.replace("\n+", ""), name)
+    assert text.count("_shift ") == 2
+
+
+def test_aged_cell_other_row():
+    text = aged_cell(FLAT, "flat", "flat_aged", "xcell_r14_c0", {"XPDR": 0.052, "XPUL": 0.1})
+    # row 14: PDR (gate q, channel qb to vss) is X2, PUL (gate qb, channel q to vdd) is X8
+    assert device_line(text, "X2").split()[2] == "xcell_r14_c0_q_xcell_r14_c0_xpdr_shifted"
+    assert device_line(text, "X8").split()[2] == "xcell_r14_c0_qb_xcell_r14_c0_xpul_shifted"
+
+
+def test_aged_cell_missing_cell_fails():
+    with pytest.raises(SimulationError):
+        aged_cell(FLAT, "flat", "flat_aged", "xcell_r3_c0", {"XPDL": 0.052})
+
+
+def test_aged_cell_access_device_is_refused():
+    with pytest.raises(SimulationError):
+        aged_cell(FLAT, "flat", "flat_aged", "xcell_r15_c0", {"XPGL": 0.052})
+
+
+def test_aged_cell_twice_found_fails():
+    doubled = FLAT.replace(".ends flat", device_line(FLAT, "X7").replace("X7", "X99") + "\n.ends flat")
+    with pytest.raises(SimulationError):
+        aged_cell(doubled, "flat", "flat_aged", "xcell_r15_c0", {"XPUR": 0.1})
+
+
+def test_aged_cell_garbled_model_fails():
+    garbled = FLAT.replace("X7 xcell_r15_c0_qb xcell_r15_c0_q vdd vdd sky130_fd_pr__pfet_01v8_hvt",
+                           "X7 xcell_r15_c0_qb xcell_r15_c0_q vdd vdd")
+    with pytest.raises(SimulationError):
+        aged_cell(garbled, "flat", "flat_aged", "xcell_r15_c0", {"XPUR": 0.1})

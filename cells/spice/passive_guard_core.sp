@@ -14,8 +14,8 @@ xdrivers row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row
 xretinv ret vss vss vdd vdd enable sky130_fd_sc_hd__inv_1
 xregulator vwl vref enable code0 code1 code2 code3 code4 vdd vss wl_regulator
 
-* array and column circuits
-xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n vdd vss array
+* drawn array with its precharge, and the column circuits
+xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n vdd vss sram_array
 xwrite0 bl0 blb0 d0_q wen weak_q vdd vss write_driver
 xwrite1 bl1 blb1 d1_q wen weak_q vdd vss write_driver
 xwrite2 bl2 blb2 d2_q wen weak_q vdd vss write_driver

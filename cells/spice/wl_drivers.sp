@@ -18,21 +18,4 @@ Xdriver13 row13 vss vss vdd vwl wl13 sky130_fd_sc_hd__buf_2
 Xdriver14 row14 vss vss vdd vwl wl14 sky130_fd_sc_hd__buf_2
 Xdriver15 row15 vss vss vdd vwl wl15 sky130_fd_sc_hd__buf_2
 
-* word-line wire, estimate: 16 cell pitches of metal and poly, about 70 um
-Cwire0 wl0 vss 12f
-Cwire1 wl1 vss 12f
-Cwire2 wl2 vss 12f
-Cwire3 wl3 vss 12f
-Cwire4 wl4 vss 12f
-Cwire5 wl5 vss 12f
-Cwire6 wl6 vss 12f
-Cwire7 wl7 vss 12f
-Cwire8 wl8 vss 12f
-Cwire9 wl9 vss 12f
-Cwire10 wl10 vss 12f
-Cwire11 wl11 vss 12f
-Cwire12 wl12 vss 12f
-Cwire13 wl13 vss 12f
-Cwire14 wl14 vss 12f
-Cwire15 wl15 vss 12f
 .ends wl_drivers

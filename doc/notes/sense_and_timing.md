@@ -14,7 +14,7 @@ The sense amplifier is a StrongARM latch with an nfet input pair, because the bi
 | decoder | a0_q a1_q a2_q a3_q wl_en row0 ... row15 vdd vss |
 | wl_drivers | row0 ... row15 wl0 ... wl15 vwl vdd vss |
 
-The word-line wire is held in wl_drivers as an estimate of 12 fF a line. The array must not add it again.
+The word-line wire is part of the extracted array (about 19 fF a line), so wl_drivers holds no estimate of it.
 
 ## Access bench
 

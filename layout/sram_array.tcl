@@ -1,9 +1,6 @@
-# sram_array: 16 x 16 bitcells with a tap row at each end and the precharge
-# row on top, painted under the kit's logic rules. Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sram_array.tcl
-# Coordinates are in um.
+# run from the project root by make layout; coordinates are in um
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 file mkdir $out
 
 set rows 16
@@ -42,8 +39,8 @@ proc turned {layer x1 y1 x2 y2} {
     rect $layer [expr {$W - $x2}] [expr {$H - $y2}] [expr {$W - $x1}] [expr {$H - $y1}]
 }
 
-# contact stack from a licon at (x, y) up to metal 2, li and metal 1 widened
-# along x for their enclosure rules
+# mcon and via1 from li at (x, y) up to metal 2, metal 1 widened along x for
+# its enclosure rules
 proc via_stack {x y} {
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect metal1 [expr {$x - 0.165}] [expr {$y - 0.13}] [expr {$x + 0.165}] [expr {$y + 0.13}]
@@ -56,14 +53,10 @@ proc new_cell {name width height} {
     property FIXED_BBOX "0 0 [grid $width] [grid $height]"
 }
 
-proc tracks {y1 y2 {with_vss 1}} {
+proc tracks {y1 y2} {
     global W bl_x vdd_x blb_x
-    foreach x [list $bl_x $vdd_x $blb_x] {
+    foreach x [list 0 $bl_x $vdd_x $blb_x $W] {
         rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    }
-    if {$with_vss} {
-        rect metal2 -0.13 $y1 0.13 $y2
-        rect metal2 [expr {$W - 0.13}] $y1 [expr {$W + 0.13}] $y2
     }
 }
 

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,7 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from pgmeasure.codestep import crossing, microvolts, mismatch_on, NEVER_UV
-from pgmeasure.spice import SimulationError
+from pgmeasure.spice import ROOT, SimulationError
+
+GUARD = int(re.search(r"GUARD_CODES = (\d+)", (ROOT / "rtl/trim.sv").read_text()).group(1))
 
 
 def test_falling_crossing_interpolates():
@@ -48,7 +51,7 @@ def test_trim_on_the_model_finds_the_weakest_cell(tmp_path):
     write1 = [1.12] * 256
     write1[77] = 1.0 + 0.015 * 17 - 0.001
     code, fail = run_trim(ladder(), 0.1, 0.1, write0, write1, tmp_path)
-    assert (code, fail) == (17 + 4, False)
+    assert (code, fail) == (17 + GUARD, False)
 
 
 def test_trim_on_the_model_flags_a_cell_that_never_writes(tmp_path):

@@ -1,41 +1,9 @@
-"""Types out the regular levels of the array, column.sp, array.sp and sram_array.sp, beside itself."""
+"""Types out sram_array.sp, the schematic of the drawn array, beside itself."""
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
 HERE = Path(__file__).resolve().parent
-
-# wire estimate until the array is drawn: about 45 um of metal-2 bitline
-BITLINE_WIRE_F = "8f"
-
-
-def column():
-    word_lines = " ".join(f"wl{r}" for r in range(ROWS))
-    lines = ["* written by cells/spice/regular.py", f".subckt column bl blb {word_lines} pre_n vdd vss", ""]
-    lines.append("xprecharge bl blb pre_n vdd precharge")
-    lines.append("")
-    lines.append("* cells, row 0 beside the sense amplifier and write driver")
-    for r in range(ROWS):
-        lines.append(f"xcell{r} bl blb wl{r} vdd vss bitcell")
-    lines.append("")
-    lines.append("* bitline wire, estimate: 16 cell pitches of metal 2, lumped")
-    lines.append(f"cbl bl vss {BITLINE_WIRE_F}")
-    lines.append(f"cblb blb vss {BITLINE_WIRE_F}")
-    lines.append(".ends column")
-    return "\n".join(lines) + "\n"
-
-
-def array():
-    bitlines = " ".join(f"bl{c}" for c in range(COLUMNS))
-    complements = " ".join(f"blb{c}" for c in range(COLUMNS))
-    word_lines = " ".join(f"wl{r}" for r in range(ROWS))
-    lines = ["* written by cells/spice/regular.py",
-             f".subckt array {bitlines} {complements} {word_lines} pre_n vdd vss", ""]
-    for c in range(COLUMNS):
-        lines.append(f"xcolumn{c} bl{c} blb{c} {word_lines} pre_n vdd vss column")
-    lines.append(".ends array")
-    return "\n".join(lines) + "\n"
-
 
 def sram_array():
     """The drawn block: cells and precharge with no wire estimate, since the
@@ -58,6 +26,4 @@ def sram_array():
 
 
 if __name__ == "__main__":
-    (HERE / "column.sp").write_text(column())
-    (HERE / "array.sp").write_text(array())
     (HERE / "sram_array.sp").write_text(sram_array())

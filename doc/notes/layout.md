@@ -76,7 +76,7 @@ The limit of 10 ns is well inside the precharge window, the 25 ns low half of th
 
 ## In the whole-macro benches
 
-signoff/passive_guard.toml lists sram_array as a cell with its layout, so a command bench that names it in its cell list (function, standby and power) finds in `$SIGNOFF_NETLIST` the flat subcircuit sram_array that Magic extracted (1584 devices and 6659 capacitors, nets named after the schematic's instances), ahead of the schematic leaf cells. A bench that does not name it, such as loop, gets its own cells only. passive_guard_core instantiates sram_array in place of array, the whole-macro decks no longer include column.sp and array.sp, and wl_drivers has lost its 12 fF word-line estimate, since the extracted array carries about 19 fF of word-line wire. `pgmeasure.netlist.aged_cell` raises the threshold of chosen inverter devices of one cell of such a flat netlist, finding them by their gate and channel nets.
+signoff/passive_guard.toml lists sram_array as a cell with its layout, so a command bench that names it in its cell list (function, standby and power) finds in `$SIGNOFF_NETLIST` the flat subcircuit sram_array that Magic extracted (1584 devices and 6659 capacitors, nets named after the schematic's instances), ahead of the schematic leaf cells. A bench that does not name it, such as loop, gets its own cells only. passive_guard_core instantiates sram_array in place of the schematic array with its estimated loads, which was removed, and wl_drivers has lost its 12 fF word-line estimate, since the extracted array carries about 19 fF of word-line wire. `pgmeasure.netlist.aged_cell` raises the threshold of chosen inverter devices of one cell of such a flat netlist, finding them by their gate and channel nets.
 
 `signoff sim signoff/passive_guard.toml function --corner tt -j 1` at commit 6b145c0 read 0 errors in 288 bits at code 16, in 325 s of CPU (`/usr/bin/time -v`, 150 MB peak) against 256.8 s on the schematic array. Standby, power and the other corners were not run on the extracted array.
 

@@ -1,17 +1,30 @@
 import sys
 
 from .netlist import shifted_variant, subckt_text
-from .offset import measure_offset, offset_stats
-from .spice import Corner, SimulationError, emit, include, read_values, run_ngspice
+from .offset import HISTORIES, offset_histories, sense_target, skew_of
+from .spice import Corner, SimulationError, emit, include, read_table, run_ngspice
 
 BENCH = "access"
 ROWS = 16
 COLUMNS = 16
 FAR_ROW = 15
-SKEW_SIGMAS = 6
+NEAR_ROW = 0
+PERIOD = 20e-9
+HIGH = 10e-9
 FIRST_EDGE = 1e-9
-MEASURED_EDGE = 6e-9
-STOP = 15e-9
+EDGES = [FIRST_EDGE + cycle * PERIOD for cycle in range(3)]
+MEASURED = 1
+SETUP = 5e-9
+STOP = EDGES[-1] + 6e-9
+SETTLED = 0.1e-9
+EDGE = 100e-12
+
+# the drawn bitline may carry this much more than the estimate, and the
+# difference at sae falls in proportion
+BITLINE_ALLOWANCE = 1.3
+
+WAVES = ["clk", "dout", "sae", "bl", "blb", "high"] + [f"wl{r}" for r in range(ROWS)]
+DATA = "access.dat"
 
 
 def storage_nodes(netlist):
@@ -26,8 +39,14 @@ def storage_nodes(netlist):
     return nodes["XPDL"], nodes["XPDR"]
 
 
-def _pwl_step(low, high, at):
-    return f"pwl(0 {low:g} {at:.4g} {low:g} {at + 100e-12:.4g} {high:g})"
+def _pwl(points):
+    text = [f"0 {points[0][1]:g}"]
+    level = points[0][1]
+    for time, new in points[1:]:
+        if new != level:
+            text.append(f"{time:.6g} {level:g} {time + EDGE:.6g} {new:g}")
+            level = new
+    return "pwl(" + " ".join(text) + ")"
 
 
 def access_deck(header, netlist, corner, vwl, skew):
@@ -35,14 +54,18 @@ def access_deck(header, netlist, corner, vwl, skew):
     left, right = storage_nodes(netlist)
     aged = shifted_variant(netlist, "bitcell", "bitcell_aged",
                            {"XPDL": corner.params["dvt_pd_aged"], "XPUR": corner.params["dvt_pu_aged"]})
-    # the cell reads 0, so the blb input is the one that favours the right answer
-    skewed = shifted_variant(netlist, "sense_amp", "sense_amp_skewed", {"XINR": skew})
+    skewed = shifted_variant(netlist, "sense_amp", "sense_amp_skewed", {"XINL": skew})
     rows = " ".join(f"row{r}" for r in range(ROWS))
     wls = " ".join(f"wl{r}" for r in range(ROWS))
     data = " ".join(f"d{c}_q" for c in range(COLUMNS))
-    edge = 100e-12
-    clock = (f"pwl(0 0 {FIRST_EDGE:.4g} 0 {FIRST_EDGE + edge:.4g} {vdd:g} {FIRST_EDGE + 2e-9:.4g} {vdd:g} "
-             f"{FIRST_EDGE + 2e-9 + edge:.4g} 0 {MEASURED_EDGE:.4g} 0 {MEASURED_EDGE + edge:.4g} {vdd:g})")
+
+    clock = [(0.0, 0.0)]
+    for edge in EDGES:
+        clock += [(edge, vdd), (edge + HIGH, 0.0)]
+    # a read of the near row, the measured read of the far row, then an edge
+    # without access; the address change switches every address flop
+    enable = [(0.0, vdd), (EDGES[2] - SETUP, 0.0)]
+    address = [(0.0, 0.0), (EDGES[MEASURED] - SETUP, vdd)]
 
     lines = ["* clock to sense output, far row of the critical column", header, netlist, aged, skewed,
              include("cells/spice/io.sp"), include("cells/spice/timing.sp"),
@@ -55,12 +78,10 @@ def access_deck(header, netlist, corner, vwl, skew):
               "Rvwl vwl_source vwl 20",
               f"Vsense_load sense_load 0 {vdd - 0.1:g}", ""]
 
-    # a no-access edge with row 0 first, so the measured edge switches every
-    # address flop and the decoder sees a full address change
     lines += ["* inputs",
-              f"Vclk clk_source 0 {clock}", "Rclk clk_source clk 200",
-              f"Vcen cen_source 0 {_pwl_step(0, vdd, 4e-9)}", "Rcen cen_source cen 1k",
-              f"Vaddr addr_source 0 {_pwl_step(0, vdd, 4e-9)}",
+              f"Vclk clk_source 0 {_pwl(clock)}", "Rclk clk_source clk 200",
+              f"Vcen cen_source 0 {_pwl(enable)}", "Rcen cen_source cen 1k",
+              f"Vaddr addr_source 0 {_pwl(address)}",
               "Vwe we_source 0 0", "Rwe we_source we 1k",
               "Vdin din_source 0 0", "Rdin din_source din 1k",
               "Vret ret_source 0 0", "Rret ret_source ret 1k"]
@@ -97,71 +118,198 @@ def access_deck(header, netlist, corner, vwl, skew):
     lines += [""]
 
     # the far cell holds 0 and the rest of the column holds 1, whose leakage
-    # pulls on blb and so works against the read
+    # pulls on blb and so works against the read. The output latch starts
+    # from a read of 0, so the near-row read flips it
     ic = [f"v(xcell{r}.{left})={vdd:g} v(xcell{r}.{right})=0" for r in range(FAR_ROW)]
     ic += [f"v(xcell{FAR_ROW}.{left})=0 v(xcell{FAR_ROW}.{right})={vdd:g}"]
     ic += [f"v(xrowcell{c}.{left})={vdd:g} v(xrowcell{c}.{right})=0" for c in range(COLUMNS - 1)]
-    ic += [f"v(xsense.q)={vdd:g} v(xsense.qb)=0"]
+    ic += [f"v(xsense.q)=0 v(xsense.qb)={vdd:g}"]
     lines += ["* initial state"] + [f".ic {entry}" for entry in ic] + [""]
 
-    half = vdd / 2
-    others = " ".join(f"v(wl{r})" for r in range(FAR_ROW))
-    lines += [f".save v(clk) v(dout) v(sae) v(bl) v(blb) v(wl{FAR_ROW}) {others}",
-              f".tran 50p {STOP:.4g} 0 100p",
-              f".meas tran t_clock when v(clk)={half:g} rise=2",
-              f".meas tran t_out when v(dout)={half:g} fall=1",
-              f".meas tran t_sae when v(sae)={half:g} rise=1",
-              f".meas tran t_wordline when v(wl{FAR_ROW})={vwl / 2:.4g} rise=1",
-              f".meas tran bl_sae find v(bl) when v(sae)={half:g} rise=1",
-              f".meas tran blb_sae find v(blb) when v(sae)={half:g} rise=1",
-              ".meas tran dv_sae param='blb_sae-bl_sae'",
-              f".meas tran dout_before find v(dout) at={MEASURED_EDGE:.4g}",
-              f".meas tran dout_after find v(dout) at={STOP - 0.1e-9:.4g}"]
-    lines += [f".meas tran other{r} max v(wl{r})" for r in range(FAR_ROW)]
-    peak = "other0"
-    for r in range(1, FAR_ROW):
-        peak = f"max({peak},other{r})"
-    lines += [f".meas tran other_peak param='{peak}'", ".end"]
+    probes = {"clk": "v(clk)", "dout": "v(dout)", "sae": "v(sae)", "bl": "v(bl)", "blb": "v(blb)",
+              "high": f"v(xcell{FAR_ROW}.{right})"}
+    probes.update({f"wl{r}": f"v(wl{r})" for r in range(ROWS)})
+    vectors = " ".join(probes[name] for name in WAVES)
+    lines += [".control", "set num_threads=1", f"save {vectors}",
+              f"tran 50p {STOP:.6g} 0 100p", f"wrdata {DATA} {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-MEASURES = ["t_clock", "t_out", "t_sae", "t_wordline", "dv_sae", "dout_before", "dout_after", "other_peak"]
+def read_waves(path):
+    """The bench's waveforms from a wrdata file, by name; each keeps its own time column."""
+    columns = read_table(path, list(range(2 * len(WAVES))))
+    waves = {}
+    for index, name in enumerate(WAVES):
+        times, values = columns[2 * index], columns[2 * index + 1]
+        if any(b <= a for a, b in zip(times, times[1:])):
+            raise SimulationError(f"time of {name} does not increase")
+        waves[name] = (times, values)
+    return waves
 
 
-def access_figures(values, vdd):
-    """Clock-to-output and the bitline difference at sae, from the measures of one read."""
-    if values["dout_before"] < 0.8 * vdd:
-        raise SimulationError("dout was not high before the read")
-    if values["dout_after"] > 0.2 * vdd:
+def crossings(wave, level, rising):
+    """Times at which wave crosses level in one direction, interpolated."""
+    times, values = wave
+    found = []
+    for index in range(1, len(times)):
+        a, b = values[index - 1], values[index]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            t0, t1 = times[index - 1], times[index]
+            found.append(t0 + (level - a) * (t1 - t0) / (b - a))
+    return found
+
+
+def value_at(wave, time):
+    times, values = wave
+    if not times[0] <= time <= times[-1]:
+        raise SimulationError(f"no value at {time:.4g} s")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            t0, t1 = times[index - 1], times[index]
+            a, b = values[index - 1], values[index]
+            return a if t1 == t0 else a + (b - a) * (time - t0) / (t1 - t0)
+    return values[-1]
+
+
+def lowest(wave, start, end):
+    """Lowest level of wave from start to end, the ends interpolated."""
+    if not start < end:
+        raise SimulationError("an empty window")
+    times, values = wave
+    inside = [v for t, v in zip(times, values) if start < t < end]
+    return min(inside + [value_at(wave, start), value_at(wave, end)])
+
+
+def difference(waves, start, end):
+    """blb minus bl over a window, at every timepoint of either."""
+    times = sorted({t for t in waves["bl"][0] + waves["blb"][0] if start <= t <= end} | {start, end})
+    return [value_at(waves["blb"], t) - value_at(waves["bl"], t) for t in times]
+
+
+def window_of(cycle):
+    end = EDGES[cycle + 1] if cycle + 1 < len(EDGES) else STOP - SETTLED
+    return EDGES[cycle], end
+
+
+def pulses(wave, level, start, end):
+    """Rising and falling crossings of level inside a window."""
+    rises = [t for t in crossings(wave, level, True) if start <= t < end]
+    falls = [t for t in crossings(wave, level, False) if start <= t < end]
+    return rises, falls
+
+
+def check_pulses(waves, vdd, vwl):
+    """One word-line pulse and one sae pulse in each read cycle, each on and
+    off inside its cycle, and none in the cycle without access."""
+    expected = {0: NEAR_ROW, 1: FAR_ROW, 2: None}
+    for cycle, row in expected.items():
+        start, end = window_of(cycle)
+        for r in range(ROWS):
+            rises, falls = pulses(waves[f"wl{r}"], vwl / 2, start, end)
+            want = 1 if r == row else 0
+            if len(rises) != want or len(falls) != want:
+                raise SimulationError(f"cycle {cycle}: word line {r} rose {len(rises)} and fell "
+                                      f"{len(falls)} times, not {want}")
+            if want and not rises[0] < falls[0]:
+                raise SimulationError(f"cycle {cycle}: word line {r} fell before it rose")
+        rises, falls = pulses(waves["sae"], vdd / 2, start, end)
+        want = 0 if row is None else 1
+        if len(rises) != want or len(falls) != want:
+            raise SimulationError(f"cycle {cycle}: sae rose {len(rises)} and fell {len(falls)} times, "
+                                  f"not {want}")
+        if want and not rises[0] < falls[0]:
+            raise SimulationError(f"cycle {cycle}: sae fell before it rose")
+
+
+def access_figures(waves, vdd, vwl):
+    """Timing, bitline difference, kickback and read disturb of the measured
+    read of 0, from the bench's waveforms; a wrong read or order fails."""
+    check_pulses(waves, vdd, vwl)
+    start, end = window_of(MEASURED)
+    dout = waves["dout"]
+    if value_at(dout, EDGES[0]) > 0.2 * vdd:
+        raise SimulationError("dout did not start from the preset read of 0")
+    if value_at(dout, start) < 0.8 * vdd:
+        raise SimulationError("dout did not hold the read of 1 to the measured edge")
+    if value_at(dout, end) > 0.2 * vdd:
         raise SimulationError("the far cell read back 1; it holds 0")
-    if not values["t_clock"] < values["t_wordline"] < values["t_sae"] < values["t_out"]:
+    if value_at(dout, STOP - SETTLED) > 0.2 * vdd:
+        raise SimulationError("dout did not hold the read of 0 through the next edge")
+
+    def first(wave, level, rising, what):
+        times = [t for t in crossings(wave, level, rising) if start <= t < end]
+        if not times:
+            raise SimulationError(f"no {what} in the measured cycle")
+        return times[0]
+
+    t_clock = first(waves["clk"], vdd / 2, True, "clock edge")
+    t_wordline = first(waves[f"wl{FAR_ROW}"], vwl / 2, True, "word-line rise")
+    t_close = first(waves[f"wl{FAR_ROW}"], vwl / 2, False, "word-line fall")
+    t_sae = first(waves["sae"], vdd / 2, True, "sae rise")
+    t_out = first(waves["dout"], vdd / 2, False, "dout fall")
+    if not t_clock < t_wordline < t_sae < t_out:
         raise SimulationError("clock, word line, sae and dout are out of order")
-    if values["other_peak"] > 0.2 * vdd:
-        raise SimulationError(f"another word line rose to {values['other_peak']:.3g} V during the read")
-    return {"clk_to_out_ns": (values["t_out"] - values["t_clock"]) * 1e9,
-            "clk_to_wl_ns": (values["t_wordline"] - values["t_clock"]) * 1e9,
-            "clk_to_sae_ns": (values["t_sae"] - values["t_clock"]) * 1e9,
-            "sae_dv_mv": values["dv_sae"] * 1e3}
+    if not t_sae < t_close:
+        raise SimulationError("the word line closed before sae")
+
+    for r in range(ROWS):
+        if r != FAR_ROW and max(v for t, v in zip(*waves[f"wl{r}"]) if start <= t <= end) > 0.2 * vdd:
+            raise SimulationError(f"word line {r} rose above {0.2 * vdd:.3g} V during the read")
+
+    dv_sae = value_at(waves["blb"], t_sae) - value_at(waves["bl"], t_sae)
+    if dv_sae <= 0:
+        raise SimulationError("the bitlines at sae favour a read of 1")
+    return {"clk_to_out_ns": (t_out - t_clock) * 1e9,
+            "clk_to_wl_ns": (t_wordline - t_clock) * 1e9,
+            "clk_to_sae_ns": (t_sae - t_clock) * 1e9,
+            "wl_open_ns": (t_close - t_wordline) * 1e9,
+            "sae_dv_mv": dv_sae * 1e3,
+            "kick_diff_mv": (dv_sae - min(difference(waves, t_sae, t_out))) * 1e3,
+            "kickback_mv": (vdd - lowest(waves["blb"], t_sae, t_close)) * 1e3,
+            "cell_dip_mv": (vdd - lowest(waves["high"], start, end)) * 1e3}
 
 
-def skew_of(mean, sigma):
-    """Threshold skew of the favoured input device: the worse sign of the mean offset plus the margin."""
-    if sigma <= 0:
-        raise SimulationError("offset sigma is not positive")
-    return abs(mean) + SKEW_SIGMAS * sigma
+def sense_margin(dv_sae, kick_diff, histories, allowance=BITLINE_ALLOWANCE):
+    """Margin in sigmas of the difference at sae, after the bitline allowance
+    and the differential kickback, over the worse history's offset.
+
+    The difference is divided by the allowance, the kickback then taken off
+    whole, and what is left is held against |mean| in units of sigma at its
+    upper bound. 6 meets the budget."""
+    if dv_sae <= 0:
+        raise SimulationError("no bitline difference at sae")
+    if set(histories) != set(HISTORIES):
+        raise SimulationError("the offset is needed after a read of 0 and after a read of 1")
+    left = dv_sae / allowance - max(kick_diff, 0.0)
+    return min((left - abs(mean)) / upper for mean, sigma, upper in histories.values())
+
+
+def required_difference(kick_diff, histories, allowance=BITLINE_ALLOWANCE):
+    """The bitline difference at sae that meets the budget exactly."""
+    return allowance * (sense_target(histories) + max(kick_diff, 0.0))
 
 
 def measure(corner, vwl, workdir=None):
     workdir = corner.workdir if workdir is None else workdir
-    flips = measure_offset(corner, workdir)
-    mean, sigma = offset_stats(flips)
-    skew = skew_of(mean, sigma)
+    histories = offset_histories(corner, workdir)
+    target = sense_target(histories)
+    # the measured read is a read of 0 after a read of 1
+    skew = skew_of(target, histories[1][0], 0)
     deck = access_deck(corner.header(), corner.netlist(), corner, vwl, skew)
-    log = run_ngspice(deck, workdir, "access")
-    figures = access_figures(read_values(log, MEASURES), corner.vdd)
-    figures["offset_sigma_mv"] = sigma * 1e3
-    figures["offset_mean_mv"] = mean * 1e3
-    figures["sense_margin_sigmas"] = (figures["sae_dv_mv"] - abs(mean) * 1e3) / (sigma * 1e3)
+    data = workdir / DATA
+    if data.exists():
+        data.unlink()
+    run_ngspice(deck, workdir, "access")
+    figures = access_figures(read_waves(data), corner.vdd, vwl)
+    for history in HISTORIES:
+        mean, sigma, upper = histories[history]
+        figures[f"offset{history}_mean_mv"] = mean * 1e3
+        figures[f"offset{history}_sigma_mv"] = sigma * 1e3
+        figures[f"offset{history}_sigma_upper_mv"] = upper * 1e3
+    figures["skew_mv"] = skew * 1e3
+    dv, kick = figures["sae_dv_mv"] / 1e3, figures["kick_diff_mv"] / 1e3
+    figures["sense_margin_sigmas"] = sense_margin(dv, kick, histories)
+    figures["sae_dv_needed_mv"] = required_difference(kick, histories) * 1e3
     return figures
 
 
@@ -179,6 +327,12 @@ def word_line_level(corner):
     return code, float(levels[code])
 
 
+FIGURES = ["offset0_mean_mv", "offset0_sigma_mv", "offset0_sigma_upper_mv",
+           "offset1_mean_mv", "offset1_sigma_mv", "offset1_sigma_upper_mv", "skew_mv",
+           "sae_dv_mv", "sae_dv_needed_mv", "kick_diff_mv", "sense_margin_sigmas",
+           "kickback_mv", "cell_dip_mv", "wl_open_ns", "clk_to_wl_ns", "clk_to_sae_ns", "clk_to_out_ns"]
+
+
 def main():
     try:
         corner = Corner()
@@ -186,12 +340,11 @@ def main():
         emit(BENCH, "code", code)
         emit(BENCH, "vwl_v", vwl)
         figures = measure(corner, vwl)
+        for name in FIGURES:
+            emit(BENCH, name, figures[name])
     except SimulationError as error:
         print(f"access: {error}", file=sys.stderr)
         return 1
-    for name in ("offset_sigma_mv", "offset_mean_mv", "sae_dv_mv", "sense_margin_sigmas",
-                 "clk_to_wl_ns", "clk_to_sae_ns", "clk_to_out_ns"):
-        emit(BENCH, name, figures[name])
     return 0
 
 

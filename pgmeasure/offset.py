@@ -4,9 +4,18 @@ from .spice import SimulationError, read_values, run_ngspice
 
 COPIES = 24
 SEED = 7
-STEPS = 8
-BRACKET = 0.06
+STEPS = 9
+BRACKET = 0.1
 COMMON_MODE_DROP = 0.05
+SKEW_SIGMAS = 6
+CONFIDENCE = 0.95
+HISTORIES = (0, 1)
+
+# a copy near its flip point resolves slowly, and one read early still shows
+# the last read, which biases the flip point towards it; sae stays high for
+# most of the high phase, so the decision is read 8 ns after sae
+SAE_AT = 1e-9
+DECIDE_AT = 9e-9
 
 
 def bisect_flips(decide, count, low=-BRACKET, high=BRACKET, steps=STEPS):
@@ -59,11 +68,70 @@ def offset_stats(flips):
     return mean, sigma
 
 
-def offset_deck(header, netlist, differences, vdd):
+def _lower_gamma(a, x):
+    """Regularized lower incomplete gamma function P(a, x), by its series."""
+    if x <= 0:
+        return 0.0
+    term = 1.0 / a
+    total = term
+    n = 0
+    while abs(term) > 1e-15 * abs(total):
+        n += 1
+        term *= x / (a + n)
+        total += term
+        if n > 10000:
+            raise ValueError("incomplete gamma series did not converge")
+    return min(1.0, total * math.exp(-x + a * math.log(x) - math.lgamma(a)))
+
+
+def chi2_quantile(p, dof):
+    """The value below which a chi-square variable of dof degrees falls with probability p."""
+    if not 0 < p < 1 or dof < 1:
+        raise ValueError("bad chi-square quantile")
+    low, high = 0.0, dof + 20 * math.sqrt(dof) + 50
+    for _ in range(200):
+        middle = (low + high) / 2
+        if _lower_gamma(dof / 2, middle / 2) < p:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_upper(sigma, count, confidence=CONFIDENCE):
+    """Upper end of the two-sided confidence interval of a sample sigma of count values."""
+    if count < 2 or sigma < 0:
+        raise SimulationError("an upper bound of sigma needs at least two copies")
+    dof = count - 1
+    return sigma * math.sqrt(dof / chi2_quantile((1 - confidence) / 2, dof))
+
+
+def sense_target(histories):
+    """The offset the bitline difference must beat: the worse history's
+    absolute mean plus 6 sigma, with sigma at its upper bound."""
+    if set(histories) != set(HISTORIES):
+        raise SimulationError("the offset is needed after a read of 0 and after a read of 1")
+    return max(abs(mean) + SKEW_SIGMAS * upper for mean, sigma, upper in histories.values())
+
+
+def skew_of(target, mean, bit):
+    """Threshold shift on the bl input device (raised when positive) that,
+    with the latch's own mean, sets target against a read of bit.
+
+    A shift of the bl device moves the flip point by the same amount, so a
+    read of 1 needs target - mean and a read of 0 needs -(target + mean)."""
+    if target < abs(mean):
+        raise SimulationError("the target offset is below the latch's own mean")
+    if bit not in (0, 1):
+        raise SimulationError(f"bit {bit!r} is not 0 or 1")
+    return target - mean if bit else -(target + mean)
+
+
+def offset_deck(header, netlist, differences, vdd, history=0):
     lines = ["* sense amplifier offset, one mismatch draw a copy", header, netlist,
              ".option num_threads=1",
              f"Vdd vdd 0 {vdd:g}",
-             f"Vsae sae_source 0 pulse(0 {vdd:g} 1n 60p 60p 10n 20n)",
+             f"Vsae sae_source 0 pulse(0 {vdd:g} {SAE_AT:g} 60p 60p 10n 20n)",
              "Rsae sae_source sae 200"]
     common = vdd - COMMON_MODE_DROP
 
@@ -79,28 +147,44 @@ def offset_deck(header, netlist, differences, vdd):
                   f"Xsa{index} bl{index} blb{index} sae dout{index} vdd 0 sense_amp",
                   f"Cout{index} dout{index} 0 5f"]
 
-    # the output latch starts from a read of 0. Left to the operating point it
+    # the output latch starts from the last read. Left to the operating point it
     # sits at its metastable level and its resolution kicks back into the
     # StrongARM's outputs while they regenerate, which no read in the array sees
-    lines += [f".ic v(xsa{index}.q)=0 v(xsa{index}.qb)={vdd:g}" for index in range(len(differences))]
-    lines += [".tran 25p 2.6n 0 50p"]
-    lines += [f".meas tran out{index} find v(dout{index}) at=2.5n" for index in range(len(differences))]
+    if history not in HISTORIES:
+        raise SimulationError(f"history {history!r} is not a read of 0 or 1")
+    q, qb = (vdd, 0.0) if history else (0.0, vdd)
+    lines += [f".ic v(xsa{index}.q)={q:g} v(xsa{index}.qb)={qb:g}" for index in range(len(differences))]
+    lines += [f".tran 25p {DECIDE_AT + 0.1e-9:g} 0 50p"]
+    lines += [f".meas tran out{index} find v(dout{index}) at={DECIDE_AT:g}" for index in range(len(differences))]
     lines += [".end"]
     return "\n".join(lines) + "\n"
 
 
-def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS):
-    """Flip points of copies of sense_amp in one fixed-seed mismatch run."""
+def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS, history=0):
+    """Flip points of copies of sense_amp in one fixed-seed mismatch run, each
+    output latch holding the last read. The same seed draws the same copies in
+    either history."""
     header = corner.header(mismatch=True, seed=seed, leaf=True)
     netlist = corner.netlist()
     runs = []
 
     def decide(differences):
-        name = f"offset_{len(runs):02d}"
-        log = run_ngspice(offset_deck(header, netlist, differences, corner.vdd), workdir, name)
+        name = f"offset{history}_{len(runs):02d}"
+        log = run_ngspice(offset_deck(header, netlist, differences, corner.vdd, history), workdir, name)
         names = [f"out{index}" for index in range(len(differences))]
         values = read_values(log, names)
         runs.append(name)
         return [decision_of(values[n], corner.vdd) for n in names]
 
     return bisect_flips(decide, copies, steps=steps)
+
+
+def offset_histories(corner, workdir, copies=COPIES, seed=SEED):
+    """Mean, sample sigma and sigma's upper bound after a read of 0 and after a read of 1."""
+    histories = {}
+    for history in HISTORIES:
+        mean, sigma = offset_stats(measure_offset(corner, workdir, copies, seed, history=history))
+        if sigma <= 0:
+            raise SimulationError(f"offset sigma after a read of {history} is not positive")
+        histories[history] = (mean, sigma, sigma_upper(sigma, copies))
+    return histories

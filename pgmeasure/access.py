@@ -171,13 +171,21 @@ def value_at(wave, time):
     return values[-1]
 
 
-def lowest(wave, start, end):
-    """Lowest level of wave from start to end, the ends interpolated."""
+def _window(wave, start, end):
     if not start < end:
         raise SimulationError("an empty window")
     times, values = wave
     inside = [v for t, v in zip(times, values) if start < t < end]
-    return min(inside + [value_at(wave, start), value_at(wave, end)])
+    return inside + [value_at(wave, start), value_at(wave, end)]
+
+
+def lowest(wave, start, end):
+    """Lowest level of wave from start to end, the ends interpolated."""
+    return min(_window(wave, start, end))
+
+
+def highest(wave, start, end):
+    return max(_window(wave, start, end))
 
 
 def difference(waves, start, end):
@@ -253,7 +261,7 @@ def access_figures(waves, vdd, vwl):
         raise SimulationError("the word line closed before sae")
 
     for r in range(ROWS):
-        if r != FAR_ROW and max(v for t, v in zip(*waves[f"wl{r}"]) if start <= t <= end) > 0.2 * vdd:
+        if r != FAR_ROW and highest(waves[f"wl{r}"], start, end) > 0.2 * vdd:
             raise SimulationError(f"word line {r} rose above {0.2 * vdd:.3g} V during the read")
 
     dv_sae = value_at(waves["blb"], t_sae) - value_at(waves["bl"], t_sae)

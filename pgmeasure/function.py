@@ -5,9 +5,12 @@ import time
 
 from . import macro
 from .codestep import find_code, report
+from .netlist import shifted_variant
+from .offset import HISTORIES, offset_histories, sense_target, skew_of
 from .spice import Corner, SimulationError, emit, read_values, run_ngspice
 
 BENCH = "function"
+IDLE_BEFORE = 1
 
 
 def sequence():
@@ -29,17 +32,68 @@ def operating_point_failed(log):
                      r"transient op failed|initial operating point.*fail)", log, re.IGNORECASE)
 
 
-def deck(corner, code, accesses):
+def skews(accesses, expected, histories, idle_before=IDLE_BEFORE):
+    """Each column's skew against the bit it reads, as (time, volts) steps a
+    setup time before each read's edge, and the read each output latch starts
+    from: the inverse of its first read, so that read flips it.
+
+    A latch's history is the bit it read last, and its skew is chosen from
+    that history's mean so that mean and skew together oppose the data by the
+    sense target."""
+    target = sense_target(histories)
+    reads = [index for index, access in enumerate(accesses) if not access.write]
+    if len(reads) != len(expected) or not reads:
+        raise SimulationError(f"{len(reads)} reads for {len(expected)} expected words")
+    points = {}
+    presets = {}
+    for column in range(macro.COLUMNS):
+        last = 1 - ((expected[0] >> column) & 1)
+        presets[column] = last
+        steps = []
+        for index, word in zip(reads, expected):
+            bit = (word >> column) & 1
+            value = skew_of(target, histories[last][0], bit)
+            steps.append((macro.edge_time(idle_before + index) - macro.SETUP, value))
+            last = bit
+        points[column] = [(0.0, steps[0][1])] + steps
+    return points, presets
+
+
+def skewed_amplifiers(netlist, points):
+    """One copy of sense_amp a column, with a stepped threshold shift in series
+    with the gate of its bl input device."""
+    texts, names = [], []
+    for column in range(macro.COLUMNS):
+        name = f"sense_amp_skew{column}"
+        text = shifted_variant(netlist, "sense_amp", name, {"XINL": 0.0})
+        lines = text.splitlines()
+        shift = [i for i, line in enumerate(lines) if line.startswith("VXINL_shift ")]
+        if len(shift) != 1:
+            raise SimulationError("the skew source of XINL is not in the copy of sense_amp")
+        words = lines[shift[0]].split()
+        lines[shift[0]] = " ".join(words[:3]) + " " + macro.pwl(points[column])
+        texts.append("\n".join(lines) + "\n")
+        names.append(name)
+    return "".join(texts), names
+
+
+def deck(corner, code, accesses, expected, histories):
     vdd = corner.vdd
-    lines = [f"* {BENCH}: passive_guard_core at 20 MHz, code {code}", corner.header(),
-             corner.netlist(), macro.core_includes(), *macro.OPTIONS,
+    points, presets = skews(accesses, expected, histories)
+    amplifiers, names = skewed_amplifiers(corner.netlist(), points)
+    lines = [f"* {BENCH}: passive_guard_core at 20 MHz, code {code}, every sense amplifier skewed",
+             corner.header(), corner.netlist(), amplifiers,
+             macro.core_includes_with(macro.core_with_sense(names)), *macro.OPTIONS,
              f"vsupply vdd 0 {vdd:g}", "vret ret 0 0"]
     lines += macro.static_inputs(code, vdd, corner.params["vref"])
     lines.append(macro.core_instance())
-    stimulus, end, samples = macro.stimulus(accesses, vdd, idle_before=1)
+    stimulus, end, samples = macro.stimulus(accesses, vdd, idle_before=IDLE_BEFORE)
     lines += stimulus
     # start from the inverse pattern, so that every write flips its cells
     lines += macro.initial_state(lambda row: macro.checkerboard(row, inverse=True), vdd)
+    for column, last in presets.items():
+        q, qb = (vdd, 0.0) if last else (0.0, vdd)
+        lines.append(f".ic v(xcore.xsense{column}.q)={q:g} v(xcore.xsense{column}.qb)={qb:g}")
     measures, names = macro.sample_measures(samples)
     first_edge = macro.edge_time(1)
     lines += [".control", "set num_threads=1",
@@ -61,7 +115,8 @@ def main():
         result = find_code(corner)
         report(BENCH, result)
         accesses, expected = sequence()
-        text, names, samples = deck(corner, result.code, accesses)
+        histories = offset_histories(corner, corner.workdir)
+        text, names, samples = deck(corner, result.code, accesses, expected, histories)
         log = run_ngspice(text, corner.workdir, "function")
         if operating_point_failed(log):
             raise SimulationError("the operating point did not converge")
@@ -76,6 +131,11 @@ def main():
     emit(BENCH, "bits_checked", checked)
     emit(BENCH, "vwl_idle_v", values["vwl_idle"])
     emit(BENCH, "vwl_droop_mv", 1e3 * (values["vwl_idle"] - values["vwl_low"]))
+    for history in HISTORIES:
+        mean, sigma, upper = histories[history]
+        emit(BENCH, f"offset{history}_mean_mv", mean * 1e3)
+        emit(BENCH, f"offset{history}_sigma_upper_mv", upper * 1e3)
+    emit(BENCH, "skew_target_mv", sense_target(histories) * 1e3)
     emit(BENCH, "cpu_s", cpu)
     emit(BENCH, "wall_s", time.time() - wall)
     return 0

@@ -234,3 +234,34 @@ def check_code(values, code, vdd):
         read |= (level > vdd / 2) << bit
     if read != code:
         raise SimulationError(f"code_out shows {read}, not the restored code {code}")
+
+
+CORE = "cells/spice/passive_guard_core.sp"
+
+
+def core_includes_with(core):
+    """The levels below passive_guard_core, then core in place of its file."""
+    below = [path for path in CORE_LEVELS if path != CORE]
+    if len(below) != len(CORE_LEVELS) - 1:
+        raise SimulationError(f"{CORE} is not among the core levels")
+    return "".join(include(ROOT / path) for path in below) + core
+
+
+def core_with_sense(names):
+    """passive_guard_core with the sense amplifier of column c replaced by the
+    subcircuit names[c]."""
+    path = ROOT / CORE
+    if not path.is_file():
+        raise SimulationError(f"missing netlist {CORE}")
+    lines = path.read_text().splitlines()
+    found = set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower().startswith("xsense") and words[-1] == "sense_amp":
+            column = int(words[0][6:])
+            words[-1] = names[column]
+            lines[index] = " ".join(words)
+            found.add(column)
+    if found != set(range(COLUMNS)):
+        raise SimulationError(f"passive_guard_core has sense amplifiers {sorted(found)}, not one a column")
+    return "\n".join(lines) + "\n"

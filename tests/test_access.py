@@ -3,15 +3,21 @@ from pathlib import Path
 
 import pytest
 
-from pgmeasure.access import MEASURES, access_deck, access_figures, skew_of, storage_nodes
-from pgmeasure.offset import bisect_flips, decision_of, offset_deck, offset_stats
-from pgmeasure.spice import SimulationError, read_values
+from pgmeasure import access
+from pgmeasure.access import (WAVES, access_deck, access_figures, check_pulses, crossings, lowest,
+                              read_waves, required_difference, sense_margin, storage_nodes, value_at)
+from pgmeasure.offset import (bisect_flips, chi2_quantile, decision_of, offset_deck, offset_stats,
+                              sense_target, sigma_upper, skew_of)
+from pgmeasure.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+VWL = 1.4
+NS = 1e-9
 
 
 class FakeCorner:
-    vdd = 1.8
+    vdd = VDD
     params = {"dvt_pd_aged": 0.052, "dvt_pu_aged": 0.1, "vref": 1.2}
 
 
@@ -82,48 +88,196 @@ def test_offset_stats_rejects_bad_input(flips):
         offset_stats(flips)
 
 
-def test_skew_takes_the_worse_sign_of_the_mean():
-    assert skew_of(0.004, 0.010) == pytest.approx(0.064)
-    assert skew_of(-0.004, 0.010) == pytest.approx(0.064)
-    assert skew_of(0.0, 0.010) < skew_of(0.0, 0.020)
+def test_chi2_quantiles_known_answers():
+    assert chi2_quantile(0.025, 23) == pytest.approx(11.689, abs=1e-3)
+    assert chi2_quantile(0.975, 23) == pytest.approx(38.076, abs=1e-3)
+    assert chi2_quantile(0.5, 1) == pytest.approx(0.4549, abs=1e-4)
+
+
+def test_sigma_upper_bound_of_24_copies():
+    assert sigma_upper(0.010, 24) == pytest.approx(0.014028, abs=2e-6)
+    assert sigma_upper(0.010, 100) < sigma_upper(0.010, 24)
     with pytest.raises(SimulationError):
-        skew_of(0.0, 0.0)
+        sigma_upper(0.010, 1)
 
 
-# figures of one read
+def test_sense_target_takes_the_worse_history_in_either_order():
+    worse = (-0.004, 0.010, 0.014)
+    better = (0.001, 0.009, 0.012)
+    assert sense_target({0: worse, 1: better}) == pytest.approx(0.004 + 6 * 0.014)
+    assert sense_target({0: better, 1: worse}) == pytest.approx(0.004 + 6 * 0.014)
 
-def read_case():
-    return read_values((CASES / "access_read.log").read_text(), MEASURES)
+
+def test_sense_target_needs_both_histories():
+    with pytest.raises(SimulationError):
+        sense_target({0: (0.0, 0.01, 0.014)})
+
+
+def test_skew_with_the_mean_opposes_each_bit_by_the_target():
+    # a flip point at +4 mV already works against a read of 1
+    assert skew_of(0.100, 0.004, 1) == pytest.approx(0.096)
+    assert skew_of(0.100, 0.004, 0) == pytest.approx(-0.104)
+    assert skew_of(0.100, -0.004, 1) == pytest.approx(0.104)
+    assert skew_of(0.100, -0.004, 0) == pytest.approx(-0.096)
+
+
+@pytest.mark.parametrize("target, mean, bit", [(0.003, 0.004, 1), (0.1, 0.0, 2)])
+def test_skew_rejects_bad_input(target, mean, bit):
+    with pytest.raises(SimulationError):
+        skew_of(target, mean, bit)
+
+
+# sense budget
+
+HISTORIES = {0: (0.001, 0.015, 0.021), 1: (-0.003, 0.015, 0.022)}
+
+
+def test_sense_margin_known_answer():
+    # 0.26 / 1.3 = 0.2, less 0.01 of kickback, less |mean| 3 mV, over 22 mV
+    assert sense_margin(0.26, 0.01, HISTORIES) == pytest.approx((0.19 - 0.003) / 0.022)
+
+
+def test_sense_margin_takes_the_worse_history_in_either_order():
+    swapped = {0: HISTORIES[1], 1: HISTORIES[0]}
+    assert sense_margin(0.26, 0.01, swapped) == pytest.approx(sense_margin(0.26, 0.01, HISTORIES))
+    assert sense_margin(0.26, 0.0, HISTORIES) > sense_margin(0.26, 0.01, HISTORIES)
+
+
+def test_required_difference_meets_six_sigmas_exactly():
+    needed = required_difference(0.01, HISTORIES)
+    assert needed == pytest.approx(1.3 * (0.003 + 6 * 0.022 + 0.01))
+    assert sense_margin(needed, 0.01, HISTORIES) == pytest.approx(6.0)
+
+
+def test_sense_margin_rejects_bad_input():
+    with pytest.raises(SimulationError):
+        sense_margin(0.0, 0.0, HISTORIES)
+    with pytest.raises(SimulationError):
+        sense_margin(0.2, 0.0, {1: HISTORIES[1]})
+
+
+# waveforms
+
+def wave(points, stop=access.STOP):
+    times = [0.0] + [t * NS for t, v in points] + [stop]
+    values = [points[0][1]] + [v for t, v in points] + [points[-1][1]]
+    return times, values
+
+
+def read_waves_case():
+    low = wave([(1, 0.0)])
+    waves = {name: low for name in WAVES}
+    waves["clk"] = wave([(1, 0), (1.1, VDD), (11, VDD), (11.1, 0), (21, 0), (21.1, VDD), (31, VDD), (31.1, 0),
+                         (41, 0), (41.1, VDD)])
+    waves["wl0"] = wave([(2.5, 0), (2.6, VWL), (4.0, VWL), (4.1, 0)])
+    waves["wl15"] = wave([(22.5, 0), (22.6, VWL), (24.5, VWL), (24.6, 0)])
+    waves["sae"] = wave([(3.0, 0), (3.1, VDD), (12.0, VDD), (12.1, 0), (23.5, 0), (23.6, VDD), (32.0, VDD),
+                         (32.1, 0)])
+    waves["dout"] = wave([(4.5, 0), (4.6, VDD), (24.0, VDD), (24.1, 0)])
+    waves["bl"] = wave([(22.5, VDD), (23.5, 1.5), (24.5, 1.4), (33.0, 1.4), (33.1, VDD)])
+    waves["blb"] = wave([(23.55, VDD), (23.65, 1.7), (24.5, 1.75), (33.0, 1.75), (33.1, VDD)])
+    waves["high"] = wave([(22.6, VDD), (23.0, 1.75), (24.6, VDD)])
+    return waves
+
+
+def test_crossings_interpolate_each_direction():
+    ramp = ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 0.0])
+    assert crossings(ramp, 0.25, True) == [pytest.approx(0.25)]
+    assert crossings(ramp, 0.25, False) == [pytest.approx(2.75)]
+    assert value_at(ramp, 2.5) == pytest.approx(0.5)
+    assert lowest(ramp, 0.5, 2.9) == pytest.approx(0.1)
 
 
 def test_figures_known_answer():
-    figures = access_figures(read_case(), 1.8)
-    assert figures["clk_to_out_ns"] == pytest.approx(3.85055, abs=1e-4)
-    assert figures["clk_to_sae_ns"] == pytest.approx(3.14198, abs=1e-4)
-    assert figures["sae_dv_mv"] == pytest.approx(250.0)
+    figures = access_figures(read_waves_case(), VDD, VWL)
+    assert figures["clk_to_wl_ns"] == pytest.approx(1.5)
+    assert figures["clk_to_sae_ns"] == pytest.approx(2.5)
+    assert figures["clk_to_out_ns"] == pytest.approx(3.0)
+    assert figures["wl_open_ns"] == pytest.approx(2.0)
+    assert figures["sae_dv_mv"] == pytest.approx(305.0)
+    assert figures["kickback_mv"] == pytest.approx(100.0)
+    assert figures["kick_diff_mv"] == pytest.approx(90.0)
+    assert figures["cell_dip_mv"] == pytest.approx(50.0)
+
+
+def test_second_word_line_pulse_fails():
+    waves = read_waves_case()
+    waves["wl15"] = wave([(22.5, 0), (22.6, VWL), (24.5, VWL), (24.6, 0), (27.0, 0), (27.1, VWL), (28.0, VWL),
+                          (28.1, 0)])
+    with pytest.raises(SimulationError, match="word line 15"):
+        check_pulses(waves, VDD, VWL)
+
+
+def test_sae_in_the_cycle_without_access_fails():
+    waves = read_waves_case()
+    waves["sae"] = wave([(3.0, 0), (3.1, VDD), (12.0, VDD), (12.1, 0), (23.5, 0), (23.6, VDD), (32.0, VDD),
+                         (32.1, 0), (43.0, 0), (43.1, VDD), (44.0, VDD), (44.1, 0)])
+    with pytest.raises(SimulationError, match="sae"):
+        check_pulses(waves, VDD, VWL)
+
+
+def test_sae_held_past_the_next_edge_fails():
+    waves = read_waves_case()
+    waves["sae"] = wave([(3.0, 0), (3.1, VDD), (12.0, VDD), (12.1, 0), (23.5, 0), (23.6, VDD)])
+    with pytest.raises(SimulationError):
+        check_pulses(waves, VDD, VWL)
 
 
 def test_swapped_edges_fail():
-    values = read_case()
-    values["t_out"], values["t_clock"] = values["t_clock"], values["t_out"]
-    with pytest.raises(SimulationError):
-        access_figures(values, 1.8)
+    waves = read_waves_case()
+    waves["sae"] = wave([(3.0, 0), (3.1, VDD), (12.0, VDD), (12.1, 0), (24.2, 0), (24.3, VDD), (32.0, VDD),
+                         (32.1, 0)])
+    with pytest.raises(SimulationError, match="order"):
+        access_figures(waves, VDD, VWL)
 
 
-@pytest.mark.parametrize("name, value", [("dout_after", 1.8), ("dout_before", 0.0), ("other_peak", 1.2)])
-def test_wrong_read_fails(name, value):
-    values = read_case()
-    values[name] = value
+@pytest.mark.parametrize("change", ["read_one", "no_hold", "start_high"])
+def test_wrong_read_fails(change):
+    waves = read_waves_case()
+    if change == "read_one":
+        waves["dout"] = wave([(4.5, 0), (4.6, VDD)])
+    elif change == "no_hold":
+        waves["dout"] = wave([(4.5, 0), (4.6, VDD), (24.0, VDD), (24.1, 0), (42.0, 0), (42.1, VDD)])
+    else:
+        waves["dout"] = wave([(24.0, VDD), (24.1, 0)])
     with pytest.raises(SimulationError):
-        access_figures(values, 1.8)
+        access_figures(waves, VDD, VWL)
 
 
-def test_missing_and_garbled_measures_fail():
-    text = (CASES / "access_read.log").read_text()
+def test_glitch_on_another_word_line_fails():
+    waves = read_waves_case()
+    waves["wl3"] = wave([(22.0, 0), (22.1, 0.5), (22.2, 0)])
+    with pytest.raises(SimulationError, match="word line 3"):
+        access_figures(waves, VDD, VWL)
+
+
+def write_case(path, rows):
+    path.write_text("\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+
+
+def test_read_waves_takes_each_pair(tmp_path):
+    rows = [sum(([t, 100 * index + t] for index in range(len(WAVES))), []) for t in (0.0, 1.0, 2.0)]
+    write_case(tmp_path / "access.dat", rows)
+    waves = read_waves(tmp_path / "access.dat")
+    assert waves["dout"] == ([0.0, 1.0, 2.0], [100.0, 101.0, 102.0])
+    assert waves["wl15"][1][2] == pytest.approx(100 * WAVES.index("wl15") + 2)
+
+
+def test_read_waves_rejects_garbled_and_short_files(tmp_path):
+    path = tmp_path / "access.dat"
+    rows = [sum(([t, t] for _ in WAVES), []) for t in (0.0, 1.0)]
+    write_case(path, rows)
+    path.write_text(path.read_text().replace("1.000000e+00", "1.0x", 1))
     with pytest.raises(SimulationError):
-        read_values(text.replace("t_out ", "t_gone "), MEASURES)
+        read_waves(path)
+    write_case(path, [row[:-2] for row in rows])
     with pytest.raises(SimulationError):
-        read_values(text.replace("9.90719e-09", "9.9x"), MEASURES)
+        read_waves(path)
+    write_case(path, [rows[1], rows[0]])
+    with pytest.raises(SimulationError):
+        read_waves(path)
+    with pytest.raises(SimulationError):
+        read_waves(tmp_path / "missing.dat")
 
 
 # deck
@@ -138,21 +292,24 @@ def test_storage_nodes_need_both_pull_downs():
         storage_nodes(text)
 
 
-def test_deck_skews_the_blb_input_and_ages_the_far_cell():
+def test_deck_skews_the_bl_input_and_ages_the_far_cell():
     netlist = (CASES / "access_bitcell.spice").read_text()
-    deck = access_deck("* header", netlist, FakeCorner(), 1.5, 0.09)
-    assert "VXINR_shift" in deck and "VXINL_shift" not in deck
-    assert "VXINR_shift blb_xinr_shifted blb dc 0.09" not in deck
-    assert "VXINR_shift blb blb_xinr_shifted dc 0.09" in deck
+    deck = access_deck("* header", netlist, FakeCorner(), 1.5, -0.09)
+    assert "VXINL_shift bl bl_xinl_shifted dc -0.09" in deck and "VXINR_shift" not in deck
     assert "VXPDL_shift right right_xpdl_shifted dc 0.052" in deck
     assert "VXPUR_shift left_xpur_shifted left dc 0.1" in deck
     assert "Xcell15 bl blb wl15 vdd 0 bitcell_aged" in deck
     assert ".ic v(xcell15.left)=0 v(xcell15.right)=1.8" in deck
     assert ".ic v(xcell0.left)=1.8 v(xcell0.right)=0" in deck
+    assert ".ic v(xsense.q)=0 v(xsense.qb)=1.8" in deck
+    assert f"wrdata {access.DATA} v(clk) v(dout) v(sae) v(bl) v(blb) v(xcell15.right) v(wl0)" in deck
 
 
-def test_offset_deck_presets_every_output_latch():
-    deck = offset_deck("* header", "* netlist", [0.01, -0.01, 0.0], 1.8)
-    for index in range(3):
-        assert f".ic v(xsa{index}.q)=0 v(xsa{index}.qb)=1.8" in deck
-    assert deck.index(".ic") < deck.index(".tran")
+def test_offset_deck_presets_every_output_latch_each_way():
+    for history, (q, qb) in ((0, ("0", "1.8")), (1, ("1.8", "0"))):
+        deck = offset_deck("* header", "* netlist", [0.01, -0.01, 0.0], 1.8, history)
+        for index in range(3):
+            assert f".ic v(xsa{index}.q)={q} v(xsa{index}.qb)={qb}" in deck
+        assert deck.index(".ic") < deck.index(".tran")
+    with pytest.raises(SimulationError):
+        offset_deck("* header", "* netlist", [0.0], 1.8, 2)

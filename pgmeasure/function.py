@@ -6,7 +6,7 @@ import time
 from . import macro
 from .codestep import find_code, report
 from .netlist import shifted_variant
-from .offset import HISTORIES, offset_histories, sense_target, skew_of
+from .offset import HISTORIES, latch_drift, offset_histories, sense_target, skew_of
 from .spice import Corner, SimulationError, emit, read_values, run_ngspice
 
 BENCH = "function"
@@ -32,15 +32,15 @@ def operating_point_failed(log):
                      r"transient op failed|initial operating point.*fail)", log, re.IGNORECASE)
 
 
-def skews(accesses, expected, histories, idle_before=IDLE_BEFORE):
+def skews(accesses, expected, histories, drift=0.0, idle_before=IDLE_BEFORE):
     """Each column's skew against the bit it reads, as (time, volts) steps a
     setup time before each read's edge, and the read each output latch starts
     from: the inverse of its first read, so that read flips it.
 
     A latch's history is the bit it read last, and its skew is chosen from
     that history's mean so that mean and skew together oppose the data by the
-    sense target."""
-    target = sense_target(histories)
+    sense target, which holds the latch's aging drift."""
+    target = sense_target(histories, drift)
     reads = [index for index, access in enumerate(accesses) if not access.write]
     if len(reads) != len(expected) or not reads:
         raise SimulationError(f"{len(reads)} reads for {len(expected)} expected words")
@@ -77,9 +77,9 @@ def skewed_amplifiers(netlist, points):
     return "".join(texts), names
 
 
-def deck(corner, code, accesses, expected, histories):
+def deck(corner, code, accesses, expected, histories, drift=0.0):
     vdd = corner.vdd
-    points, presets = skews(accesses, expected, histories)
+    points, presets = skews(accesses, expected, histories, drift)
     amplifiers, names = skewed_amplifiers(corner.netlist(), points)
     lines = [f"* {BENCH}: passive_guard_core at 20 MHz, code {code}, every sense amplifier skewed",
              corner.header(), corner.netlist(), amplifiers,
@@ -116,7 +116,8 @@ def main():
         report(BENCH, result)
         accesses, expected = sequence()
         histories = offset_histories(corner, corner.workdir)
-        text, names, samples = deck(corner, result.code, accesses, expected, histories)
+        drift = latch_drift(corner, corner.workdir, histories[0][0])
+        text, names, samples = deck(corner, result.code, accesses, expected, histories, drift)
         log = run_ngspice(text, corner.workdir, "function")
         if operating_point_failed(log):
             raise SimulationError("the operating point did not converge")
@@ -135,7 +136,8 @@ def main():
         mean, sigma, upper = histories[history]
         emit(BENCH, f"offset{history}_mean_mv", mean * 1e3)
         emit(BENCH, f"offset{history}_sigma_upper_mv", upper * 1e3)
-    emit(BENCH, "skew_target_mv", sense_target(histories) * 1e3)
+    emit(BENCH, "latch_drift_mv", drift * 1e3)
+    emit(BENCH, "skew_target_mv", sense_target(histories, drift) * 1e3)
     emit(BENCH, "cpu_s", cpu)
     emit(BENCH, "wall_s", time.time() - wall)
     return 0

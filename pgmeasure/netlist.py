@@ -41,32 +41,42 @@ def shifted_variant(netlist, name, new_name, shifts):
     return "\n".join(out) + "\n"
 
 
-# gate and channel nets of the bitcell's inverter devices, by schematic name
-BITCELL_INVERTERS = {
+# gate and channel nets of the bitcell's devices, by schematic name
+BITCELL_DEVICES = {
     "XPDL": ("nfet", "qb", ("q", "vss")),
     "XPDR": ("nfet", "q", ("qb", "vss")),
     "XPUL": ("pfet", "qb", ("q", "vdd")),
     "XPUR": ("pfet", "q", ("qb", "vdd")),
+    "XPGL": ("nfet", "wl", ("bl", "q")),
+    "XPGR": ("nfet", "wl", ("blb", "qb")),
 }
 
 
-def aged_cell(netlist, name, new_name, cell, shifts, vdd="vdd", vss="vss"):
-    """A copy of the flat extracted subcircuit name in which the inverter devices
-    of one cell (cell is its schematic instance, such as xcell_r15_c0) listed in
-    shifts have their threshold magnitude raised by the given volts, as in
+def aged_cell(netlist, name, new_name, cell, shifts, vdd="vdd", vss="vss", lines=None):
+    """A copy of the flat extracted subcircuit name in which the devices of one
+    cell (cell is its schematic instance, such as xcell_r15_c0) listed in shifts
+    have their threshold magnitude raised by the given volts, as in
     shifted_variant. Extraction renumbers the devices, so each is found by its
-    gate and channel nets, and must be found exactly once."""
-    unknown = set(shifts) - set(BITCELL_INVERTERS)
+    gate and channel nets, and must be found exactly once. The access devices
+    need lines, the cell's word line, bitline and complement bitline as a
+    mapping of wl, bl and blb to nets."""
+    unknown = set(shifts) - set(BITCELL_DEVICES)
     if unknown:
-        raise SimulationError(f"devices {sorted(unknown)} are not inverter devices of a bitcell")
-    supplies = {"vdd": vdd, "vss": vss}
+        raise SimulationError(f"devices {sorted(unknown)} are not devices of a bitcell")
+    nets = {"vdd": vdd, "vss": vss}
+    if lines is not None:
+        if set(lines) != {"wl", "bl", "blb"}:
+            raise SimulationError("the cell's lines are wl, bl and blb")
+        nets.update(lines)
 
     def net(short):
-        return supplies.get(short, f"{cell}_{short}")
+        if short in ("wl", "bl", "blb") and short not in nets:
+            raise SimulationError(f"{cell}: an access device needs the cell's {short}")
+        return nets.get(short, f"{cell}_{short}")
 
     wanted = {}
     for device, dv in shifts.items():
-        kind, gate, channel = BITCELL_INVERTERS[device]
+        kind, gate, channel = BITCELL_DEVICES[device]
         wanted[device] = (kind, net(gate), {net(end) for end in channel}, float(dv))
 
     text = subckt_text(netlist, name)

@@ -1,15 +1,21 @@
 import math
 
+from .netlist import shifted_variant
 from .spice import SimulationError, read_values, run_ngspice
 
 COPIES = 24
 SEED = 7
-STEPS = 9
-BRACKET = 0.1
+STEPS = 11
+BRACKET = 0.3
 COMMON_MODE_DROP = 0.05
 SKEW_SIGMAS = 6
 CONFIDENCE = 0.95
 HISTORIES = (0, 1)
+BITLINE_CAP = 15e-15
+
+# devices that sae holds on after a read of 0 (xl high, xr low), which age
+# against the next read of 0 when a die reads the same 0 for years
+LATCH_AGED_BY_ZEROS = {"XPXL": "dvt_pu_aged", "XNXR": "dvt_pd_aged"}
 
 # a copy near its flip point resolves slowly, and one read early still shows
 # the last read, which biases the flip point towards it; sae stays high for
@@ -106,12 +112,13 @@ def sigma_upper(sigma, count, confidence=CONFIDENCE):
     return sigma * math.sqrt(dof / chi2_quantile((1 - confidence) / 2, dof))
 
 
-def sense_target(histories):
+def sense_target(histories, drift=0.0):
     """The offset the bitline difference must beat: the worse history's
-    absolute mean plus 6 sigma, with sigma at its upper bound."""
+    absolute mean plus 6 sigma, with sigma at its upper bound, plus the
+    latch's aging drift whole."""
     if set(histories) != set(HISTORIES):
         raise SimulationError("the offset is needed after a read of 0 and after a read of 1")
-    return max(abs(mean) + SKEW_SIGMAS * upper for mean, sigma, upper in histories.values())
+    return max(abs(mean) + SKEW_SIGMAS * upper for mean, sigma, upper in histories.values()) + abs(drift)
 
 
 def skew_of(target, mean, bit):
@@ -127,7 +134,7 @@ def skew_of(target, mean, bit):
     return target - mean if bit else -(target + mean)
 
 
-def offset_deck(header, netlist, differences, vdd, history=0):
+def offset_deck(header, netlist, differences, vdd, history=0, amplifier="sense_amp"):
     lines = ["* sense amplifier offset, one mismatch draw a copy", header, netlist,
              ".option num_threads=1",
              f"Vdd vdd 0 {vdd:g}",
@@ -136,15 +143,17 @@ def offset_deck(header, netlist, differences, vdd, history=0):
     common = vdd - COMMON_MODE_DROP
 
     # each input sits on a bitline-sized capacitor behind a high source
-    # resistance, so kickback lands on the inputs much as it does in the array
+    # resistance, so kickback lands on the inputs much as it does in the array.
+    # The extracted bitline with its column circuits took 17.7 fF in a 10 uA
+    # ramp at tt; the amplifier's own input gate, about 3 fF, is in the copy
     for index, difference in enumerate(differences):
         lines += [f"Vbl{index} bl{index}_source 0 dc {common + difference / 2:.9g}",
                   f"Rbl{index} bl{index}_source bl{index} 100k",
-                  f"Cbl{index} bl{index} 0 40f",
+                  f"Cbl{index} bl{index} 0 {BITLINE_CAP:g}",
                   f"Vblb{index} blb{index}_source 0 dc {common - difference / 2:.9g}",
                   f"Rblb{index} blb{index}_source blb{index} 100k",
-                  f"Cblb{index} blb{index} 0 40f",
-                  f"Xsa{index} bl{index} blb{index} sae dout{index} vdd 0 sense_amp",
+                  f"Cblb{index} blb{index} 0 {BITLINE_CAP:g}",
+                  f"Xsa{index} bl{index} blb{index} sae dout{index} vdd 0 {amplifier}",
                   f"Cout{index} dout{index} 0 5f"]
 
     # the output latch starts from the last read. Left to the operating point it
@@ -160,17 +169,22 @@ def offset_deck(header, netlist, differences, vdd, history=0):
     return "\n".join(lines) + "\n"
 
 
-def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS, history=0):
+def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS, history=0, aged=None):
     """Flip points of copies of sense_amp in one fixed-seed mismatch run, each
     output latch holding the last read. The same seed draws the same copies in
-    either history."""
+    either history. aged gives threshold shifts of latch devices in volts."""
     header = corner.header(mismatch=True, seed=seed, leaf=True)
     netlist = corner.netlist()
+    amplifier, prefix = "sense_amp", f"offset{history}"
+    if aged:
+        netlist += shifted_variant(netlist, "sense_amp", "sense_amp_aged", aged)
+        amplifier, prefix = "sense_amp_aged", f"offset_aged{history}"
     runs = []
 
     def decide(differences):
-        name = f"offset{history}_{len(runs):02d}"
-        log = run_ngspice(offset_deck(header, netlist, differences, corner.vdd, history), workdir, name)
+        name = f"{prefix}_{len(runs):02d}"
+        deck = offset_deck(header, netlist, differences, corner.vdd, history, amplifier)
+        log = run_ngspice(deck, workdir, name)
         names = [f"out{index}" for index in range(len(differences))]
         values = read_values(log, names)
         runs.append(name)
@@ -188,3 +202,12 @@ def offset_histories(corner, workdir, copies=COPIES, seed=SEED):
             raise SimulationError(f"offset sigma after a read of {history} is not positive")
         histories[history] = (mean, sigma, sigma_upper(sigma, copies))
     return histories
+
+
+def latch_drift(corner, workdir, fresh_mean, copies=COPIES, seed=SEED):
+    """Shift of the mean flip point after ten years of reads of 0, with the
+    devices that sae holds on after such a read aged by the full static shifts.
+    sae is high for about half of a read cycle, so this bounds the drift."""
+    shifts = {device: corner.params[name] for device, name in LATCH_AGED_BY_ZEROS.items()}
+    mean, sigma = offset_stats(measure_offset(corner, workdir, copies, seed, history=0, aged=shifts))
+    return mean - fresh_mean

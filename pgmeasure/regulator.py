@@ -43,8 +43,8 @@ def logic_driven(pin, source_wave, vdd):
 
 def word_line(select):
     """One word-line driver as the core has it, an sc_hd buffer on vwl with its n-well at vdd."""
-    return (f"Xdriver {select} 0 0 vdd vwl word_line sky130_fd_sc_hd__buf_2\n"
-            "* estimated load: 16 access gates and the word-line wire\n"
+    return (f"Xdriver {select} 0 0 vdd vwl word_line sky130_fd_sc_hd__buf_8\n"
+            "* the extracted word line: 19 fF of wire and 32 access gates\n"
             f"Cword_line word_line 0 {WORD_LINE_CAP:g}\n")
 
 

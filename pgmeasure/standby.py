@@ -40,13 +40,19 @@ def deck(corner, code):
     measures, names = macro.sample_measures(samples)
     lines += [".control", "set num_threads=1",
               "save " + " ".join(f"v(q{b})" for b in range(16)) + " i(vsupply) v(xtop.vwl) "
-              + " ".join(f"v(code_out{b})" for b in range(5)),
+              + " ".join(f"v(code_out{b})" for b in range(5)) + " "
+              + " ".join(f"v(xtop.xcore.wl{r})" for r in range(macro.ROWS)),
               f"tran 1n {end:.12g} 0 10n"]
     lines += measures
     lines += [f"meas tran supply avg i(vsupply) from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}",
               f"meas tran vwl_retention max v(xtop.vwl) from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}",
-              ] + macro.code_measures(ret_on) + ["print supply vwl_retention", ".endc", ".end"]
-    names += ["supply", "vwl_retention"] + macro.CODE_NAMES
+              ]
+    # the word lines float low once the regulator is off, and must stay low
+    lines += [f"meas tran word_line{r} max v(xtop.xcore.wl{r}) from={ret_on:.12g} to={ret_off:.12g}"
+              for r in range(macro.ROWS)]
+    lines += macro.code_measures(ret_on) + ["print supply vwl_retention"]
+    lines += [f"print word_line{r}" for r in range(macro.ROWS)] + [".endc", ".end"]
+    names += ["supply", "vwl_retention"] + [f"word_line{r}" for r in range(macro.ROWS)] + macro.CODE_NAMES
     return "\n".join(lines) + "\n", names, samples, expected
 
 
@@ -67,6 +73,7 @@ def main():
     errors, checked = macro.count_errors(values, samples, expected, corner.vdd)
     emit(BENCH, "supply_na", -1e9 * values["supply"])
     emit(BENCH, "vwl_retention_mv", 1e3 * values["vwl_retention"])
+    emit(BENCH, "word_line_retention_mv", 1e3 * max(values[f"word_line{r}"] for r in range(macro.ROWS)))
     emit(BENCH, "errors", errors)
     emit(BENCH, "bits_checked", checked)
     return 0

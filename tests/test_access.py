@@ -5,7 +5,7 @@ import pytest
 
 from pgmeasure import access
 from pgmeasure.access import (WAVES, access_deck, access_figures, check_pulses, crossings, lowest,
-                              read_waves, required_difference, sense_margin, storage_nodes, value_at)
+                              read_waves, required_difference, sense_margin, value_at)
 from pgmeasure.offset import (bisect_flips, chi2_quantile, decision_of, offset_deck, offset_stats,
                               sense_target, sigma_upper, skew_of)
 from pgmeasure.spice import SimulationError
@@ -53,7 +53,7 @@ def test_inverted_decision_fails_the_bracket():
 
 def test_offset_outside_bracket_fails():
     with pytest.raises(SimulationError):
-        bisect_flips(fake_decide([0.2, 0.0]), 2)
+        bisect_flips(fake_decide([0.35, 0.0]), 2)
 
 
 def test_undecided_copy_stops_at_its_middle():
@@ -108,6 +108,18 @@ def test_sense_target_takes_the_worse_history_in_either_order():
     assert sense_target({0: better, 1: worse}) == pytest.approx(0.004 + 6 * 0.014)
 
 
+def test_sense_target_adds_the_drift_whole_of_either_sign():
+    histories = {0: (-0.004, 0.010, 0.014), 1: (0.001, 0.009, 0.012)}
+    assert sense_target(histories, 0.003) == pytest.approx(0.004 + 6 * 0.014 + 0.003)
+    assert sense_target(histories, -0.003) == pytest.approx(0.004 + 6 * 0.014 + 0.003)
+
+
+def test_offset_deck_loads_each_input_with_the_bitline():
+    deck = offset_deck("* header", "* netlist", [0.01], 1.8, 0, "sense_amp_aged")
+    assert "Cbl0 bl0 0 1.5e-14" in deck and "Cblb0 blb0 0 1.5e-14" in deck
+    assert "Xsa0 bl0 blb0 sae dout0 vdd 0 sense_amp_aged" in deck
+
+
 def test_sense_target_needs_both_histories():
     with pytest.raises(SimulationError):
         sense_target({0: (0.0, 0.01, 0.014)})
@@ -133,8 +145,11 @@ HISTORIES = {0: (0.001, 0.015, 0.021), 1: (-0.003, 0.015, 0.022)}
 
 
 def test_sense_margin_known_answer():
-    # 0.26 / 1.3 = 0.2, less 0.01 of kickback, less |mean| 3 mV, over 22 mV
-    assert sense_margin(0.26, 0.01, HISTORIES) == pytest.approx((0.19 - 0.003) / 0.022)
+    # 0.2 less 0.01 of kickback, less |mean| 3 mV, over 22 mV
+    assert sense_margin(0.2, 0.01, HISTORIES) == pytest.approx((0.19 - 0.003) / 0.022)
+    # a drift of either sign is taken off whole
+    assert sense_margin(0.2, 0.01, HISTORIES, -0.005) == pytest.approx((0.185 - 0.003) / 0.022)
+    assert sense_margin(0.2, 0.01, HISTORIES, 0.005) == pytest.approx((0.185 - 0.003) / 0.022)
 
 
 def test_sense_margin_takes_the_worse_history_in_either_order():
@@ -144,9 +159,9 @@ def test_sense_margin_takes_the_worse_history_in_either_order():
 
 
 def test_required_difference_meets_six_sigmas_exactly():
-    needed = required_difference(0.01, HISTORIES)
-    assert needed == pytest.approx(1.3 * (0.003 + 6 * 0.022 + 0.01))
-    assert sense_margin(needed, 0.01, HISTORIES) == pytest.approx(6.0)
+    needed = required_difference(0.01, HISTORIES, 0.004)
+    assert needed == pytest.approx(0.003 + 6 * 0.022 + 0.01 + 0.004)
+    assert sense_margin(needed, 0.01, HISTORIES, 0.004) == pytest.approx(6.0)
 
 
 def test_sense_margin_rejects_bad_input():
@@ -169,14 +184,17 @@ def read_waves_case():
     waves = {name: low for name in WAVES}
     waves["clk"] = wave([(1, 0), (1.1, VDD), (11, VDD), (11.1, 0), (21, 0), (21.1, VDD), (31, VDD), (31.1, 0),
                          (41, 0), (41.1, VDD)])
-    waves["wl0"] = wave([(2.5, 0), (2.6, VWL), (4.0, VWL), (4.1, 0)])
+    # a write of row 0, then the read of row 15
+    waves["wl0"] = wave([(2.5, 0), (2.6, VWL), (11.0, VWL), (11.1, 0)])
+    waves["wen"] = wave([(2.5, 0), (2.6, VDD), (12.0, VDD), (12.1, 0)])
     waves["wl15"] = wave([(22.5, 0), (22.6, VWL), (24.5, VWL), (24.6, 0)])
-    waves["sae"] = wave([(3.0, 0), (3.1, VDD), (12.0, VDD), (12.1, 0), (23.5, 0), (23.6, VDD), (32.0, VDD),
-                         (32.1, 0)])
-    waves["dout"] = wave([(4.5, 0), (4.6, VDD), (24.0, VDD), (24.1, 0)])
-    waves["bl"] = wave([(22.5, VDD), (23.5, 1.5), (24.5, 1.4), (33.0, 1.4), (33.1, VDD)])
-    waves["blb"] = wave([(23.55, VDD), (23.65, 1.7), (24.5, 1.75), (33.0, 1.75), (33.1, VDD)])
-    waves["high"] = wave([(22.6, VDD), (23.0, 1.75), (24.6, VDD)])
+    waves["sae"] = wave([(23.5, 0), (23.6, VDD), (32.0, VDD), (32.1, 0)])
+    for column in range(access.COLUMNS):
+        waves[f"sl{column}"] = wave([(23.8, 0), (23.9, VDD), (32.0, VDD), (32.1, 0)])
+        waves[f"dout{column}"] = wave([(24.0, VDD), (24.1, 0)])
+        waves[f"bl{column}"] = wave([(22.5, VDD), (23.5, 1.5), (24.5, 1.4), (33.0, 1.4), (33.1, VDD)])
+        waves[f"blb{column}"] = wave([(23.55, VDD), (23.65, 1.7), (24.5, 1.75), (33.0, 1.75), (33.1, VDD)])
+        waves[f"high{column}"] = wave([(22.6, VDD), (23.0, 1.75), (24.6, VDD)])
     return waves
 
 
@@ -194,10 +212,24 @@ def test_figures_known_answer():
     assert figures["clk_to_sae_ns"] == pytest.approx(2.5)
     assert figures["clk_to_out_ns"] == pytest.approx(3.0)
     assert figures["wl_open_ns"] == pytest.approx(2.0)
-    assert figures["sae_dv_mv"] == pytest.approx(305.0)
     assert figures["kickback_mv"] == pytest.approx(100.0)
-    assert figures["kick_diff_mv"] == pytest.approx(90.0)
     assert figures["cell_dip_mv"] == pytest.approx(50.0)
+    column = figures["columns"][7]
+    assert column["sae_dv_mv"] == pytest.approx(305.0)
+    assert column["kick_diff_mv"] == pytest.approx(90.0)
+
+
+def test_figures_take_the_slowest_and_worst_column():
+    waves = read_waves_case()
+    waves["dout3"] = wave([(25.0, VDD), (25.1, 0)])
+    waves["high9"] = wave([(22.6, VDD), (23.0, 1.6), (24.6, VDD)])
+    waves["blb12"] = wave([(23.55, VDD), (23.65, 1.7), (24.0, 1.65), (24.5, 1.75), (33.0, 1.75), (33.1, VDD)])
+    figures = access_figures(waves, VDD, VWL)
+    assert figures["clk_to_out_ns"] == pytest.approx(4.0)
+    assert figures["cell_dip_mv"] == pytest.approx(200.0)
+    assert figures["kickback_mv"] == pytest.approx(150.0)
+    assert figures["columns"][3]["clk_to_out_ns"] == pytest.approx(4.0)
+    assert figures["columns"][0]["clk_to_out_ns"] == pytest.approx(3.0)
 
 
 def test_second_word_line_pulse_fails():
@@ -208,38 +240,59 @@ def test_second_word_line_pulse_fails():
         check_pulses(waves, VDD, VWL)
 
 
-def test_sae_in_the_cycle_without_access_fails():
+def test_sae_in_the_write_fails():
     waves = read_waves_case()
     waves["sae"] = wave([(3.0, 0), (3.1, VDD), (12.0, VDD), (12.1, 0), (23.5, 0), (23.6, VDD), (32.0, VDD),
-                         (32.1, 0), (43.0, 0), (43.1, VDD), (44.0, VDD), (44.1, 0)])
+                         (32.1, 0)])
+    with pytest.raises(SimulationError, match="cycle 0: sae"):
+        check_pulses(waves, VDD, VWL)
+
+
+def test_wen_in_the_read_fails():
+    waves = read_waves_case()
+    waves["wen"] = wave([(2.5, 0), (2.6, VDD), (12.0, VDD), (12.1, 0), (21.1, 0), (21.2, 0.3), (21.4, 0)])
+    with pytest.raises(SimulationError, match="wen"):
+        check_pulses(waves, VDD, VWL)
+
+
+def test_both_latch_inputs_set_fails():
+    waves = read_waves_case()
+    waves["sr5"] = wave([(23.7, 0), (23.8, VDD), (23.95, VDD), (24.05, 0)])
+    with pytest.raises(SimulationError, match="both inputs"):
+        access_figures(waves, VDD, VWL)
+
+
+def test_sae_in_the_cycle_without_access_fails():
+    waves = read_waves_case()
+    waves["sae"] = wave([(23.5, 0), (23.6, VDD), (32.0, VDD), (32.1, 0), (43.0, 0), (43.1, VDD), (44.0, VDD),
+                         (44.1, 0)])
     with pytest.raises(SimulationError, match="sae"):
         check_pulses(waves, VDD, VWL)
 
 
 def test_sae_held_past_the_next_edge_fails():
     waves = read_waves_case()
-    waves["sae"] = wave([(3.0, 0), (3.1, VDD), (12.0, VDD), (12.1, 0), (23.5, 0), (23.6, VDD)])
+    waves["sae"] = wave([(23.5, 0), (23.6, VDD)])
     with pytest.raises(SimulationError):
         check_pulses(waves, VDD, VWL)
 
 
 def test_swapped_edges_fail():
     waves = read_waves_case()
-    waves["sae"] = wave([(3.0, 0), (3.1, VDD), (12.0, VDD), (12.1, 0), (24.2, 0), (24.3, VDD), (32.0, VDD),
-                         (32.1, 0)])
-    with pytest.raises(SimulationError, match="order"):
+    waves["sae"] = wave([(24.2, 0), (24.3, VDD), (32.0, VDD), (32.1, 0)])
+    with pytest.raises(SimulationError, match="before sae"):
         access_figures(waves, VDD, VWL)
 
 
-@pytest.mark.parametrize("change", ["read_one", "no_hold", "start_high"])
+@pytest.mark.parametrize("change", ["read_one", "no_hold", "lost_in_write"])
 def test_wrong_read_fails(change):
     waves = read_waves_case()
     if change == "read_one":
-        waves["dout"] = wave([(4.5, 0), (4.6, VDD)])
+        waves["dout15"] = wave([(1.0, VDD)])
     elif change == "no_hold":
-        waves["dout"] = wave([(4.5, 0), (4.6, VDD), (24.0, VDD), (24.1, 0), (42.0, 0), (42.1, VDD)])
+        waves["dout0"] = wave([(24.0, VDD), (24.1, 0), (42.0, 0), (42.1, VDD)])
     else:
-        waves["dout"] = wave([(24.0, VDD), (24.1, 0)])
+        waves["dout6"] = wave([(5.0, VDD), (5.1, 0), (24.0, 0)])
     with pytest.raises(SimulationError):
         access_figures(waves, VDD, VWL)
 
@@ -259,7 +312,8 @@ def test_read_waves_takes_each_pair(tmp_path):
     rows = [sum(([t, 100 * index + t] for index in range(len(WAVES))), []) for t in (0.0, 1.0, 2.0)]
     write_case(tmp_path / "access.dat", rows)
     waves = read_waves(tmp_path / "access.dat")
-    assert waves["dout"] == ([0.0, 1.0, 2.0], [100.0, 101.0, 102.0])
+    assert waves["sae"] == ([0.0, 1.0, 2.0], [100.0, 101.0, 102.0])
+    assert waves["dout15"][1][1] == pytest.approx(100 * WAVES.index("dout15") + 1)
     assert waves["wl15"][1][2] == pytest.approx(100 * WAVES.index("wl15") + 2)
 
 
@@ -282,27 +336,60 @@ def test_read_waves_rejects_garbled_and_short_files(tmp_path):
 
 # deck
 
-def test_storage_nodes_follow_the_pull_downs():
-    assert storage_nodes((CASES / "access_bitcell.spice").read_text()) == ("left", "right")
+SKEWS = [-0.09 - 0.001 * column for column in range(access.COLUMNS)]
+WEAKS = [0.02 * column for column in range(access.COLUMNS)]
 
 
-def test_storage_nodes_need_both_pull_downs():
-    text = (CASES / "access_bitcell.spice").read_text().replace("XPDR", "XPDX")
+def test_deck_skews_each_latch_and_weakens_each_far_cell():
+    netlist = (CASES / "access_array.spice").read_text()
+    deck = access_deck("* header", netlist, FakeCorner(), 1.5, SKEWS, WEAKS)
+    assert ".subckt sense_amp_skew3 bl blb sae dout vdd vss" in deck
+    assert "VXINL_shift bl bl_xinl_shifted dc -0.093" in deck
+    # PDL of a far cell has its gate on qb and its drain on q; PUR is a pfet
+    assert "Vxcell_r15_c15_xpdl_shift xcell_r15_c15_qb xcell_r15_c15_qb_xcell_r15_c15_xpdl_shifted dc 0.052" in deck
+    assert "Vxcell_r15_c0_xpur_shift xcell_r15_c0_q_xcell_r15_c0_xpur_shifted xcell_r15_c0_q dc 0.1" in deck
+    assert "Vxcell_r15_c15_xpgl_shift wl15 wl15_xcell_r15_c15_xpgl_shifted dc 0.3" in deck
+    assert "X93 xcell_r15_c15_q wl15_xcell_r15_c15_xpgl_shifted bl15 vss" in deck
+    assert deck.count(".subckt sram_array_aged ") == 1 and deck.count("_xpgl_shift ") == access.COLUMNS
+    assert " pre_n vdd 0 sram_array_aged" in deck
+    assert "Xsense4 bl4 blb4 sae dout4 vdd 0 sense_amp_skew4" in deck
+    assert ".ic v(xarray.xcell_r15_c15_q)=0 v(xarray.xcell_r15_c15_qb)=1.8" in deck
+    assert ".ic v(xarray.xcell_r0_c15_q)=1.8 v(xarray.xcell_r0_c15_qb)=0" in deck
+    assert ".ic v(xsense9.q)=1.8 v(xsense9.qb)=0" in deck
+    assert f"wrdata {access.DATA} v(clk) v(sae) v(wen) v(wl0)" in deck
+    assert "v(bl0) v(blb0) v(dout0) v(xarray.xcell_r15_c0_qb) v(xsense0.sl) v(xsense0.sr) v(bl1)" in deck
+
+
+def test_deck_needs_every_far_cell_and_column():
+    netlist = (CASES / "access_array.spice").read_text().replace("xcell_r15_c15", "xcell_r14_c15")
     with pytest.raises(SimulationError):
-        storage_nodes(text)
+        access_deck("* header", netlist, FakeCorner(), 1.5, SKEWS, WEAKS)
+    netlist = (CASES / "access_array.spice").read_text()
+    with pytest.raises(SimulationError):
+        access_deck("* header", netlist, FakeCorner(), 1.5, SKEWS[:15], WEAKS)
 
 
-def test_deck_skews_the_bl_input_and_ages_the_far_cell():
-    netlist = (CASES / "access_bitcell.spice").read_text()
-    deck = access_deck("* header", netlist, FakeCorner(), 1.5, -0.09)
-    assert "VXINL_shift bl bl_xinl_shifted dc -0.09" in deck and "VXINR_shift" not in deck
-    assert "VXPDL_shift right right_xpdl_shifted dc 0.052" in deck
-    assert "VXPUR_shift left_xpur_shifted left dc 0.1" in deck
-    assert "Xcell15 bl blb wl15 vdd 0 bitcell_aged" in deck
-    assert ".ic v(xcell15.left)=0 v(xcell15.right)=1.8" in deck
-    assert ".ic v(xcell0.left)=1.8 v(xcell0.right)=0" in deck
-    assert ".ic v(xsense.q)=0 v(xsense.qb)=1.8" in deck
-    assert f"wrdata {access.DATA} v(clk) v(dout) v(sae) v(bl) v(blb) v(xcell15.right) v(wl0)" in deck
+def test_design_points_lie_on_the_circle_from_offset_to_cell():
+    points = access.design_points()
+    assert len(points) == access.COLUMNS
+    assert points[0] == pytest.approx((0.0, 6.0))
+    assert points[-1][0] == pytest.approx(6.0) and points[-1][1] == pytest.approx(0.0, abs=1e-12)
+    assert all(math.hypot(u, v) == pytest.approx(6.0) for u, v in points)
+    assert all(a[0] < b[0] for a, b in zip(points, points[1:]))
+
+
+def test_joint_margin_takes_the_worst_point_in_either_order():
+    points = [(0.0, 6.0), (6.0, 0.0)]
+    # column 0 tolerates (0.2 - 0.003) / 0.022 = 8.95 sigmas, 2.95 beyond its 6
+    # column 1 tolerates (0.05 - 0.003) / 0.022 = 2.14 sigmas, 2.14 beyond its 0
+    strong = {"sae_dv_mv": 200.0, "kick_diff_mv": 0.0}
+    weak = {"sae_dv_mv": 50.0, "kick_diff_mv": 0.0}
+    margin, worst = access.joint_margin([strong, weak], points, HISTORIES)
+    assert worst == 1 and margin == pytest.approx(6 + 0.047 / 0.022)
+    margin, worst = access.joint_margin([weak, strong], points, HISTORIES)
+    assert worst == 0 and margin == pytest.approx(6 + 0.047 / 0.022 - 6)
+    with pytest.raises(SimulationError):
+        access.joint_margin([strong], points, HISTORIES)
 
 
 def test_offset_deck_presets_every_output_latch_each_way():
@@ -313,3 +400,31 @@ def test_offset_deck_presets_every_output_latch_each_way():
         assert deck.index(".ic") < deck.index(".tran")
     with pytest.raises(SimulationError):
         offset_deck("* header", "* netlist", [0.0], 1.8, 2)
+
+
+# read current of the weakest cell
+
+def test_threshold_sigma_known_answer():
+    # currents 10, 12, 14 uA: mean 12, sigma 2; slope 1 uA per 10 mV gives 20 mV
+    mean, sigma, threshold = access.threshold_sigma([10e-6, 12e-6, 14e-6], 12e-6, 11e-6, 0.01)
+    assert mean == pytest.approx(12e-6)
+    assert sigma == pytest.approx(2e-6)
+    assert threshold == pytest.approx(0.020)
+
+
+@pytest.mark.parametrize("currents, nominal, stepped", [
+    ([10e-6], 12e-6, 11e-6),
+    ([10e-6, -1e-6], 12e-6, 11e-6),
+    ([10e-6, float("nan")], 12e-6, 11e-6),
+    ([10e-6, 12e-6], 11e-6, 12e-6),
+])
+def test_threshold_sigma_rejects_bad_input(currents, nominal, stepped):
+    with pytest.raises(SimulationError):
+        access.threshold_sigma(currents, nominal, stepped, 0.01)
+
+
+def test_read_current_deck_holds_zero_on_each_copy():
+    deck = access.read_current_deck("* header", "* cells", 1.8, 1.3, ["bitcell_aged", "bitcell_stepped"])
+    assert "Xcell1 bl1 vdd wl vdd 0 bitcell_stepped" in deck
+    assert ".nodeset v(xcell0.q)=0 v(xcell0.qb)=1.8" in deck
+    assert "Vword wl 0 1.3" in deck and "print current1" in deck

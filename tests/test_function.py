@@ -30,6 +30,13 @@ def test_first_skew_follows_the_preset_history():
     assert points[1][2][1] == pytest.approx(-(TARGET + 0.004))
 
 
+def test_drift_widens_every_skew():
+    accesses, expected = reads(0x0001, 0x0000)
+    points, _ = skews(accesses, expected, HISTORIES, drift=-0.003)
+    assert points[0][1][1] == pytest.approx(TARGET + 0.003 - 0.004)
+    assert points[0][2][1] == pytest.approx(-(TARGET + 0.003 - 0.002))
+
+
 def test_swapped_histories_swap_the_skews():
     accesses, expected = reads(0x0001, 0x0000)
     swapped = {0: HISTORIES[1], 1: HISTORIES[0]}

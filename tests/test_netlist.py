@@ -78,9 +78,25 @@ def test_aged_cell_missing_cell_fails():
         aged_cell(FLAT, "flat", "flat_aged", "xcell_r3_c0", {"XPDL": 0.052})
 
 
-def test_aged_cell_access_device_is_refused():
+def test_aged_cell_access_device_needs_its_lines():
     with pytest.raises(SimulationError):
         aged_cell(FLAT, "flat", "flat_aged", "xcell_r15_c0", {"XPGL": 0.052})
+
+
+def test_aged_cell_access_device_by_its_lines():
+    lines = {"wl": "wl15", "bl": "bl0", "blb": "blb0"}
+    text = aged_cell(FLAT, "flat", "flat_aged", "xcell_r15_c0", {"XPGL": 0.2, "XPGR": 0.01}, lines=lines)
+    # PGL (gate wl15, channel bl0 to q) is X3 and PGR (channel blb0 to qb) is X11
+    assert "Vxcell_r15_c0_xpgl_shift wl15 wl15_xcell_r15_c0_xpgl_shifted dc 0.2" in text
+    assert device_line(text, "X3").split()[:4] == ["X3", "xcell_r15_c0_q", "wl15_xcell_r15_c0_xpgl_shifted", "bl0"]
+    assert device_line(text, "X11").split()[2] == "wl15_xcell_r15_c0_xpgr_shifted"
+    assert device_line(text, "X12") == device_line(FLAT, "X12")
+
+
+def test_aged_cell_access_device_on_the_wrong_line_fails():
+    lines = {"wl": "wl14", "bl": "bl0", "blb": "blb0"}
+    with pytest.raises(SimulationError):
+        aged_cell(FLAT, "flat", "flat_aged", "xcell_r15_c0", {"XPGL": 0.2}, lines=lines)
 
 
 def test_aged_cell_twice_found_fails():

@@ -9,20 +9,23 @@ Xa2 clk a2 vss vss vdd vdd a2_q sky130_fd_sc_hd__dfxtp_1
 Xa3 clk a3 vss vss vdd vdd a3_q sky130_fd_sc_hd__dfxtp_1
 
 * write data
-Xd0 clk d0 vss vss vdd vdd d0_q sky130_fd_sc_hd__dfxtp_1
-Xd1 clk d1 vss vss vdd vdd d1_q sky130_fd_sc_hd__dfxtp_1
-Xd2 clk d2 vss vss vdd vdd d2_q sky130_fd_sc_hd__dfxtp_1
-Xd3 clk d3 vss vss vdd vdd d3_q sky130_fd_sc_hd__dfxtp_1
-Xd4 clk d4 vss vss vdd vdd d4_q sky130_fd_sc_hd__dfxtp_1
-Xd5 clk d5 vss vss vdd vdd d5_q sky130_fd_sc_hd__dfxtp_1
-Xd6 clk d6 vss vss vdd vdd d6_q sky130_fd_sc_hd__dfxtp_1
-Xd7 clk d7 vss vss vdd vdd d7_q sky130_fd_sc_hd__dfxtp_1
-Xd8 clk d8 vss vss vdd vdd d8_q sky130_fd_sc_hd__dfxtp_1
-Xd9 clk d9 vss vss vdd vdd d9_q sky130_fd_sc_hd__dfxtp_1
-Xd10 clk d10 vss vss vdd vdd d10_q sky130_fd_sc_hd__dfxtp_1
-Xd11 clk d11 vss vss vdd vdd d11_q sky130_fd_sc_hd__dfxtp_1
-Xd12 clk d12 vss vss vdd vdd d12_q sky130_fd_sc_hd__dfxtp_1
-Xd13 clk d13 vss vss vdd vdd d13_q sky130_fd_sc_hd__dfxtp_1
-Xd14 clk d14 vss vss vdd vdd d14_q sky130_fd_sc_hd__dfxtp_1
-Xd15 clk d15 vss vss vdd vdd d15_q sky130_fd_sc_hd__dfxtp_1
+* the data register loads only when we is set, so din toggling in a read never
+* reaches the write drivers, whose data devices would kick one bitline against
+* the other (15 mV at ss when d fell at a read's edge)
+Xd0 clk d0 we vss vss vdd vdd d0_q sky130_fd_sc_hd__edfxtp_1
+Xd1 clk d1 we vss vss vdd vdd d1_q sky130_fd_sc_hd__edfxtp_1
+Xd2 clk d2 we vss vss vdd vdd d2_q sky130_fd_sc_hd__edfxtp_1
+Xd3 clk d3 we vss vss vdd vdd d3_q sky130_fd_sc_hd__edfxtp_1
+Xd4 clk d4 we vss vss vdd vdd d4_q sky130_fd_sc_hd__edfxtp_1
+Xd5 clk d5 we vss vss vdd vdd d5_q sky130_fd_sc_hd__edfxtp_1
+Xd6 clk d6 we vss vss vdd vdd d6_q sky130_fd_sc_hd__edfxtp_1
+Xd7 clk d7 we vss vss vdd vdd d7_q sky130_fd_sc_hd__edfxtp_1
+Xd8 clk d8 we vss vss vdd vdd d8_q sky130_fd_sc_hd__edfxtp_1
+Xd9 clk d9 we vss vss vdd vdd d9_q sky130_fd_sc_hd__edfxtp_1
+Xd10 clk d10 we vss vss vdd vdd d10_q sky130_fd_sc_hd__edfxtp_1
+Xd11 clk d11 we vss vss vdd vdd d11_q sky130_fd_sc_hd__edfxtp_1
+Xd12 clk d12 we vss vss vdd vdd d12_q sky130_fd_sc_hd__edfxtp_1
+Xd13 clk d13 we vss vss vdd vdd d13_q sky130_fd_sc_hd__edfxtp_1
+Xd14 clk d14 we vss vss vdd vdd d14_q sky130_fd_sc_hd__edfxtp_1
+Xd15 clk d15 we vss vss vdd vdd d15_q sky130_fd_sc_hd__edfxtp_1
 .ends io

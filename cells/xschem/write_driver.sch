@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 620 230 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=NDATA_BL W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l33 lab=bl}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l34 lab=dn}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l34 lab=gbl}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=NDATA_BLB W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l37 lab=blb}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l38 lab=d}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l38 lab=gblb}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=NENABLE W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -97,3 +97,54 @@ C {devices/lab_pin.sym} 1620 570 0 0 {name=l63 lab=weak_tail}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l64 lab=weak}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l66 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 0 0 0 {name=PINV_WEN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l501 lab=vdd}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l502 lab=wen}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l503 lab=wen_n}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l504 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=NINV_WEN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l505 lab=wen_n}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l506 lab=wen}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l507 lab=vss}
+C {devices/lab_pin.sym} 1620 200 0 0 {name=l508 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 0 0 0 {name=PNOR_BL_D W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l509 lab=vdd}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l510 lab=d}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l511 lab=nor_bl}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l512 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 150 0 0 {name=PNOR_BL_WEN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 120 0 0 {name=l513 lab=nor_bl}
+C {devices/lab_pin.sym} 1780 150 0 0 {name=l514 lab=wen_n}
+C {devices/lab_pin.sym} 1820 180 0 0 {name=l515 lab=gbl}
+C {devices/lab_pin.sym} 1820 150 0 0 {name=l516 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 350 0 0 {name=NNOR_BL_D W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 320 0 0 {name=l517 lab=gbl}
+C {devices/lab_pin.sym} 1780 350 0 0 {name=l518 lab=d}
+C {devices/lab_pin.sym} 1820 380 0 0 {name=l519 lab=vss}
+C {devices/lab_pin.sym} 1820 350 0 0 {name=l520 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 350 0 0 {name=NNOR_BL_WEN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 320 0 0 {name=l521 lab=gbl}
+C {devices/lab_pin.sym} 1980 350 0 0 {name=l522 lab=wen_n}
+C {devices/lab_pin.sym} 2020 380 0 0 {name=l523 lab=vss}
+C {devices/lab_pin.sym} 2020 350 0 0 {name=l524 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 0 0 0 {name=PNOR_BLB_D W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l525 lab=vdd}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l526 lab=dn}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l527 lab=nor_blb}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l528 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 150 0 0 {name=PNOR_BLB_WEN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 120 0 0 {name=l529 lab=nor_blb}
+C {devices/lab_pin.sym} 2180 150 0 0 {name=l530 lab=wen_n}
+C {devices/lab_pin.sym} 2220 180 0 0 {name=l531 lab=gblb}
+C {devices/lab_pin.sym} 2220 150 0 0 {name=l532 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 350 0 0 {name=NNOR_BLB_D W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 320 0 0 {name=l533 lab=gblb}
+C {devices/lab_pin.sym} 2180 350 0 0 {name=l534 lab=dn}
+C {devices/lab_pin.sym} 2220 380 0 0 {name=l535 lab=vss}
+C {devices/lab_pin.sym} 2220 350 0 0 {name=l536 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 350 0 0 {name=NNOR_BLB_WEN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 320 0 0 {name=l537 lab=gblb}
+C {devices/lab_pin.sym} 2380 350 0 0 {name=l538 lab=wen_n}
+C {devices/lab_pin.sym} 2420 380 0 0 {name=l539 lab=vss}
+C {devices/lab_pin.sym} 2420 350 0 0 {name=l540 lab=vss}
+T {data gates low unless wen: in a read neither data device joins its bitline, so bl and blb carry the same load and din cannot kick them} 1600 -160 0 0 0.3 0.3 {}

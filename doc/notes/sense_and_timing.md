@@ -2,17 +2,17 @@
 
 ## Design
 
-A read of row r is timed from the rising clock edge. The io flops capture cen, we, addr and din. The timing block releases precharge at once (pre_n rises) and opens the word line only when a delayed copy of the clock (clk_late, two clkdlybuf4s50_1) has risen, so the predecoder outputs have settled before any row gate opens and no other word line glitches while the address flops switch. The selected word-line driver, a buf_2 on the regulated vwl supply, raises the word line.
+A read of row r is timed from the rising clock edge. The io flops capture cen, we, addr and din. The timing block releases precharge at once (pre_n rises) and opens the word line only when a delayed copy of the clock (clk_late, two clkdlybuf4s50_1) has risen, so the predecoder outputs have settled before any row gate opens and no other word line glitches while the address flops switch. The selected word-line driver, a buf_8 on the regulated vwl supply with its n-well at vdd, raises the word line.
 
-The word line is self-timed on reads. wl_open (clk, clk_late and the access enable) starts the sense-enable chain, and wl_en is wl_open gated off by sae. When the chain runs out on a read, sae rises, wl_en falls and the word line closes, so the read cell is connected to a kicked bitline for only a few hundred picoseconds. sae is a set-reset signal: an o21a holds it high through its own output until clk_late falls. The chain starts ahead of the close gate, so closing the word line cannot restart it, and every read cycle has one word-line pulse and one sae pulse. sae can rise only on a read, so a write keeps the word line for the whole high phase. Precharge and the write drivers are held until clk, clk_late and sae are all low, so the bitlines are restored only after the sense amplifier has let go of them, never when the word line falls.
+The word line is self-timed on reads. wl_open (clk, clk_late and the access enable) starts the sense-enable chain, and wl_en is wl_open gated off by sae. When the chain runs out on a read, sae rises, wl_en falls and the word line closes, so the read cell is connected to a kicked bitline for only a few hundred picoseconds. sae is a set-reset signal: an o21a holds it high through its own output until clk_late falls. The chain starts ahead of the close gate, so closing the word line cannot restart it, and every read cycle has one word-line pulse and one sae pulse. sae can rise only on a read, so a write keeps the word line for the whole high phase. Precharge is held off until clk, clk_late and sae are all low, so the bitlines are restored only after the sense amplifier has let go of them, never when the word line falls. wen rises with clk_late, not with the clock, because we_q of a write stands for a clock-to-q after the clock edge of a following read, and a wen started by the clock would pull a bitline of that read down after precharge has let go. sae is armed only while the access is enabled, so ret rising in a read also ends sae.
 
 | signal | set by | falls |
 |---|---|---|
 | wl_open | clk and clk_late and enable | clock falls |
 | wl_en | wl_open and not sae | sae rises on a read, or the clock falls |
-| sae | chain tap, on a read | clk_late falls |
+| sae | chain tap, on a read | clk_late falls or enable falls |
 | pre_n | enable, from the rising edge | clk, clk_late and sae all low |
-| wen | enable and we_q, from the rising edge | clk, clk_late and sae all low |
+| wen | clk_late and enable and we_q | clk_late falls |
 
 The sense amplifier is a StrongARM latch with an nfet input pair, because the bitlines sit near vdd. The pair is W 1 L 0.5, a quarter of the gate of the first pair (W 4 L 1), so the charge kicked into a bitline of about 40 fF falls in proportion. The tail is W 1 L 0.15, short for a fast decision at ss; it is common to both sides and adds no offset. Each StrongARM output drives one identical minimum inverter, and the two inverters drive a set-reset latch of two NOR gates, then the output inverter to dout. Both StrongARM outputs sit high while it resets, so the inverters hold both latch inputs low and the latch keeps the last read. The StrongARM sees the same load on both outputs whatever the latch holds, which removes the history-dependent offset of the first design, where the NAND latch hung on xl and xr directly. dout is 1 when bl is above blb and holds until the next read. The latch pull-ups are pfet_01v8_hvt, W 1.68 since two are in series, for the retention leakage.
 
@@ -26,45 +26,51 @@ The sense amplifier is a StrongARM latch with an nfet input pair, because the bi
 
 The word-line wire is part of the extracted array (about 19 fF a line), so wl_drivers holds no estimate of it.
 
+## Data path
+
+The data register (edfxtp_1) loads din only when we is set, and each write driver holds both data devices off unless wen is high (two NOR gates on d, its inverse and wen_n). In a read, therefore, neither bitline carries a data device or the driver's tail, and a din that toggles in a read moves nothing on the bitlines. Before this, a din falling at a read's edge kicked bl 15 mV above blb at ss through the data devices' gate overlap.
+
 ## Sense budget
 
-The sense-enable chain is the shortest chain of sc_hd cells for which, at ss (1.62 V, 0 C, at its trimmed code) on the aged cell of the far row, the bitline difference at sae meets
+The read fails when the bitline difference that the weakest aged cell develops by sae falls short of the latch's offset. Both spread with mismatch. The cell's read current is measured in a fixed-seed mismatch run (seed 11, 100 copies of the aged cell holding 0, bitline at vdd, word line at the corner's vwl), and its sigma is referred to the access device's threshold through the nominal aged cell's slope (a 10 mV step of that threshold). That threshold sigma is taken at the upper end of its 95% confidence interval. The latch's offset is measured as described under the access bench, with sigma at the upper end of its 95% interval (1.40 times the sample sigma for 24 copies).
 
-    dv_sae >= 1.3 (|mean| + 6 sigma_upper + kick)
+The budget takes both at once. A point (u, v) with u^2 + v^2 = 36 puts the far cell's access threshold u sigmas high and the latch v sigmas against the read, on top of the latch's |mean| and its aging drift. At every point on that circle the read must still succeed, which places the whole failure region beyond six sigma of the two together. The access bench puts one point in each of the 16 columns (u = 6 sin a, v = 6 cos a, with a stepped from 0 to 90 degrees), so one transient tests them all. Column 0 reads the aged cell without mismatch against the full |mean| + 6 sigma, which is the budget at sae:
 
-The factor 1.3 is the bitline capacitance allowance. The column carries an estimated 10 fF of wire a bitline beside its device junctions, and the difference developed in a given time scales as the inverse of the bitline capacitance, so a drawn bitline 30% above the estimate leaves 1/1.3 of it. The factor stands until the array is drawn and its critical column extracted, and the chain is then sized again on the extracted column.
+    dv_sae >= |mean| + 6 sigma_upper + |drift| + kick
 
-The offset is that of the worse history. Its mean and sigma come from the fixed-seed offset run after a read of 0 and after a read of 1, and the larger |mean| + 6 sigma of the two is taken. Sigma is taken at the upper end of its two-sided 95% confidence interval, sigma times the square root of 23 over the 2.5% point of chi-square with 23 degrees of freedom, which is 1.40 times the sample sigma for 24 copies.
+The margin beside the offset is the latch's aging drift and the differential kickback, both taken whole. kick is how far blb minus bl falls below its value at sae before the latch decides. drift is the shift of the latch's mean flip point after ten years of reads of 0, with PXL and NXR (the devices that sae holds on after a read of 0) aged by the full static shifts of the cell (pull-up +100 mV, pull-down +52 mV). sae is high for about half of a read cycle, so this bounds the drift of a die that reads the same 0 for ten years. The drift always opposes the next read of the data read most often, which is the data that the aged cell holds.
 
-kick is the differential kickback: how far blb minus bl falls below its value at sae before the latch decides (sae to dout). It is measured at each corner, and is taken whole, not scaled by the allowance. It is zero except at ff, where the word line has already closed when the StrongARM kicks.
-
-At ss the worse history gives 0.52 mV + 6 x 21.84 mV = 131.6 mV, so the budget is 171.1 mV. The chain clkdlybuf4s50_1, clkdlybuf4s25_1 and clkdlybuf4s15_1 gives 208.5 mV (7.3 sigmas after the allowance). The next shorter chain, with a buf_1 in place of the clkdlybuf4s15_1, gives 146.0 mV and misses. The bench prints the margin in sigmas, (dv_sae / 1.3 - kick - |mean|) / sigma_upper, and 6 meets the budget.
+The bench prints sense_margin_sigmas: for each column, the latch sigmas that its difference at sae tolerates after |mean|, drift and kick, less the v of its point, the least of these added to 6. The project row sense_margin holds it at 6 or more at every corner. The chain is the shortest of the sc_hd delay cells tried that meets 6 at ss with its worst point (see the results).
 
 ## Access bench
 
-The bench measures the offset of sense_amp in a fixed-seed mismatch run (seed 7, 24 copies in one deck, each copy's flip point found by a 9-step bisection over plus and minus 100 mV, inputs on 40 fF behind 100 kOhm so that kickback acts as it does on a bitline). It runs twice with the same seed, so with the same copies, once with every output latch preset to a read of 0 and once to a read of 1. The decision is read 8 ns after sae, since sae holds for most of the high phase.
+The bench measures the offset of sense_amp in a fixed-seed mismatch run (seed 7, 24 copies in one deck, each copy's flip point found by an 11-step bisection over plus and minus 300 mV, inputs on 15 fF behind 100 kOhm so that kickback acts as it does on a bitline). The extracted bitline with its column circuits took 17.7 fF in a 10 uA ramp at tt, run by hand, and the amplifier's own input gate, about 3 fF, is in the copy. It runs twice with the same seed, so with the same copies, once with every output latch preset to a read of 0 and once to a read of 1, and a third time with the latch aged by reads of 0 for the drift. The decision is read 8 ns after sae, since sae holds for most of the high phase. A copy whose flip point lies outside the bracket fails the bench.
 
-It then runs three cycles of a one-column netlist with a 20 ns clock, high for 10 ns. That is faster than the macro's 20 MHz and halves the CPU time; the read does not depend on the length of the high phase once the word line has closed. The first cycle reads 1 from row 0, flipping the output latch from a preset read of 0. The second, measured, reads 0 from the aged cell of row 15 (XPDL raised by dvt_pd_aged, XPUR by dvt_pu_aged) while the other 15 cells of the column hold 1, and every address bit switches. The third edge has no access. The bl input device of the latch carries a threshold shift chosen so that, with the latch's own mean after a read of 1, it opposes the read of 0 by |mean| + 6 sigma_upper of the worse history. The other 15 columns load word line 15, pre_n, wen and sae.
+It then runs three cycles on the extracted array (sram_array from `$SIGNOFF_NETLIST`) with every column's precharge, write driver, sense amplifier and output load, under a 20 ns clock, high for 10 ns. That is faster than the macro's 20 MHz and halves the CPU time, and the read does not depend on the length of the high phase once the word line has closed. The first cycle writes 0 to row 0, which leaves the data register at 0 through the read. The second, measured, reads 0 from row 15 in every column while the other rows hold 1, every address bit switches and din rises. Every cell of row 15 is aged (PDL raised by dvt_pd_aged, PUR by dvt_pu_aged, found in the flat netlist by their nets), and the cell and latch of column c carry the point (u, v) of the sense budget. The third edge has no access. Column 15's bitlines carry as much wiring as any inner column (6.25 fF on bl), and word-line resistance is left out because the extraction is of capacitance only (about 32 ohm of metal 1 across the row).
 
-The bench writes the waveforms with wrdata and deletes the file before each run, so a stale file is never read. It fails unless each read cycle has exactly one word-line pulse and one sae pulse, each rising and falling inside its cycle, and the cycle without access has none; unless dout holds the read of 1 to the measured edge and the read of 0 through the next edge; unless clock, word line, sae and dout come in that order and the word line closes after sae; and when another word line rises above 0.2 vdd during the read.
+The bench writes the waveforms with wrdata and deletes the file before each run, so a stale file is never read. It fails unless the write and the read have exactly one word-line pulse each, the read one sae pulse and the write none, each rising and falling inside its cycle, and the cycle without access has none; when wen rises above 0.1 vdd in the read; unless every dout holds the read of 1 through the write and the read of 0 through the next edge; unless clock, word line and sae come in that order, every dout falls after sae and the word line closes after sae; when both inputs of any output latch are set at once; and when another word line rises above 0.2 vdd during the read.
 
 | figure | meaning |
 |---|---|
 | offset0_mean_mv, offset0_sigma_mv, offset0_sigma_upper_mv | offset after a read of 0 (flip point, bl minus blb) |
 | offset1_mean_mv, offset1_sigma_mv, offset1_sigma_upper_mv | offset after a read of 1 |
-| skew_mv | threshold shift of the bl input device in the measured read |
-| sae_dv_mv | blb minus bl when sae crosses half vdd |
-| sae_dv_needed_mv | the budget, 1.3 (\|mean\| + 6 sigma_upper + kick) |
-| kick_diff_mv | fall of blb minus bl below its value at sae, up to dout |
-| sense_margin_sigmas | (dv_sae / 1.3 - kick - \|mean\|) / sigma_upper, worse history |
-| kickback_mv | vdd minus the lowest level of blb from sae until the word line closes |
-| cell_dip_mv | vdd minus the lowest level of the read cell's stored-high node in the measured cycle |
+| latch_drift_mv | shift of the mean after ten years of reads of 0 |
+| read_current_ua, read_current_sigma_ua | read current of the aged cell, mean and sigma |
+| cell_sigma_mv, cell_sigma_upper_mv | the current's sigma referred to the access device's threshold |
+| weakest_shift_mv | access threshold shift of the weakest point (u = 6) |
+| sae_dv_mv | blb minus bl of column 0 when sae crosses half vdd |
+| sae_dv_needed_mv | the budget at column 0, \|mean\| + 6 sigma_upper + \|drift\| + kick |
+| kick_diff_mv | fall of blb minus bl of column 0 below its value at sae, up to dout |
+| sae_dv_weakest_mv | blb minus bl at sae of the weakest cell (u = 6) |
+| sense_margin_sigmas, worst_column | the budget's margin over every point, and the column that sets it |
+| kickback_mv | vdd minus the lowest level of any blb from sae until the word line closes |
+| cell_dip_mv | vdd minus the lowest level of any read cell's stored-high node in the measured cycle |
 | wl_open_ns | word line above half vwl |
-| clk_to_wl_ns, clk_to_sae_ns, clk_to_out_ns | from the clock at half vdd to the word line at half vwl, sae and dout at half vdd |
+| clk_to_wl_ns, clk_to_sae_ns, clk_to_out_ns | from the clock at half vdd to the word line at half vwl, sae and the slowest dout at half vdd |
 
 ## Function bench with skewed latches
 
-The whole-macro function bench runs the same fixed-seed offset run in both histories, since benches share no results. Every one of the 16 sense amplifiers then carries a threshold shift in series with the gate of its bl input device, a source stepped a setup time before each read edge. Each column's shift opposes the bit it is about to read, and is chosen from the mean of the history that its latch holds (the bit it read last) so that mean and shift together oppose the data by the sense target, |mean| + 6 sigma_upper of the worse history. The output latches start from the inverse of their first read. The bench prints the offsets and the target beside the errors.
+The whole-macro function bench runs the same fixed-seed offset run in both histories, since benches share no results. Every one of the 16 sense amplifiers then carries a threshold shift in series with the gate of its bl input device, a source stepped a setup time before each read edge. Each column's shift opposes the bit it is about to read, and is chosen from the mean of the history that its latch holds (the bit it read last) so that mean and shift together oppose the data by the sense target, |mean| + 6 sigma_upper of the worse history + |drift|. The bench runs the drift deck too. The output latches start from the inverse of their first read. The bench prints the offsets, the drift and the target beside the errors.
 
 ## Design failures
 
@@ -77,6 +83,10 @@ The whole-macro function bench runs the same fixed-seed offset run in both histo
 | the offset mean after a read depended on the read before: +9.5 mV after a read of 0 and -16.1 mV after a read of 1 at ss, with sigma 13.4 mV (new amplifier, first offset deck) | the offset deck read dout 1.5 ns after sae. A copy near its flip point resolves slowly at ss and still showed the preset read, which pulled each flip point towards the last read | dout is read 8 ns after sae; the means became -0.1 mV in both histories, and the flip points of the two histories agree |
 | one clkdlybuf4s50_1 from wl_open read the far cell as 1 at ss | sae fired before the word line had turned the aged cell on | the chain of three cells of the sense budget |
 | sae to dout took 1.17 ns at ss, and clock to dout 4.64 ns (tail 1/0.5, chain clkdlybuf4s50_1, clkdlybuf4s25_1, buf_1) | the long tail discharged the StrongARM's inner nodes slowly at 1.62 V and 0 C, and the NOR pull-ups, two hvt devices of W 0.84 in series, raised qb slowly | tail 1/0.15 and NOR pull-ups W 1.68. A tail of W 2 L 0.15 was 0.3 ns faster again but raised sigma to 17.0 mV at ss, where W 1 gives 15.6 mV |
+| on the extracted array at ss, sae fired 0.1 ns after the word line crossed half vwl, and the far cell read back 1 (`signoff sim ... access --corner ss`, first run on the drawn array) | a buf_2 on vwl (1.21 V at code 14, n-well at vdd) took 2.0 ns to raise the extracted word line, about 40 fF with 19 fF of wire, to half vwl at ss and 0 C, against 0.65 ns for a buf_8 (hand run of the three buffers into 40 fF) | wl_drivers use buf_8, and the regulator's load model too |
+| bl rose 15 mV above blb before the word line opened at ss, which favours a read of 1 | din fell at the read's edge, d_q followed, and the write driver's data devices kicked bl up and blb down through their gate overlap while wen was low | the data register loads only on writes, and the write driver holds both data devices off outside wen |
+| a copy of the aged latch read 1 at -100 mV at tt | ten years of reads of 0 shift the flip point by -65 mV at tt and -50 mV at ss, beyond the old bracket | the bracket is plus and minus 300 mV with 11 steps, and the drift joins the budget |
+| with the far cell at six sigma of read current and the latch at six sigma, the difference at sae was 159 mV against 176 mV at ss with four delay cells, and clock to dout 6.65 ns | the two tails taken at once put the weakest read at 12 sigma in all | the joint budget on the circle of six sigma |
 
 ## Results
 

@@ -161,3 +161,144 @@ says so, and the open item is listed in ``signoff/pending``.
      - The loop bench also opens the servo loop with its real mirror load and
        reports the lower margin.
      - loop bench (``pm_servo_deg``)
+
+Review of the first circuit
+---------------------------
+
+A review of the landed circuit found six faults (D1 to D6), each with a failing
+case from a run. The read path was then replanned, and its plan alone was read
+by one reviewer who had only the requirements and that plan. A record of a
+review of the plan before it was built was not kept, so the findings P1 to P8
+below come from a reading of the plan as built, made before the extracted
+column was simulated. Each row gives the case, its severity, the fix and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - In the 20-sample run the weakest of 256 cells at fs needed code 28 or
+       more, so code plus the 4-code guard band passed 31 and trim_fail rose
+       on 19 of 20 dies (1 of 20 at ss).
+     - blocks production at fs and ss
+     - The ladder's fixed units were cut from 13 to 9, so code 31 is an
+       underdrive of 0.145 V, and the guard band was derived from the aged
+       writability as 2 codes (design notes, bitcell, guard band).
+     - project row ``trim_yield`` on the margins samples at every corner,
+       with ``margins.code`` beside it; logic bench ``guard_saturates``
+   * - D2
+     - The bitline difference at sae was 1.44 to 1.92 V, over 300 sigma of
+       the offset, and read access was 6.07 ns at ss.
+     - likely miss of the design intent
+     - The sense-enable chain is the shortest tried that meets a joint
+       six-sigma budget of the latch's offset and the weakest aged cell's
+       read current at ss (design notes, sense and timing).
+     - access prints the difference at sae, the budget and the margin at
+       every corner; project row ``sense_margin``; function reads with every
+       latch skewed by the target against the data
+   * - D3
+     - The high bitline fell from 1.80 to 1.05 V under an open word line for
+       about 20 ns, and the offset had a mean of 14 to 21 mV.
+     - likely miss of function with retimed sae
+     - Matched inverters before a NOR output latch, a 1/0.5 input pair, and
+       a word line that closes once sae has risen.
+     - access prints the kickback, the dip of every read cell's stored-high
+       node, and the offset after a read of 0 and after a read of 1
+   * - D4
+     - The full run took 31 minutes on 8 cores; margins took 1,580 s of CPU
+       a corner because each sample's code step took 58 to 80 s.
+     - likely CI refusal on a 2-core machine
+     - See the code-step section of the design notes (integration).
+     - .ci/run prints the sign-off's CPU time; README run table; pending row
+       ``codestep_cpu`` while a sampled step exceeds 20 s
+   * - D5
+     - Only the regulator had been run at the crossings of the ranges.
+     - open item of the specification
+     - Each block's shortest bench was run at the four crossings
+       (``make crossings``).
+     - the crossings section of the design notes (integration)
+   * - D6
+     - Read access stood on a schematic column with estimated loads.
+     - open row
+     - The array with its precharge is drawn in Magic and the access bench
+       reads the extracted array.
+     - ``signoff/sram_array.toml`` (DRC, LVS, ``precharge_restore``);
+       read_access on the extracted array at ss; planted layout fault
+       ``bitline_via_wrong_edge``
+   * - P1
+     - A read after a write: wen started with the clock while we_q still
+       held the write, so the write drivers could pull a bitline of the read
+       after precharge had let go.
+     - likely miss of function on silicon
+     - wen starts with clk_late, after the flops have settled.
+     - access writes before its measured read and fails when wen rises
+       above 0.1 vdd in the read
+   * - P2
+     - ret reaches the enable unflopped, and sae was armed without the
+       enable, so ret rising in a read could still fire sae on bitlines
+       being equalized.
+     - likely corruption of dout on entry into retention
+     - sae is armed only while the access is enabled, and the datasheet asks
+       that ret change only with cen low over the edges around it.
+     - not simulated across a ret edge; datasheet timing of ret
+   * - P3
+     - The weakest cell had no mismatch, and the critical column was not
+       named.
+     - unproven sense budget
+     - The access bench ages every far cell and gives each column a point of
+       a joint six-sigma budget of cell current and offset. The cell's read
+       current sigma comes from a fixed-seed run of 100 aged cells. Column
+       15's bitline carries as much wiring as any inner column, and the
+       extraction has no resistance, so no column is farther than another.
+     - access ``sense_margin_sigmas`` and project row ``sense_margin`` at
+       every corner
+   * - P4
+     - The chain was sized at ss alone.
+     - unproven at the other corners
+     - The budget is printed and held at every corner and at the crossings.
+     - project row ``sense_margin`` at every corner; access at the crossings
+   * - P5
+     - The offset run measured a history that cannot matter, and left out
+       the aging of the latch by ten years of reads of the same data, and
+       loaded each input with 40 fF where the bitline has about 18 fF.
+     - sense target possibly too small
+     - A third offset run ages the devices that sae holds on after a read of
+       0 by the full static shifts, and the drift (-50 mV at ss, -65 mV at
+       tt) joins the target whole. The inputs sit on 15 fF. The two
+       histories stay in, as measured evidence that the output latch no
+       longer loads the StrongARM. A copy outside the bisection bracket
+       already fails the bench. The function bench's injected skew is a
+       threshold shift of the bl input device, the same kind of source as
+       the aging shifts of the cell, so it moves the flip point by the same
+       amount at every corner.
+     - access ``latch_drift_mv``; function prints the drift and the target
+   * - P6
+     - Kickback reaches the read cell while its word line is still open after
+       sae, and the dip of its stored-high node had no check.
+     - unproven read disturb
+     - The word line still closes after sae, because the budget needs the
+       development up to sae. The dip of every far cell is printed at every
+       corner, and every cell of the far row is the aged cell.
+     - access ``cell_dip_mv`` and ``kickback_mv`` at every corner; access
+       fails when a read cell no longer holds its data at the end of the run
+   * - P7
+     - The state of the word lines and of dout in retention and at power-up
+       was not stated.
+     - unproven retention
+     - standby prints the highest word-line level over the retention window,
+       and reads the data back after it. The datasheet states dout as
+       undefined until the first read.
+     - standby ``word_line_retention_mv``, ``errors`` and ``supply_na``
+   * - P8
+     - Both inputs of the output latch could be set at once during a slow
+       decision, so dout could glitch.
+     - unproven output
+     - The bench checks it in every column.
+     - access fails when the two inverter outputs of any column are both
+       above half vdd

@@ -287,6 +287,8 @@ def access_figures(waves, vdd, vwl):
         t_out = first(dout, vdd / 2, False, f"fall of dout{column}")
         if not t_sae < t_out:
             raise SimulationError(f"dout{column} fell before sae")
+        if value_at(waves[f"high{column}"], STOP - SETTLED) < 0.8 * vdd:
+            raise SimulationError(f"the read cell of column {column} lost its data")
         if both_high(waves, f"sl{column}", f"sr{column}", vdd / 2, EDGES[0], STOP - SETTLED):
             raise SimulationError(f"both inputs of the output latch of column {column} were set at once")
         dv_sae = value_at(waves[f"blb{column}"], t_sae) - value_at(waves[f"bl{column}"], t_sae)

@@ -255,6 +255,13 @@ def test_wen_in_the_read_fails():
         check_pulses(waves, VDD, VWL)
 
 
+def test_read_cell_that_flips_fails():
+    waves = read_waves_case()
+    waves["high4"] = wave([(22.6, VDD), (23.0, 1.75), (24.6, 0.1)])
+    with pytest.raises(SimulationError, match="lost its data"):
+        access_figures(waves, VDD, VWL)
+
+
 def test_both_latch_inputs_set_fails():
     waves = read_waves_case()
     waves["sr5"] = wave([(23.7, 0), (23.8, VDD), (23.95, VDD), (24.05, 0)])

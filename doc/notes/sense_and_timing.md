@@ -48,7 +48,7 @@ The bench measures the offset of sense_amp in a fixed-seed mismatch run (seed 7,
 
 It then runs three cycles on the extracted array (sram_array from `$SIGNOFF_NETLIST`) with every column's precharge, write driver, sense amplifier and output load, under a 20 ns clock, high for 10 ns. That is faster than the macro's 20 MHz and halves the CPU time, and the read does not depend on the length of the high phase once the word line has closed. The first cycle writes 0 to row 0, which leaves the data register at 0 through the read. The second, measured, reads 0 from row 15 in every column while the other rows hold 1, every address bit switches and din rises. Every cell of row 15 is aged (PDL raised by dvt_pd_aged, PUR by dvt_pu_aged, found in the flat netlist by their nets), and the cell and latch of column c carry the point (u, v) of the sense budget. The third edge has no access. Column 15's bitlines carry as much wiring as any inner column (6.25 fF on bl), and word-line resistance is left out because the extraction is of capacitance only (about 32 ohm of metal 1 across the row).
 
-The bench writes the waveforms with wrdata and deletes the file before each run, so a stale file is never read. It fails unless the write and the read have exactly one word-line pulse each, the read one sae pulse and the write none, each rising and falling inside its cycle, and the cycle without access has none; when wen rises above 0.1 vdd in the read; unless every dout holds the read of 1 through the write and the read of 0 through the next edge; unless clock, word line and sae come in that order, every dout falls after sae and the word line closes after sae; when both inputs of any output latch are set at once; and when another word line rises above 0.2 vdd during the read.
+The bench writes the waveforms with wrdata and deletes the file before each run, so a stale file is never read. It fails unless the write and the read have exactly one word-line pulse each, the read one sae pulse and the write none, each rising and falling inside its cycle, and the cycle without access has none; when wen rises above 0.1 vdd in the read; unless every dout holds the read of 1 through the write and the read of 0 through the next edge; unless clock, word line and sae come in that order, every dout falls after sae and the word line closes after sae; when both inputs of any output latch are set at once; when a read cell no longer holds its data at the end of the run; and when another word line rises above 0.2 vdd during the read.
 
 | figure | meaning |
 |---|---|

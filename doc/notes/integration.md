@@ -30,3 +30,23 @@ These are the failures met while putting the macro together and making its bench
 **Power and standby ran out of time.** In the full run of `signoff run signoff/passive_guard.toml` the power bench did not finish in its 30 minutes, and standby at tt did not finish in the run table. passive_guard holds the trim's 404 sc_hd cells beside the core, and ngspice's default sparse solver took 1,554 s of CPU for the power deck at tt (run by hand on the deck that signoff wrote). With `.option klu` the same deck took 525 s and gave the same supply current to seven digits (73.18 uA). Removing tmax changed neither figure nor time. The function deck fell from 374 s to 256 s with klu, with the same sampled outputs but one last digit of one sample time. klu is now set in the function, standby and power decks.
 
 **Standby measured the regulator's shut-down tail.** The standby bench averaged the supply over the last 2 us of 4 us in retention, and gave 56.7 nA at tt and 56.0 nA at ff, nearly equal where leakage should grow several times. A copy of the deck with each block on its own supply branch and ret held for 10 us (run by hand at tt and ff) showed the regulator drawing 4.3 uA in the first microsecond of retention, 17 nA (tt) in the fourth and 0.1 to 1.7 nA after the seventh, while the reservoir falls through the small output pull-down. Settled, the macro drew 8.5 nA at tt (trim 3.7 nA, array 2.8 nA) and 35 nA at ff (trim 18.5 nA, array 6.4 nA, write drivers and io most of the rest). The bench now holds retention for 10 us and averages the last 2 us, and waits the datasheet's 6 us after ret falls before reading back. `signoff sim signoff/passive_guard.toml standby --corner tt` and `--corner ff` then gave 8.46 nA and 34.9 nA with no read errors.
+
+## Crossings of the ranges
+
+Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges in `benches/crossings.toml`, by `make crossings` at commit 5737c67 (nominal cells, no mismatch samples). The regulator is held by loop and startup, the cell and the trim by margins, and the read path (decoder, word-line drivers, timing, sense amplifier, precharge and the extracted array) by access. The function, standby and power benches of the whole macro were not run there.
+
+| crossing | process | vdd (V) | temp (C) | res and cap |
+|---|---|---|---|---|
+| ss_high_supply | ss | 1.98 | 0 | high |
+| ff_low_supply | ff | 1.62 | 70 | low |
+| ff_passives_high | ff | 1.98 | 70 | high |
+| ss_passives_low | ss | 1.62 | 0 | low |
+
+| crossing | phase margin (deg) | start-up, code 31 (us) | step 31 to 0 (us) | code | read SNM (mV) | writability (mV) | clock to q (ns) | sense margin (sigma) | cell dip (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_high_supply | 63.2 | 4.72 | 1.95 | 14 | 426.9 | 532.1 | 2.92 | 52.5 | 65.9 |
+| ff_low_supply | 58.4 | 2.53 | 1.39 | 6 | 360.1 | 294.3 | 3.25 | 13.7 | 40.8 |
+| ff_passives_high | 60.1 | 3.71 | 2.28 | 6 | 336.7 | 562.5 | 2.33 | 60.7 | 57.4 |
+| ss_passives_low | 61.4 | 3.70 | 1.19 | 14 | 406.9 | 279.0 | 4.95 | 7.3 | 41.9 |
+
+Every row that these benches carry is met at every crossing: the lowest phase margin is 58.4 deg (at least 45), the slowest start-up 4.72 us (at most 10), the lowest writability 279.0 mV (at least 250), the slowest read 4.95 ns (at most 8) and the lowest sense margin 7.3 sigma (at least 6). The slowest code step, 2.28 us with ff transistors and high resistors and capacitors, stays inside the 64-cycle (3.2 us) settle count. ss_passives_low is within 0.02 ns of ss itself, because the array is extracted with fixed capacitors and the sc_hd cells carry no resistor or capacitor models. No block stopped working, so no crossing is kept as a project row. The run took 792 s of CPU, 209 s on four cores.

@@ -64,7 +64,7 @@ From `make layout` and `signoff run signoff/sram_array.toml -j 2` at commit cf25
 | wiring capacitance | 890.7 fF (sram_array.wiring_fF) |
 | planted fault bitline_via_wrong_edge | caught by lvs |
 
-The row precharge_restore takes all 32 bitlines from 0 V to within 10 mV of vdd on the extracted array. pre_n comes from the timing block's and2_4, driven through 1 kohm, and each bitline carries 14 fF for its column circuits. That load was found by a ramp of one bitline at tt into an idle sense_amp and write_driver with d low (13.4 fF on the side of the open data device, 8.3 fF on the other), run by hand on the schematic cells.
+The row precharge_restore takes all 32 bitlines from 0 V to within 10 mV of vdd on the extracted array. pre_n comes from the timing block's and2_4, driven through 1 kohm, and each bitline carries 14 fF for its column circuits. That load was found by a ramp of one bitline at tt into an idle sense_amp and write_driver with d low (13.4 fF on the side of the open data device, 8.3 fF on the other), run by hand on the schematic cells. The write driver has since been changed to hold both data devices off outside wen, so both bitlines now see the lighter side, and 14 fF stays as a bound.
 
 | corner | restore (ns) |
 |---|---|

@@ -28,7 +28,7 @@ The loop bench (`python3 -m pgmeasure.loop`) opens each loop at the gate that se
 
 The startup bench (`python3 -m pgmeasure.startup`) raises en through an sc_hd buffer and reports the time from en crossing vdd/2 until vwl stays within 1% of its final value, at codes 0 and 31. Code 31 is the slower, because vwl has the furthest to rise. The same bench steps the code 31 to 0 and 0 to 31 through sc_hd buffers with the word line idle, and reports the time until vwl stays within half a code step of its new value. It also prints the regulator's own supply current in retention before en rises and at idle after settling.
 
-pgmeasure.regulator.loaded_vwl runs all the codes it is given in one ngspice process, changing the code sources with alter between transients of four 20 MHz word-line cycles (one sc_hd buf_2 on vwl into 40 fF). Each transient starts from an operating point that already draws the pulses' average current, which is then handed to the real load over the first edge. The average of the last two cycles agrees with the average over the end of a 2 us run within 0.6 mV at tt (codes 0 and 31, 1.62 V), which is 4% of a code step. All 32 codes take 4.3 s of CPU at tt and 4.4 s at ss.
+pgmeasure.regulator.loaded_vwl runs all the codes it is given in one ngspice process, changing the code sources with alter between transients of four 20 MHz word-line cycles (one sc_hd buf_8 on vwl into 40 fF, the extracted word line with its 32 access gates). Each transient starts from an operating point that already draws the pulses' average current, which is then handed to the real load over the first edge. The average of the last two cycles agrees with the average over the end of a 2 us run within 0.6 mV at tt (codes 0 and 31, 1.62 V), which is 4% of a code step. All 32 codes take 4.3 s of CPU at tt and 4.4 s at ss.
 
 ## Results
 

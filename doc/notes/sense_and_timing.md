@@ -90,22 +90,33 @@ The whole-macro function bench runs the same fixed-seed offset run in both histo
 
 ## Results
 
-Schematic, at the code that the code step selects, from `signoff sim signoff/passive_guard.toml access --corner C -j 1` at each corner, at commit 3006c84. The offset is from the fixed-seed run (seed 7, 24 copies) after a read of 0 and after a read of 1.
+Extracted array with the schematic leaf cells, at the code that the code step selects, from `signoff sim signoff/passive_guard.toml access --corner C -j 1 --samples 0` at each corner on the tree of commit 19c0973 (ss at 5737c67, which adds only the check of the read cells' data). The offset is from the fixed-seed run (seed 7, 24 copies), the read current from the fixed-seed run of 100 aged cells (seed 11).
 
-| corner | code | vwl (V) | mean after 0 (mV) | sigma after 0 (mV) | mean after 1 (mV) | sigma after 1 (mV) | sigma upper bound (mV) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 16 | 1.361 | 0.65 | 17.57 | 0.67 | 17.56 | 24.65 |
-| ss, 1.62 V, 0 C | 20 | 1.239 | 0.52 | 15.57 | 0.52 | 15.57 | 21.84 |
-| ff, 1.98 V, 70 C | 12 | 1.481 | 0.81 | 17.92 | 0.86 | 17.94 | 25.16 |
-| sf, 1.98 V, 0 C | 7 | 1.397 | 0.70 | 17.57 | 0.73 | 17.56 | 24.65 |
-| fs, 1.62 V, 70 C | 24 | 1.301 | 0.65 | 15.73 | 0.67 | 15.74 | 22.08 |
-
-| corner | difference at sae (mV) | budget (mV) | differential kickback (mV) | margin (sigmas) | kickback on the high bitline (mV) | dip of the stored-high node (mV) | clock to wl (ns) | clock to sae (ns) | clock to dout (ns) |
+| corner | code | vwl (V) | mean after 0 (mV) | mean after 1 (mV) | sigma upper bound (mV) | drift (mV) | read current (uA) | its sigma (uA) | threshold sigma, upper (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1434 | 193.1 | 0 | 44.7 | 175.9 | 19.8 | 1.49 | 2.24 | 2.81 |
-| ss | 208.5 | 171.1 | 0 | 7.3 | 146.0 | 27.0 | 2.75 | 3.48 | 4.41 |
-| ff | 1817 | 237.9 | 31.2 | 54.3 | 198.3 | 23.4 | 1.05 | 1.67 | 2.07 |
-| sf | 1362 | 193.2 | 0 | 42.5 | 225.0 | 16.9 | 1.42 | 2.03 | 2.41 |
-| fs | 1106 | 173.1 | 0 | 38.5 | 125.7 | 28.8 | 1.69 | 2.60 | 3.39 |
+| tt, 1.8 V, 25 C | 10 | 1.327 | 0.60 | 0.63 | 24.07 | -65.3 | 62.7 | 6.95 | 66.9 |
+| ss, 1.62 V, 0 C | 14 | 1.206 | 0.59 | 0.60 | 20.96 | -49.6 | 30.0 | 5.06 | 63.4 |
+| ff, 1.98 V, 70 C | 6 | 1.448 | 0.81 | 0.90 | 24.79 | -65.8 | 104.2 | 8.26 | 71.0 |
+| sf, 1.98 V, 0 C | 2 | 1.381 | 0.72 | 0.73 | 23.81 | -65.6 | 98.7 | 8.45 | 67.1 |
+| fs, 1.62 V, 70 C | 19 | 1.284 | 0.65 | 0.68 | 21.64 | -47.5 | 35.1 | 5.05 | 67.0 |
 
-The mean offset is under 1 mV in both histories at every corner, against 14 to 21 mV before, and the two histories agree to 0.05 mV. Read access at ss fell from 6.07 ns to 4.41 ns. The high bitline now dips 126 to 225 mV below vdd while the word line is open after sae, against 750 mV held for 20 ns before. ss is the corner that sets the chain; at every other corner the difference at sae is five times the budget or more, since the chain of sc_hd cells speeds up with the supply while the aged cell at ss develops its difference slowly.
+| corner | difference at sae, column 0 (mV) | budget (mV) | weakest cell at sae (mV) | sense margin (sigma) | worst column | kickback (mV) | cell dip (mV) | clock to wl (ns) | clock to sae (ns) | clock to q (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1793 | 371.2 | 686.9 | 31.4 | 14 | 180.3 | 54.3 | 1.41 | 2.44 | 3.00 |
+| ss | 1252 | 175.9 | 88.7 | 7.1 | 13 | 148.5 | 41.6 | 2.44 | 3.78 | 4.96 |
+| ff | 1918 | 358.4 | 1452.4 | 61.3 | 14 | 218.4 | 56.9 | 1.06 | 1.90 | 2.33 |
+| sf | 1907 | 360.2 | 1274.1 | 56.2 | 14 | 238.5 | 50.3 | 1.22 | 2.15 | 2.58 |
+| fs | 1542 | 229.9 | 262.8 | 15.5 | 14 | 129.2 | 60.6 | 1.65 | 2.85 | 3.65 |
+
+The chain is clkdlybuf4s50_1, clkdlybuf4s25_1, clkdlybuf4s15_1 and clkdlybuf4s25_1 from wl_open. At ss it leaves 7.1 sigma at its worst point, column 13 (u = 5.87, v = 1.25). The chains tried at ss, each a `signoff sim ... access --corner ss` on a copy of the tree:
+
+| chain after clkdlybuf4s50_1, clkdlybuf4s25_1 | sense margin (sigma) | clock to sae (ns) | clock to q (ns) |
+|---|---|---|---|
+| clkdlybuf4s15_1 | 5.09 | 3.48 | 5.34 |
+| clkdlybuf4s15_1, buf_1 | 5.96 | 3.60 | 4.98 |
+| clkdlybuf4s15_1, clkdlybuf4s15_1 | 6.45 | 3.67 | 4.99 |
+| clkdlybuf4s15_1, clkdlybuf4s25_1 | 7.11 | 3.78 | 4.96 |
+| clkdlybuf4s15_1, clkdlybuf4s50_1 | 9.16 | 4.13 | 5.14 |
+| clkdlybuf4s15_1, clkdlybuf4s25_1, sae from an o21a_1 into a clkbuf_16 | 5.26 | 3.50 | 7.02 |
+
+Three of the chains meet 6 sigma at ss. The one ending in clkdlybuf4s25_1 was taken, since it reads as fast as the shorter one and leaves 0.7 sigma more. Clock to q is longer than clock to sae by the time the latch takes to resolve the small net input of the worst point, so a later sae shortens it at first. Buffering sae after a weaker hold gate made the rise sharper but took margin and slowed the latch. ss sets the chain. At every other corner the margin is 15 sigma or more, since the chain speeds up with the supply while the aged cell at ss develops its difference slowly. Read access at ss is 4.96 ns against the 8 ns of the specification, 0.46 ns over the aim of 4.5 ns, and the sense budget with the cell's mismatch in it is what costs that time.

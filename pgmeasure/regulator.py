@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 from .spice import SimulationError, read_table, read_values, run_ngspice
 
@@ -90,28 +91,57 @@ def loaded_vwl(corner, codes, vdd, temp, workdir, name="regulator"):
 
 def code_step_settle(corner, from_code, to_code, vdd, temp, workdir, name):
     """Seconds from a code change to vwl within half a code step of its new value."""
-    times, vwl, step_time = code_step_waveform(corner, from_code, to_code, vdd, temp, workdir, name)
-    final = tail_average(times, vwl, times[-1] - 1e-6)
-    return settle_time(times, vwl, step_time, final, CODE_STEP / 2)
+    return code_step_settles(corner, [(from_code, to_code)], vdd, temp, workdir, name)[0]
 
 
-def code_step_waveform(corner, from_code, to_code, vdd, temp, workdir, name, settle=9e-6):
+def code_step_settles(corner, steps, vdd, temp, workdir, name):
+    """Settling time of each code change (from, to) in steps, from one ngspice run."""
+    settles = []
+    for times, vwl, step_time in code_step_waveforms(corner, steps, vdd, temp, workdir, name):
+        final = tail_average(times, vwl, times[-1] - 1e-6)
+        settles.append(settle_time(times, vwl, step_time, final, CODE_STEP / 2))
+    return settles
+
+
+def code_step_wave(old, new, vdd, step_time):
+    return [0, old * vdd, step_time, old * vdd, step_time + 0.2e-9, new * vdd]
+
+
+def code_step_waveforms(corner, steps, vdd, temp, workdir, name, settle=9e-6):
+    """vwl through each code change (from, to) in steps. The changes share one
+    load of the circuit, and each later one alters the code waveforms and runs
+    again, which gives the same waveform as a deck of its own."""
+    if not steps:
+        raise SimulationError("no code steps to simulate")
     step_time = 1e-6
     stop = step_time + settle
+    from_code, to_code = steps[0]
     lines = [f"* code step {from_code} to {to_code}\n", corner.header(vdd=vdd, temp=temp), corner.netlist(),
              ".option num_threads=1\n", supplies(vdd), f"Ven en 0 {vdd:g}\n"]
     for bit, (old, new) in enumerate(zip(code_bits(from_code), code_bits(to_code))):
-        wave = f"PWL(0 {old * vdd:g} {step_time:g} {old * vdd:g} {step_time + 0.2e-9:g} {new * vdd:g})"
+        wave = "PWL(" + " ".join(f"{value:g}" for value in code_step_wave(old, new, vdd, step_time)) + ")"
         lines.append(logic_driven(f"code{bit}", wave, vdd))
     lines += [regulator(), "Vselect select 0 0\n", word_line("select"),
               f".tran 2n {stop:g} 0 5n\n",
-              ".control\nset num_threads=1\nsave vwl\nrun\n",
-              f"wrdata {name}.dat v(vwl)\n", ".endc\n.end\n"]
+              ".control\nset num_threads=1\nsave vwl\n"]
+    for index, (from_code, to_code) in enumerate(steps):
+        if index:
+            for bit, (old, new) in enumerate(zip(code_bits(from_code), code_bits(to_code))):
+                wave = " ".join(f"{value:g}" for value in code_step_wave(old, new, vdd, step_time))
+                lines.append(f"alter @vcode{bit}[pwl] = [ {wave} ]\n")
+        lines.append(f"run\nwrdata {name}_{index}.dat v(vwl)\n")
+    lines.append(".endc\n.end\n")
+    for index in range(len(steps)):
+        Path(workdir, f"{name}_{index}.dat").unlink(missing_ok=True)
     run_ngspice("".join(lines), workdir, name)
-    times, vwl = read_table(f"{workdir}/{name}.dat", [0, 1])
-    if times[-1] < stop * 0.999:
-        raise SimulationError(f"{name}: the run stopped at {times[-1]:g} s")
-    return times, vwl, step_time
+
+    waveforms = []
+    for index in range(len(steps)):
+        times, vwl = read_table(Path(workdir, f"{name}_{index}.dat"), [0, 1])
+        if times[-1] < stop * 0.999:
+            raise SimulationError(f"{name}: step {index} stopped at {times[-1]:g} s")
+        waveforms.append((times, vwl, step_time))
+    return waveforms
 
 
 def tail_average(times, values, start):

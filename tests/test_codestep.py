@@ -6,27 +6,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from pgmeasure.codestep import crossing, microvolts, mismatch_on, NEVER_UV
+from pgmeasure.codestep import (NEVER, NEVER_UV, bisection_deck, cell_names, microvolts, mismatch_on, read_probes,
+                                replay_bisection, threshold_circuit, unwritten, without_seed)
 from pgmeasure.spice import ROOT, SimulationError
 
 GUARD = int(re.search(r"GUARD_CODES = (\d+)", (ROOT / "rtl/trim.sv").read_text()).group(1))
-
-
-def test_falling_crossing_interpolates():
-    sweep = [1.0, 1.1, 1.2, 1.3]
-    node = [1.62, 1.62, 0.62, 0.0]
-    assert crossing(sweep, node, 0.81, falling=True) == pytest.approx(1.181, abs=1e-6)
-
-
-def test_rising_and_falling_crossings_are_told_apart():
-    sweep = [1.0, 1.1, 1.2]
-    assert crossing(sweep, [0.0, 0.0, 1.62], 0.81, falling=False) == pytest.approx(1.15)
-    assert crossing(sweep, [1.62, 1.62, 1.62], 0.81, falling=True) is None
-
-
-def test_cell_flipped_from_the_start_takes_the_first_level():
-    assert crossing([1.0, 1.1], [0.1, 0.0], 0.81, falling=True) == 1.0
-    assert crossing([1.0, 1.1], [1.5, 1.6], 0.81, falling=False) == 1.0
 
 
 def test_never_flipping_cell_is_coded_as_never():
@@ -110,23 +94,6 @@ def test_sweep_levels_start_one_code_step_below_code_zero():
     assert levels[1] == vwl[0] and levels[32] == vwl[31]
 
 
-def test_fractional_sweep_index_maps_onto_the_code_levels():
-    from pgmeasure.codestep import level_at
-    levels = [0.9, 1.0, 1.2, 1.3]
-    assert level_at(levels, 1.5) == pytest.approx(1.1)
-    assert level_at(levels, 0.0) == pytest.approx(0.9)
-    assert level_at(levels, 3.0) == pytest.approx(1.3)
-    assert level_at(levels, None) is None
-
-
-def test_cell_written_between_two_codes_passes_from_the_upper_one():
-    # flips between sweep points 2 and 3, so it is written at the level of index 3
-    levels = [0.985, 1.0, 1.015, 1.03, 1.045]
-    from pgmeasure.codestep import level_at
-    threshold = level_at(levels, crossing([0, 1, 2, 3, 4], [1.6, 1.6, 1.5, 0.1, 0.0], 0.81, falling=True))
-    assert levels[2] < threshold < levels[3]
-
-
 def test_threshold_decks_draw_apart():
     from pgmeasure.codestep import batch_seed
     seeds = {batch_seed(sample, batch) for sample in range(1, 301) for batch in range(64)}
@@ -136,20 +103,103 @@ def test_threshold_decks_draw_apart():
         batch_seed(1, 1000)
 
 
-def test_written_solution_below_an_unwritten_one_is_not_taken():
-    # the operating point landed in the written state at the first levels, but
-    # the cell is still unwritten at index 3, so the write comes after it
-    sweep = [0, 1, 2, 3, 4, 5]
-    node = [0.01, 0.02, 1.60, 1.33, 0.04, 0.05]
-    assert crossing(sweep, node, 0.81, falling=True) == pytest.approx(3 + 0.52 / 1.29, abs=1e-6)
-    rising = [1.6, 1.6, 0.0, 0.15, 1.62, 1.62]
-    assert crossing(sweep, rising, 0.81, falling=False) == pytest.approx(3 + 0.66 / 1.47, abs=1e-6)
 
 
-def test_threshold_deck_solves_each_level_from_the_unwritten_state():
-    from pgmeasure.codestep import threshold_deck
-    deck = threshold_deck("* header", 2, 1.62, [0.9, 1.0, 1.1])
-    assert ".nodeset v(xzero1.q)=1.62 v(xzero1.qb)=0 v(xone1.q)=0 v(xone1.qb)=1.62" in deck
-    assert deck.count("\nop\n") == 3
-    assert "alter vword dc=1.100000" in deck
-    assert " dc " not in deck.split(".control")[1]
+LEVELS = [0.985 + 0.015 * index for index in range(33)]
+HIGH, LOW = 1.55, 0.05
+
+
+def row(*cells):
+    """A probe row of (level index, q) per cell."""
+    return [value for index, q in cells for value in (LEVELS[index], q)]
+
+
+def test_bisection_replay_finds_a_threshold_and_never():
+    # zero0 is first written at level 5, one0 at no level; the probes are the
+    # bisection's own, and a closed cell sits at level 0
+    rows = [row((16, 0.03), (16, LOW)),
+            row((7, 0.02), (24, LOW)),
+            row((3, HIGH), (28, LOW)),
+            row((5, 0.04), (30, LOW)),
+            row((4, 1.21), (31, LOW)),
+            row((0, HIGH), (32, 0.14))]
+    assert replay_bisection(rows, ["zero0", "one0"], 1.62, LEVELS) == [5, NEVER]
+
+
+def test_bisection_replay_tells_the_two_writes_apart():
+    # q low means written for a write of 0 and unwritten for a write of 1
+    assert unwritten("zero3", 1.2, 1.62) and not unwritten("zero3", 0.4, 1.62)
+    assert unwritten("one3", 0.4, 1.62) and not unwritten("one3", 1.2, 1.62)
+    rows = [row((16, LOW), (16, HIGH)),
+            row((7, LOW), (7, HIGH)),
+            row((3, LOW), (3, HIGH)),
+            row((1, LOW), (1, HIGH)),
+            row((0, 1.0), (0, 1.0))]
+    assert replay_bisection(rows, ["zero0", "one0"], 1.62, LEVELS) == [1, 0]
+    # read the other way round, the second probes are not the ones due
+    with pytest.raises(SimulationError):
+        replay_bisection(rows, ["one0", "zero0"], 1.62, LEVELS)
+
+
+def test_bisection_replay_refuses_rows_that_do_not_fit():
+    good = [row((16, 0.03)), row((7, 0.03)), row((3, 0.03)), row((1, 0.03)), row((0, 0.03))]
+    assert replay_bisection(good, ["zero0"], 1.62, LEVELS) == [0]
+    with pytest.raises(SimulationError):
+        replay_bisection(good[:-1], ["zero0"], 1.62, LEVELS)
+    with pytest.raises(SimulationError):
+        replay_bisection(good + [row((0, 0.03))], ["zero0"], 1.62, LEVELS)
+    with pytest.raises(SimulationError):
+        replay_bisection([row((17, 0.03))] + good[1:], ["zero0"], 1.62, LEVELS)
+    with pytest.raises(SimulationError):
+        replay_bisection([good[0][:1]] + good[1:], ["zero0"], 1.62, LEVELS)
+
+
+def test_probe_file_is_read_by_deck(tmp_path):
+    deck0 = [row((16, 0.03), (16, LOW)), row((7, 0.02), (24, LOW)), row((3, HIGH), (28, LOW)),
+             row((5, 0.04), (30, LOW)), row((4, 1.21), (31, LOW)), row((0, HIGH), (32, 0.14))]
+    deck1 = [row((16, HIGH), (16, HIGH)), row((24, 0.03), (7, HIGH)), row((20, 0.03), (3, HIGH)),
+             row((18, 0.03), (1, HIGH)), row((17, 0.03), (0, 1.6))]
+    lines = [f"0 {deck} " + " ".join(f"{value:.10e}" for value in values)
+             for deck, rows in ((0, deck0), (1, deck1)) for values in rows]
+    path = tmp_path / "thresholds.dat"
+    path.write_text("\n".join(lines) + "\n")
+    assert read_probes(path, 2, 1, 1.62, LEVELS) == [5, NEVER, 17, 0]
+
+    # decks out of order, a deck left out, a garbled line and no file at all
+    path.write_text("\n".join(lines[6:] + lines[:6]) + "\n")
+    with pytest.raises(SimulationError):
+        read_probes(path, 2, 1, 1.62, LEVELS)
+    path.write_text("\n".join(lines[:6]) + "\n")
+    with pytest.raises(SimulationError):
+        read_probes(path, 2, 1, 1.62, LEVELS)
+    path.write_text("\n".join(lines).replace("1.5500000000e+00", "1.55e+0x", 1) + "\n")
+    with pytest.raises(SimulationError):
+        read_probes(path, 2, 1, 1.62, LEVELS)
+    with pytest.raises(SimulationError):
+        read_probes(tmp_path / "missing.dat", 2, 1, 1.62, LEVELS)
+
+
+def test_threshold_circuit_keeps_the_draw_order_and_presets_the_cells():
+    circuit = threshold_circuit("* header", 2, 1.62)
+    instances = [line.split()[0] for line in circuit.splitlines() if line[:1] in "rx"]
+    assert instances == ["rzero0", "xzero0", "xdrivezero0", "rone0", "xone0", "xdriveone0",
+                         "rzero1", "xzero1", "xdrivezero1", "rone1", "xone1", "xdriveone1"]
+    assert ".nodeset v(xzero1.q)=1.62 v(xzero1.qb)=0 v(xone1.q)=0 v(xone1.qb)=1.62" in circuit
+    assert "xone1 one1_idle one1_blb one1_wl vdd 0 bitcell" in circuit
+    assert "gminsteps=0 srcsteps=0" in circuit
+    assert cell_names(2) == ["zero0", "one0", "zero1", "one1"]
+
+
+def test_bisection_deck_reloads_each_deck_under_its_own_seed():
+    deck = bisection_deck("thresholds.cir", [2000, 2001, 2002], 1, 1.62, LEVELS)
+    assert re.findall(r"^setseed (\d+)$", deck, re.MULTILINE) == ["2000", "2001", "2002"]
+    assert deck.count("\nsource thresholds.cir\n") == 1 and deck.count("\nmc_source\n") == 2
+    assert deck.count("\nop\n") == 3 and deck.rstrip().endswith("quit\n.endc\n.end")
+    assert "let kept[0] = v(xzero0.q) gt 0.81" in deck and "let kept[1] = v(xone0.q) lt 0.81" in deck
+    nominal = bisection_deck("thresholds.cir", None, 1, 1.62, LEVELS)
+    assert "setseed" not in nominal and "mc_source" not in nominal
+
+
+def test_seed_option_is_taken_out_of_the_header():
+    header = ".option seed=2000\n.option num_threads=1\n.OPTION SEED = 7\n.param vdd=1.8\n"
+    assert without_seed(header) == ".option num_threads=1\n.param vdd=1.8\n"

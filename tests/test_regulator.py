@@ -3,8 +3,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from pgmeasure.regulator import (_positive_value, alter_code, code_bits, loaded_vwl, settle_time, static_code,
-                                 tail_average)
+from pgmeasure import regulator
+from pgmeasure.regulator import (_positive_value, alter_code, code_bits, code_step_settles, loaded_vwl, settle_time,
+                                 static_code, tail_average)
 from pgmeasure.spice import SimulationError
 
 
@@ -93,3 +94,40 @@ def test_loaded_vwl_fails_without_a_corner(tmp_path):
         loaded_vwl(corner, [], 1.62, 25, tmp_path)
     with pytest.raises(SimulationError):
         loaded_vwl(corner, [40], 1.62, 25, tmp_path)
+
+
+def fake_steps(monkeypatch, waves):
+    """run_ngspice that writes one waveform a step, and keeps the deck."""
+    decks = []
+
+    def run(deck, workdir, name, **_):
+        decks.append(deck)
+        for index, (times, values) in enumerate(waves):
+            rows = "".join(f"{time:.6e} {value:.9f}\n" for time, value in zip(times, values))
+            (workdir / f"{name}_{index}.dat").write_text(rows)
+        return ""
+    monkeypatch.setattr(regulator, "run_ngspice", run)
+    return decks
+
+
+def test_code_steps_share_one_run(tmp_path, monkeypatch):
+    corner = SimpleNamespace(header=lambda **_: "* header\n", netlist=lambda: "")
+    decks = fake_steps(monkeypatch, [exponential(1.595, 1.130, 0.3e-6), exponential(1.130, 1.595, 0.6e-6)])
+    down, up = code_step_settles(corner, [(31, 0), (0, 31)], 1.62, 25, tmp_path, "steps")
+    assert down == pytest.approx(1.2375e-6, rel=0.01) and up == pytest.approx(2.475e-6, rel=0.01)
+    deck = decks[0]
+    assert "Vcode4 code4_wave 0 PWL(0 1.62 1e-06 1.62 1.0002e-06 0)" in deck
+    assert "alter @vcode4[pwl] = [ 0 0 1e-06 0 1.0002e-06 1.62 ]" in deck
+    assert deck.count("\nrun\n") == 2 and "wrdata steps_1.dat v(vwl)" in deck
+
+
+def test_code_steps_fail_on_a_missing_or_short_waveform(tmp_path, monkeypatch):
+    corner = SimpleNamespace(header=lambda **_: "* header\n", netlist=lambda: "")
+    fake_steps(monkeypatch, [exponential(1.595, 1.130, 0.3e-6)])
+    with pytest.raises(SimulationError):
+        code_step_settles(corner, [(31, 0), (0, 31)], 1.62, 25, tmp_path, "steps")
+    fake_steps(monkeypatch, [exponential(1.595, 1.130, 0.3e-6, stop=5e-6)])
+    with pytest.raises(SimulationError):
+        code_step_settles(corner, [(31, 0)], 1.62, 25, tmp_path, "short")
+    with pytest.raises(SimulationError):
+        code_step_settles(corner, [], 1.62, 25, tmp_path, "none")

@@ -2,6 +2,21 @@
 
 These are the failures met while putting the macro together and making its benches run in CI time, each with its cause and fix. The block notes (bitcell, regulator, sense amplifier and timing) hold the failures met inside the blocks.
 
+## Code step
+
+The code step finds each cell's weak-write threshold as the first of 33 word-line levels (one below code 0, then the loaded level of each code) at which the cell's unwritten state no longer exists. Each cell of a threshold deck has a word-line source of its own, so one operating point probes every cell at a level of its own. A single ngspice run bisects all cells at once: every point solves each open cell at the middle of its bracket of level indices, from node sets on the unwritten state, so a cell is settled in at most six points. Gmin and source stepping are off, since both restart every cell from scratch, and a Newton solve that fails after 250 iterations falls back to a 300 ns transient from its last iterate. With mismatch, the 64 decks of four pairs keep their own seeds, which setseed applies before mc_source reloads the circuit, so they draw the same cells as the per-level decks did. Device bypass skips the cells that have settled, and gave the same levels as a run without it in all 1,024 cells of sample 1 at tt and fs. The fall and rise code steps share one run, which gives the same waveforms as two decks.
+
+`signoff sim signoff/passive_guard.toml margins --corner fs -j 3 --samples 3` at commit 6552b51 gave 19.9, 21.1 and 22.0 s of code_cpu_s for the three samples and 7.9 s for the nominal step. The same command, run while other simulations loaded the machine, gave 24.2 to 25.6 s, and `--corner tt` then gave 21.6 to 23.1 s. The per-level decks (commit 0531195, the same commands with `-j 1`) took 75.8 to 84.4 s at tt and 64.9 to 76.8 s at fs. About a third of a sample's time goes into the 64 circuit loads, at about 0.5 ms a MOSFET, a third into the two regulator runs, and the rest into the operating points.
+
+| run (margins) | code, per-level decks | code, bisection | cells whose level moved |
+|---|---|---|---|
+| tt nominal | 10 | 10 | 0 of 512 |
+| tt samples 1, 2, 3 | 18, 18, 18 | 18, 18, 18 | 88, 88, 94, each one to five levels higher |
+| fs nominal | 18 | 18 | 0 of 512 |
+| fs samples 1, 2, 3 | 27, 27, 27 | 27, 27, 27 | 86, 64, 80, each one to three levels higher |
+
+Every moved cell is one that the per-level decks read too early (see below). The nominal codes at commit 6552b51 are tt 10, ss 14, ff 6, sf 2 and fs 18 (`signoff sim signoff/passive_guard.toml margins --corner tt,ss,ff,sf,fs --samples 0 -j 3`), as before.
+
 ## Design failures met
 
 **Whole-macro decks took minutes to load.** A deck of 1,500 kit MOSFETs took 40 s and 1.6 GB before the first timepoint, and the whole macro several minutes and gigabytes. Each sky130 MOSFET is a subcircuit that holds its binned model cards, and ngspice copies every card into every instance and finds models by a linear search. The fix is `pgmeasure/kit.py`, which moves the cards out to global scope at run time, one set for each value of the only instance parameter that they read (swx_nrds). Mismatch stays on the instance line, so each device still gets its own draw. `tests/test_kit.py` compares drain currents against the kit's own subcircuits and checks the spread of 40 mismatched twins.
@@ -30,3 +45,8 @@ These are the failures met while putting the macro together and making its bench
 **Power and standby ran out of time.** In the full run of `signoff run signoff/passive_guard.toml` the power bench did not finish in its 30 minutes, and standby at tt did not finish in the run table. passive_guard holds the trim's 404 sc_hd cells beside the core, and ngspice's default sparse solver took 1,554 s of CPU for the power deck at tt (run by hand on the deck that signoff wrote). With `.option klu` the same deck took 525 s and gave the same supply current to seven digits (73.18 uA). Removing tmax changed neither figure nor time. The function deck fell from 374 s to 256 s with klu, with the same sampled outputs but one last digit of one sample time. klu is now set in the function, standby and power decks.
 
 **Standby measured the regulator's shut-down tail.** The standby bench averaged the supply over the last 2 us of 4 us in retention, and gave 56.7 nA at tt and 56.0 nA at ff, nearly equal where leakage should grow several times. A copy of the deck with each block on its own supply branch and ret held for 10 us (run by hand at tt and ff) showed the regulator drawing 4.3 uA in the first microsecond of retention, 17 nA (tt) in the fourth and 0.1 to 1.7 nA after the seventh, while the reservoir falls through the small output pull-down. Settled, the macro drew 8.5 nA at tt (trim 3.7 nA, array 2.8 nA) and 35 nA at ff (trim 18.5 nA, array 6.4 nA, write drivers and io most of the rest). The bench now holds retention for 10 us and averages the last 2 us, and waits the datasheet's 6 us after ret falls before reading back. `signoff sim signoff/passive_guard.toml standby --corner tt` and `--corner ff` then gave 8.46 nA and 34.9 nA with no read errors.
+
+**Gmin stepping wrote cells that were not written.** The per-level threshold decks solved each level from node sets, but a solve that failed went on to gmin stepping, which starts every cell of the deck from scratch, and some cells then settled in their written state. At sample 1 of the margins bench, 88 of 512 cells at tt and 86 at fs read one to five levels low. A 20 us transient from the unwritten state, run by hand at each cell's level, left all of them unwritten there. The codes did not change, because the last cell to write was read correctly in every run compared. The threshold decks now run without gmin and source stepping and fall back to a transient. The bisection's levels agreed with the 20 us transients (at the first written level and the one below it) in all 1,536 cells checked, sample 1 at tt and samples 1 and 2 at fs.
+
+**Fewer model cards moved the draws.** Most of a threshold deck's load time is ngspice's search of the 48 bins of each device. Keeping only the bins that hold the deck's sizes made the loads three times faster, but it changed the cells' operating points under mismatch, and without mismatch it changed nothing. The draws of a deck depend on every bin of each device that it uses, while the cards of devices that it does not use can go without effect. The decks keep every card, so they draw the same cells as before.
+

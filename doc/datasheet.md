@@ -2,7 +2,7 @@
 
 passive-guard is a 256-bit SRAM hard macro for the always-on domain of a wearable, on SKY130 at 1.8 V. It holds 16 words of 16 bits and keeps them through years of static stress. The 6T cell has long pfet_01v8_hvt pull-ups, and its read margin comes from a regulated word-line underdrive. A production trim sets the underdrive of each die as deep as the cells still allow a write, plus a guard band for ten years of bias-temperature shift. In retention the regulator, precharge, sense amplifiers and write drivers are off and the macro draws 8.5 nA at tt and 34.9 nA at ff (runs B and A, listed under Characteristics).
 
-Every figure below comes from the schematic with estimated wire loads. The array is not drawn yet, and no figure comes from an extracted layout or from the model.
+The array with its precharge is drawn in Magic, and the whole-macro benches and the access bench simulate its extracted netlist (capacitance only) with the other blocks on their schematics. No figure comes from the model, which is not built yet.
 
 ## Ports
 
@@ -13,7 +13,7 @@ Every figure below comes from the schematic with estimated wire loads. The array
 | we | in | high for a write, low for a read |
 | a[3:0] | in | row address |
 | d[15:0] | in | write data |
-| q[15:0] | out | read data, valid after the sense amplifiers fire and held until the next read |
+| q[15:0] | out | read data, valid after the sense amplifiers fire and held until the next read; undefined after power-up until the first read |
 | ret | in | retention: regulator off, word lines low, no access |
 | rst_n | in | asynchronous reset of the trim: test mode off, flags low, code 31 |
 | code_in[4:0], code_load | in | a stored code, taken at the rising edge of clk while code_load is high |
@@ -26,7 +26,7 @@ Every figure below comes from the schematic with estimated wire loads. The array
 
 ## Operation
 
-An access uses the high phase of clk. At the rising edge the input flops take cen, we, a and d, precharge is released and the selected word line rises to vwl. In a read the sense amplifiers fire after a delay chain and q takes the row. In a write the write drivers pull one bitline of each column low. At the falling edge the word line falls and the bitlines are precharged again. Each access is one whole row, so there is no column select or byte mask.
+An access uses the high phase of clk. At the rising edge the input flops take cen, we and a, the data register takes d in a write, and precharge is released. The selected word line rises to vwl after a short delay that lets the address settle. In a read the sense amplifiers fire after a delay chain, the word line closes at once, and q takes the row. In a write the write drivers pull one bitline of each column low until the delayed clock falls. The bitlines are precharged again once the clock, its delayed copy and the sense enable are all low. Each access is one whole row, so there is no column select or byte mask.
 
 The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.21 V) and code 0 the deepest (about 0.69 V), in steps of about 15 mV. The underdrive moves by at most 5 mV from 1.62 to 1.98 V, so the code found at 1.62 V serves the whole supply range (run C, tt).
 
@@ -34,7 +34,7 @@ After rst_n the code is 31. The system restores the stored code through code_in 
 
 ## Retention
 
-While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.3 us at ss, run A).
+While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. ret is not sampled by the clock, so it must change only while no access is under way: cen must be low at the rising edges of clk before and after each edge of ret. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.3 us at ss, run A).
 
 ## Production trim
 

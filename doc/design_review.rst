@@ -214,9 +214,12 @@ test or run that covers it.
      - The full run took 31 minutes on 8 cores; margins took 1,580 s of CPU
        a corner because each sample's code step took 58 to 80 s.
      - likely CI refusal on a 2-core machine
-     - See the code-step section of the design notes (integration).
+     - The code step bisects every cell's first written level at once, each
+       cell on its own word-line source, in one ngspice run without gmin
+       stepping. A sampled step fell from 58 to 80 s to 17 to 26 s of CPU
+       (design notes, integration, code step).
      - .ci/run prints the sign-off's CPU time; README run table; pending row
-       ``codestep_cpu`` while a sampled step exceeds 20 s
+       ``codestep_cpu``, since a sampled step still exceeds 20 s
    * - D5
      - Only the regulator had been run at the crossings of the ranges.
      - open item of the specification

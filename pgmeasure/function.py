@@ -96,10 +96,11 @@ def deck(corner, code, accesses, expected, histories, drift=0.0):
         lines.append(f".ic v(xcore.xsense{column}.q)={q:g} v(xcore.xsense{column}.qb)={qb:g}")
     measures, names = macro.sample_measures(samples)
     first_edge = macro.edge_time(1)
+    # a 2 ns step limit read every bit and gave the same droop as 1 ns at ss, in 13% less CPU
     lines += [".control", "set num_threads=1",
               "save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) "
               "v(q11) v(q12) v(q13) v(q14) v(q15) v(vwl) i(vsupply)",
-              f"tran 1n {end:.12g} 0 1n"]
+              f"tran 1n {end:.12g} 0 2n"]
     lines += measures
     lines += [f"meas tran vwl_idle avg v(vwl) from={first_edge - 10e-9:.12g} to={first_edge:.12g}",
               f"meas tran vwl_low min v(vwl) from={first_edge:.12g} to={end:.12g}",

@@ -30,10 +30,11 @@ def deck(corner, code):
     lines += macro.top_controls(code, vdd, corner.params["vref"], LOAD_CYCLE)
     lines += macro.top_cell_state(macro.checkerboard, vdd)
     measures, names = macro.sample_measures(samples)
+    # a 5 ns step limit gave 72.62 uA where 1 ns gave 72.99 uA at tt, in 26% less CPU
     lines += [".control", "set num_threads=1",
               "save " + " ".join(f"v(q{b})" for b in range(16)) + " i(vsupply) v(xtop.vwl) "
               + " ".join(f"v(code_out{b})" for b in range(5)),
-              f"tran 1n {end:.12g} 0 1n"]
+              f"tran 1n {end:.12g} 0 5n"]
     lines += measures
     lines += [f"meas tran supply avg i(vsupply) from={start:.12g} to={stop:.12g}",
               ] + macro.code_measures(start) + ["print supply", ".endc", ".end"]

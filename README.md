@@ -20,31 +20,35 @@ passive-guard is a 256-bit retention SRAM hard macro on SKY130 at 1.8 V (1.62 to
  trim (sc_hd): rst_n, trim_start, code_in, code_load -> code[4:0], test_weak, code_out, trim_done, trim_fail
 ```
 
-The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are xschem schematics in `cells/xschem`, netlisted at build time. The array with its precharge, `sram_array`, is drawn in Magic by `layout/sram_array.tcl` (`make layout`), signed off by `signoff/sram_array.toml`, and simulated in the whole-macro benches from its extracted layout. The wl_regulator schematic is typed out by `wl_regulator_sch.py` beside it, and the others are hand-written. The levels above them are SPICE in `cells/spice`: decoder, wl_drivers, timing, io, passive_guard_core, and passive_guard, which adds the trim's sc_hd netlist, are hand-written, and sram_array, the schematic that LVS compares with the layout, is typed out by `regular.py` beside them. The trim is `rtl/trim.sv`, synthesised with Yosys to sky130_fd_sc_hd and written out as SPICE by `synth/netlist_to_spice.py`. The benches and their measurements are the Python package `pgmeasure`. Design notes, with the failures met and their fixes, are in `doc/notes`, and the design review's table is `doc/design_review.rst`.
+The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are xschem schematics in `cells/xschem`, netlisted at build time. The array with its precharge, `sram_array`, is drawn in Magic by `layout/sram_array.tcl` (`make layout`), signed off by `signoff/sram_array.toml`, and simulated in the whole-macro benches and the access bench from its extracted layout. The wl_regulator schematic is typed out by `wl_regulator_sch.py` beside it, and the others are hand-written. The levels above them are SPICE in `cells/spice`: decoder, wl_drivers, timing, io, passive_guard_core, and passive_guard, which adds the trim's sc_hd netlist, are hand-written, and sram_array, the schematic that LVS compares with the layout, is typed out by `regular.py` beside them. The trim is `rtl/trim.sv`, synthesised with Yosys to sky130_fd_sc_hd and written out as SPICE by `synth/netlist_to_spice.py`. The benches and their measurements are the Python package `pgmeasure`. Design notes, with the failures met and their fixes, are in `doc/notes`, and the design review's table is `doc/design_review.rst`.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit ec7bd3b. Power and standby were run again at commit fbda2f4, which raised their wait after code_load to 64 cycles, with `signoff sim` (power at tt, standby at tt and ff), and gave the same figures to three digits. The limits are the specification's. Rows not met or not built are listed in `signoff/pending`.
+From the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit adfba3e, which ended SIGNOFF OPEN with every failing item on the list in `signoff/pending`. The leaf cells are simulated on their schematics, and the function, access, standby and power benches hold the array as Magic extracted it (capacitance only). signoff's table labels every row of these benches "met on the schematic" and names only the leaf cells as simulated with no layout extracted. The limits are the specification's; sense_margin and trim_yield are project rows.
 
 | row | limit | figure | corner |
 |---|---|---|---|
-| function_typical | 0 bit errors | 0 of 288 bits | tt |
-| function | 0 bit errors | 0 of 288 bits at each corner | tt, ss, ff, sf, fs |
-| read_access | at most 8 ns | 6.07 ns, schematic column (not extracted) | ss |
-| read_snm_mean | at least 60 mV | 260.3 mV, the lowest mean of 20 samples | ff |
-| read_snm_sigma | at most 232.5 mV | 29.0 mV, the highest | tt |
-| mean minus 4 sigma (goal) | at least 60 mV | 144.2 mV | worst mean and worst sigma |
-| writability | at least 250 mV | 309.7 mV, the lowest | ss |
-| standby | at most 1000 nA | 34.9 nA, settled after 8 us in retention | ff |
-| standby_stretch | at most 500 nA | 34.9 nA | ff |
-| active_current | at most 100 uA | 73.2 uA at code 16 | tt |
+| function_typical | 0 bit errors | 0 of 288 bits, every latch skewed against its data | tt |
+| function | 0 bit errors | 0 of 288 bits at each corner, every latch skewed against its data | tt, ss, ff, sf, fs |
+| read_access | at most 8 ns | 4.96 ns on the extracted array, the weakest point of the sense budget | ss |
+| read_snm_mean | at least 60 mV | 274.6 mV, the lowest mean of 20 samples | ff |
+| read_snm_sigma | at most 232.5 mV | 29.1 mV, the highest | fs |
+| mean minus 4 sigma (goal) | at least 60 mV | 158.2 mV | worst mean and worst sigma |
+| writability | at least 250 mV | 277.4 mV, the lowest | ss |
+| standby | at most 1000 nA | 37.3 nA, the last 2 us of 10 us in retention | ff |
+| standby_stretch | at most 500 nA | 37.3 nA | ff |
+| active_current | at most 100 uA | 73.0 uA at code 10 (72.6 uA with the final bench's 5 ns step limit) | tt |
 | regulator_phase_margin | at least 45 deg | 58.2 deg, the lowest | ff |
-| regulator_startup | at most 10 us | 5.26 us, the slowest | ss |
+| regulator_startup | at most 10 us | 5.39 us, the slowest | ss |
 | logic_bench | 0 failed checks | 0 | none |
 | logic_reset | 0 unknown outputs | 0 | none |
+| trim_yield (project) | 0 trim_fail in each of 20 samples | 0 at every corner; codes 4 to 30 | tt, ss, ff, sf, fs |
+| sense_margin (project) | at least 6 sigma | 7.1 sigma, the lowest | ss |
 | model_agreement | at most 15 % | not built | |
 | read_pfail_stretch | at most 1e-6 per cell | not built | |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, and no negative slack | not built | |
+
+The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit with the tap rows and the precharge (`signoff run signoff/sram_array.toml` at the same commit, which ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched and precharge_restore met). The planted faults (miller_cap_to_vss, settle_skipped and, on the drawn block, bitline_via_wrong_edge) were each caught. The crossings of the ranges were run once outside CI by `make crossings`, with every row met (design notes, integration).
 
 ## Tools
 
@@ -66,15 +70,17 @@ A trim of the whole macro on transistors is too long for CI, so every bench that
 
 ## Run table
 
-CPU time and peak memory of each bench at tt, one core each (`/usr/bin/time -v signoff sim signoff/passive_guard.toml BENCH --corner tt -j 1`, 2026-12-25, at commit ec7bd3b, and power and standby at fbda2f4). Peak memory is that of the largest single process.
+CPU time of each bench at one corner, one core each, from `/usr/bin/time` around `signoff sim signoff/passive_guard.toml BENCH --corner C -j 1` on 2026-12-25, with other simulations sharing the eight cores. loop, startup, logic, access and standby ran at commit adfba3e, margins with its 20 samples at the same commit with `-j 4`, and function and power with the step limits of the final benches (2 ns and 5 ns) on a copy of the tree that brought them in. Peak memory is that of the largest single process, where it was recorded.
 
-| bench | rows | CPU time (s) | peak memory (MB) |
-|---|---|---|---|
-| function | function_typical, function | 256.8 | 137 |
-| access | read_access | 36.6 | 103 |
-| margins (20 samples) | read_snm_mean, read_snm_sigma, writability | 1579.9 | 103 |
-| standby | standby, standby_stretch | 453.5 | 216 |
-| power | active_current | 701.0 | 217 |
-| loop | regulator_phase_margin | 5.5 | 103 |
-| startup | regulator_startup | 10.7 | 103 |
-| logic | logic_bench, logic_reset | 2.2 | 102 |
+| bench | rows | corner | CPU time (s) | peak memory (MB) |
+|---|---|---|---|---|
+| function | function_typical, function | ss | 552 | not recorded |
+| access | read_access, sense_margin | tt | 148 | 147 |
+| margins (nominal and 20 samples) | read_snm_mean, read_snm_sigma, writability, trim_yield | tt | 694 | 526 |
+| standby | standby, standby_stretch | tt | 578 | 235 |
+| power | active_current | tt | 755 | not recorded |
+| loop | regulator_phase_margin | tt | 6.7 | 102 |
+| startup | regulator_startup | tt | 13.3 | 102 |
+| logic | logic_bench, logic_reset | none | 2.6 | 101 |
+
+The whole run of `signoff run signoff/passive_guard.toml` at commit adfba3e took 8,406 CPU-seconds (140 CPU-minutes) and 28 minutes on eight cores, of which the five function corners take the first 13 minutes and power the last 15. `signoff run signoff/sram_array.toml` took 158 CPU-seconds and 56 s. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end.

@@ -82,14 +82,14 @@ which rtl/trim.sv holds as GUARD_CODES. The first landed trim used 4 codes, set 
 
 ## Signoff run
 
-From the full run of `signoff run signoff/passive_guard.toml` on 2026-12-25, schematic, aged cell at each corner's supply and temperature. The nominal columns are the run without mismatch, the sampled columns the 20-sample run, each sample with its own code step.
+From the full run of `signoff run signoff/passive_guard.toml` at commit adfba3e (2026-12-25), schematic, aged cell at each corner's supply and temperature. The nominal columns are the run without mismatch, the sampled columns the 20-sample run, each sample with its own code step.
 
 | corner | nominal code | nominal SNM (mV) | nominal writability (mV) | sampled codes | SNM mean (mV) | SNM sigma (mV) | lowest sampled writability (mV) | samples with trim_fail |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 16 | 382.8 | 451.3 | 23 to 28 | 321.9 | 29.0 | 492.7 | 0 |
-| ss, 1.62 V, 0 C | 20 | 393.1 | 309.7 | 27 to 31 | 328.4 | 28.2 | 352.0 | 1 |
-| ff, 1.98 V, 70 C | 12 | 323.2 | 597.8 | 19 to 24 | 260.3 | 28.4 | 644.8 | 0 |
-| sf, 1.98 V, 0 C | 7 | 347.1 | 549.9 | 14 to 20 | 291.7 | 27.9 | 591.2 | 0 |
-| fs, 1.62 V, 70 C | 24 | 400.1 | 334.6 | 31 | 347.6 | 25.6 | 344.4 | 19 |
+| tt, 1.8 V, 25 C | 10 | 395.9 | 418.9 | 15 to 21 | 338.4 | 27.5 | 452.1 | 0 |
+| ss, 1.62 V, 0 C | 14 | 407.6 | 277.4 | 19 to 25 | 345.3 | 26.9 | 321.6 | 0 |
+| ff, 1.98 V, 70 C | 6 | 335.2 | 565.6 | 11 to 18 | 274.6 | 28.2 | 607.4 | 0 |
+| sf, 1.98 V, 0 C | 2 | 352.4 | 534.2 | 4 to 14 | 305.3 | 27.6 | 551.9 | 0 |
+| fs, 1.62 V, 70 C | 19 | 407.9 | 316.9 | 25 to 30 | 343.1 | 29.1 | 355.5 | 0 |
 
-The goal of row 3, the worst mean less four times the worst sigma, is 260.3 - 4 x 29.0 = 144.2 mV against 60 mV. At fs the guard band passes 31 in 19 of 20 samples, so trim_fail rises there and the code stays at 31, where both margins still meet their rows.
+The goal of row 3, the worst mean less four times the worst sigma, is 274.6 - 4 x 29.1 = 158.2 mV against 60 mV. No sample at any corner raises trim_fail, so the project row trim_yield is met, and the highest sampled code is 30 (fs), one code below the end of the window. The lowest writability, 277.4 mV, is that of the nominal cell at ss.

@@ -50,6 +50,10 @@ Every moved cell is one that the per-level decks read too early (see below). The
 
 **Fewer model cards moved the draws.** Most of a threshold deck's load time is ngspice's search of the 48 bins of each device. Keeping only the bins that hold the deck's sizes made the loads three times faster, but it changed the cells' operating points under mismatch, and without mismatch it changed nothing. The draws of a deck depend on every bin of each device that it uses, while the cards of devices that it does not use can go without effect. The decks keep every card, so they draw the same cells as before.
 
+## CI time
+
+The full run at commit adfba3e took 28 minutes on eight cores: signoff ran the five function corners first, for 13 minutes, and power at tt was the last bench to end, 15 minutes after the rest had started. Two step limits were then raised, each after a comparison with the old deck. The function deck at ss with a 2 ns limit read every bit and gave the same droop (8.861 mV) as with 1 ns, in 552 s of CPU against 635 s. The power deck at tt with a 5 ns limit gave 72.62 uA against 72.99 uA (0.5% lower), in 755 s against 1,018 s. `.ci/run` also starts the two configurations side by side, because the function stage leaves three cores idle.
+
 ## Crossings of the ranges
 
 Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges in `benches/crossings.toml`, by `make crossings` at commit 5737c67 (nominal cells, no mismatch samples). The regulator is held by loop and startup, the cell and the trim by margins, and the read path (decoder, word-line drivers, timing, sense amplifier, precharge and the extracted array) by access. The function, standby and power benches of the whole macro were not run there.

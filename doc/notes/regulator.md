@@ -42,7 +42,7 @@ Schematic with the 9-unit ladder offset, `signoff sim signoff/passive_guard.toml
 | sf | 60.7 | 1.06 | 86.1 | 3.70 | 1.60 | 1.00 | 19.5 | 0.04 |
 | fs | 62.2 | 0.78 | 75.6 | 3.20 | 1.87 | 1.02 | 17.6 | 5.50 |
 
-The lowest margin is always the main loop at idle and code 0. Every row holds (at least 45 deg, at most 10 us). The idle supply current at tt is 18.4 uA against the budget of 20 uA, and the leakage with en low at ff, 1.98 V, 70 C is 1.7 nA against 20 nA. The datasheet's wait after code_load and the trim's settle count follow from the step times, whose worst at the corners is 1.94 us (31 to 0 at ss) and at the crossings 2.29 us (ff transistors with high resistors and capacitors), both inside the 64 cycles (3.2 us) of the settle count.
+The full run of `signoff run signoff/passive_guard.toml` at commit adfba3e, with the word line's load model moved to a buf_8, gave the same figures to the digits shown. The lowest margin is always the main loop at idle and code 0. Every row holds (at least 45 deg, at most 10 us). The idle supply current at tt is 18.4 uA against the budget of 20 uA, and the leakage with en low at ff, 1.98 V, 70 C is 1.7 nA against 20 nA. The datasheet's wait after code_load and the trim's settle count follow from the step times, whose worst at the corners is 1.94 us (31 to 0 at ss) and at the crossings 2.29 us (ff transistors with high resistors and capacitors), both inside the 64 cycles (3.2 us) of the settle count.
 
 Crossings outside the corner list, run once with `--at vdd=...`:
 
@@ -70,7 +70,7 @@ Recorded under 20 MHz word-line pulses, outside signoff, on the folders of `sign
 | sf, 0 C | 1.62 | 625.1 | 398.8 | 111.0 |
 | sf, 0 C | 1.98 | 627.4 | 397.3 | 138.5 |
 
-The underdrive moves by at most 11 mV, less than a code step, from 1.62 to 1.98 V, except at the top codes with sf transistors at 0 C. There the first stage runs short of headroom below about 1.8 V, and code 31 gives 111 mV instead of 146 mV at 1.62 V. The error only makes the word line higher, which eases the write, and sf dies trim to codes near 10 (design notes, bitcell), so no trimmed die uses those codes.
+The same script on the loop folder of that full run at tt, with the buf_8 load, gave 629.7, 400.3 and 148.5 mV at 1.62 V and at most 5 mV of change up to 1.98 V. The underdrive moves by at most 11 mV, less than a code step, from 1.62 to 1.98 V, except at the top codes with sf transistors at 0 C. There the first stage runs short of headroom below about 1.8 V, and code 31 gives 111 mV instead of 146 mV at 1.62 V. The error only makes the word line higher, which eases the write, and sf dies trim to codes near 10 (design notes, bitcell), so no trimmed die uses those codes.
 
 ## Design failures met
 

@@ -398,6 +398,17 @@ def read_current_spread(corner, vwl, workdir):
             "cell_sigma_upper_mv": sigma_upper(threshold, CELL_COPIES) * 1e3}
 
 
+def point_skews(points, histories, drift=0.0):
+    """The bl input shift of each column's latch against its read of 0 after a
+    read of 1: with the latch's own mean after a 1, it opposes the read by the
+    worse history's |mean| + v sigma_upper of the column's point, plus the drift."""
+    skews = []
+    for deficit, offset in points:
+        target = max(abs(mean) + offset * upper for mean, sigma, upper in histories.values()) + abs(drift)
+        skews.append(skew_of(target, histories[1][0], 0))
+    return skews
+
+
 def measure(corner, vwl, workdir=None):
     workdir = corner.workdir if workdir is None else workdir
     histories = offset_histories(corner, workdir)
@@ -405,13 +416,8 @@ def measure(corner, vwl, workdir=None):
     spread = read_current_spread(corner, vwl, workdir)
     points = design_points()
     cell_sigma = spread["cell_sigma_upper_mv"] / 1e3
-    # every measured read is a read of 0 after a read of 1
-    worse = max(histories.values(), key=lambda history: abs(history[0]) + history[2])
-    skews, weaks = [], []
-    for deficit, offset in points:
-        target = abs(worse[0]) + offset * worse[2] + abs(drift)
-        skews.append(skew_of(target, histories[1][0], 0))
-        weaks.append(deficit * cell_sigma)
+    skews = point_skews(points, histories, drift)
+    weaks = [deficit * cell_sigma for deficit, offset in points]
     deck = access_deck(corner.header(), corner.netlist(), corner, vwl, skews, weaks)
     data = workdir / DATA
     if data.exists():

@@ -435,3 +435,14 @@ def test_read_current_deck_holds_zero_on_each_copy():
     assert "Xcell1 bl1 vdd wl vdd 0 bitcell_stepped" in deck
     assert ".nodeset v(xcell0.q)=0 v(xcell0.qb)=1.8" in deck
     assert "Vword wl 0 1.3" in deck and "print current1" in deck
+
+
+def test_point_skews_oppose_the_read_of_0_in_either_order():
+    # after a read of 1 the latch leans 3 mV towards 0 (mean -3 mV), which helps a read of 0
+    points = [(0.0, 6.0), (6.0, 0.0)]
+    skews = access.point_skews(points, HISTORIES, drift=-0.05)
+    assert skews[0] == pytest.approx(-(0.003 + 6 * 0.022 + 0.05 - 0.003))
+    assert skews[1] == pytest.approx(-(0.003 + 0.05 - 0.003))
+    swapped = {0: HISTORIES[1], 1: HISTORIES[0]}
+    other = access.point_skews(points, swapped, drift=-0.05)
+    assert other[0] == pytest.approx(-(0.003 + 6 * 0.022 + 0.05 + 0.001))

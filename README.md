@@ -83,4 +83,4 @@ CPU time of each bench at one corner, one core each, from `/usr/bin/time` around
 | startup | regulator_startup | tt | 13.3 | 102 |
 | logic | logic_bench, logic_reset | none | 2.6 | 101 |
 
-The whole run of `signoff run signoff/passive_guard.toml` at commit adfba3e took 8,406 CPU-seconds (140 CPU-minutes) and 28 minutes on eight cores, of which the five function corners take the first 13 minutes and power the last 15. `signoff run signoff/sram_array.toml` took 158 CPU-seconds and 56 s. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end.
+The whole run of `signoff run signoff/passive_guard.toml` at commit adfba3e took 8,406 CPU-seconds (140 CPU-minutes) and 28 minutes on eight cores, of which the five function corners take the first 13 minutes and power the last 15. `signoff run signoff/sram_array.toml` took 158 CPU-seconds and 56 s. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end. At commit 5297027, in a fresh clone with an empty HOME, it passed in 24.6 minutes on eight cores, with 128 CPU-minutes of sign-off (passive_guard 1,445 s and sram_array 84 s of wall time), and gave the figures above with the active current at 72.6 uA.

@@ -6,7 +6,7 @@ These are the failures met while putting the macro together and making its bench
 
 The code step finds each cell's weak-write threshold as the first of 33 word-line levels (one below code 0, then the loaded level of each code) at which the cell's unwritten state no longer exists. Each cell of a threshold deck has a word-line source of its own, so one operating point probes every cell at a level of its own. A single ngspice run bisects all cells at once: every point solves each open cell at the middle of its bracket of level indices, from node sets on the unwritten state, so a cell is settled in at most six points. Gmin and source stepping are off, since both restart every cell from scratch, and a Newton solve that fails after 250 iterations falls back to a 300 ns transient from its last iterate. With mismatch, the 64 decks of four pairs keep their own seeds, which setseed applies before mc_source reloads the circuit, so they draw the same cells as the per-level decks did. Device bypass skips the cells that have settled, and gave the same levels as a run without it in all 1,024 cells of sample 1 at tt and fs. The fall and rise code steps share one run, which gives the same waveforms as two decks.
 
-`signoff sim signoff/passive_guard.toml margins --corner fs -j 3 --samples 3` at commit 6552b51 gave 19.9, 21.1 and 22.0 s of code_cpu_s for the three samples and 7.9 s for the nominal step. The same command, run while other simulations loaded the machine, gave 24.2 to 25.6 s, and `--corner tt` then gave 21.6 to 23.1 s. The per-level decks (commit 0531195, the same commands with `-j 1`) took 75.8 to 84.4 s at tt and 64.9 to 76.8 s at fs. About a third of a sample's time goes into the 64 circuit loads, at about 0.5 ms a MOSFET, a third into the two regulator runs, and the rest into the operating points. This is the third recorded attempt at the 20 s that a sampled step may take, after four pairs to a deck (about 45 s) and the per-level decks solved from node sets (about 48 s, then 58 to 80 s in the full run), so codestep_cpu stays in `signoff/pending` with its best figure.
+`signoff sim signoff/passive_guard.toml margins --corner fs -j 3 --samples 3` at commit 6552b51 gave 19.9, 21.1 and 22.0 s of code_cpu_s for the three samples and 7.9 s for the nominal step. The same command, run while other simulations loaded the machine, gave 24.2 to 25.6 s, and `--corner tt` then gave 21.6 to 23.1 s. The per-level decks (commit 0531195, the same commands with `-j 1`) took 75.8 to 84.4 s at tt and 64.9 to 76.8 s at fs. About a third of a sample's time goes into the 64 circuit loads, at about 0.5 ms a MOSFET, a third into the two regulator runs, and the rest into the operating points. In the full run at commit adfba3e, with eight simulations at once, the sampled steps took 23.1 to 38.1 s (30.6 s on average over the 100 samples). This is the third recorded attempt at the 20 s that a sampled step may take, after four pairs to a deck (about 45 s) and the per-level decks solved from node sets (about 48 s, then 58 to 80 s in the full run), so codestep_cpu stays in `signoff/pending` with its best figure.
 
 | run (margins) | code, per-level decks | code, bisection | cells whose level moved |
 |---|---|---|---|

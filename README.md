@@ -83,4 +83,4 @@ CPU time of each bench at one corner, one core each, from `/usr/bin/time` around
 | startup | regulator_startup | tt | 13.3 | 102 |
 | logic | logic_bench, logic_reset | none | 2.6 | 101 |
 
-The whole run of `signoff run signoff/passive_guard.toml` at commit adfba3e took 8,406 CPU-seconds (140 CPU-minutes) and 28 minutes on eight cores, of which the five function corners take the first 13 minutes and power the last 15. `signoff run signoff/sram_array.toml` took 158 CPU-seconds and 56 s. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end. At commit 5297027, in a fresh clone with an empty HOME, it passed in 24.6 minutes on eight cores, with 128 CPU-minutes of sign-off (passive_guard 1,445 s and sram_array 84 s of wall time), and gave the figures above with the active current at 72.6 uA.
+The whole run of `signoff run signoff/passive_guard.toml` at commit adfba3e took 8,406 CPU-seconds (140 CPU-minutes) and 28 minutes on eight cores, of which the five function corners take the first 13 minutes and power the last 15. `signoff run signoff/sram_array.toml` took 158 CPU-seconds and 56 s. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME it passed three times on 2026-12-25: in 24.6 minutes on eight cores at commit 5297027 (128 CPU-minutes of sign-off), 33.7 minutes at 374a28d (162 CPU-minutes, the same tree with notes changed) and 28.3 minutes at 2e5bfb9 (131 CPU-minutes), each with the figures above and the active current at 72.6 uA. signoff runs the function corners and the margins samples first and starts standby and power only when the samples are done, so those two end the run. The run's time on eight cores is therefore listed in `signoff/pending` (ci_time).

@@ -52,7 +52,7 @@ Every moved cell is one that the per-level decks read too early (see below). The
 
 ## CI time
 
-The full run at commit adfba3e took 28 minutes on eight cores: signoff ran the five function corners first, for 13 minutes, and power at tt was the last bench to end, 15 minutes after the rest had started. Two step limits were then raised, each after a comparison with the old deck. The function deck at ss with a 2 ns limit read every bit and gave the same droop (8.861 mV) as with 1 ns, in 552 s of CPU against 635 s. The power deck at tt with a 5 ns limit gave 72.62 uA against 72.99 uA (0.5% lower), in 755 s against 1,018 s. `.ci/run` also starts the two configurations side by side, because the function stage leaves three cores idle.
+The full run at commit adfba3e took 28 minutes on eight cores: signoff ran the five function corners first, for 13 minutes, and power at tt was the last bench to end, 15 minutes after the rest had started. Two step limits were then raised, each after a comparison with the old deck. The function deck at ss with a 2 ns limit read every bit and gave the same droop (8.861 mV) as with 1 ns, in 552 s of CPU against 635 s. The power deck at tt with a 5 ns limit gave 72.62 uA against 72.99 uA (0.5% lower), in 755 s against 1,018 s. `.ci/run` also starts the two configurations side by side, because the function stage leaves three cores idle. The first three runs of `.ci/run` in a fresh clone took 24.6, 33.7 and 28.3 minutes (commits 5297027, 374a28d and 2e5bfb9). Their folders show the schedule: signoff starts the five function corners, the read at ss and the margins samples at once, and standby and power only when the last of the 100 samples has ended, 12 to 15 minutes in, so the 10 to 18 minutes of standby at ff end the run. Listing standby and power first among the benches (2e5bfb9) left that schedule as it was. These are three recorded attempts at the 30 minutes, which stay open as ci_time in `signoff/pending`; a sampled code step within its 20 s would start standby and power about 3 minutes sooner.
 
 ## Crossings of the ranges
 

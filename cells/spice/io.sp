@@ -9,9 +9,9 @@ Xa2 clk a2 vss vss vdd vdd a2_q sky130_fd_sc_hd__dfxtp_1
 Xa3 clk a3 vss vss vdd vdd a3_q sky130_fd_sc_hd__dfxtp_1
 
 * write data
-* the data register loads only when we is set, so din toggling in a read never
-* reaches the write drivers, whose data devices would kick one bitline against
-* the other (15 mV at ss when d fell at a read's edge)
+* the data register loads only when we is set, so din toggling in a read does
+* not switch the write drivers; the drivers themselves hold their data devices
+* off outside wen, which keeps the bitlines quiet
 Xd0 clk d0 we vss vss vdd vdd d0_q sky130_fd_sc_hd__edfxtp_1
 Xd1 clk d1 we vss vss vdd vdd d1_q sky130_fd_sc_hd__edfxtp_1
 Xd2 clk d2 we vss vss vdd vdd d2_q sky130_fd_sc_hd__edfxtp_1

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import regulator
+from .macro import pwl
 from .spice import ROOT, Corner, SimulationError, emit, read_table, run_ngspice
 from .verilog import MODEL_SOURCES, TRIM_SOURCES, run_icarus, write_parameters
 
@@ -20,10 +21,21 @@ BATCH = 4
 NEVER_V = 9.999999
 LEVELS = 33
 NEVER = LEVELS
-# a failed newton solve falls back to a 300 ns transient from its last
-# iterate, which carries a cell just past its threshold to its written state.
-# A cell that it leaves short reads unwritten, one level on the safe side.
-SETTLE = "optran 1 0 0 10n 300n 0"
+# One weak write as the macro makes it in the trim: precharge lets go at the
+# clock edge, the word line rises about a nanosecond later (the model bench's
+# clock to word line is 1.4 ns at tt) and stays up for the rest of the 25 ns
+# high phase, and wen follows the delayed clock. The bitlines carry the model
+# bench's extracted bitline capacitance at tt. A cell is judged 2 ns after the
+# word line has closed, when it has settled to one side.
+PRECHARGE_OFF_S = 0.2e-9
+WL_OPEN_S = 1.0e-9
+WEN_ON_S = 1.2e-9
+WINDOW_S = 23.5e-9
+JUDGE_S = WL_OPEN_S + WINDOW_S + 2e-9
+BITLINE_F = 21e-15
+STEP_S = 0.1e-9
+# without a maximum step ngspice takes tstep as its largest, 300 points a write
+MAX_STEP_S = 2e-9
 
 
 @dataclass
@@ -73,39 +85,44 @@ def cell_names(pairs):
 
 
 def threshold_circuit(header, pairs, vdd):
-    """Pairs of cells written against the weak driver, each cell on a word-line
-    source of its own and stored with the complement of its data through node
-    sets. The idle bitline of each copy is held at vdd through 100 ohm, as its
-    precharge leaves it."""
+    """Pairs of cells written against the weak driver in one high phase, each
+    cell on a word-line level of its own, stored with the complement of its
+    data through node sets, on precharged bitlines of the extracted load."""
     lines = ["* weak-driver write threshold cells", header,
              ".option num_threads=1",
              # gmin and source stepping restart every cell of the deck from
-             # scratch, so a cell that is not being written may land written
+             # scratch, so a cell may start in its written state
              ".option gminsteps=0 srcsteps=0",
-             # a cell just past its threshold takes newton 100 to 250 iterations,
-             # which is still cheaper than the transient fallback, and bypass
-             # skips the devices of the cells that have already settled
-             ".option itl1=250 bypass=1",
+             # a cell just at its threshold flips late or not at all, and with
+             # 2 ns steps the default truncation error let one such cell flip
+             # that 0.05 ns steps keep; trtol=1 gives the outcome of 0.05 ns
+             # steps, and bypass skips the devices that do not move
+             ".option trtol=1 bypass=1",
              f"vsupply vdd 0 {vdd:g}",
-             "vdeck deck 0 0",
-             f"vhold hold 0 {vdd:g}",
              f"vdata1 dhigh 0 {vdd:g}",
              "vdata0 dlow 0 0",
-             f"venable wen 0 {vdd:g}",
-             f"vweak weak 0 {vdd:g}"]
-    lines += [f"v{name} {name}_wl 0 0" for name in cell_names(pairs)]
+             f"venable wen 0 {pwl([(0, 0), (WEN_ON_S, vdd)])}",
+             f"vprecharge pre_n 0 {pwl([(0, 0), (PRECHARGE_OFF_S, vdd)])}",
+             f"vweak weak 0 {vdd:g}",
+             f"vwindow window 0 {pwl([(0, 0), (WL_OPEN_S, 1), (WL_OPEN_S + WINDOW_S, 0)])}"]
+    for name in cell_names(pairs):
+        lines += [f"v{name} {name}_level 0 0",
+                  f"b{name} {name}_wl 0 v=v({name}_level)*v(window)"]
 
-    # the instances and their order fix the draws, so they stay as the first decks had them
+    # the cells and drivers come first and in the order of the first decks,
+    # which fixes their draws; the precharge devices follow them all
     for index in range(pairs):
         zero, one = f"zero{index}", f"one{index}"
-        lines += [f"r{zero} hold {zero}_idle 100",
-                  f"x{zero} {zero}_bl {zero}_idle {zero}_wl vdd 0 bitcell",
-                  f"xdrive{zero} {zero}_bl {zero}_idle dlow wen weak vdd 0 write_driver",
-                  f"r{one} hold {one}_idle 100",
-                  f"x{one} {one}_idle {one}_blb {one}_wl vdd 0 bitcell",
-                  f"xdrive{one} {one}_idle {one}_blb dhigh wen weak vdd 0 write_driver"]
+        lines += [f"x{zero} {zero}_bl {zero}_blb {zero}_wl vdd 0 bitcell",
+                  f"xdrive{zero} {zero}_bl {zero}_blb dlow wen weak vdd 0 write_driver",
+                  f"x{one} {one}_bl {one}_blb {one}_wl vdd 0 bitcell",
+                  f"xdrive{one} {one}_bl {one}_blb dhigh wen weak vdd 0 write_driver"]
+    for name in cell_names(pairs):
+        lines += [f"xprecharge{name} {name}_bl {name}_blb pre_n vdd precharge",
+                  f"cbl{name} {name}_bl 0 {BITLINE_F:g}",
+                  f"cblb{name} {name}_blb 0 {BITLINE_F:g}"]
 
-    # unwritten states
+    # unwritten states, bitlines precharged
     for index in range(pairs):
         lines.append(f".nodeset v(xzero{index}.q)={vdd:g} v(xzero{index}.qb)=0 "
                      f"v(xone{index}.q)=0 v(xone{index}.qb)={vdd:g}")
@@ -118,77 +135,119 @@ def unwritten(name, q, vdd):
     return q > vdd / 2 if name.startswith("zero") else q < vdd / 2
 
 
+def probe_lines(names, deck, vdd):
+    """One weak write of every cell at its level, the outcome of each cell in
+    kept (1 for a cell still unwritten) and a row appended to thresholds.dat:
+    the deck, then the word-line level and the final q of every cell."""
+    lines = [f"tran {STEP_S:g} {JUDGE_S:g} 0 {MAX_STEP_S:g}", "let last = length(time) - 1",
+             f"let kept = vector({len(names)})"]
+    for k, name in enumerate(names):
+        # the same test as unwritten(), on the cell after the word line has closed
+        test = "gt" if name.startswith("zero") else "lt"
+        lines.append(f"let kept[{k}] = v(x{name}.q)[last] {test} {vdd / 2:g}")
+    # the row goes out from a plot of its own, one value a vector, since
+    # wrdata would write every point of the transient
+    record = []
+    for k, name in enumerate(names):
+        for tag, vector in (("l", f"v({name}_level)"), ("q", f"v(x{name}.q)")):
+            lines += [f"let row_{tag}{k} = {vector}[last]", f'set row_{tag}{k} = "$&row_{tag}{k}"']
+            record.append(f"row_{tag}{k}")
+    return lines, ["setplot new", f"let row_deck = {deck}"] + \
+        [f"let {name} = ${name}" for name in record] + \
+        [f"wrdata thresholds.dat row_deck {' '.join(record)}", "destroy all"]
+
+
+def polarity(name):
+    return 0 if name.startswith("zero") else 1
+
+
 def bisection_deck(circuit, seeds, pairs, vdd, levels):
-    """One ngspice run that bisects every cell of every deck over the level
+    """One ngspice run that brackets every cell of every deck over the level
     indices, between the bounds -1 and len(levels), which stands for never.
 
     Each deck loads the circuit again under its own seed, or once when seeds is
-    None. Every cell keeps a bracket (low, high): its unwritten state was found
-    at low and was gone at high. Each operating point solves every open cell at
-    the middle of its bracket, from the node sets, and parks a closed cell at
-    the lowest level, until every bracket is one index wide. Each point appends
-    a row to thresholds.dat: the deck, then the word-line level and q of every
-    cell."""
+    None. Every cell keeps a bracket (low, high): one weak write left it
+    unwritten at low and wrote it at high. Each transient writes every open
+    cell at the middle of its bracket, from the node sets, and parks a closed
+    cell with its word line at 0 V, until every bracket is one index wide.
+
+    Only the worst cell of each direction sets the code, so after the first
+    deck every cell is first written at the worst level of its direction so
+    far (the top level at most): a cell that this writes is closed there, with
+    that level as its bound, and only a cell that it leaves is bisected above
+    it. The worst levels are therefore exact, and so is every cell's never."""
     names = cell_names(pairs)
     count = len(names)
-    saved = " ".join(f"v({name}_wl) v(x{name}.q)" for name in names)
+    top = len(levels) - 1
     lines = ["* weak-driver write thresholds, bisected over the code levels",
              ".control", "set num_threads=1", "set wr_singlescale", "set appendwrite",
-             "compose levels values " + " ".join(f"{level:.6f}" for level in levels)]
+             "compose levels values " + " ".join(f"{level:.6f}" for level in levels),
+             "let worst = vector(2) * 0 - 1"]
     for deck, seed in enumerate(seeds or [None]):
         if seed is not None:
             lines.append(f"setseed {seed}")
         lines += ["source " + circuit if deck == 0 else "mc_source",
-                  SETTLE,
-                  f"save v(deck) {saved}",
-                  f"alter vdeck dc={deck}",
+                  "save " + " ".join(f"v({name}_level) v(x{name}.q)" for name in names),
                   f"let low = vector({count}) * 0 - 1",
-                  f"let high = vector({count}) * 0 + {len(levels)}",
-                  "while vecmax(high - low) > 1",
+                  f"let high = vector({count}) * 0 + {len(levels)}"]
+        if deck > 0:
+            lines += [f"alter v{name} dc=levels[worst[{polarity(name)}]]" for name in names]
+            run, record = probe_lines(names, deck, vdd)
+            lines += run + [f"let start = vector({count})"]
+            lines += [f"let start[{k}] = worst[{polarity(name)}]" for k, name in enumerate(names)]
+            lines += ["let high = (1 - kept) * start + kept * high",
+                      "let low = (1 - kept) * (start - 1) + kept * start"] + record
+        lines += ["while vecmax(high - low) > 1",
                   "let open = (high - low) gt 1",
                   "let probe = open * floor((low + high) / 2)"]
-        lines += [f"alter v{name} dc=levels[probe[{k}]]" for k, name in enumerate(names)]
-        lines += ["op", f"wrdata thresholds.dat v(deck) {saved}", f"let kept = vector({count})"]
-        for k, name in enumerate(names):
-            # the same test as unwritten()
-            test = "gt" if name.startswith("zero") else "lt"
-            lines.append(f"let kept[{k}] = v(x{name}.q) {test} {vdd / 2:g}")
-        lines += ["let kept = open * kept",
-                  "let written = open - kept",
-                  "let high = written * probe + (1 - written) * high",
-                  "let low = kept * probe + (1 - kept) * low",
-                  "destroy all",
-                  "end"]
+        lines += [f"alter v{name} dc=open[{k}]*levels[probe[{k}]]" for k, name in enumerate(names)]
+        run, record = probe_lines(names, deck, vdd)
+        lines += run + ["let kept = open * kept",
+                        "let written = open - kept",
+                        "let high = written * probe + (1 - written) * high",
+                        "let low = kept * probe + (1 - kept) * low"] + record + ["end"]
+        # the worst level of each direction so far, held at the top level
+        for side in (0, 1):
+            lines += [f"let side = vector({pairs + 1})", f"let side[0] = worst[{side}]"]
+            lines += [f"let side[{index + 1}] = high[{2 * index + side}]" for index in range(pairs)]
+            lines += [f"let worst[{side}] = vecmax(side)",
+                      f"let worst[{side}] = worst[{side}] - (worst[{side}] gt {top}) * (worst[{side}] - {top})"]
     # quit, or batch mode runs the loaded circuit once more
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def replay_bisection(rows, names, vdd, levels):
+def replay_bisection(rows, names, vdd, levels, start=None):
     """The first level index at which each cell is written, from the rows of one
-    deck: the bisection is run again on the recorded outcomes, and every row
-    must hold the level that it calls for. The answer is the level after the
+    deck: the search is run again on the recorded outcomes, and every row
+    must hold the levels that it calls for. The answer is the level after the
     last one where the unwritten state still exists, since a write only gets
-    easier up the levels; len(levels) stands for never."""
+    easier up the levels; len(levels) stands for never. With start, the worst
+    level of each direction so far, the first row writes every cell there."""
     low, high = [-1] * len(names), [len(levels)] * len(names)
     for number, row in enumerate(rows):
         if len(row) != 2 * len(names):
             raise SimulationError(f"probe {number} holds {len(row)} values where {2 * len(names)} are due")
-        if all(high[k] - low[k] <= 1 for k in range(len(names))):
+        first = start is not None and number == 0
+        if not first and all(high[k] - low[k] <= 1 for k in range(len(names))):
             raise SimulationError(f"probe {number} comes after every cell was closed")
         for k, name in enumerate(names):
             level, q = row[2 * k], row[2 * k + 1]
-            open_ = high[k] - low[k] > 1
-            index = (low[k] + high[k]) // 2 if open_ else 0
-            if abs(level - levels[index]) > 2e-5:
-                raise SimulationError(f"probe {number} of {name} is at {level!r} V where level {index} "
-                                      f"({levels[index]:.6f} V) is due")
+            open_ = first or high[k] - low[k] > 1
+            index = start[polarity(name)] if first else (low[k] + high[k]) // 2
+            due = levels[index] if open_ else 0.0
+            if abs(level - due) > 2e-5:
+                raise SimulationError(f"probe {number} of {name} is at {level!r} V where {due:.6f} V is due")
             if not open_:
                 continue
-            if unwritten(name, q, vdd):
+            if first:
+                low[k], high[k] = (index, high[k]) if unwritten(name, q, vdd) else (index - 1, index)
+            elif unwritten(name, q, vdd):
                 low[k] = index
             else:
                 high[k] = index
+    if start is not None and not rows:
+        raise SimulationError("a deck without its first probe at the worst levels")
     if any(high[k] - low[k] > 1 for k in range(len(names))):
         raise SimulationError(f"the bisection stopped after {len(rows)} probes with a cell still open")
     return high
@@ -196,7 +255,9 @@ def replay_bisection(rows, names, vdd, levels):
 
 def read_probes(path, decks, pairs, vdd, levels):
     """First written level index of every cell of every deck in cell order, from
-    a bisection run; a deck that is missing, extra or out of order fails."""
+    a bisection run, each deck after the first started from the worst levels
+    of the decks before it; a deck that is missing, extra or out of order
+    fails."""
     names = cell_names(pairs)
     columns = read_table(path, list(range(2 + 2 * len(names))))
     by_deck = [[] for _ in range(decks)]
@@ -207,12 +268,22 @@ def read_probes(path, decks, pairs, vdd, levels):
             raise SimulationError(f"{path}: a row of deck {row[1]!r} after deck {last}")
         last = deck
         by_deck[deck].append(row[2:])
-    return [first for rows in by_deck for first in replay_bisection(rows, names, vdd, levels)]
+    firsts, worst = [], None
+    for rows in by_deck:
+        found = replay_bisection(rows, names, vdd, levels, worst)
+        firsts += found
+        worst = [min(len(levels) - 1, max([-1 if worst is None else worst[side]] + found[side::2]))
+                 for side in (0, 1)]
+    return firsts
 
 
 def write_thresholds(corner, header, workdir, vdd, levels):
     """Weak-write thresholds of COPIES cells in each direction, in volts of vwl
-    at code resolution: the level at which each cell is first written, or None.
+    at code resolution: the lowest level at which one weak write of a high
+    phase writes each cell, or None for a cell that no level writes. In a
+    mismatch run this is exact for the worst cell of each direction and for
+    every cell of the first deck; any other cell gets the lowest level known
+    to write it, which is no higher than the worst.
 
     Without mismatch every copy is the same, so one pair stands for all. With
     it, the copies run BATCH pairs to a deck, each deck under its own seed, as

@@ -130,6 +130,7 @@ class Flattener:
     def __init__(self, models_text):
         self.devices, self.kept = read_devices(models_text)
         self.variants = {}
+        self.geometries = {}
 
     def variant(self, device, words):
         values = dict(device.defaults)
@@ -142,6 +143,7 @@ class Flattener:
         key = (device.name, f"{nrds:.12g}")
         if key not in self.variants:
             self.variants[key] = f"{device.name}__flat{len(self.variants)}"
+        self.geometries.setdefault(key, set()).add((values["l"], values["w"], values.get("nf", 1.0)))
         return self.variants[key]
 
     def rewrite(self, netlist):
@@ -157,19 +159,54 @@ class Flattener:
             out.append(line)
         return "\n".join(out) + "\n"
 
-    def models(self, keep_devices=True):
+    def models(self, keep_devices=True, used_bins=False):
+        """The variants' subcircuits and cards; with used_bins, only the cards
+        whose bin holds a geometry that the rewritten netlists instantiate."""
         lines = list(self.kept) if keep_devices else []
-        for (name, nrds), variant in sorted(self.variants.items(), key=lambda item: item[1]):
+        for key, variant in sorted(self.variants.items(), key=lambda item: item[1]):
+            name, nrds = key
             device = self.devices[name]
             model = f"{variant}_model"
             lines.append(device.head.replace(name, variant, 1))
             lines += device.params
             lines.append(re.sub(rf"\s{re.escape(device.base)}\s", f" {model} ", device.instance, count=1))
             lines.append(f".ends {variant}")
-            for card in device.cards:
+            cards = device.cards
+            if used_bins:
+                cards = [card for card in cards if any(holds(card, *size) for size in self.geometries[key])]
+                for size in self.geometries[key]:
+                    if not any(holds(card, *size) for card in cards):
+                        raise SimulationError(f"{name}: no model card bins l={size[0]:g} w={size[1]:g}")
+            for card in cards:
                 card = card.replace(f".model {device.base}.", f".model {model}.", 1)
                 lines.append(card.replace("{swx_nrds}", nrds))
         return "\n".join(lines) + "\n"
+
+
+# the kit's models_global sets .option scale=1.0u, so l and w on an instance are
+# in microns and the cards' bin edges in metres
+SCALE = 1e-6
+# bin edges are kept inclusive on both sides, so a geometry on an edge keeps the
+# cards on either side in the kit's order and ngspice picks the card it did
+EDGE = 1e-9
+
+
+def holds(card, l, w, nf):
+    """Whether the card's bin may hold an instance of length l and width w (the
+    whole width and the width of one finger are both tried); a card without
+    its four edges is always kept."""
+    edges = {}
+    for key in ("lmin", "lmax", "wmin", "wmax"):
+        found = re.search(rf"\b{key}\s*=\s*(\S+)", card, re.IGNORECASE)
+        if found is None:
+            return True
+        edges[key] = spice_number(found.group(1))
+
+    def inside(value, low, high):
+        return low * (1 - EDGE) <= value <= high * (1 + EDGE)
+    widths = {w * SCALE, w / max(nf, 1.0) * SCALE}
+    return inside(l * SCALE, edges["lmin"], edges["lmax"]) and \
+        any(inside(width, edges["wmin"], edges["wmax"]) for width in widths)
 
 
 def flattened_files(header, netlists, workdir):
@@ -186,7 +223,7 @@ def flattened_files(header, netlists, workdir):
     rewritten = [flattener.rewrite(text) for text in netlists]
     # the cards that the netlists alone need, for decks of the leaf cells only,
     # which then skip the kit's 2 MB and the standard cells' variants
-    (workdir / "models_fet_cells.spice").write_text(flattener.models(keep_devices=False))
+    (workdir / "models_fet_cells.spice").write_text(flattener.models(keep_devices=False, used_bins=True))
     replacements = {}
     for index, path in enumerate(p for p in includes if p.endswith("sky130_fd_sc_hd.spice")):
         target = workdir / f"library{index}.spice"

@@ -111,19 +111,20 @@ HIGH, LOW = 1.55, 0.05
 
 
 def row(*cells):
-    """A probe row of (level index, q) per cell."""
-    return [value for index, q in cells for value in (LEVELS[index], q)]
+    """A probe row of (level index, q) per cell; index None is a parked cell,
+    with its word line at 0 V."""
+    return [value for index, q in cells for value in (0.0 if index is None else LEVELS[index], q)]
 
 
 def test_bisection_replay_finds_a_threshold_and_never():
     # zero0 is first written at level 5, one0 at no level; the probes are the
-    # bisection's own, and a closed cell sits at level 0
+    # bisection's own, and a closed cell is parked at 0 V
     rows = [row((16, 0.03), (16, LOW)),
             row((7, 0.02), (24, LOW)),
             row((3, HIGH), (28, LOW)),
             row((5, 0.04), (30, LOW)),
             row((4, 1.21), (31, LOW)),
-            row((0, HIGH), (32, 0.14))]
+            row((None, HIGH), (32, 0.14))]
     assert replay_bisection(rows, ["zero0", "one0"], 1.62, LEVELS) == [5, NEVER]
 
 
@@ -155,16 +156,25 @@ def test_bisection_replay_refuses_rows_that_do_not_fit():
         replay_bisection([good[0][:1]] + good[1:], ["zero0"], 1.62, LEVELS)
 
 
+def deck_lines(decks):
+    return [f"0 {deck} " + " ".join(f"{value:.10e}" for value in values)
+            for deck, rows in enumerate(decks) for values in rows]
+
+
+DECK0 = [row((16, 0.03), (16, LOW)), row((7, 0.02), (24, LOW)), row((3, HIGH), (28, LOW)),
+         row((5, 0.04), (30, LOW)), row((4, 1.21), (31, LOW)), row((None, HIGH), (32, 0.14))]
+
+
 def test_probe_file_is_read_by_deck(tmp_path):
-    deck0 = [row((16, 0.03), (16, LOW)), row((7, 0.02), (24, LOW)), row((3, HIGH), (28, LOW)),
-             row((5, 0.04), (30, LOW)), row((4, 1.21), (31, LOW)), row((0, HIGH), (32, 0.14))]
-    deck1 = [row((16, HIGH), (16, HIGH)), row((24, 0.03), (7, HIGH)), row((20, 0.03), (3, HIGH)),
-             row((18, 0.03), (1, HIGH)), row((17, 0.03), (0, 1.6))]
-    lines = [f"0 {deck} " + " ".join(f"{value:.10e}" for value in values)
-             for deck, rows in ((0, deck0), (1, deck1)) for values in rows]
+    # deck 0 finds 5 and never, so deck 1 starts at level 5 for the write of 0
+    # and at the top level, 32, for the write of 1; its zero1 is left there
+    # and bisected above it, its one1 is written there and closed
+    deck1 = [row((5, HIGH), (32, HIGH)), row((19, 0.03), (None, HIGH)), row((12, 0.03), (None, HIGH)),
+             row((8, HIGH), (None, HIGH)), row((10, 0.03), (None, HIGH)), row((9, 0.03), (None, 1.6))]
+    lines = deck_lines([DECK0, deck1])
     path = tmp_path / "thresholds.dat"
     path.write_text("\n".join(lines) + "\n")
-    assert read_probes(path, 2, 1, 1.62, LEVELS) == [5, NEVER, 17, 0]
+    assert read_probes(path, 2, 1, 1.62, LEVELS) == [5, NEVER, 9, 32]
 
     # decks out of order, a deck left out, a garbled line and no file at all
     path.write_text("\n".join(lines[6:] + lines[:6]) + "\n")
@@ -180,13 +190,64 @@ def test_probe_file_is_read_by_deck(tmp_path):
         read_probes(tmp_path / "missing.dat", 2, 1, 1.62, LEVELS)
 
 
+def test_later_decks_start_at_the_worst_level_of_each_direction():
+    # a cell written at the start level is closed there; one left is bisected
+    # above it, up to never
+    rows = [row((9, LOW), (12, LOW)), row((None, LOW), (22, LOW)), row((None, LOW), (27, LOW)),
+            row((None, LOW), (30, LOW)), row((None, LOW), (31, LOW)), row((None, LOW), (32, LOW))]
+    assert replay_bisection(rows, ["zero0", "one0"], 1.62, LEVELS, start=[9, 12]) == [9, NEVER]
+    # the first row must sit at the start levels, in the right direction
+    with pytest.raises(SimulationError):
+        replay_bisection(rows, ["zero0", "one0"], 1.62, LEVELS, start=[12, 9])
+    with pytest.raises(SimulationError):
+        replay_bisection(rows, ["zero0", "one0"], 1.62, LEVELS, start=None)
+    with pytest.raises(SimulationError):
+        replay_bisection([], ["zero0", "one0"], 1.62, LEVELS, start=[9, 12])
+
+
+def test_the_worst_level_is_the_highest_of_its_direction_in_either_order(tmp_path):
+    # two pairs a deck: the worst write of 0 of deck 0 is in either pair, and
+    # deck 1 must start at that level, 20, whichever pair holds it
+    def deck0(first, second):
+        names = ["zero0", "one0", "zero1", "one1"]
+        answers = {"zero0": first, "zero1": second, "one0": 3, "one1": 3}
+        low, high = {n: -1 for n in names}, {n: 33 for n in names}
+        rows = []
+        while any(high[n] - low[n] > 1 for n in names):
+            cells = []
+            for n in names:
+                if high[n] - low[n] > 1:
+                    index = (low[n] + high[n]) // 2
+                    written = index >= answers[n]
+                    q = (LOW if written else HIGH) if n.startswith("zero") else (HIGH if written else LOW)
+                    cells.append((index, q))
+                    low[n], high[n] = (low[n], index) if written else (index, high[n])
+                else:
+                    cells.append((None, HIGH if n.startswith("zero") else LOW))
+            rows.append(row(*cells))
+        return rows
+    deck1 = [row((20, LOW), (3, HIGH), (20, LOW), (3, HIGH))]
+    for first, second in ((20, 6), (6, 20)):
+        path = tmp_path / f"worst_{first}.dat"
+        path.write_text("\n".join(deck_lines([deck0(first, second), deck1])) + "\n")
+        found = read_probes(path, 2, 2, 1.62, LEVELS)
+        assert found[:4] == [first, 3, second, 3] and found[4:] == [20, 3, 20, 3]
+
+
 def test_threshold_circuit_keeps_the_draw_order_and_presets_the_cells():
+    from pgmeasure.codestep import BITLINE_F, WINDOW_S, WL_OPEN_S
     circuit = threshold_circuit("* header", 2, 1.62)
-    instances = [line.split()[0] for line in circuit.splitlines() if line[:1] in "rx"]
-    assert instances == ["rzero0", "xzero0", "xdrivezero0", "rone0", "xone0", "xdriveone0",
-                         "rzero1", "xzero1", "xdrivezero1", "rone1", "xone1", "xdriveone1"]
+    instances = [line.split()[0] for line in circuit.splitlines() if line[:1] == "x"]
+    assert instances[:8] == ["xzero0", "xdrivezero0", "xone0", "xdriveone0",
+                             "xzero1", "xdrivezero1", "xone1", "xdriveone1"]
+    assert instances[8:] == ["xprechargezero0", "xprechargeone0", "xprechargezero1", "xprechargeone1"]
     assert ".nodeset v(xzero1.q)=1.62 v(xzero1.qb)=0 v(xone1.q)=0 v(xone1.qb)=1.62" in circuit
-    assert "xone1 one1_idle one1_blb one1_wl vdd 0 bitcell" in circuit
+    assert "xone1 one1_bl one1_blb one1_wl vdd 0 bitcell" in circuit
+    assert "xdriveone1 one1_bl one1_blb dhigh wen weak vdd 0 write_driver" in circuit
+    assert "bone1 one1_wl 0 v=v(one1_level)*v(window)" in circuit
+    assert f"cblbzero1 zero1_blb 0 {BITLINE_F:g}" in circuit and BITLINE_F == pytest.approx(21e-15)
+    # the word line is up for the rest of the 25 ns high phase, no more
+    assert 20e-9 < WINDOW_S and WL_OPEN_S + WINDOW_S < 25e-9
     assert "gminsteps=0 srcsteps=0" in circuit
     assert cell_names(2) == ["zero0", "one0", "zero1", "one1"]
 
@@ -195,8 +256,10 @@ def test_bisection_deck_reloads_each_deck_under_its_own_seed():
     deck = bisection_deck("thresholds.cir", [2000, 2001, 2002], 1, 1.62, LEVELS)
     assert re.findall(r"^setseed (\d+)$", deck, re.MULTILINE) == ["2000", "2001", "2002"]
     assert deck.count("\nsource thresholds.cir\n") == 1 and deck.count("\nmc_source\n") == 2
-    assert deck.count("\nop\n") == 3 and deck.rstrip().endswith("quit\n.endc\n.end")
-    assert "let kept[0] = v(xzero0.q) gt 0.81" in deck and "let kept[1] = v(xone0.q) lt 0.81" in deck
+    assert deck.count("\ntran ") == 5 and deck.rstrip().endswith("quit\n.endc\n.end")
+    assert deck.count("\nalter vzero0 dc=levels[worst[0]]\n") == 2
+    assert deck.count("\nalter vone0 dc=levels[worst[1]]\n") == 2
+    assert "let kept[0] = v(xzero0.q)[last] gt 0.81" in deck and "let kept[1] = v(xone0.q)[last] lt 0.81" in deck
     nominal = bisection_deck("thresholds.cir", None, 1, 1.62, LEVELS)
     assert "setseed" not in nominal and "mc_source" not in nominal
 

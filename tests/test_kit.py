@@ -50,14 +50,14 @@ def header(mismatch=0, seed=3):
     return "\n".join(lines) + "\n"
 
 
-def currents(tmp_path, name, head, body):
-    deck = f"* {name}\n{head}{body}.control\nset num_threads=1\nop\nprint {' '.join(NAMES)}\n.endc\n.end\n"
+def currents(tmp_path, name, head, body, names=NAMES):
+    deck = f"* {name}\n{head}{body}.control\nset num_threads=1\nop\nprint {' '.join(names)}\n.endc\n.end\n"
     path = tmp_path / f"{name}.sp"
     path.write_text(deck)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
                          timeout=300)
     values = {}
-    for probe in NAMES:
+    for probe in names:
         hit = re.search(rf"^{re.escape(probe)} = (\S+)", run.stdout, re.MULTILINE)
         assert hit, run.stdout[-2000:] + run.stderr[-2000:]
         values[probe] = float(hit.group(1))
@@ -117,3 +117,41 @@ def test_evaluate_is_arithmetic_only():
 def test_header_without_fet_models_fails(tmp_path):
     with pytest.raises(SimulationError):
         kit.flatten(".include other.spice\n", [""], tmp_path)
+
+
+LEAF_DEVICES = DEVICES.split("Xinv")[0] + """va a d 0
+vb b d 0
+vc c s 0
+ve e s 0
+vf f d 0
+vh h s 0
+"""
+
+
+def test_leaf_cards_of_the_used_bins_give_the_kit_currents(tmp_path):
+    assert COMBINED.is_dir(), "the sky130A kit is not installed"
+    names = NAMES[:-1]
+    plain = currents(tmp_path, "plain_leaf", header(), LEAF_DEVICES, names)
+    replacements, (body,) = kit.flattened_files(header(), [LEAF_DEVICES], tmp_path / "flat")
+    leaf = currents(tmp_path, "leaf", kit.leaf_header(header(), replacements), body, names)
+    cells = (tmp_path / "flat/models_fet_cells.spice").read_text()
+    # a handful of bins, not the kit's hundreds
+    assert 6 <= cells.count(".model ") <= 40
+    for probe in names:
+        assert abs(plain[probe]) > 1e-9
+        assert leaf[probe] == pytest.approx(plain[probe], rel=1e-6)
+
+
+def test_a_card_holds_the_geometries_of_its_bin():
+    card = ".model m.7 nmos level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = 4.2E-7 wmax = 5.5E-7 vth0 = 0.5"
+    assert kit.holds(card, 0.15, 0.42, 1)
+    assert kit.holds(card, 0.18, 0.55, 1)
+    assert not kit.holds(card, 0.5, 0.42, 1)
+    assert not kit.holds(card, 0.15, 1.0, 1)
+    # two fingers of 0.5 fall in the bin by the width of one finger
+    assert kit.holds(card, 0.15, 1.0, 2)
+    # microns against metres: a card read without the scale would hold nothing here
+    assert not kit.holds(card, 0.15e-6, 0.42e-6, 1)
+    assert kit.holds(".model m.1 nmos level = 54 vth0 = 0.5", 9.0, 9.0, 1)
+    with pytest.raises(SimulationError):
+        kit.holds(".model m.1 nmos lmin = x lmax = 1 wmin = 1 wmax = 2", 0.15, 0.42, 1)

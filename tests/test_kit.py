@@ -155,3 +155,16 @@ def test_a_card_holds_the_geometries_of_its_bin():
     assert kit.holds(".model m.1 nmos level = 54 vth0 = 0.5", 9.0, 9.0, 1)
     with pytest.raises(SimulationError):
         kit.holds(".model m.1 nmos lmin = x lmax = 1 wmin = 1 wmax = 2", 0.15, 0.42, 1)
+
+
+def test_leaf_cards_keep_one_mismatch_draw_per_instance(tmp_path):
+    assert COMBINED.is_dir(), "the sky130A kit is not installed"
+    # near threshold the current's spread has a long tail, so 40 twins are too few
+    count = 150
+    body = "vg g 0 0.75\nvd d 0 1.1\n" + "".join(
+        f"X{k} n{k} g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1\nv{k} n{k} d 0\n" for k in range(count))
+    plain = twin_spread(tmp_path, "plain_twins", header(mismatch=1), body, count)
+    replacements, (leaf_body,) = kit.flattened_files(header(mismatch=1), [body], tmp_path / "flat")
+    leaf = twin_spread(tmp_path, "leaf_twins", kit.leaf_header(header(mismatch=1), replacements), leaf_body, count)
+    assert plain > 0.02
+    assert 0.6 < leaf / plain < 1.6

@@ -148,25 +148,26 @@ C {devices/lab_pin.sym} 2380 350 0 0 {name=l538 lab=wen_n}
 C {devices/lab_pin.sym} 2420 380 0 0 {name=l539 lab=vss}
 C {devices/lab_pin.sym} 2420 350 0 0 {name=l540 lab=vss}
 T {data gates low unless wen: in a read neither data device joins its bitline, so bl and blb carry the same load and din cannot kick them} 1600 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=PHOLD_BL_EN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=PHOLD_BL W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -30 0 0 {name=l601 lab=vdd}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l602 lab=wen_n}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l602 lab=gbl}
 C {devices/lab_pin.sym} 2620 30 0 0 {name=l603 lab=hold_bl}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l604 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 150 0 0 {name=PHOLD_BL W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 150 0 0 {name=PHOLD_BL_EN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 120 0 0 {name=l605 lab=hold_bl}
-C {devices/lab_pin.sym} 2580 150 0 0 {name=l606 lab=gbl}
+C {devices/lab_pin.sym} 2580 150 0 0 {name=l606 lab=wen_n}
 C {devices/lab_pin.sym} 2620 180 0 0 {name=l607 lab=bl}
 C {devices/lab_pin.sym} 2620 150 0 0 {name=l608 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=PHOLD_BLB_EN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=PHOLD_BLB W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l609 lab=vdd}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l610 lab=wen_n}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l610 lab=gblb}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l611 lab=hold_blb}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l612 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 150 0 0 {name=PHOLD_BLB W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 150 0 0 {name=PHOLD_BLB_EN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 120 0 0 {name=l613 lab=hold_blb}
-C {devices/lab_pin.sym} 2780 150 0 0 {name=l614 lab=gblb}
+C {devices/lab_pin.sym} 2780 150 0 0 {name=l614 lab=wen_n}
 C {devices/lab_pin.sym} 2820 180 0 0 {name=l615 lab=blb}
 C {devices/lab_pin.sym} 2820 150 0 0 {name=l616 lab=vdd}
-T {idle-bitline hold: in a write the bitline that is not pulled low is held at vdd through two W 1 PMOS in series,} 2560 -160 0 0 0.3 0.3 {}
-T {so the selected cell cannot discharge it and a weak write does not race the bitline; off in reads and retention} 2560 -130 0 0 0.3 0.3 {}
+T {idle-bitline hold: in a write the bitline that is not pulled low is held at vdd through two W 2 PMOS in series,} 2560 -190 0 0 0.3 0.3 {}
+T {so the selected cell cannot discharge it and a weak write does not depend on its droop; W 1 left fs cells up to 5 codes late} 2560 -160 0 0 0.3 0.3 {}
+T {the wen_n device sits at the bitline, so in a read only its drain loads the bitline} 2560 -130 0 0 0.3 0.3 {}

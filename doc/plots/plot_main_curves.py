@@ -349,11 +349,11 @@ def draw(data, out, run):
     step = data["trim"]
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(range(CODES), step["vwl"], "o-", markersize=3, label="vwl under 20 MHz word-line pulses")
-    for level in step["thresholds"]:
-        axis.axhline(level, color="tab:red", alpha=0.04, linewidth=1)
+    # only the worst write of each direction is bisected to its level in a
+    # sampled step, so the other cells' levels are bounds and are not drawn
     worst = max(step["thresholds"])
     axis.axhline(worst, color="tab:red", linewidth=1,
-                 label=f"weak-write thresholds of {len(step['thresholds'])} cells (worst {worst:.3f} V)")
+                 label=f"worst weak-write threshold of {len(step['thresholds'])} writes ({worst:.3f} V)")
     axis.axvline(step["code"], color="black", linestyle="--", linewidth=1, label=f"trimmed code {step['code']}")
     axis.set_xlabel("code")
     axis.set_ylabel("vwl (V)")

@@ -20,7 +20,9 @@ FRONT_EDGES = [1e-9, 13e-9]
 FRONT_STOP = 19e-9
 
 # bitline capacitance: every bl pulled by a known current from its precharge
-PULL_CURRENT = 20e-6
+# about 0.3 V of swing below vdd, the range of a read, where the column
+# circuits' junctions weigh most
+PULL_CURRENT = 3e-6
 PULL_START = 0.1e-9
 PULL_FROM = 0.5e-9
 PULL_TO = 2.5e-9

@@ -50,10 +50,11 @@ def test_front_end_delays_refuse_sae_before_the_word_line():
 
 
 def test_capacitance_known_answer():
-    # 20 uA into 50 fF falls 0.4 V a nanosecond
+    # 3 uA into 50 fF falls 60 mV a nanosecond
     times = [i * 0.1e-9 for i in range(40)]
-    volts = [1.8 - 0.4 * max(0.0, t - 0.1e-9) / 1e-9 for t in times]
+    volts = [1.8 - 0.06 * max(0.0, t - 0.1e-9) / 1e-9 for t in times]
     assert capacitance(times, volts) == pytest.approx(50e-15, rel=1e-3)
+    assert capacitance(times, volts, current=6e-6) == pytest.approx(100e-15, rel=1e-3)
     with pytest.raises(SimulationError):
         capacitance(times, [1.8] * len(times))
 

@@ -31,11 +31,11 @@ Xwrite clk_late enable we_q vss vss vdd vdd wen sky130_fd_sc_hd__and3_4
 Xopen clk clk_late enable vss vss vdd vdd wl_open sky130_fd_sc_hd__and3_1
 Xwordline sae clk clk_late enable vss vss vdd vdd wl_en sky130_fd_sc_hd__and4b_4
 
-* sense-enable delay, sized from the offset and the cell's read current
+* sense-enable delay, sized from the offset and the cell's read current at ss
 Xsense1 wl_open vss vss vdd vdd sense1 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xsense2 sense1 vss vss vdd vdd sense2 sky130_fd_sc_hd__clkdlybuf4s25_1
-Xsense3 sense2 vss vss vdd vdd sense3 sky130_fd_sc_hd__clkdlybuf4s15_1
-Xsense4 sense3 vss vss vdd vdd sense_tap sky130_fd_sc_hd__clkdlybuf4s25_1
+Xsense3 sense2 vss vss vdd vdd sense3 sky130_fd_sc_hd__clkdlybuf4s25_1
+Xsense4 sense3 vss vss vdd vdd sense_tap sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * sae holds itself once set, until the late clock falls or the access ends
 Xarm clk_late read enable vss vss vdd vdd armed sky130_fd_sc_hd__and3_1

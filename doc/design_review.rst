@@ -4,7 +4,9 @@ Design review
 The plan was read by reviewers who had only the requirements and the plan, and
 each fault below was worked through by hand on a concrete case before the
 plan was fixed. A second reading of the fixed plan found five more cases
-(S1 to S5). Each row gives the failing case, its severity, the fix, and the
+(S1 to S5). The change that made the write driver hold the idle bitline and
+the code step judge each cell by a transient was read the same way (W1 to
+W5). Each row gives the failing case, its severity, the fix, and the
 test or run that covers it. Where a covering run is not yet in place the row
 says so, and the open item is listed in ``signoff/pending``.
 
@@ -305,3 +307,56 @@ test or run that covers it.
      - The bench checks it in every column.
      - access fails when the two inverter outputs of any column are both
        above half vdd
+   * - W0
+     - A weak write left the other bitline floating from its precharge. At
+       the trim's word-line levels the selected cell discharged it within
+       1 ns, which clamped the cell's low node, so the weak write became a
+       race. The trim on transistors failed codes 11 and 13 that the static
+       code step passed, and a nominal tt cell wrote six codes above its
+       static threshold.
+     - likely miss of rows 3 and 4 on silicon
+     - The write driver holds the other bitline at vdd through two PMOS in
+       series (wen_n and that side's data gate). The code step judges each
+       cell by one transient weak write of a high phase.
+     - ``make whole-trim``; code step tests of the transient deck
+   * - W1
+     - With the hold stack's data-gated device at the bitline, that device is
+       on in a read and its inner node loads the bitline (4.4 fF against
+       0.7 fF at ss near vdd). The read at ss failed in four columns.
+     - blocks row 2
+     - The device gated by wen_n sits at the bitline, so a read sees one off
+       drain.
+     - access at every corner
+   * - W2
+     - Two W 1 PMOS in series could not carry the cell's current at fs: the
+       held bitline sat 0.34 to 0.39 V below vdd at the weak-write level, and
+       one fs die's weakest cell needed code 30, so the guard band passed 31
+       and the trim failed.
+     - blocks trim_yield
+     - W 2 for both devices; that cell then writes at code 29.
+     - margins at fs, 20 samples
+   * - W3
+     - Keeping only the model cards of the used bins re-draws every
+       fixed-seed mismatch set. On the new draws the cell's current sigma at
+       ss rose by about 10% and the sense margin fell below 6 sigma with the
+       old chain.
+     - blocks row 2 and sense_margin
+     - The redraw is kept, with a test that the spread of the used-bin cards
+       matches the kit's. The chain gained delay so that the margin at ss
+       survives a redraw.
+     - kit tests; access at ss
+   * - W4
+     - In a sampled code step most cells are closed at the running worst
+       level, so their stored levels are bounds, while a plot and the
+       datasheet called them every cell's threshold.
+     - minor
+     - The plot shows only the worst level, and the notes say which levels
+       are exact.
+     - ``make plots``
+   * - W5
+     - The model measured the bitline's capacitance over a 2 V fall that
+       missed the swing of a read near vdd, where the hold's junction adds
+       most.
+     - minor
+     - The pull current is cut so the fall spans about 0.3 V below vdd.
+     - model bench at every corner

@@ -21,12 +21,13 @@ BATCH = 4
 NEVER_V = 9.999999
 LEVELS = 33
 NEVER = LEVELS
-# One weak write as the macro makes it in the trim: precharge lets go at the
-# clock edge, the word line rises about a nanosecond later (the model bench's
-# clock to word line is 1.4 ns at tt) and stays up for the rest of the 25 ns
-# high phase, and wen follows the delayed clock. The bitlines carry the model
-# bench's extracted bitline capacitance at tt. A cell is judged 2 ns after the
-# word line has closed, when it has settled to one side.
+# one weak write as the trim makes it. Precharge lets go at the clock edge,
+# the word line rises about a nanosecond later (1.4 ns at tt in the model
+# bench) and stays up for the rest of the 25 ns high phase, and wen follows
+# the delayed clock. The extracted bitline with its column circuits is 17 to
+# 20 fF near vdd and about 21 fF over a full swing (model bench), and with
+# the other bitline held the level barely depends on it. A cell is judged
+# 2 ns after its word line has closed, when it has settled to one side.
 PRECHARGE_OFF_S = 0.2e-9
 WL_OPEN_S = 1.0e-9
 WEN_ON_S = 1.2e-9

@@ -68,7 +68,7 @@ Run the tests:
 
 ## How the code is found
 
-A trim of the whole macro on transistors is too long for CI, so every bench that needs a code starts with its own code step (`pgmeasure.codestep`). At the corner's process, 1.62 V, 25 C and no aging, the regulator gives vwl for every code under 20 MHz word-line pulses, and 256 one-cell copies give the weak-write threshold in each direction, each copy with its own mismatch draw in a sampled run. Icarus then runs the real-number model `model/passive_guard_model.sv`, which holds `rtl/trim.sv` and stores every cell's state, with those figures as its parameters, and prints the code. The measuring decks then apply the corner's supply, temperature and aged shifts. `make whole-trim` runs the trim RTL under d_cosim against the core on transistors, outside CI, and prints its code beside the code step's (design notes, integration).
+A trim of the whole macro on transistors is too long for CI, so every bench that needs a code starts with its own code step (`pgmeasure.codestep`). At the corner's process, 1.62 V, 25 C and no aging, the regulator gives vwl for every code under 20 MHz word-line pulses, and 256 one-cell copies give the weak-write threshold in each direction, each copy with its own mismatch draw in a sampled run. A threshold is the lowest code level at which one weak write of a 20 MHz high phase, on precharged bitlines of the extracted load, writes the copy. In a sampled run only the worst copy of each direction is bisected to its level, since it alone sets the code. Icarus then runs the real-number model `model/passive_guard_model.sv`, which holds `rtl/trim.sv` and stores every cell's state, with those figures as its parameters, and prints the code. The measuring decks then apply the corner's supply, temperature and aged shifts. `make whole-trim` runs the trim RTL under d_cosim against the core on transistors, outside CI, and prints its code beside the code step's (design notes, integration).
 
 ## Run table
 

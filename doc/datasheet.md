@@ -28,7 +28,7 @@ In the model, vref, vdd and vss are real inputs and the buses are vectors (a as 
 
 ## Access
 
-An access uses the high phase of clk. At the rising edge the input flops take cen, we and a, the data register takes d in a write, and precharge is released. The selected word line rises to vwl after a short delay that lets the address settle. In a read the sense amplifiers fire after a delay chain, the word line closes at once, and q takes the row. In a write the write drivers pull one bitline of each column low until the delayed clock falls. The bitlines are precharged again once the clock, its delayed copy and the sense enable are all low. Each access is one whole row, so there is no column select or byte mask.
+An access uses the high phase of clk. At the rising edge the input flops take cen, we and a, the data register takes d in a write, and precharge is released. The selected word line rises to vwl after a short delay that lets the address settle. In a read the sense amplifiers fire after a delay chain, the word line closes at once, and q takes the row. In a write the write drivers pull one bitline of each column low and hold the other at vdd until the delayed clock falls. The bitlines are precharged again once the clock, its delayed copy and the sense enable are all low. Each access is one whole row, so there is no column select or byte mask.
 
 The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.15 V) and code 0 the deepest (about 0.63 V), in steps of about 15 mV. Between 1.62 and 1.98 V the underdrive of any code moves by at most 3.8 mV at tt (run E), so the code found at 1.62 V serves the whole supply range. With sf transistors at 0 C the top codes fall short below about 1.8 V (code 31 gives 111 mV at 1.62 V), which only makes the write easier, and sf dies trim well below those codes.
 
@@ -43,12 +43,12 @@ The inputs pass the trim's multiplexer before the core's flops, so setup and hol
 | setup, cen, a, d (ns) | 0.27 | 0.42 | 0.19 | 0.24 | 0.27 | schematic (trim netlist and flops), C |
 | setup, we (ns) | 0.52 | 0.82 | 0.41 | 0.49 | 0.61 | schematic, C |
 | hold, any input (ns) | -0.06 | -0.12 | -0.06 | -0.08 | -0.09 | schematic, C |
-| clock to q, model (ns) | 2.98 | 4.64 | 2.28 | 2.53 | 3.62 | model, A |
-| clock to q, nominal aged cell (ns) | 2.99 | 4.69 | 2.33 | 2.58 | 3.64 | extracted, A (model bench) |
-| model against the column | 0.6% | 1.2% | 2.0% | 1.7% | 0.6% | A, at most 15% |
-| clock to q, six-sigma point (ns) | 3.00 | 4.96 | 2.33 | 2.58 | 3.65 | extracted, A (access bench); at most 8 ns at ss |
+| clock to q, model (ns) | 3.25 | 5.06 | 2.48 | 2.74 | 3.92 | model, A |
+| clock to q, nominal aged cell (ns) | 3.29 | 5.14 | 2.53 | 2.78 | 3.94 | extracted, A (model bench) |
+| model against the column | 1.3% | 1.5% | 2.1% | 1.5% | 0.5% | A, at most 15% |
+| clock to q, six-sigma point (ns) | 3.29 | 5.50 | 2.53 | 2.78 | 4.00 | extracted, A (access bench); at most 8 ns at ss |
 | clock to word line (ns) | 1.41 | 2.44 | 1.06 | 1.22 | 1.65 | extracted, A |
-| clock to sae (ns) | 2.44 | 3.78 | 1.90 | 2.15 | 2.85 | extracted, A |
+| clock to sae (ns) | 2.71 | 4.22 | 2.10 | 2.36 | 3.15 | extracted, A |
 
 Every hold is negative, so an input may change at the clock edge itself. q holds the last read through writes and idle cycles, and changes only in a read.
 
@@ -66,11 +66,11 @@ While ret is high the regulator's bias is off, vwl is pulled to vss, and prechar
 
 ## Production trim
 
-The trim runs once at production test, at 1.62 V and 25 C, with trim_start. It takes 2,184 cycles (109 us at 20 MHz), as counted in every Icarus run of the trim. It searches the 32 codes in five probes and then tests code 31. Before each probe it waits 64 cycles for vwl to settle after every code change. For each polarity of the checkerboard it presets the complement with the normal write driver at code 31, writes the pattern through the weak test-mode driver at the candidate code, and reads it back. The weak driver holds the written bitline near 0.25 V (0.24 to 0.26 V over the five processes at 1.62 V, design notes, bitcell), so a code passes only where every cell flips with its bitline at that level. The lowest passing code plus a guard band of 2 codes is the result, shown on code_out and kept until rst_n or code_load. trim_fail rises if no code passes or the guard band would pass 31, and the code then stays at 31. The array's contents are lost by the trim. Outside the trim the trim logic's clock is gated off.
+The trim runs once at production test, at 1.62 V and 25 C, with trim_start. It takes 2,184 cycles (109 us at 20 MHz), as counted in every Icarus run of the trim. It searches the 32 codes in five probes and then tests code 31. Before each probe it waits 64 cycles for vwl to settle after every code change. For each polarity of the checkerboard it presets the complement with the normal write driver at code 31, writes the pattern through the weak test-mode driver at the candidate code, and reads it back. The weak driver holds the written bitline near 0.25 V (0.24 to 0.26 V over the five processes at 1.62 V, design notes, bitcell) and the other bitline at vdd, so a code passes only where every cell flips within the high phase with its bitline at that level. The lowest passing code plus a guard band of 2 codes is the result, shown on code_out and kept until rst_n or code_load. trim_fail rises if no code passes or the guard band would pass 31, and the code then stays at 31. The array's contents are lost by the trim. Outside the trim the trim logic's clock is gated off.
 
 The trim logic, taken alone through the kit's OpenROAD flow at 20 MHz with a 5% derate (run A, flow bench), has 620 cells and 4,968.5 um2 of cell area in a core of 8,678.3 um2, routes with no violation, and has 28.86 ns of setup slack at the slow corner and 0.195 ns of hold slack at the fast one.
 
-![Code step of mismatch sample 1 at tt: vwl of every code and the weak-write threshold of every cell (schematic, run A)](plots/trim_tt.png)
+![Code step of mismatch sample 1 at tt: vwl of every code and the worst weak-write threshold of its 512 writes (schematic, run A)](plots/trim_tt.png)
 
 ## Characteristics
 
@@ -80,28 +80,28 @@ The limits are the specification's. Codes are those that the trim selects at eac
 |---|---|---|---|---|---|---|---|
 | bit errors, checkerboard and inverse, every latch skewed by its offset target | 0 of 288 | 0 of 288 | 0 of 288 | 0 of 288 | 0 of 288 | 0 | extracted, A |
 | selected code, nominal cells | 10 | 14 | 6 | 2 | 19 | | schematic, A |
-| selected code, 20 mismatch samples | 15-21 | 19-25 | 11-18 | 4-14 | 25-30 | | schematic, A |
+| selected code, 20 mismatch samples | 14-23 | 18-27 | 10-19 | 3-15 | 24-31 | | schematic, A |
 | trim_fail in the 20 samples | 0 | 0 | 0 | 0 | 0 | 0 (project row) | schematic, A |
-| aged read SNM, mean of 20 samples (mV) | 338.4 | 345.3 | 274.6 | 305.3 | 343.1 | at least 60 | schematic, A |
-| aged read SNM, sigma of 20 samples (mV) | 27.5 | 26.9 | 28.2 | 27.6 | 29.1 | at most 232.5 | schematic, A |
-| aged read SNM, mean and sigma of 40 copies at the nominal code (mV) | 384 / 33.5 | 398 / 34.0 | 320 / 34.8 | 340 / 32.6 | 397 / 35.4 | | schematic, A (model bench) |
-| aged read failure probability a cell | 8.5e-31 | 6.1e-32 | 1.7e-20 | 9.6e-26 | 2.2e-29 | at most 1e-6 (stretch) | model, A |
-| aged writability, lowest of 20 samples (mV) | 452.1 | 321.6 | 607.4 | 551.9 | 355.5 | | schematic, A |
+| aged read SNM, mean of 20 samples (mV) | 325.2 | 332.4 | 265.6 | 296.6 | 328.7 | at least 60 | schematic, A |
+| aged read SNM, sigma of 20 samples (mV) | 36.3 | 34.3 | 37.6 | 37.2 | 35.4 | at most 232.5 | schematic, A |
+| aged read SNM, mean and sigma of 40 copies at the nominal code (mV) | 388 / 34.3 | 402 / 32.2 | 323 / 37.8 | 342 / 36.6 | 401 / 33.0 | | schematic, A (model bench) |
+| aged read failure probability a cell | 6.5e-30 | 5.7e-36 | 6.1e-18 | 4.6e-21 | 3.2e-34 | at most 1e-6 (stretch) | model, A |
+| aged writability, lowest of 20 samples (mV) | 474.4 | 335.7 | 635.3 | 583.4 | 385.0 | | schematic, A |
 | aged writability, nominal cell (mV) | 418.9 | 277.4 | 565.6 | 534.2 | 316.9 | at least 250 | schematic, A |
-| sense margin, lowest over the six-sigma circle (sigma) | 31.4 | 7.1 | 61.3 | 56.2 | 15.5 | at least 6 (project row) | extracted, A |
-| sense amplifier offset sigma, 95% upper bound (mV) | 24.1 | 21.0 | 24.8 | 23.8 | 21.6 | | schematic, A |
-| aged cell read current (uA) | 62.7 | 30.0 | 104.2 | 98.7 | 35.1 | | schematic, A |
-| bitline capacitance, largest column (fF) | 21.1 | 22.3 | 20.2 | 20.2 | 22.7 | | extracted, A (model bench) |
-| vwl droop in a read or write (mV) | 10.6 | 8.9 | 13.0 | 10.3 | 11.8 | | extracted, A |
+| sense margin, lowest over the six-sigma circle (sigma) | 34.8 | 6.8 | 75.7 | 68.3 | 14.2 | at least 6 (project row) | extracted, A |
+| sense amplifier offset sigma, 95% upper bound (mV) | 19.4 | 17.5 | 19.8 | 19.4 | 18.0 | | schematic, A |
+| aged cell read current (uA) | 62.4 | 29.8 | 103.7 | 98.3 | 34.9 | | schematic, A |
+| bitline capacitance near vdd, largest column (fF) | 18.5 | 19.7 | 17.3 | 17.1 | 20.0 | | extracted, A (model bench) |
+| vwl droop in a read or write (mV) | 10.5 | 8.8 | 12.7 | 10.1 | 11.5 | | extracted, A |
 | retention current (nA) | 9.0 | 6.9 | 36.5 | 12.6 | 20.1 | | extracted halves, A (model bench) |
 | retention current, whole macro settled (nA) | 11.6 | | 37.3 | | | at most 1000 at ff (500 stretch) | extracted, B (tt), A (ff) |
-| active current, alternating write and read (uA) | 72.6 | | | | | at most 100 | extracted, A |
+| active current, alternating write and read (uA) | 77.5 | | | | | at most 100 | extracted, A |
 | regulator idle current (uA) | 18.4 | 15.9 | 21.7 | 19.5 | 17.6 | | schematic, A |
 | regulator phase margin, lowest of main and servo loops (deg) | 60.2 | 63.2 | 58.2 | 60.7 | 62.2 | at least 45 | schematic, A |
 | regulator start-up, ret falls to vwl within 1% (us) | 3.48 | 5.39 | 2.38 | 3.70 | 3.20 | at most 10 | schematic, A |
 | code step 31 to 0 / 0 to 31 (us) | 1.64 / 0.95 | 1.94 / 1.20 | 1.40 / 0.74 | 1.61 / 1.00 | 1.87 / 1.02 | | schematic, A |
 
-Aged read SNM mean minus 4 sigma, from the lowest mean (ff) and the highest sigma (fs), is 158.2 mV against a goal of at least 60 mV (run A). The model's retention current is the sum of two halves of the macro, each held in retention from the start and averaged over its second microsecond. The whole macro, written and then held in retention for 10 us, gives 11.6 nA at tt and 37.3 nA at ff, 30% and 2% above the halves, so the model's figure is an estimate, low by about a quarter at tt. The read failure probability assumes a normal tail of the aged SNM beyond the 40 copies (design notes, model), so its very small values say only that the mean lies far more than six sigma from zero.
+Aged read SNM mean minus 4 sigma, from the lowest mean and the highest sigma (both ff), is 115.4 mV against a goal of at least 60 mV (run A). The model's retention current is the sum of two halves of the macro, each held in retention from the start and averaged over its second microsecond. The whole macro, written and then held in retention for 10 us, gives 11.6 nA at tt and 37.3 nA at ff, 30% and 2% above the halves, so the model's figure is an estimate, low by about a quarter at tt. The read failure probability assumes a normal tail of the aged SNM beyond the 40 copies (design notes, model), so its very small values say only that the mean lies far more than six sigma from zero.
 
 ![Aged read butterfly of the nominal cell at ff, the corner with the lowest mean read SNM, at its code (schematic, run A)](plots/read_butterfly.png)
 

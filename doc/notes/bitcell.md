@@ -41,7 +41,7 @@ A 20-sample mismatch run of the aged cell gave an SNM sigma of 44 mV (1.62 V, un
 
 ## Weak-path write threshold
 
-Lowest word-line level at which the test-mode driver writes a fresh nominal cell at 1.62 V and 25 C (DC sweep of vwl, the released bitline held at vdd).
+Lowest word-line level at which the test-mode driver writes a fresh nominal cell at 1.62 V and 25 C (DC sweep of vwl, the released bitline held at vdd). These static figures set the driver's level during design. The code step judges each cell by one transient weak write of a high phase (design notes, integration), which with the other bitline held gives the nominal tt cell the same code 8.
 
 | process | write of 0 (V) | write of 1 (V) | bitline before the flip (V) |
 |---|---|---|---|
@@ -82,14 +82,16 @@ which rtl/trim.sv holds as GUARD_CODES. The first landed trim used 4 codes, set 
 
 ## Signoff run
 
-From the full run of `signoff run signoff/passive_guard.toml` at commit adfba3e (2026-12-25), schematic, aged cell at each corner's supply and temperature. The nominal columns are the run without mismatch, the sampled columns the 20-sample run, each sample with its own code step.
+From the full run of `signoff run signoff/passive_guard.toml` at commit e29a29c (2026-12-25), schematic, aged cell at each corner's supply and temperature. The nominal columns are the run without mismatch, the sampled columns the 20-sample run, each sample with its own code step.
 
 | corner | nominal code | nominal SNM (mV) | nominal writability (mV) | sampled codes | SNM mean (mV) | SNM sigma (mV) | lowest sampled writability (mV) | samples with trim_fail |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 10 | 395.9 | 418.9 | 15 to 21 | 338.4 | 27.5 | 452.1 | 0 |
-| ss, 1.62 V, 0 C | 14 | 407.6 | 277.4 | 19 to 25 | 345.3 | 26.9 | 321.6 | 0 |
-| ff, 1.98 V, 70 C | 6 | 335.2 | 565.6 | 11 to 18 | 274.6 | 28.2 | 607.4 | 0 |
-| sf, 1.98 V, 0 C | 2 | 352.4 | 534.2 | 4 to 14 | 305.3 | 27.6 | 551.9 | 0 |
-| fs, 1.62 V, 70 C | 19 | 407.9 | 316.9 | 25 to 30 | 343.1 | 29.1 | 355.5 | 0 |
+| tt, 1.8 V, 25 C | 10 | 395.9 | 418.9 | 14 to 23 | 325.2 | 36.3 | 474.4 | 0 |
+| ss, 1.62 V, 0 C | 14 | 407.6 | 277.4 | 18 to 27 | 332.4 | 34.3 | 335.7 | 0 |
+| ff, 1.98 V, 70 C | 6 | 335.2 | 565.6 | 10 to 19 | 265.6 | 37.6 | 635.3 | 0 |
+| sf, 1.98 V, 0 C | 2 | 352.4 | 534.2 | 3 to 15 | 296.6 | 37.2 | 583.4 | 0 |
+| fs, 1.62 V, 70 C | 19 | 407.9 | 316.9 | 24 to 31 | 328.7 | 35.4 | 385.0 | 0 |
 
-The goal of row 3, the worst mean less four times the worst sigma, is 274.6 - 4 x 29.1 = 158.2 mV against 60 mV. No sample at any corner raises trim_fail, so the project row trim_yield is met, and the highest sampled code is 30 (fs), one code below the end of the window. The lowest writability, 277.4 mV, is that of the nominal cell at ss.
+The goal of row 3, the worst mean less four times the worst sigma, is 265.6 - 4 x 37.6 = 115.4 mV against 60 mV, both at ff. No sample at any corner raises trim_fail, so the project row trim_yield is met, but one fs sample trims to code 31, the end of the window, so an fs die whose weakest cell needs one code more fails the trim. The lowest writability, 277.4 mV, is that of the nominal cell at ss.
+
+The run before it, at commit adfba3e, gave sampled SNM sigmas of 26.9 to 29.1 mV and a goal figure of 158.2 mV. Since then the code step judges each cell by a transient, the write driver holds the other bitline, and every leaf deck's mismatch was drawn again with the used-bin model cards (design notes, integration). The nominal figures did not move, and the sigmas of 20 samples moved by about a quarter, which is within the spread of a sigma estimated from 20 samples at the 95% level (0.76 to 1.46 of the true value) but lies on the same side at every corner, because the corners share their draws.

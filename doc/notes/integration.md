@@ -4,7 +4,11 @@ These are the failures met while putting the macro together and making its bench
 
 ## Code step
 
-The code step finds each cell's weak-write threshold as the first of 33 word-line levels (one below code 0, then the loaded level of each code) at which the cell's unwritten state no longer exists. Each cell of a threshold deck has a word-line source of its own, so one operating point probes every cell at a level of its own. A single ngspice run bisects all cells at once: every point solves each open cell at the middle of its bracket of level indices, from node sets on the unwritten state, so a cell is settled in at most six points. Gmin and source stepping are off, since both restart every cell from scratch, and a Newton solve that fails after 250 iterations falls back to a 300 ns transient from its last iterate. With mismatch, the 64 decks of four pairs keep their own seeds, which setseed applies before mc_source reloads the circuit, so they draw the same cells as the per-level decks did. Device bypass skips the cells that have settled, and gave the same levels as a run without it in all 1,024 cells of sample 1 at tt and fs. The fall and rise code steps share one run, which gives the same waveforms as two decks.
+The code step finds each cell's weak-write threshold as the first of 33 word-line levels (one below code 0, then the loaded level of each code) at which one weak write of a 20 MHz high phase writes the cell. A threshold deck holds pairs of cells, one written to 0 and one to 1, each with its own test-mode write driver, precharge, 21 fF on each bitline and a word-line source of its own. A transient releases precharge at 0.2 ns, raises every word line to its cell's level from 1.0 ns for 23.5 ns and wen at 1.2 ns, and judges each cell 2 ns after its word line has closed. One ngspice run bisects all cells at once: each transient writes every open cell at the middle of its bracket of level indices and parks each closed cell with its word line at 0 V, so a cell is settled in at most six transients. With mismatch, the 64 decks of four pairs keep their own seeds, which setseed applies before mc_source reloads the circuit. Only the worst cell of each direction sets the code, so from the second deck on every cell is first written at the worst level of its direction so far. A cell that this writes is closed there with that level as its bound, and only a cell that it leaves unwritten is bisected above it. The worst level of each direction and every cell that no level writes stay exact, and most decks take one transient. Without a maximum step ngspice keeps its step at the 0.1 ns tstep, about 300 points a write, so the step limit is 2 ns. With that limit and the default truncation-error tolerance, one cell just at its threshold (tt, seed 3, run by hand) flipped where 0.1 and 0.05 ns steps left it unwritten, and trtol 1 gave the outcome of 0.05 ns steps in every cell of that deck at half the CPU of 0.1 ns steps. The fall and rise code steps share one run, which gives the same waveforms as two decks.
+
+The transient decks were first run by hand on the margins folder of tt, seed 3, before the bitline hold: 148 s of CPU for the threshold decks alone with every cell bisected and every model card, 62 s with only the cards of the used bins, and 17 s with the worst-level start, which gave the same worst levels (26 for the write of 0 and 22 for the write of 1) as the full bisection. In the full run at commit e29a29c, with eight simulations at once, the sampled steps took 24.1 to 32.4 s of CPU (27.4 s on average over the 100 samples) and the nominal steps 7.9 to 8.6 s. About 8 s of a sampled step is the 64 circuit loads (0.12 s each, timed on one deck by hand) and about 8 s the two regulator runs, which are nearly the whole nominal step; the rest is the transients. This is the fourth recorded attempt at the 20 s that a sampled step may take, so codestep_cpu stays in `signoff/pending` with this figure.
+
+The static step that came before took each cell's threshold from operating points, with the idle bitline held at vdd through 100 ohm, and is kept below as the record of the earlier attempts at the budget.
 
 `signoff sim signoff/passive_guard.toml margins --corner fs -j 3 --samples 3` at commit 6552b51 gave 19.9, 21.1 and 22.0 s of code_cpu_s for the three samples and 7.9 s for the nominal step. The same command, run while other simulations loaded the machine, gave 24.2 to 25.6 s, and `--corner tt` then gave 21.6 to 23.1 s. The per-level decks (commit 0531195, the same commands with `-j 1`) took 75.8 to 84.4 s at tt and 64.9 to 76.8 s at fs. About a third of a sample's time goes into the 64 circuit loads, at about 0.5 ms a MOSFET, a third into the two regulator runs, and the rest into the operating points. In the full run at commit adfba3e, with eight simulations at once, the sampled steps took 23.1 to 38.1 s (30.6 s on average over the 100 samples). This is the third recorded attempt at the 20 s that a sampled step may take, after four pairs to a deck (about 45 s) and the per-level decks solved from node sets (about 48 s, then 58 to 80 s in the full run), so codestep_cpu stays in `signoff/pending` with its best figure.
 
@@ -48,7 +52,13 @@ Every moved cell is one that the per-level decks read too early (see below). The
 
 **Gmin stepping wrote cells that were not written.** The per-level threshold decks solved each level from node sets, but a solve that failed went on to gmin stepping, which starts every cell of the deck from scratch, and some cells then settled in their written state. At sample 1 of the margins bench, 88 of 512 cells at tt and 86 at fs read one to five levels low. A 20 us transient from the unwritten state, run by hand at each cell's level, left all of them unwritten there. The codes did not change, because the last cell to write was read correctly in every run compared. The threshold decks now run without gmin and source stepping and fall back to a transient. The bisection's levels agreed with the 20 us transients (at the first written level and the one below it) in all 1,536 cells checked, sample 1 at tt and samples 1 and 2 at fs.
 
-**Fewer model cards moved the draws.** Most of a threshold deck's load time is ngspice's search of the 48 bins of each device. Keeping only the bins that hold the deck's sizes made the loads three times faster, but it changed the cells' operating points under mismatch, and without mismatch it changed nothing. The draws of a deck depend on every bin of each device that it uses, while the cards of devices that it does not use can go without effect. The decks keep every card, so they draw the same cells as before.
+**Fewer model cards moved the draws.** Most of a threshold deck's load time is ngspice's search of the 48 bins of each device. Keeping only the bins that hold the deck's sizes made the loads three times faster, but it changed the cells' operating points under mismatch, and without mismatch it changed nothing. The draws of a deck depend on every bin of each device that it uses, while the cards of devices that it does not use can go without effect. The decks first kept every card, so that they drew the same cells as before. With the transient code step every threshold changed anyway, and the leaf decks now keep only the cards whose bins hold a size that the netlists use (56 cards and 0.35 MB for passive_guard's cells, against 790 cards and 4.6 MB), which cut a threshold deck's load from about 0.42 s to 0.12 s. Every fixed-seed mismatch set of a leaf deck was drawn again. The kit tests compare the used-bin cards' currents with the kit's subcircuits and the spread of 150 mismatched twins with the kit's, and a 400-twin run by hand at three seeds gave the same spread of ln(I) for nfet_01v8 of 0.42/0.15 and pfet_01v8_hvt of 0.42/0.8 within 7%. The access bench's 100 copies of the aged cell at ss (seed 11) drew a current sigma of 18.6% of the mean with the used-bin cards and 16.9% with every card, and 16.9% to 20.6% over four seeds of either, and that redraw took the sense margin at ss below 6 sigma (see below).
+
+**The weak write raced its own bitline.** The whole-macro trim on transistors (commit d5ed48e) failed codes 11 and 13 at tt, which the static code step passed, and a transient of the nominal cell at trim_tt wrote only at 1.21 V and above, where the static step wrote it at code 8 (1.113 V). Precharge is released for the whole high phase and the write driver pulled only the selected bitline, so the other bitline floated at vdd. In a weak write the selected cell's low node faces that bitline, and at the trim's word-line levels the cell discharged its 21 fF to about 0 V within a nanosecond, which clamped the low node and stopped the flip. A weak write then passed only where the cell flipped before its own bitline fell. Judged by transients on that driver, the nominal tt cell's threshold moved from code 8 to 14 and the sampled codes at tt from 15 to 21 to 25 to 28 (four samples), so most fs dies would have run past code 31. A keeper of two W 0.42 PMOS gated by the opposite bitline made it worse (code 23), because it turns on only after the driven bitline has fallen, when the floating one is already low. The write driver now holds the other bitline at vdd through two PMOS in series, one gated by wen_n and one by that side's data gate (design notes, bitcell), and the code step judges each cell by a transient. The nominal tt cell then wrote at code 8 again, with or without the time limit.
+
+**Two W 1 PMOS could not hold the bitline at fs.** The full run at commit f88d705 raised trim_fail at fs sample 13, whose weakest cell wrote at code 30, two levels above its static threshold. A 60 ns window gave the same level, so time was not the cause. The held bitline sat 0.34 to 0.39 V below vdd at that level, because two W 1 PMOS in series with slow PMOS could not carry the cell's current. With W 2, run by hand on that sample's folder, its worst cells wrote at code 27 for the write of 0 and 26 for the write of 1, against 28 and 24 from the static step on the same draws. `signoff sim signoff/passive_guard.toml margins --corner fs --samples 20` then gave codes 24 to 31 and no trim_fail. The wider devices draw their mismatch afresh, so the samples' codes moved by a few codes either way, and sample 2 now lands on code 31, the top of the window.
+
+**A data-gated hold device loaded the read.** In the same run the read at ss failed in four columns. The data-gated device sat at the bitline and is on in a read, so its inner node hung on the bitline, 4.4 fF against 0.7 fF for the old driver near vdd at ss. The device gated by wen_n now sits at the bitline, so a read sees only its off drain.
 
 ## Whole-macro trim on transistors
 

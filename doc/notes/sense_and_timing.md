@@ -87,6 +87,7 @@ The whole-macro function bench runs the same fixed-seed offset run in both histo
 | bl rose 15 mV above blb before the word line opened at ss, which favours a read of 1 | din fell at the read's edge, d_q followed, and the write driver's data devices kicked bl up and blb down through their gate overlap while wen was low | the data register loads only on writes, and the write driver holds both data devices off outside wen |
 | a copy of the aged latch read 1 at -100 mV at tt | ten years of reads of 0 shift the flip point by -65 mV at tt and -50 mV at ss, beyond the old bracket | the bracket is plus and minus 300 mV with 11 steps, and the drift joins the budget |
 | with the far cell at six sigma of read current and the latch at six sigma, the difference at sae was 159 mV against 176 mV at ss with four delay cells, and clock to dout 6.65 ns | the two tails taken at once put the weakest read at 12 sigma in all | the joint budget on the circle of six sigma |
+| after the write driver gained its bitline hold and every leaf deck's mismatch was drawn again, the far cell of column 13 read back 1 at ss | the new draws raised the upper bound of the cell current's threshold sigma at ss from 63.4 to 69.5 mV, which takes about 1 sigma of the budget, and the hold's drain adds to the bitline | the chain's third cell became clkdlybuf4s25_1 and its last clkdlybuf4s50_1 (see Results) |
 
 ## Results
 
@@ -119,7 +120,15 @@ The chain is clkdlybuf4s50_1, clkdlybuf4s25_1, clkdlybuf4s15_1 and clkdlybuf4s25
 | clkdlybuf4s15_1, clkdlybuf4s50_1 | 9.16 | 4.13 | 5.14 |
 | clkdlybuf4s15_1, clkdlybuf4s25_1, sae from an o21a_1 into a clkbuf_16 | 5.26 | 3.50 | 7.02 |
 
-Three of the chains meet 6 sigma at ss. The one ending in clkdlybuf4s25_1 was taken, since it reads as fast as the shorter one and leaves 0.7 sigma more. Clock to q is longer than clock to sae by the time the latch takes to resolve the small net input of the worst point, so a later sae shortens it at first. Buffering sae after a weaker hold gate made the rise sharper but took margin and slowed the latch. ss sets the chain. At every other corner the margin is 15 sigma or more, since the chain speeds up with the supply while the aged cell at ss develops its difference slowly. Read access at ss is 4.96 ns against the 8 ns of the specification, 0.46 ns over the aim of 4.5 ns, and the sense budget with the cell's mismatch in it is what costs that time.
+Three of the chains meet 6 sigma at ss. The one ending in clkdlybuf4s25_1 was taken, since it reads as fast as the shorter one and leaves 0.7 sigma more. That choice left 0.8 sigma of margin, which a redraw of the mismatch sets took away. On the redrawn sets, with the bitline hold (each `signoff sim signoff/passive_guard.toml access --corner ss -j 1 --samples 0` on the tree of commit 229096e):
+
+| chain after clkdlybuf4s50_1, clkdlybuf4s25_1 | sense margin (sigma) | clock to sae (ns) | clock to q (ns) |
+|---|---|---|---|
+| clkdlybuf4s15_1, clkdlybuf4s25_1 | read fails (column 13) | 3.78 | |
+| clkdlybuf4s15_1, clkdlybuf4s50_1 | 6.42 | 4.13 | 5.49 |
+| clkdlybuf4s25_1, clkdlybuf4s50_1 | 6.80 | 4.22 | 5.50 |
+
+The last was taken. With every model card, so on the old draws, the hold alone took the margin of the old chain from 7.11 to 6.81 sigma. Clock to q is longer than clock to sae by the time the latch takes to resolve the small net input of the worst point, so a later sae shortens it at first. Buffering sae after a weaker hold gate made the rise sharper but took margin and slowed the latch. ss sets the chain. At every other corner the margin is 15 sigma or more, since the chain speeds up with the supply while the aged cell at ss develops its difference slowly. Read access at ss is 4.96 ns against the 8 ns of the specification, 0.46 ns over the aim of 4.5 ns, and the sense budget with the cell's mismatch in it is what costs that time.
 
 ## Setup and hold of the inputs
 

@@ -87,11 +87,15 @@ def twin_spread(tmp_path, name, head, body, count):
     return (sum((v - mean) ** 2 for v in values) / (count - 1)) ** 0.5 / abs(mean)
 
 
+def twins(count):
+    return "vg g 0 0.75\nvd d 0 1.1\n" + "".join(
+        f"X{k} n{k} g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1\nv{k} n{k} d 0\n" for k in range(count))
+
+
 def test_flattened_models_keep_one_mismatch_draw_per_instance(tmp_path):
     assert COMBINED.is_dir(), "the sky130A kit is not installed"
     count = 40
-    body = "vg g 0 0.75\nvd d 0 1.1\n" + "".join(
-        f"X{k} n{k} g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1\nv{k} n{k} d 0\n" for k in range(count))
+    body = twins(count)
     plain = twin_spread(tmp_path, "plain_twins", header(mismatch=1), body, count)
     flat_header, (flat_body,) = kit.flatten(header(mismatch=1), [body], tmp_path / "flat")
     flat = twin_spread(tmp_path, "flat_twins", flat_header, flat_body, count)
@@ -161,8 +165,7 @@ def test_leaf_cards_keep_one_mismatch_draw_per_instance(tmp_path):
     assert COMBINED.is_dir(), "the sky130A kit is not installed"
     # near threshold the current's spread has a long tail, so 40 twins are too few
     count = 150
-    body = "vg g 0 0.75\nvd d 0 1.1\n" + "".join(
-        f"X{k} n{k} g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1\nv{k} n{k} d 0\n" for k in range(count))
+    body = twins(count)
     plain = twin_spread(tmp_path, "plain_twins", header(mismatch=1), body, count)
     replacements, (leaf_body,) = kit.flattened_files(header(mismatch=1), [body], tmp_path / "flat")
     leaf = twin_spread(tmp_path, "leaf_twins", kit.leaf_header(header(mismatch=1), replacements), leaf_body, count)

@@ -24,33 +24,33 @@ The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are x
 
 ## Results
 
-From the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit 6aca073. Every row and the goal were met there; the run ended SIGNOFF FAIL only because its planted model fault broke a read instead of moving a figure, and that fault was then replaced (design notes, model). The leaf cells are simulated on their schematics, and the function, access, model, standby and power benches hold the array as Magic extracted it (capacitance only). signoff's table labels every row of these benches "met on the schematic" and names only the leaf cells as simulated with no layout extracted. The limits are the specification's; sense_margin and trim_yield are project rows. The datasheet gives every figure at every corner.
+From the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit e29a29c. Every row and the goal were met. The run ended SIGNOFF FAIL only on its planted model fault, whose shortened sense chain broke the read at ss instead of moving the sense margin; the fault was then changed to drop the chain's third cell, which gives 5.56 sigma at ss with the read intact (design notes, model). The leaf cells are simulated on their schematics, and the function, access, model, standby and power benches hold the extracted array.
 
 | row | limit | figure | corner |
 |---|---|---|---|
 | function_typical | 0 bit errors | 0 of 288 bits, every latch skewed against its data | tt |
 | function | 0 bit errors | 0 of 288 bits at each corner, every latch skewed against its data | tt, ss, ff, sf, fs |
-| read_access | at most 8 ns | 4.96 ns on the extracted array, the weakest point of the sense budget | ss |
-| read_snm_mean | at least 60 mV | 274.6 mV, the lowest mean of 20 samples | ff |
-| read_snm_sigma | at most 232.5 mV | 29.1 mV, the highest | fs |
-| mean minus 4 sigma (goal) | at least 60 mV | 158.2 mV | worst mean and worst sigma |
+| read_access | at most 8 ns | 5.50 ns on the extracted array, the weakest point of the sense budget | ss |
+| read_snm_mean | at least 60 mV | 265.6 mV, the lowest mean of 20 samples | ff |
+| read_snm_sigma | at most 232.5 mV | 37.6 mV, the highest | ff |
+| mean minus 4 sigma (goal) | at least 60 mV | 115.4 mV | worst mean and worst sigma |
 | writability | at least 250 mV | 277.4 mV, the lowest | ss |
-| standby | at most 1000 nA | 37.3 nA, the last 2 us of 10 us in retention | ff |
-| standby_stretch | at most 500 nA | 37.3 nA | ff |
-| active_current | at most 100 uA | 72.6 uA at code 10 | tt |
+| standby | at most 1000 nA | 37.1 nA, the last 2 us of 10 us in retention | ff |
+| standby_stretch | at most 500 nA | 37.1 nA | ff |
+| active_current | at most 100 uA | 77.5 uA at code 10 | tt |
 | regulator_phase_margin | at least 45 deg | 58.2 deg, the lowest | ff |
 | regulator_startup | at most 10 us | 5.39 us, the slowest | ss |
-| model_agreement | at most 15 % | 2.0 %, the largest (model 2.28 ns against 2.33 ns on the extracted column) | ff; 0.6 to 1.7 % at the others |
-| read_pfail_stretch | at most 1e-6 per cell | 1.7e-20, the largest, under a normal tail (design notes, model) | ff |
+| model_agreement | at most 15 % | 2.1 %, the largest (model 2.48 ns against 2.53 ns on the extracted column) | ff; 0.5 to 1.5 % at the others |
+| read_pfail_stretch | at most 1e-6 per cell | 6.1e-18, the largest, under a normal tail (design notes, model) | ff |
 | logic_bench | 0 failed checks | 0 | none |
 | logic_reset | 0 unknown outputs | 0 | none |
 | flow_violations | 0 violations | 0 | slow and fast in the bench |
 | flow_setup_slack | at least 0 ns, 5% derate | 28.86 ns, at slow | slow and fast in the bench |
 | flow_hold_slack | at least 0 ns, 5% derate | 0.195 ns, at fast | slow and fast in the bench |
-| trim_yield (project) | 0 trim_fail in each of 20 samples | 0 at every corner; codes 4 to 30 | tt, ss, ff, sf, fs |
-| sense_margin (project) | at least 6 sigma | 7.1 sigma, the lowest | ss |
+| trim_yield (project) | 0 trim_fail in each of 20 samples | 0 at every corner; codes 3 to 31 | tt, ss, ff, sf, fs |
+| sense_margin (project) | at least 6 sigma | 6.8 sigma, the lowest | ss |
 
-The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit (`signoff run signoff/sram_array.toml` at the same commit, which ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched and precharge_restore met). The trim through the OpenROAD flow has 620 cells and 4968.5 um2 of cell area. In run 6aca073 the planted faults miller_cap_to_vss and settle_skipped and, on the drawn block, bitline_via_wrong_edge were caught; the model fault that replaced the one that was not, sense_chain_short, took the sense margin at ss to 5.09 sigma when run by hand (design notes, model). The crossings of the ranges were run once outside CI by `make crossings`, with every row met (design notes, integration). Setup and hold of the inputs come from `make input-timing`, and the whole-macro trim on transistors from `make whole-trim` (design notes, sense and timing; integration). The whole-macro trim did not finish, but it failed code 11, which the code step passes, because the code step's weak-write thresholds are static while the trim writes in one clock phase; the benches' codes are therefore about six codes deeper than a die's would be (trim_write_window in `signoff/pending`).
+The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit (`signoff run signoff/sram_array.toml` at commit 250d418, the same circuits, which ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched, precharge_restore met and the planted fault bitline_via_wrong_edge caught). The trim through the OpenROAD flow has 620 cells and 4968.5 um2 of cell area. In run e29a29c the planted faults miller_cap_to_vss and settle_skipped were caught. The crossings of the ranges were run once outside CI by `make crossings`, before the bitline hold, with every row met (design notes, integration). Setup and hold of the inputs come from `make input-timing`, and the whole-macro trim on transistors from `make whole-trim` (design notes, sense and timing; integration). The whole-macro trim on transistors had judged its first two probes as the code step's model did when this was written (whole_macro_trim in `signoff/pending`).
 
 ## Tools
 
@@ -87,4 +87,4 @@ CPU time of each bench at one corner, one core each, from `/usr/bin/time` around
 | flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 163 | 587 |
 | model | model_agreement, read_pfail_stretch | tt / ss | 176 / 185 | 183 |
 
-The whole run of `signoff run signoff/passive_guard.toml` at commit 6aca073 took 8,803 CPU-seconds (147 CPU-minutes) and 27.6 minutes on eight cores, beside other simulations. `signoff run signoff/sram_array.toml` takes about 3 CPU-minutes. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME it passed at commit bd704e0 in 32.6 minutes on eight cores (163.8 CPU-minutes of sign-off), over the 30 minutes that CI aims at, and at commit 0f50c7d in 27.3 minutes (130.7 CPU-minutes), each with SIGNOFF PASS on both configurations. signoff runs the function corners and the margins samples first and starts standby and power only when the samples are done, and the model fault then reruns the access bench at five corners, so the run's time on eight cores is listed in `signoff/pending` (ci_time).
+The whole run of `signoff run signoff/passive_guard.toml` at commit e29a29c took 8,227 CPU-seconds (137 CPU-minutes) and 27.5 minutes on eight cores, beside the whole-macro trim and other simulations. `signoff run signoff/sram_array.toml` takes about 3 CPU-minutes. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME it passed at commit bd704e0 in 32.6 minutes on eight cores (163.8 CPU-minutes of sign-off), over the 30 minutes that CI aims at, and at commit 0f50c7d in 27.3 minutes (130.7 CPU-minutes), each with SIGNOFF PASS on both configurations. signoff runs the function corners and the margins samples first and starts standby and power only when the samples are done, and the model fault then reruns the access bench at five corners, so the run's time on eight cores is listed in `signoff/pending` (ci_time).

@@ -1,6 +1,6 @@
 # passive-guard datasheet
 
-passive-guard is a 256-bit SRAM hard macro for the always-on domain of a wearable, on SKY130 at 1.8 V. It holds 16 words of 16 bits and keeps them through years of static stress. The 6T cell has long pfet_01v8_hvt pull-ups, and its read margin comes from a regulated word-line underdrive. A production trim sets the underdrive of each die as deep as the cells still allow a write, plus a guard band for ten years of bias-temperature shift. In retention the regulator, precharge, sense amplifiers and write drivers are off and the macro draws 11.6 nA at tt and 37.3 nA at ff.
+passive-guard is a 256-bit SRAM hard macro for the always-on domain of a wearable, on SKY130 at 1.8 V. It holds 16 words of 16 bits and keeps them through years of static stress. The 6T cell has long pfet_01v8_hvt pull-ups, and its read margin comes from a regulated word-line underdrive. A production trim sets the underdrive of each die as deep as the cells still allow a write, plus a guard band for ten years of bias-temperature shift. In retention the regulator, precharge, sense amplifiers and write drivers are off and the macro draws 11.7 nA at tt and 37.1 nA at ff.
 
 The macro has three views. The transistor view is the SPICE netlist `cells/spice/passive_guard.sp` with the xschem leaf cells, the array with its precharge as Magic extracted it (capacitance only), and the trim as its synthesised sky130_fd_sc_hd netlist. The real-number model `model/passive_guard_model.sv` has the same ports and holds the trim RTL. The trim alone is also taken through the kit's OpenROAD flow. Every figure below says whether it comes from the model, from the schematic leaf cells alone, or from a bench that holds the extracted array (extracted), and names its run. The runs are listed at the end.
 
@@ -94,14 +94,14 @@ The limits are the specification's. Codes are those that the trim selects at eac
 | bitline capacitance near vdd, largest column (fF) | 18.5 | 19.7 | 17.3 | 17.1 | 20.0 | | extracted, A (model bench) |
 | vwl droop in a read or write (mV) | 10.5 | 8.8 | 12.7 | 10.1 | 11.5 | | extracted, A |
 | retention current (nA) | 9.0 | 6.9 | 36.5 | 12.6 | 20.1 | | extracted halves, A (model bench) |
-| retention current, whole macro settled (nA) | 11.6 | | 37.3 | | | at most 1000 at ff (500 stretch) | extracted, B (tt), A (ff) |
+| retention current, whole macro settled (nA) | 11.7 | | 37.1 | | | at most 1000 at ff (500 stretch) | extracted, B (tt), A (ff) |
 | active current, alternating write and read (uA) | 77.5 | | | | | at most 100 | extracted, A |
 | regulator idle current (uA) | 18.4 | 15.9 | 21.7 | 19.5 | 17.6 | | schematic, A |
 | regulator phase margin, lowest of main and servo loops (deg) | 60.2 | 63.2 | 58.2 | 60.7 | 62.2 | at least 45 | schematic, A |
 | regulator start-up, ret falls to vwl within 1% (us) | 3.48 | 5.39 | 2.38 | 3.70 | 3.20 | at most 10 | schematic, A |
 | code step 31 to 0 / 0 to 31 (us) | 1.64 / 0.95 | 1.94 / 1.20 | 1.40 / 0.74 | 1.61 / 1.00 | 1.87 / 1.02 | | schematic, A |
 
-Aged read SNM mean minus 4 sigma, from the lowest mean and the highest sigma (both ff), is 115.4 mV against a goal of at least 60 mV (run A). The model's retention current is the sum of two halves of the macro, each held in retention from the start and averaged over its second microsecond. The whole macro, written and then held in retention for 10 us, gives 11.6 nA at tt and 37.3 nA at ff, 30% and 2% above the halves, so the model's figure is an estimate, low by about a quarter at tt. The read failure probability assumes a normal tail of the aged SNM beyond the 40 copies (design notes, model), so its very small values say only that the mean lies far more than six sigma from zero.
+Aged read SNM mean minus 4 sigma, from the lowest mean and the highest sigma (both ff), is 115.4 mV against a goal of at least 60 mV (run A). The model's retention current is the sum of two halves of the macro, each held in retention from the start and averaged over its second microsecond. The whole macro, written and then held in retention for 10 us, gives 11.7 nA at tt and 37.1 nA at ff, 30% and 2% above the halves, so the model's figure is an estimate, low by about a quarter at tt. The read failure probability assumes a normal tail of the aged SNM beyond the 40 copies (design notes, model), so its very small values say only that the mean lies far more than six sigma from zero.
 
 ![Aged read butterfly of the nominal cell at ff, the corner with the lowest mean read SNM, at its code (schematic, run A)](plots/read_butterfly.png)
 
@@ -117,16 +117,20 @@ The array with its precharge and tap rows is 76.35 um by 34.90 um, 2,664.6 um2 o
 
 ## Runs
 
-- A: `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit 6aca073. Every row and the goal were met. The run ended SIGNOFF FAIL only on its planted model fault, which broke a read instead of moving a figure and was then replaced (design notes, model).
-- B: `make retention-sweep` at commit 34ef5d2 (design notes, integration); its tt, 25 C figure is the whole macro settled in retention.
-- C: `make input-timing` at commit 5ca0442 (design notes, sense and timing).
-- D: `signoff run signoff/sram_array.toml` at commit 6aca073, which ended SIGNOFF PASS.
+- A: `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit e29a29c. Every row and the goal were met. The run ended SIGNOFF FAIL only on its planted model fault, which broke the read at ss instead of moving the sense margin and was then changed (design notes, model).
+- B: `make retention-sweep` on the tree of commit e29a29c (design notes, integration); its tt, 25 C figure is the whole macro settled in retention.
+- C: `make input-timing` at commit 5ca0442 (design notes, sense and timing). It holds the trim's netlist and the io flops alone, which have not changed since.
+- D: `signoff run signoff/sram_array.toml` at commit 250d418, the circuits of run A, which ended SIGNOFF PASS.
 - E: `make vwl-sweep` on the loop folder of run A at tt.
 
 The plots are drawn by `make plots` (`doc/plots/plot_main_curves.py` and `doc/plots/plot_layout.py`) from the folders of runs A, B and E and the layout of run D.
 
 ## Known limitations
 
-The codes in this datasheet are those of the code step, which takes each cell's weak-write threshold from a static sweep. The production trim writes through the weak driver in one clock phase, and on transistors at tt it failed code 11, which the code step passes, so a die trims some six codes higher than listed (design notes, integration). At tt that costs the aged nominal cell about 40 mV of read SNM (395.9 mV at code 10, 359.5 mV at code 16) and adds about 90 mV of writability. The rows have not been run at those codes.
+Read access at ss is 5.50 ns, within the 8 ns of the specification but 1.0 ns above the design aim of 4.5 ns. The sense-enable delay covers the weakest cell's read current and the latch's offset together, with enough margin that a new draw of the fixed-seed mismatch sets still leaves 6 sigma (design notes, sense and timing).
 
-Read access at ss is 4.96 ns, within the 8 ns of the specification but above the design aim of 4.5 ns, because the sense-enable delay covers the weakest cell's read current and the latch's offset together. The items still open are listed in `signoff/pending`.
+At fs the highest of the 20 sampled dies trims to code 31, the top of the window, so an fs die whose weakest cell needs one code more raises trim_fail (design notes, bitcell).
+
+The codes in this datasheet are those of the code step, which judges every cell by a transient weak write on a model of the trim. The production trim RTL against the whole core on transistors (`make whole-trim`, design notes, integration) takes about 3.5 CPU-hours and had judged its first two probes as the model's trim did when this datasheet was written.
+
+The items still open are listed in `signoff/pending`.

@@ -6,7 +6,7 @@ These are the failures met while putting the macro together and making its bench
 
 The code step finds each cell's weak-write threshold as the first of 33 word-line levels (one below code 0, then the loaded level of each code) at which one weak write of a 20 MHz high phase writes the cell. A threshold deck holds pairs of cells, one written to 0 and one to 1, each with its own test-mode write driver, precharge, 21 fF on each bitline and a word-line source of its own. A transient releases precharge at 0.2 ns, raises every word line to its cell's level from 1.0 ns for 23.5 ns and wen at 1.2 ns, and judges each cell 2 ns after its word line has closed. One ngspice run bisects all cells at once: each transient writes every open cell at the middle of its bracket of level indices and parks each closed cell with its word line at 0 V, so a cell is settled in at most six transients. With mismatch, the 64 decks of four pairs keep their own seeds, which setseed applies before mc_source reloads the circuit. Only the worst cell of each direction sets the code, so from the second deck on every cell is first written at the worst level of its direction so far. A cell that this writes is closed there with that level as its bound, and only a cell that it leaves unwritten is bisected above it. The worst level of each direction and every cell that no level writes stay exact, and most decks take one transient. Without a maximum step ngspice keeps its step at the 0.1 ns tstep, about 300 points a write, so the step limit is 2 ns. With that limit and the default truncation-error tolerance, one cell just at its threshold (tt, seed 3, run by hand) flipped where 0.1 and 0.05 ns steps left it unwritten, and trtol 1 gave the outcome of 0.05 ns steps in every cell of that deck at half the CPU of 0.1 ns steps. The fall and rise code steps share one run, which gives the same waveforms as two decks.
 
-The transient decks were first run by hand on the margins folder of tt, seed 3, before the bitline hold: 148 s of CPU for the threshold decks alone with every cell bisected and every model card, 62 s with only the cards of the used bins, and 17 s with the worst-level start, which gave the same worst levels (26 for the write of 0 and 22 for the write of 1) as the full bisection. In the full run at commit e29a29c, with eight simulations at once, the sampled steps took 24.1 to 32.4 s of CPU (27.4 s on average over the 100 samples) and the nominal steps 7.9 to 8.6 s. About 8 s of a sampled step is the 64 circuit loads (0.12 s each, timed on one deck by hand) and about 8 s the two regulator runs, which are nearly the whole nominal step; the rest is the transients. This is the fourth recorded attempt at the 20 s that a sampled step may take, so codestep_cpu stays in `signoff/pending` with this figure.
+The transient decks were first run by hand on the margins folder of tt, seed 3, before the bitline hold: 148 s of CPU for the threshold decks alone with every cell bisected and every model card, 62 s with only the cards of the used bins, and 17 s with the worst-level start, which gave the same worst levels (26 for the write of 0 and 22 for the write of 1) as the full bisection. In the full run at commit e29a29c, with eight simulations at once, the sampled steps took 24.1 to 32.4 s of CPU (27.4 s on average over the 100 samples) and the nominal steps 7.9 to 8.6 s. About 8 s of a sampled step is the 64 circuit loads (0.12 s each, timed on one deck by hand) and about 8 s the two regulator runs, which are nearly the whole nominal step. The rest is the transients. This is the fourth recorded attempt at the 20 s that a sampled step may take, so codestep_cpu stays in `signoff/pending` with this figure.
 
 The static step that came before took each cell's threshold from operating points, with the idle bitline held at vdd through 100 ohm, and is kept below as the record of the earlier attempts at the budget.
 
@@ -68,15 +68,12 @@ The RTL runs under d_cosim, not as the synthesised cells in passive_guard, becau
 
 | run | code | trim_fail | command | commit |
 |---|---|---|---|---|
-| code step at trim_tt | 10 | 0 | `signoff sim benches/whole_trim.toml whole_trim_start --corner trim_tt` (model_code) | c3ea611 |
-| code step at tt | 10 | 0 | `signoff sim signoff/passive_guard.toml access --corner tt -j 1 --samples 0` | 240577a |
-| trim on transistors at trim_tt | not finished | | `make whole-trim` | c3ea611, then d5ed48e |
+| code step at trim_tt, floating other bitline, static thresholds | 10 | 0 | `signoff sim benches/whole_trim.toml whole_trim_start --corner trim_tt` (model_code) | c3ea611 |
+| trim on transistors at trim_tt, floating other bitline | not finished: codes 15 passed, 7, 11 and 13 failed | | `make whole-trim` | d5ed48e |
+| code step at trim_tt, bitline hold, transient thresholds | 10 | 0 | `make whole-trim` (model_code) | 229096e |
+| trim on transistors at trim_tt, bitline hold | not ended when these notes were written: codes 15 passed, 7 failed | | `make whole-trim` | 229096e |
 
-The code step reads the same conditions at both corners, since it runs at 1.62 V and 25 C without aging whatever the corner. The run on transistors started at 14:25 at commit c3ea611 was no longer running at 16:34 and left no result. Its output was still buffered, so its log holds only the operating point and the cause of its end was not seen. It was started again at 16:34 (`make whole-trim` at commit d5ed48e), where the wrapper flushes each probe's outcome to the log as it is judged. At about 5.8 s of CPU a cycle it needs some 3.5 hours, so it could not end before these notes were closed, and its outcome is recorded below only as far as it ran.
-
-The model's trim (the code step's parameter file of that run, in Icarus) judged the probes in this order: code 15 passes, 7 fails, 11, 9 and 8 pass, and code 31 passes, so the code is 8 plus the guard band, 10. On transistors the run at d5ed48e judged code 15 passing in both polarities (at 9.19 and 18.29 us) and code 7 failing in both (27.39 and 36.49 us), as the model did, but code 11 failing in both polarities (45.59 and 54.69 us), where the model passed it, and then code 13 failing in both (63.79 and 72.89 us). The search was left with codes 14 and 15 to tell apart when these notes were closed, so the trim on transistors would end at code 16 or 17.
-
-**The code step's weak-write thresholds are static.** The code step takes each cell's weak-write threshold from a DC sweep of the word line, so a cell counts as written at the lowest level at which its written state is the only one left, however slowly the weak driver gets it there. On silicon, and in the whole-macro trim, the weak driver has one high phase of the 20 MHz clock to pull a precharged bitline down and flip the cell. A transient of one nominal fresh cell with the test-mode write driver, 21 fF on each bitline (the extracted column's) and a 23 ns write window, run by hand at trim_tt on the netlists of the run above, did not write at the levels of codes 8, 11 and 13 (1.113, 1.158 and 1.189 V) in either direction, and wrote at 1.21 V and above, where the DC sweep writes the same cell at code 8. The trim on transistors will therefore end some six codes above the code step's 10 at tt, and every bench's code is that much deeper in underdrive than the trim's would be. The aged nominal cell at tt, run by hand with `margins.measure` at the loaded vwl of codes 10, 16 and 17, gave read SNM 395.9, 359.5 and 353.6 mV and writability 418.9, 507.1 and 521.4 mV, so the read margin falls by about 40 mV at the higher code and the write margin grows. The fix is a threshold from a transient write of one high phase on the extracted bitline load in the code step, which was not made; the item is open in `signoff/pending` as trim_write_window. The access run took 123 s of CPU.
+The code step reads the same conditions at both corners, since it runs at 1.62 V and 25 C without aging whatever the corner. The first run on transistors, started at commit c3ea611, ended without a result, and its log, still buffered, held only the operating point. The second, at commit d5ed48e, judged code 15 passing and code 7 failing in both polarities, as the model did, but then codes 11 and 13 failing in both, where the model passed them. That was the weak write's race with its own bitline (see Design failures met), which the bitline hold in the write driver removed. The model's trim on the code step of the run at 229096e judged code 15 passing, 7 failing, 11, 9 and 8 passing and 31 passing, so the code is 8 plus the guard band, 10, as before the hold. The run on transistors at that commit, started at 20:08, judged code 15 passing and code 7 failing in both polarities (at 9.19, 18.29, 27.39 and 36.49 us), as the model did. The commit after it lengthened the sense-enable chain, which moves sae by about 0.3 ns and leaves the writes alone, and reads at tt keep a sense margin of 35 sigma, so the run was not restarted for it.
 
 ### Failures met
 
@@ -116,18 +113,18 @@ Every row that these benches carry is met at every crossing: the lowest phase ma
 
 ## Retention against temperature
 
-The standby bench of the whole macro was run once, outside CI, at 0, 25, 50 and 70 C at tt, 1.8 V and at ff, 1.98 V (low resistors and capacitors, as the ff corner), with the corners of `benches/retention.toml`. `make retention-sweep` at commit 34ef5d2 ran
+The standby bench of the whole macro was run once, outside CI, at 0, 25, 50 and 70 C at tt, 1.8 V and at ff, 1.98 V (low resistors and capacitors, as the ff corner), with the corners of `benches/retention.toml`. `make retention-sweep` on the tree of commit e29a29c, with the bitline hold in the write driver, ran
 
     signoff sim benches/retention.toml standby --corner tt_0c,tt,tt_50c,tt_70c,ff_0c,ff_25c,ff_50c,ff -j 3 --samples 0 --out build/signoff/retention
 
 | temp (C) | tt, 1.8 V (nA) | ff, 1.98 V (nA) |
 |---|---|---|
-| 0 | 9.84 | 15.85 |
-| 25 | 11.64 | 16.69 |
-| 50 | 13.17 | 21.55 |
-| 70 | 14.74 | 37.27 |
+| 0 | 9.70 | 15.69 |
+| 25 | 11.65 | 16.62 |
+| 50 | 13.20 | 21.51 |
+| 70 | 14.62 | 37.14 |
 
-Every run read its 48 bits back without error after retention, and the word lines stayed below 0.1 mV. The figures at ff, 70 C and at tt, 25 C equal those of the full run at commit adfba3e and of its standby run at tt. The current grows by only half from 0 to 70 C at tt, because in the kit's models the off current of a device with the full supply on its drain depends little on temperature in this range. Single devices of W 1 um and L 0.15 um, run by hand at tt with 1.8 V on the drain, gave 1.8 to 5.1 pA (nfet_01v8) and 3.3 to 3.9 pA (pfet_01v8_hvt) from 0 to 70 C, while the nfet's subthreshold current at 50 mV of drain grew eight times. The sweep took 4,447 CPU-seconds (9.3 CPU-minutes a run) and 26 minutes on three cores, with 241 MB of peak memory.
+Every run read its 48 bits back without error after retention, and the word lines stayed below 0.1 mV. The figure at ff, 70 C equals that of the full run at commit e29a29c. The same sweep at commit 34ef5d2, before the hold, gave figures within 0.2 nA of these at every point, since wen is low in retention and the hold's stack is then off. The current grows by only half from 0 to 70 C at tt, because in the kit's models the off current of a device with the full supply on its drain depends little on temperature in this range. Single devices of W 1 um and L 0.15 um, run by hand at tt with 1.8 V on the drain, gave 1.8 to 5.1 pA (nfet_01v8) and 3.3 to 3.9 pA (pfet_01v8_hvt) from 0 to 70 C, while the nfet's subthreshold current at 50 mV of drain grew eight times. The sweep took 3,735 CPU-seconds (7.8 CPU-minutes a run) and 23 minutes on three cores, beside other simulations; the run at 34ef5d2 took 4,447 CPU-seconds and 241 MB of peak memory.
 
 ## Datasheet curves
 
@@ -142,4 +139,4 @@ Every run read its 48 bits back without error after retention, and the word line
 | trim_tt.png | the code step of mismatch sample 1 at tt, with the weak-write threshold of each cell | RUN/spec/margins/tt_sample_1 |
 | array_layout.png | the drawn array, drawing layers only | build/layout/sram_array.gds |
 
-The committed PNGs come from the full run `signoff run signoff/passive_guard.toml` at commit adfba3e, the retention sweep above (commit 34ef5d2) and the layout of commit e41b125. The worst corner for read stability there is ff (mean 274.6 mV, the nominal cell 335.2 mV at code 6), the slowest column at ss is column 13 (4.96 ns), and the underdrive changes by at most 3.8 mV from 1.62 to 1.98 V over all codes.
+The committed PNGs come from the full run `signoff run signoff/passive_guard.toml` at commit e29a29c, the retention sweep above on the same tree, and the layout as built at that commit. The worst corner for read stability there is ff (mean 265.6 mV, the nominal cell 335.2 mV at code 6), the slowest column at ss is column 13 (5.50 ns), and the underdrive changes by at most 3.8 mV from 1.62 to 1.98 V over all codes. The code step's plot shows only the worst weak-write level of the sample, because in a sampled step the other cells' levels are bounds.

@@ -13,7 +13,7 @@ Every figure is a named real variable, read from a parameter file with one `name
 | write0_v[256], write1_v[256] | V | weak-write word-line threshold of 256 copies (the code step) |
 | t_clk_wl_ns | ns | flops, timing, decoder and word-line drivers on the extracted array, clock to the far word line |
 | t_wl_sae_ns | ns | the same run, far word line to sae, with the 16 sense amplifiers as the load of sae |
-| c_bitline_ff | fF | extracted array with its column circuits, every bl discharged by 20 uA, largest column |
+| c_bitline_ff | fF | extracted array with its column circuits, every bl discharged from vdd by 3 uA (about 0.3 V in 2 ns, the swing of a read), largest column |
 | i_read_ua | uA | aged cell holding 0, bitline at vdd, word line at the code's level |
 | t_latch_ns, tau_latch_ns, dv_latch_ref_mv | ns, mV | 16 sense amplifiers with their output buffers, sae to dout from 100 mV and 1 V |
 | offset_mean_mv, offset_sigma_mv, sense_sigmas | mV | sense amplifier offset after a read of 1, 24 copies; sigma at its 95% upper bound |
@@ -55,9 +55,13 @@ model.access_error_pct holds the model's read access against a read of the far r
 
 ## Model fault
 
-tests/faults/sense_chain_short.patch removes the last cell (clkdlybuf4s25_1) of the sense-enable chain, a slip that a designer could make while trimming the delay. It moves the model: the model bench at ss on a patched copy of commit 6aca073 (`signoff sim signoff/passive_guard.toml model --corner ss -j 1 --samples 0`) gave t_wl_sae_ns 1.035 against 1.341 ns and access_ns 4.34 against 4.64 ns, with the column read at 4.38 against 4.69 ns, so the model follows the slip (1.0% apart). The model's own sense margin stays high (68 against 77 sigma), because its read is that of the nominal aged cell. The access bench at ss on the same copy gave a sense margin of 5.09 sigma at column 12, so sense_margin catches the fault at ss, while read_access is still met (5.34 ns).
+tests/faults/sense_chain_short.patch removes the third cell (clkdlybuf4s25_1) of the sense-enable chain, a slip that a designer could make while trimming the delay. It moves the model: the model bench at ss on a patched copy of the tree of commit e29a29c (`signoff sim signoff/passive_guard.toml model --corner ss -j 1 --samples 0`) gave t_wl_sae_ns 1.481 against 1.788 ns and access_ns 4.78 against 5.06 ns, with the column read at 4.84 against 5.14 ns, so the model follows the slip (1.3% apart). The model's own sense margin stays high (92 sigma), because its read is that of the nominal aged cell. The access bench at ss on the same copy gave a sense margin of 5.56 sigma at column 13 with every read correct, so sense_margin catches the fault at ss, while read_access is still met (5.82 ns).
+
+Before that the fault removed the last cell. With the chain of commit e29a29c, whose last cell is a clkdlybuf4s50_1, that took so much delay that the far cell of column 11 read back 1 at ss, and signoff counted the broken read as an error and not a catch (full run at e29a29c). Taking the last cell as clkdlybuf4s25_1 instead gave 5.41 sigma and dropping the third cell 5.56 sigma, both with the read intact; the second was kept, as the plainer slip.
 
 ## Failures met
+
+**The bitline capacitance missed the read's swing.** The bitline deck pulled every bl by 20 uA for 2 ns, a fall of about 2 V that ended well below ground, so the figure weighed the junctions over the wrong range. When the write driver gained its bitline hold, whose drain adds most near vdd, the figure at ss moved only from 22.35 to 22.46 fF. The pull is now 3 uA, about 0.3 V below vdd, the swing of a read. The full run at commit e29a29c gave 17.1 to 20.0 fF over the corners, and model_agreement stayed at 2.1% or less.
 
 **Parameter names were not compared.** The first parameter loader used a case statement on the string read from the file. Icarus 13 compiled it, then reported an operand width mismatch (VVP ERROR) at every line and matched nothing, so every table stayed at zero and the code step's trim passed code 2 where code 19 was right. The loader now compares names in an if-chain, and run_icarus fails on any VVP ERROR as well as on $fatal.
 

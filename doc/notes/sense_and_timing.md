@@ -91,25 +91,25 @@ The whole-macro function bench runs the same fixed-seed offset run in both histo
 
 ## Results
 
-Extracted array with the schematic leaf cells, at the code that the code step selects, from `signoff sim signoff/passive_guard.toml access --corner C -j 1 --samples 0` at each corner on the tree of commit 19c0973 (ss at 5737c67, which adds only the check of the read cells' data). The offset is from the fixed-seed run (seed 7, 24 copies), the read current from the fixed-seed run of 100 aged cells (seed 11).
+Extracted array with the schematic leaf cells, at the code that the code step selects, from `signoff sim signoff/passive_guard.toml access --corner C -j 1 --samples 0` in the full run `signoff run signoff/passive_guard.toml` at commit e29a29c, with the bitline hold in the write driver and the mismatch sets drawn with the used-bin model cards. The offset is from the fixed-seed run (seed 7, 24 copies), the read current from the fixed-seed run of 100 aged cells (seed 11).
 
 | corner | code | vwl (V) | mean after 0 (mV) | mean after 1 (mV) | sigma upper bound (mV) | drift (mV) | read current (uA) | its sigma (uA) | threshold sigma, upper (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 10 | 1.327 | 0.60 | 0.63 | 24.07 | -65.3 | 62.7 | 6.95 | 66.9 |
-| ss, 1.62 V, 0 C | 14 | 1.206 | 0.59 | 0.60 | 20.96 | -49.6 | 30.0 | 5.06 | 63.4 |
-| ff, 1.98 V, 70 C | 6 | 1.448 | 0.81 | 0.90 | 24.79 | -65.8 | 104.2 | 8.26 | 71.0 |
-| sf, 1.98 V, 0 C | 2 | 1.381 | 0.72 | 0.73 | 23.81 | -65.6 | 98.7 | 8.45 | 67.1 |
-| fs, 1.62 V, 70 C | 19 | 1.284 | 0.65 | 0.68 | 21.64 | -47.5 | 35.1 | 5.05 | 67.0 |
+| tt, 1.8 V, 25 C | 10 | 1.327 | -1.32 | -1.27 | 19.39 | -65.7 | 62.4 | 7.69 | 74.1 |
+| ss, 1.62 V, 0 C | 14 | 1.206 | -0.78 | -0.78 | 17.52 | -49.8 | 29.8 | 5.54 | 69.5 |
+| ff, 1.98 V, 70 C | 6 | 1.448 | -1.01 | -0.98 | 19.78 | -65.4 | 103.7 | 9.22 | 79.2 |
+| sf, 1.98 V, 0 C | 2 | 1.381 | -1.05 | -1.01 | 19.36 | -65.7 | 98.3 | 9.38 | 74.4 |
+| fs, 1.62 V, 70 C | 19 | 1.284 | -0.79 | -0.77 | 17.96 | -47.7 | 34.9 | 5.57 | 73.9 |
 
 | corner | difference at sae, column 0 (mV) | budget (mV) | weakest cell at sae (mV) | sense margin (sigma) | worst column | kickback (mV) | cell dip (mV) | clock to wl (ns) | clock to sae (ns) | clock to q (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1793 | 371.2 | 686.9 | 31.4 | 14 | 180.3 | 54.3 | 1.41 | 2.44 | 3.00 |
-| ss | 1252 | 175.9 | 88.7 | 7.1 | 13 | 148.5 | 41.6 | 2.44 | 3.78 | 4.96 |
-| ff | 1918 | 358.4 | 1452.4 | 61.3 | 14 | 218.4 | 56.9 | 1.06 | 1.90 | 2.33 |
-| sf | 1907 | 360.2 | 1274.1 | 56.2 | 14 | 238.5 | 50.3 | 1.22 | 2.15 | 2.58 |
-| fs | 1542 | 229.9 | 262.8 | 15.5 | 14 | 129.2 | 60.6 | 1.65 | 2.85 | 3.65 |
+| tt | 1803 | 343.8 | 630.4 | 34.8 | 14 | 169.3 | 57.4 | 1.41 | 2.71 | 3.29 |
+| ss | 1543 | 209.2 | 74.6 | 6.8 | 13 | 139.4 | 39.3 | 2.44 | 4.22 | 5.50 |
+| ff | 1926 | 322.6 | 1455.4 | 75.7 | 14 | 203.9 | 57.5 | 1.06 | 2.10 | 2.53 |
+| sf | 1916 | 326.2 | 1279.6 | 68.3 | 14 | 221.5 | 51.2 | 1.22 | 2.36 | 2.78 |
+| fs | 1621 | 271.1 | 201.9 | 14.2 | 14 | 121.9 | 59.1 | 1.65 | 3.15 | 4.00 |
 
-The chain is clkdlybuf4s50_1, clkdlybuf4s25_1, clkdlybuf4s15_1 and clkdlybuf4s25_1 from wl_open. At ss it leaves 7.1 sigma at its worst point, column 13 (u = 5.87, v = 1.25). The chains tried at ss, each a `signoff sim ... access --corner ss` on a copy of the tree:
+The chain is clkdlybuf4s50_1, clkdlybuf4s25_1, clkdlybuf4s25_1 and clkdlybuf4s50_1 from wl_open, and at ss it leaves 6.8 sigma at its worst point, column 13. It was first clkdlybuf4s50_1, clkdlybuf4s25_1, clkdlybuf4s15_1 and clkdlybuf4s25_1, which left 7.1 sigma at column 13 (u = 5.87, v = 1.25) on the first draws. The chains tried at ss, each a `signoff sim ... access --corner ss` on a copy of the tree:
 
 | chain after clkdlybuf4s50_1, clkdlybuf4s25_1 | sense margin (sigma) | clock to sae (ns) | clock to q (ns) |
 |---|---|---|---|
@@ -128,7 +128,7 @@ Three of the chains meet 6 sigma at ss. The one ending in clkdlybuf4s25_1 was ta
 | clkdlybuf4s15_1, clkdlybuf4s50_1 | 6.42 | 4.13 | 5.49 |
 | clkdlybuf4s25_1, clkdlybuf4s50_1 | 6.80 | 4.22 | 5.50 |
 
-The last was taken. With every model card, so on the old draws, the hold alone took the margin of the old chain from 7.11 to 6.81 sigma. Clock to q is longer than clock to sae by the time the latch takes to resolve the small net input of the worst point, so a later sae shortens it at first. Buffering sae after a weaker hold gate made the rise sharper but took margin and slowed the latch. ss sets the chain. At every other corner the margin is 15 sigma or more, since the chain speeds up with the supply while the aged cell at ss develops its difference slowly. Read access at ss is 4.96 ns against the 8 ns of the specification, 0.46 ns over the aim of 4.5 ns, and the sense budget with the cell's mismatch in it is what costs that time.
+The last was taken. With every model card, so on the old draws, the hold alone took the margin of the old chain from 7.11 to 6.81 sigma. Clock to q is longer than clock to sae by the time the latch takes to resolve the small net input of the worst point, so a later sae shortens it at first. Buffering sae after a weaker hold gate made the rise sharper but took margin and slowed the latch. ss sets the chain. At every other corner the margin is 14 sigma or more, since the chain speeds up with the supply while the aged cell at ss develops its difference slowly. Read access at ss is 5.50 ns against the 8 ns of the specification, 1.0 ns over the aim of 4.5 ns, and the sense budget with the cell's mismatch in it, held against a redraw of that mismatch, is what costs that time.
 
 ## Setup and hold of the inputs
 

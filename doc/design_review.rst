@@ -5,7 +5,7 @@ The plan was read by reviewers who had only the requirements and the plan, and
 each fault below was worked through by hand on a concrete case before the
 plan was fixed. A second reading of the fixed plan found five more cases
 (S1 to S5). The change that made the write driver hold the idle bitline and
-the code step judge each cell by a transient was read the same way (W1 to
+the code step judge each cell by a transient was read the same way (W0 to
 W5). Each row gives the failing case, its severity, the fix, and the
 test or run that covers it. Where a covering run is not yet in place the row
 says so, and the open item is listed in ``signoff/pending``.

@@ -110,8 +110,7 @@ def threshold_circuit(header, pairs, vdd):
         lines += [f"v{name} {name}_level 0 0",
                   f"b{name} {name}_wl 0 v=v({name}_level)*v(window)"]
 
-    # the cells and drivers come first and in the order of the first decks,
-    # which fixes their draws; the precharge devices follow them all
+    # cells and drivers, then the precharge devices
     for index in range(pairs):
         zero, one = f"zero{index}", f"one{index}"
         lines += [f"x{zero} {zero}_bl {zero}_blb {zero}_wl vdd 0 bitcell",

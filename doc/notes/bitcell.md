@@ -79,6 +79,7 @@ which rtl/trim.sv holds as GUARD_CODES. The first landed trim used 4 codes, set 
 | After that change the weak driver held the bitline at 0.2 V, which would trim the cell to a writability near 200 mV. | The weaker cell draws less current from the divider. | RBOTTOM raised from 3 to 7 kohm, level 0.32 V. |
 | At fs, in a sampled run, the weakest of 256 cells needed code 30 and two cells were not written at 31, so the trim raised trim_fail. | A weak level of 0.32 V, and a spread of the weakest of 256 cells of 8 to 10 codes above the nominal cell. | RBOTTOM cut from 7.54 to 4.8 um, level 0.25 V: nominal codes fell by 4, and the nominal writability at ss is 310 mV at code 20. In the full run 19 of 20 fs samples still need code 28 or more, so the guard band saturates and trim_fail rises. A lower level would take the weakest cell at ss toward the row. The ladder's fixed units were then cut from 13 to 9, which moves code 31 to 0.145 V of underdrive, and the guard band was derived again as 2 codes (above, and design notes, regulator). Every one of the 20 fs samples then trims without trim_fail, at codes 26 to 30. |
 | The write sweep checker rejected runs with a bitline that rose. | The flip kicked the bitline through the 100 ohm source with no capacitance on it. | 20 fF wire estimate on each bitline, gear integration, and monotonicity required only up to the flip. |
+| A weak write on transistors needed six codes more than the static threshold at tt, and the whole-macro trim failed codes 11 and 13. | The other bitline floated from its precharge, and the selected cell discharged it within a nanosecond, which clamped the cell's low node. | Two pfet_01v8 in series on each side, gated by wen_n and by that side's data gate, hold the other bitline at vdd in a write; W 2, with the wen_n device at the bitline (design notes, integration). |
 
 ## Signoff run
 

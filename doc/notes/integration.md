@@ -91,9 +91,11 @@ The full run at commit adfba3e took 28 minutes on eight cores: signoff ran the f
 
 The model bench, the flow bench and the model fault sense_chain_short were then added. `.ci/run` in a fresh clone at commit bd704e0 passed, with SIGNOFF PASS on both configurations, in 32.6 minutes on eight cores (163.8 CPU-minutes of sign-off), while one other simulation ran beside it. signoff's spec stage took 1,518 s and its faults stage 393 s, most of which is the access bench at five corners that sense_chain_short reruns, since its row sense_margin is held at every corner. A cheaper initial solution for the whole-macro decks was tried by hand. The transient's initial solution of passive_guard with the cells' .ic lines goes into dynamic gmin stepping and takes about 210 s at tt, where a plain operating point converges in 6 s but leaves every cell metastable. Node sets for every node but the cells, taken from that plain operating point, did not keep the initial solution out of gmin stepping, so the decks were left as they are and ci_time stays open. `.ci/run` at commit 0f50c7d, the same benches with only notes and one refactor of the model bench changed, then took 27.3 minutes (130.7 CPU-minutes, spec stage 1,255 s, faults 343 s), with the whole-macro trim running beside it.
 
+With the transient code step and the bitline hold, `.ci/run` in a fresh clone at commit e16d9e9 passed, with SIGNOFF PASS on both configurations and 205 tests, in 35.2 minutes (138.7 CPU-minutes of sign-off, spec stage 1,784 s, faults 286 s), while the retention sweep took three cores for its first 22 minutes and the whole-macro trim and a model run took two more. At commit d80c97e, with only the whole-macro trim beside it, `.ci/run` passed the same way in 28.2 minutes (134.0 CPU-minutes of sign-off, spec stage 1,361 s, faults 292 s).
+
 ## Crossings of the ranges
 
-Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges in `benches/crossings.toml`, by `make crossings` at commit 5737c67 (nominal cells, no mismatch samples). The regulator is held by loop and startup, the cell and the trim by margins, and the read path (decoder, word-line drivers, timing, sense amplifier, precharge and the extracted array) by access. The function, standby and power benches of the whole macro were not run there.
+Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges in `benches/crossings.toml`, by `make crossings` on the tree of commit d80c97e, with the bitline hold and the longer sense chain (nominal cells, no mismatch samples; the first run, at commit 5737c67, met every row too). The regulator is held by loop and startup, the cell and the trim by margins, and the read path (decoder, word-line drivers, timing, sense amplifier, precharge and the extracted array) by access. The function, standby and power benches of the whole macro were not run there.
 
 | crossing | process | vdd (V) | temp (C) | res and cap |
 |---|---|---|---|---|
@@ -104,12 +106,12 @@ Each block's shortest bench was run once, outside CI, at the four crossings of t
 
 | crossing | phase margin (deg) | start-up, code 31 (us) | step 31 to 0 (us) | code | read SNM (mV) | writability (mV) | clock to q (ns) | sense margin (sigma) | cell dip (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_high_supply | 63.2 | 4.72 | 1.95 | 14 | 426.9 | 532.1 | 2.92 | 52.5 | 65.9 |
-| ff_low_supply | 58.4 | 2.53 | 1.39 | 6 | 360.1 | 294.3 | 3.25 | 13.7 | 40.8 |
-| ff_passives_high | 60.1 | 3.71 | 2.28 | 6 | 336.7 | 562.5 | 2.33 | 60.7 | 57.4 |
-| ss_passives_low | 61.4 | 3.70 | 1.19 | 14 | 406.9 | 279.0 | 4.95 | 7.3 | 41.9 |
+| ss_high_supply | 63.2 | 4.72 | 1.95 | 14 | 426.9 | 532.1 | 3.12 | 59.0 | 65.4 |
+| ff_low_supply | 58.4 | 2.53 | 1.39 | 6 | 360.1 | 294.3 | 3.62 | 13.3 | 41.6 |
+| ff_passives_high | 60.1 | 3.71 | 2.28 | 6 | 336.6 | 562.4 | 2.53 | 75.0 | 57.8 |
+| ss_passives_low | 61.4 | 3.70 | 1.19 | 14 | 406.9 | 279.0 | 5.47 | 7.0 | 40.8 |
 
-Every row that these benches carry is met at every crossing: the lowest phase margin is 58.4 deg (at least 45), the slowest start-up 4.72 us (at most 10), the lowest writability 279.0 mV (at least 250), the slowest read 4.95 ns (at most 8) and the lowest sense margin 7.3 sigma (at least 6). The slowest code step, 2.28 us with ff transistors and high resistors and capacitors, stays inside the 64-cycle (3.2 us) settle count. ss_passives_low is within 0.02 ns of ss itself, because the array is extracted with fixed capacitors and the sc_hd cells carry no resistor or capacitor models. No block stopped working, so no crossing is kept as a project row. The run took 792 s of CPU, 209 s on four cores.
+Every row that these benches carry is met at every crossing: the lowest phase margin is 58.4 deg (at least 45), the slowest start-up 4.72 us (at most 10), the lowest writability 279.0 mV (at least 250), the slowest read 5.47 ns (at most 8) and the lowest sense margin 7.0 sigma (at least 6). The slowest code step, 2.28 us with ff transistors and high resistors and capacitors, stays inside the 64-cycle (3.2 us) settle count. ss_passives_low is within 0.03 ns of ss itself, because the array is extracted with fixed capacitors and the sc_hd cells carry no resistor or capacitor models. No block stopped working, so no crossing is kept as a project row. The run took 489 s of CPU and 137 s on four cores, beside the whole-macro trim.
 
 ## Retention against temperature
 

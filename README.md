@@ -50,7 +50,7 @@ From the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit e2
 | trim_yield (project) | 0 trim_fail in each of 20 samples | 0 at every corner; codes 3 to 31 | tt, ss, ff, sf, fs |
 | sense_margin (project) | at least 6 sigma | 6.8 sigma, the lowest | ss |
 
-The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit (`signoff run signoff/sram_array.toml` at commit 250d418, the same circuits, which ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched, precharge_restore met and the planted fault bitline_via_wrong_edge caught). The trim through the OpenROAD flow has 620 cells and 4968.5 um2 of cell area. In run e29a29c the planted faults miller_cap_to_vss and settle_skipped were caught. The crossings of the ranges were run outside CI by `make crossings` at commit d80c97e, with every row met (design notes, integration). Setup and hold of the inputs come from `make input-timing`, and the whole-macro trim on transistors from `make whole-trim` (design notes, sense and timing; integration). The whole-macro trim on transistors had judged its first two probes as the code step's model did when this was written (whole_macro_trim in `signoff/pending`).
+The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit (`signoff run signoff/sram_array.toml` at commit 250d418, the same circuits, which ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched, precharge_restore met and the planted fault bitline_via_wrong_edge caught). The trim through the OpenROAD flow has 620 cells and 4968.5 um2 of cell area. In run e29a29c the planted faults miller_cap_to_vss and settle_skipped were caught. The crossings of the ranges were run outside CI by `make crossings` at commit d80c97e, with every row met (design notes, integration). Setup and hold of the inputs come from `make input-timing`, and the whole-macro trim on transistors from `make whole-trim` (design notes, sense and timing; integration). The whole-macro trim on transistors at tt (`make whole-trim` at commit 229096e) judged every probe as the code step's model did and ended at code 10 without trim_fail, the code step's code.
 
 ## Tools
 

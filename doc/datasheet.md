@@ -131,6 +131,6 @@ Read access at ss is 5.50 ns, within the 8 ns of the specification but 1.0 ns ab
 
 At fs the highest of the 20 sampled dies trims to code 31, the top of the window, so an fs die whose weakest cell needs one code more raises trim_fail (design notes, bitcell).
 
-The codes in this datasheet are those of the code step, which judges every cell by a transient weak write on a model of the trim. The production trim RTL against the whole core on transistors (`make whole-trim`, design notes, integration) takes about 3.5 CPU-hours and had judged its first two probes as the model's trim did when this datasheet was written.
+The codes in this datasheet are those of the code step, which judges every cell by a transient weak write on a model of the trim. The production trim RTL against the whole core on transistors at tt, 1.62 V, 25 C (`make whole-trim` at commit 229096e, design notes, integration) judged every probe as the model did and ended at the same code, 10. It was run for the nominal die only, since it takes about 3 CPU-hours.
 
 The items still open are listed in `signoff/pending`.

@@ -71,9 +71,9 @@ The RTL runs under d_cosim, not as the synthesised cells in passive_guard, becau
 | code step at trim_tt, floating other bitline, static thresholds | 10 | 0 | `signoff sim benches/whole_trim.toml whole_trim_start --corner trim_tt` (model_code) | c3ea611 |
 | trim on transistors at trim_tt, floating other bitline | not finished: codes 15 passed, 7, 11 and 13 failed | | `make whole-trim` | d5ed48e |
 | code step at trim_tt, bitline hold, transient thresholds | 10 | 0 | `make whole-trim` (model_code) | 229096e |
-| trim on transistors at trim_tt, bitline hold | not ended when these notes were written: codes 15 passed, 7 failed | | `make whole-trim` | 229096e |
+| trim on transistors at trim_tt, bitline hold | 10 | 0 | `make whole-trim` | 229096e |
 
-The code step reads the same conditions at both corners, since it runs at 1.62 V and 25 C without aging whatever the corner. The first run on transistors, started at commit c3ea611, ended without a result, and its log, still buffered, held only the operating point. The second, at commit d5ed48e, judged code 15 passing and code 7 failing in both polarities, as the model did, but then codes 11 and 13 failing in both, where the model passed them. That was the weak write's race with its own bitline (see Design failures met), which the bitline hold in the write driver removed. The model's trim on the code step of the run at 229096e judged code 15 passing, 7 failing, 11, 9 and 8 passing and 31 passing, so the code is 8 plus the guard band, 10, as before the hold. The run on transistors at that commit, started at 20:08, judged code 15 passing and code 7 failing in both polarities (at 9.19, 18.29, 27.39 and 36.49 us), as the model did. The commit after it lengthened the sense-enable chain, which moves sae by about 0.3 ns and leaves the writes alone, and reads at tt keep a sense margin of 35 sigma, so the run was not restarted for it.
+The code step reads the same conditions at both corners, since it runs at 1.62 V and 25 C without aging whatever the corner. The first run on transistors, started at commit c3ea611, ended without a result, and its log, still buffered, held only the operating point. The second, at commit d5ed48e, judged code 15 passing and code 7 failing in both polarities, as the model did, but then codes 11 and 13 failing in both, where the model passed them. That was the weak write's race with its own bitline (see Design failures met), which the bitline hold in the write driver removed. The model's trim on the code step of the run at 229096e judged code 15 passing, 7 failing, 11, 9 and 8 passing and 31 passing, so the code is 8 plus the guard band, 10, as before the hold. The run on transistors at that commit judged every probe as the model did, in both polarities: code 15 passing, 7 failing, 11, 9 and 8 passing and 31 passing, and it ended with trim_done, code 10 and no trim_fail on the core's pins after 2,184 cycles (109.29 us). It took 10,423 s of CPU (4.75 s a cycle, 2,189 cycles) on one thread, with vwl 1.4747 V at the first edge and 1.467 V at code 10 after the last probe. The commit after it lengthened the sense-enable chain, which moves sae by about 0.3 ns and leaves the writes alone, and reads at tt keep a sense margin of 35 sigma, so the run was not restarted for it.
 
 ### Failures met
 

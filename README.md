@@ -87,4 +87,4 @@ CPU time of each bench at one corner, one core each, from `/usr/bin/time` around
 | flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 163 | 587 |
 | model | model_agreement, read_pfail_stretch | tt / ss | 176 / 185 | 183 |
 
-The whole run of `signoff run signoff/passive_guard.toml` at commit e29a29c took 8,227 CPU-seconds (137 CPU-minutes) and 27.5 minutes on eight cores, beside the whole-macro trim and other simulations. `signoff run signoff/sram_array.toml` takes about 3 CPU-minutes. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME it passed at commit bd704e0 in 32.6 minutes on eight cores (163.8 CPU-minutes of sign-off), over the 30 minutes that CI aims at, and at commit 0f50c7d in 27.3 minutes (130.7 CPU-minutes), each with SIGNOFF PASS on both configurations. signoff runs the function corners and the margins samples first and starts standby and power only when the samples are done, and the model fault then reruns the access bench at five corners, so the run's time on eight cores is listed in `signoff/pending` (ci_time).
+The whole run of `signoff run signoff/passive_guard.toml` at commit e29a29c took 8,227 CPU-seconds (137 CPU-minutes) and 27.5 minutes on eight cores, beside the whole-macro trim and other simulations. `signoff run signoff/sram_array.toml` takes about 3 CPU-minutes. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME it passed at commit eadf7b1 in 25.5 minutes on eight cores (132.3 CPU-minutes of sign-off) with SIGNOFF PASS on both configurations and 205 tests, and at d80c97e in 28.2 minutes with the whole-macro trim beside it; under heavier load (e16d9e9) it took 35.2 minutes, over the 30 minutes that CI aims at (ci_time in `signoff/pending`).

@@ -91,7 +91,7 @@ The full run at commit adfba3e took 28 minutes on eight cores: signoff ran the f
 
 The model bench, the flow bench and the model fault sense_chain_short were then added. `.ci/run` in a fresh clone at commit bd704e0 passed, with SIGNOFF PASS on both configurations, in 32.6 minutes on eight cores (163.8 CPU-minutes of sign-off), while one other simulation ran beside it. signoff's spec stage took 1,518 s and its faults stage 393 s, most of which is the access bench at five corners that sense_chain_short reruns, since its row sense_margin is held at every corner. A cheaper initial solution for the whole-macro decks was tried by hand. The transient's initial solution of passive_guard with the cells' .ic lines goes into dynamic gmin stepping and takes about 210 s at tt, where a plain operating point converges in 6 s but leaves every cell metastable. Node sets for every node but the cells, taken from that plain operating point, did not keep the initial solution out of gmin stepping, so the decks were left as they are and ci_time stays open. `.ci/run` at commit 0f50c7d, the same benches with only notes and one refactor of the model bench changed, then took 27.3 minutes (130.7 CPU-minutes, spec stage 1,255 s, faults 343 s), with the whole-macro trim running beside it.
 
-With the transient code step and the bitline hold, `.ci/run` in a fresh clone at commit e16d9e9 passed, with SIGNOFF PASS on both configurations and 205 tests, in 35.2 minutes (138.7 CPU-minutes of sign-off, spec stage 1,784 s, faults 286 s), while the retention sweep took three cores for its first 22 minutes and the whole-macro trim and a model run took two more. At commit d80c97e, with only the whole-macro trim beside it, `.ci/run` passed the same way in 28.2 minutes (134.0 CPU-minutes of sign-off, spec stage 1,361 s, faults 292 s).
+With the transient code step and the bitline hold, `.ci/run` in a fresh clone at commit e16d9e9 passed, with SIGNOFF PASS on both configurations and 205 tests, in 35.2 minutes (138.7 CPU-minutes of sign-off, spec stage 1,784 s, faults 286 s), while the retention sweep took three cores for its first 22 minutes and the whole-macro trim and a model run took two more. At commit d80c97e, with only the whole-macro trim beside it, `.ci/run` passed the same way in 28.2 minutes (134.0 CPU-minutes of sign-off, spec stage 1,361 s, faults 292 s). At commit eadf7b1, with nothing beside it, it passed in 25.5 minutes (132.3 CPU-minutes of sign-off).
 
 ## Crossings of the ranges
 

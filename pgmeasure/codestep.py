@@ -25,7 +25,7 @@ NEVER = LEVELS
 # the word line rises about a nanosecond later (1.4 ns at tt in the model
 # bench) and stays up for the rest of the 25 ns high phase, and wen follows
 # the delayed clock. The extracted bitline with its column circuits is 17 to
-# 20 fF near vdd and about 21 fF over a full swing (model bench), and with
+# 20 fF near vdd and about 21 fF over a 2 V fall (model bench), and with
 # the other bitline held the level barely depends on it. A cell is judged
 # 2 ns after its word line has closed, when it has settled to one side.
 PRECHARGE_OFF_S = 0.2e-9

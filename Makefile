@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SC_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 export LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all netlist trim layout test signoff function-tt logic flow crossings input-timing whole-trim retention-sweep vwl-sweep plots clean
+.PHONY: all netlist trim layout python-packages test signoff function-tt logic flow crossings input-timing whole-trim retention-sweep vwl-sweep plots clean
 
 all: netlist trim layout
 
@@ -34,10 +34,14 @@ build/trim/trim.spice: rtl/trim.sv synth/trim.ys synth/netlist_to_spice.py
 	TMPDIR=/tmp yosys -c synth/trim.ys > build/trim/synth.log 2>&1 || { tail -20 build/trim/synth.log; exit 1; }
 	$(PYTHON) synth/netlist_to_spice.py build/trim/trim.json $(SC_HD)/spice/sky130_fd_sc_hd.spice trim $@
 
-test: all
+# the packages that the benches and tests import, for a fresh machine
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest numpy
+
+test: all python-packages
 	$(PYTHON) -m pytest -q tests
 
-function-tt: all
+function-tt: all python-packages
 	signoff sim signoff/passive_guard.toml function --corner tt
 
 logic:
@@ -83,7 +87,7 @@ input-timing: all
 	  --out build/signoff/input_timing
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off
-signoff: all
+signoff: all python-packages
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -50,6 +50,7 @@ module trim #(
   logic [COUNT_BITS-1:0] settle_count;
   logic read_valid;
   logic [3:0] read_row;
+  logic code_set;
   logic [15:0] expected;
 
   logic test_cen, test_we;
@@ -98,6 +99,7 @@ module trim #(
       read_valid   <= 1'b0;
       read_row     <= '0;
       code         <= DEFAULT_CODE;
+      code_set     <= 1'b0;
       test_cen     <= 1'b0;
       test_we      <= 1'b0;
       test_weak    <= 1'b0;
@@ -127,11 +129,13 @@ module trim #(
             polarity     <= 1'b0;
             failed       <= 1'b0;
             code         <= PRESET_CODE;
+            code_set     <= 1'b0;
             settle_count <= COUNT_BITS'(SETTLE_CYCLES);
             after_settle <= PRESET;
             state        <= SETTLE;
           end else if (code_load) begin
-            code <= code_in;
+            code     <= code_in;
+            code_set <= 1'b1;
           end
         end
 
@@ -228,7 +232,8 @@ module trim #(
                 trim_fail <= 1'b1;
                 code      <= PRESET_CODE;
               end else begin
-                code <= 5'(6'(result) + 6'(GUARD_CODES));
+                code     <= 5'(6'(result) + 6'(GUARD_CODES));
+                code_set <= 1'b1;
               end
             end
           end
@@ -239,8 +244,9 @@ module trim #(
     end
   end
 
-  // test multiplexer
-  assign core_cen  = busy ? test_cen : cen;
+  // test multiplexer; the reset code sits near the top of the window, where
+  // an aged cell has little read margin, so accesses wait for a code
+  assign core_cen  = busy ? test_cen : cen & code_set;
   assign core_we   = busy ? test_we : we;
   assign core_addr = busy ? test_addr : addr;
   assign core_din  = busy ? test_din : din;

@@ -10,6 +10,9 @@ module trim_bench;
   logic trim_start = 1'b0;
   logic [4:0] code_in = '0;
   logic code_load = 1'b0;
+  logic cen = 1'b0;
+  logic [3:0] addr = '0;
+  logic [15:0] dout;
   logic test_weak, trim_done, trim_fail;
   logic [4:0] code, code_out;
   int failures = 0;
@@ -22,7 +25,7 @@ module trim_bench;
     gated_edges++;
 
   passive_guard_model macro (
-    .clk, .cen(1'b0), .we(1'b0), .addr(4'd0), .din(16'd0), .dout(),
+    .clk, .cen, .we(1'b0), .addr, .din(16'd0), .dout,
     .ret(1'b0), .rst_n, .trim_start, .code_in, .code_load,
     .code_out, .trim_done, .trim_fail,
     .vref(1.2), .vdd(1.8), .vss(0.0)
@@ -199,6 +202,18 @@ module trim_bench;
     check("reset_mid_search_idle", macro.core_cen === 1'b0 && code_out === 5'(DEFAULT_CODE));
     expect_result("rerun_after_reset", lowest_passing_code() + GUARD, 1'b0);
 
+    // a read after reset waits for a code
+    ladder(0.2);
+    thresholds(8, 5);
+    reset_pulse();
+    fill(16'h5555, 16'haaaa);
+    macro.core_dout = 16'h0f0f;
+    addr = 4'd2;
+    cen = 1'b1;
+    repeat (3) @(negedge clk);
+    check("read_refused_after_reset", macro.core_cen === 1'b0 && dout === 16'h0f0f);
+    cen = 1'b0;
+
     // code restored at boot
     reset_pulse();
     code_in = 5'd12;
@@ -211,6 +226,13 @@ module trim_bench;
     code_in = 5'd3;
     repeat (4) @(negedge clk);
     check("code_held_without_load", code_out === 5'd12);
+    cen = 1'b1;
+    @(negedge clk);
+    check("read_granted_after_code_load", macro.core_cen === 1'b1);
+    repeat (2) @(negedge clk);
+    cen = 1'b0;
+    @(negedge clk);
+    check("read_after_code_load_returns_data", dout === 16'h5555);
 
     // the gated clock stops outside test mode
     gated_edges = 0;

@@ -2,7 +2,7 @@ import math
 import sys
 
 from .macro import cell_node
-from .netlist import aged_cell, shifted_variant
+from .netlist import aged_cell, schematic_netlist, shifted_variant
 from .offset import (HISTORIES, SKEW_SIGMAS, latch_drift, offset_histories, sense_target, sigma_upper,
                      skew_of)
 from .spice import Corner, SimulationError, emit, include, read_table, read_values, run_ngspice
@@ -68,7 +68,9 @@ def access_deck(header, netlist, corner, vwl, skews, weaks):
         aged = aged_cell(aged, name, "sram_array_aged", f"xcell_r{FAR_ROW}_c{column}",
                          {**aging, "XPGL": weaks[column]}, lines=lines_of_cell)
         name = "sram_array_aged"
-    amplifiers = "".join(shifted_variant(netlist, "sense_amp", f"sense_amp_skew{column}", {"XINL": skews[column]})
+    schematic = schematic_netlist("sense_amp")
+    amplifiers = "".join(shifted_variant(netlist, "sense_amp", f"sense_amp_skew{column}", {"XINL": skews[column]},
+                                         schematic)
                          for column in range(COLUMNS))
     rows = " ".join(f"row{r}" for r in range(ROWS))
     wls = " ".join(f"wl{r}" for r in range(ROWS))

@@ -5,7 +5,7 @@ import time
 
 from . import macro
 from .codestep import find_code, report
-from .netlist import shifted_variant
+from .netlist import schematic_netlist, shifted_variant
 from .offset import HISTORIES, latch_drift, offset_histories, sense_target, skew_of
 from .spice import Corner, SimulationError, emit, read_values, run_ngspice
 
@@ -59,13 +59,13 @@ def skews(accesses, expected, histories, drift=0.0, idle_before=IDLE_BEFORE):
     return points, presets
 
 
-def skewed_amplifiers(netlist, points):
+def skewed_amplifiers(netlist, points, schematic=None):
     """One copy of sense_amp a column, with a stepped threshold shift in series
-    with the gate of its bl input device."""
+    with the gate of its bl input device, every finger of it."""
     texts, names = [], []
     for column in range(macro.COLUMNS):
         name = f"sense_amp_skew{column}"
-        text = shifted_variant(netlist, "sense_amp", name, {"XINL": 0.0})
+        text = shifted_variant(netlist, "sense_amp", name, {"XINL": 0.0}, schematic)
         lines = text.splitlines()
         shift = [i for i, line in enumerate(lines) if line.startswith("VXINL_shift ")]
         if len(shift) != 1:
@@ -80,7 +80,7 @@ def skewed_amplifiers(netlist, points):
 def deck(corner, code, accesses, expected, histories, drift=0.0):
     vdd = corner.vdd
     points, presets = skews(accesses, expected, histories, drift)
-    amplifiers, names = skewed_amplifiers(corner.netlist(), points)
+    amplifiers, names = skewed_amplifiers(corner.netlist(), points, schematic_netlist("sense_amp"))
     lines = [f"* {BENCH}: passive_guard_core at 20 MHz, code {code}, every sense amplifier skewed",
              corner.header(), corner.netlist(), amplifiers,
              macro.core_includes_with(macro.core_with_sense(names)), *macro.OPTIONS,

@@ -126,6 +126,11 @@ def read_devices(models_text):
     return devices, kept
 
 
+def kit_device(model):
+    """The kit's device of a model named on an instance line, flattened or not."""
+    return re.sub(r"__flat\d+$", "", model)
+
+
 class Flattener:
     def __init__(self, models_text):
         self.devices, self.kept = read_devices(models_text)

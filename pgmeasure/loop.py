@@ -2,7 +2,7 @@ import cmath
 import math
 import sys
 
-from .netlist import subckt_text
+from .netlist import gates_moved, schematic_netlist
 from .regulator import ACCESS_RATE, WORD_LINE_CAP, regulator, static_code, supplies, word_line
 from .spice import Corner, SimulationError, emit, read_table, run_ngspice
 
@@ -62,38 +62,26 @@ def worst(margins):
     return name, margins[name]
 
 
-def opened_netlist(netlist, loop):
-    """A copy of wl_regulator with one loop opened by a large L, driven through a large C."""
+def opened_netlist(netlist, loop, schematic=None):
+    """A copy of wl_regulator with one loop opened by a large L, driven through
+    a large C, at every finger of the device that senses the loop's output."""
     device, net = BREAKS[loop]
-    text = subckt_text(netlist, "wl_regulator")
-    lines = text.splitlines()
-    out = []
-    found = False
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            words[1] = f"wl_regulator_{loop}_open"
-            out.append(" ".join(words + ["loop_drive"]))
-            continue
-        if words and words[0] == device:
-            if words[2] != net:
-                raise SimulationError(f"{device} does not sense {net}")
-            words[2] = "loop_input"
-            found = True
-            out.append(" ".join(words))
-            out.append(f"Lbreak {net} loop_input 1e9")
-            out.append("Cbreak loop_drive loop_input 1")
-            continue
-        out.append(line)
-    if not found:
-        raise SimulationError(f"{device} is not in wl_regulator")
-    return "\n".join(out) + "\n", net
+
+    def breaking(found):
+        if found.gate != net:
+            raise SimulationError(f"{device} does not sense {net}")
+        return "loop_input", [], [f"Lbreak {net} loop_input 1e9", "Cbreak loop_drive loop_input 1"]
+
+    text = gates_moved(netlist, "wl_regulator", f"wl_regulator_{loop}_open", {device: breaking},
+                       schematic, ports=["loop_drive"])
+    return text, net
 
 
 def measure(corner, workdir):
     margins, crossovers = {}, {}
+    schematic = schematic_netlist("wl_regulator")
     for name, loop, code, loaded in CASES:
-        opened, net = opened_netlist(corner.netlist(), loop)
+        opened, net = opened_netlist(corner.netlist(), loop, schematic)
         select = corner.vdd if loaded else 0
         output = net if net == "vwl" else f"xregulator.{net}"
         deck = [f"* {name} loop gain\n", corner.header(), opened, ".option num_threads=1\n",

@@ -1,6 +1,6 @@
 import math
 
-from .netlist import shifted_variant
+from .netlist import schematic_netlist, shifted_variant
 from .spice import SimulationError, read_values, run_ngspice
 
 COPIES = 24
@@ -177,7 +177,7 @@ def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS, histo
     netlist = corner.netlist()
     amplifier, prefix = "sense_amp", f"offset{history}"
     if aged:
-        netlist += shifted_variant(netlist, "sense_amp", "sense_amp_aged", aged)
+        netlist += shifted_variant(netlist, "sense_amp", "sense_amp_aged", aged, schematic_netlist("sense_amp"))
         amplifier, prefix = "sense_amp_aged", f"offset_aged{history}"
     runs = []
 

@@ -367,6 +367,22 @@ def test_deck_skews_each_latch_and_weakens_each_far_cell():
     assert "v(bl0) v(blb0) v(dout0) v(xarray.xcell_r15_c0_qb) v(xsense0.sl) v(xsense0.sr) v(bl1)" in deck
 
 
+def test_deck_skews_every_finger_of_a_drawn_latch(monkeypatch):
+    stage = (CASES / "sense_amp_stage.spice").read_text()
+    drawn = (CASES / "sense_amp_stage_extracted.spice").read_text()
+    array = (CASES / "access_array.spice").read_text()
+    netlist = array[:array.index(".subckt sense_amp ")] + drawn
+    monkeypatch.setattr(access, "schematic_netlist", lambda cell: {"sense_amp": stage}[cell])
+    deck = access_deck("* header", netlist, FakeCorner(), 1.5, SKEWS, WEAKS)
+    copy = deck[deck.index(".subckt sense_amp_skew3 "):]
+    copy = copy[:copy.index(".ends")]
+    assert copy.count("_shift ") == 1 and "VXINL_shift bl bl_xinl_shifted dc -0.093" in copy
+    assert "X1 dl bl_xinl_shifted tail vss" in copy and "X2 tail bl_xinl_shifted dl vss" in copy
+    assert "X3 tail vss dl vss" in copy and "X5 dr blb tail vss" in copy
+    with pytest.raises(SimulationError, match="XINL in sense_amp is 0.5 wide"):
+        access_deck("* header", netlist.replace("X2 tail bl dl", "X2 tail vss dl"), FakeCorner(), 1.5, SKEWS, WEAKS)
+
+
 def test_deck_needs_every_far_cell_and_column():
     netlist = (CASES / "access_array.spice").read_text().replace("xcell_r15_c15", "xcell_r14_c15")
     with pytest.raises(SimulationError):

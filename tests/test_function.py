@@ -80,6 +80,23 @@ def test_skewed_amplifiers_step_the_bl_gate():
     assert text.count(".subckt sense_amp_skew") == macro.COLUMNS
 
 
+def test_skewed_amplifiers_step_every_finger_of_a_drawn_latch():
+    stage = (CASES / "sense_amp_stage.spice").read_text()
+    drawn = (CASES / "sense_amp_stage_extracted.spice").read_text()
+    points = {column: [(0.0, 0.1), (1e-6, -0.1 - column * 1e-3)] for column in range(macro.COLUMNS)}
+    text, names = skewed_amplifiers(drawn, points, stage)
+    copies = text.split(".ends")[:-1]
+    assert len(copies) == macro.COLUMNS
+    for column, copy in enumerate(copies):
+        sources = [line for line in copy.splitlines() if line.startswith("VXINL_shift ")]
+        level = f"{-0.1 - column * 1e-3:g}"
+        assert sources == [f"VXINL_shift bl bl_xinl_shifted pwl(0 0.1 1e-06 0.1 1.0001e-06 {level})"]
+        assert "X1 dl bl_xinl_shifted tail vss" in copy and "X2 tail bl_xinl_shifted dl vss" in copy
+        assert copy.count("bl_xinl_shifted") == 3
+    with pytest.raises(SimulationError, match="XINL in sense_amp is 0.5 wide"):
+        skewed_amplifiers(drawn.replace("X1 dl bl tail", "X1 dl vss tail"), points, stage)
+
+
 def test_skewed_amplifiers_need_the_input_device():
     netlist = (CASES / "access_bitcell.spice").read_text().replace("XINL", "XINX")
     with pytest.raises(SimulationError):

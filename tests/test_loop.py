@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from pgmeasure.loop import loop_margin, opened_netlist, read_loop_gain, worst
+from pgmeasure.loop import BREAKS, loop_margin, opened_netlist, read_loop_gain, worst
+from pgmeasure.netlist import subckt_text
 from pgmeasure.spice import SimulationError
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -102,3 +103,50 @@ def test_opened_netlist():
         opened_netlist(netlist.replace("XMAFB", "XMOTHER"), "main")
     with pytest.raises(SimulationError):
         opened_netlist(netlist.replace("XMAFB amp_mirror vwl", "XMAFB amp_mirror vdd"), "main")
+
+
+def test_opened_extraction_breaks_every_finger():
+    schematic = (CASES / "wl_regulator_small.spice").read_text()
+    drawn = (CASES / "wl_regulator_small_extracted.spice").read_text()
+    text, net = opened_netlist(drawn, "main", schematic)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert net == "vwl"
+    assert lines[".subckt"].endswith(" vdd vss loop_drive")
+    # XMAFB is X3 and X6, one written source first; the dummies X2 and X7 and XMAIN stay
+    assert lines["X3"].split()[:4] == ["X3", "amp_mirror", "loop_input", "amp_tail"]
+    assert lines["X6"].split()[:4] == ["X6", "amp_tail", "loop_input", "amp_mirror"]
+    assert text.count("loop_input") == 4 and text.count("Lbreak") == 1 and text.count("Cbreak") == 1
+    assert "Lbreak vwl loop_input 1e9" in text and "Cbreak loop_drive loop_input 1" in text
+    for name in ["X2", "X4", "X5", "X7"]:
+        assert "loop_input" not in lines[name]
+    text, net = opened_netlist(drawn, "servo", schematic)
+    assert net == "ref_top" and text.count("loop_input") == 3
+    assert {line.split()[0] for line in text.splitlines() if " loop_input " in line} == {"X0", "Lbreak", "Cbreak"}
+
+
+def test_opened_extraction_missing_finger_or_device_fails():
+    schematic = (CASES / "wl_regulator_small.spice").read_text()
+    drawn = (CASES / "wl_regulator_small_extracted.spice").read_text()
+    with pytest.raises(SimulationError, match="XMAFB in wl_regulator is 2 wide over 1 finger"):
+        opened_netlist(drawn.replace("X6 amp_tail vwl amp_mirror", "X6 amp_tail vdd amp_mirror"), "main", schematic)
+    with pytest.raises(SimulationError, match="XMAFB is not a device of the schematic"):
+        opened_netlist(drawn, "main", schematic.replace("XMAFB", "XMOTHER"))
+    with pytest.raises(SimulationError, match="no sky130_fd_pr__nfet_01v8 in wl_regulator has the nets of XMSFB"):
+        opened_netlist(drawn.replace("X0 servo_tail ref_top", "X0 servo_tail vref"), "servo", schematic)
+
+
+def test_opened_schematic_regulator_gives_the_same_text():
+    schematic = (CASES.parent.parent / "build/xschem/wl_regulator.spice").read_text()
+    for loop, (device, net) in BREAKS.items():
+        text, _ = opened_netlist(schematic, loop, schematic)
+        expected = []
+        for line in subckt_text(schematic, "wl_regulator").splitlines():
+            words = line.split()
+            if words[:1] == [".subckt"]:
+                expected.append(" ".join([words[0], f"wl_regulator_{loop}_open"] + words[2:] + ["loop_drive"]))
+            elif words[:1] == [device]:
+                expected += [" ".join(words[:2] + ["loop_input"] + words[3:]),
+                             f"Lbreak {net} loop_input 1e9", "Cbreak loop_drive loop_input 1"]
+            else:
+                expected.append(line)
+        assert text == "\n".join(expected) + "\n"

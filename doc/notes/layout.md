@@ -78,6 +78,8 @@ The limit of 10 ns is well inside the precharge window, the 25 ns low half of th
 
 signoff/passive_guard.toml lists sram_array as a cell with its layout, so a command bench that names it in its cell list (function, standby and power) finds in `$SIGNOFF_NETLIST` the flat subcircuit sram_array that Magic extracted (1584 devices and 6659 capacitors, nets named after the schematic's instances), ahead of the schematic leaf cells. A bench that does not name it, such as loop, gets its own cells only. passive_guard_core instantiates sram_array in place of the schematic array with its estimated loads, which was removed, and wl_drivers has lost its 12 fF word-line estimate, since the extracted array carries about 19 fF of word-line wire. `pgmeasure.netlist.aged_cell` raises the threshold of chosen inverter devices of one cell of such a flat netlist, finding them by their gate and channel nets.
 
+The benches that edit a device inside sense_amp or wl_regulator (the latch skew on XINL, the latch aging on XPXL and XNXR, the loop break at XMAFB and XMSFB) name it as the schematic does, so that they still hold once those cells are drawn and extracted. `pgmeasure.netlist.gates_moved` reads the device's kind, gate net, channel nets and width from the cell's schematic netlist in build/xschem, and takes every device of that kind on those nets in the bench's netlist as one of its fingers. The bench stops unless the fingers' widths add up to the schematic's width, so a missing finger cannot leave part of the device unskewed or part of the loop closed. Every finger's gate moves to one node, which one series source or the break network drives. A dummy sits on other nets and is left alone. A device that shares its kind and nets with another device of the schematic stops the bench, because the two cannot be told apart by nets. On the present schematic netlists the edited copies are the same text as when the devices were found by name, and `signoff sim signoff/passive_guard.toml loop --corner tt -j 1` and `... access --corner tt -j 1` at commit ea89d45 gave the same figures as at commit 7829837 (phase margin 60.217 degrees, latch drift -65.686 mV, sense margin 34.826 sigma).
+
 `signoff sim signoff/passive_guard.toml function --corner tt -j 1` at commit 6b145c0 read 0 errors in 288 bits at code 16, in 325 s of CPU (`/usr/bin/time -v`, 150 MB peak) against 256.8 s on the schematic array. Standby, power and the other corners were not run on the extracted array.
 
 ## Design failures

@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SC_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 export LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all netlist trim layout python-packages test signoff function-tt logic flow crossings input-timing whole-trim retention-sweep vwl-sweep plots clean
+.PHONY: all netlist trim layout python-packages test signoff function-tt logic flow crossings trim-dies input-timing whole-trim retention-sweep vwl-sweep plots clean
 
 all: netlist trim layout
 
@@ -57,6 +57,13 @@ crossings: all
 	@for bench in loop startup margins access; do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
 	    --out build/signoff/crossings.$$bench || exit 1; done
+
+# the production trim on 100 fixed-seed dies at fs and ss, outside CI; the
+# histogram fails on any trim_fail
+trim-dies: all python-packages
+	signoff sim benches/trim_dies.toml code --corner fs,ss --samples 100 -j 8 \
+	  --out build/signoff/trim_dies
+	$(PYTHON) benches/trim_histogram.py build/signoff/trim_dies/spec/code | tee build/signoff/trim_dies/histogram.md
 
 # retention current against temperature, run once outside CI
 RETENTION_CORNERS := tt_0c,tt,tt_50c,tt_70c,ff_0c,ff_25c,ff_50c,ff

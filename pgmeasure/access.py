@@ -1,7 +1,7 @@
 import math
 import sys
 
-from .macro import cell_node
+from .macro import cell_node, run_from_written_state
 from .netlist import aged_cell, schematic_netlist, shifted_variant
 from .offset import (HISTORIES, SKEW_SIGMAS, latch_drift, offset_histories, sense_target, sigma_upper,
                      skew_of)
@@ -424,7 +424,7 @@ def measure(corner, vwl, workdir=None):
     data = workdir / DATA
     if data.exists():
         data.unlink()
-    run_ngspice(deck, workdir, "access")
+    run_from_written_state(deck, workdir, "access")
     figures = access_figures(read_waves(data), corner.vdd, vwl)
     columns = figures.pop("columns")
     for history in HISTORIES:

@@ -17,7 +17,10 @@ TRIM_VREF = 1.2
 TRIM_TEMP = 25.0
 CLOCK_S = 50e-9
 COPIES = 256
-BATCH = 4
+# a deck's transients slow down with every cell in it, since each flip sets
+# the step for all; two pairs a deck took 19% less CPU than four, and one
+# pair more, because of the loads (tt, sample 1, run by hand)
+BATCH = 2
 NEVER_V = 9.999999
 LEVELS = 33
 NEVER = LEVELS
@@ -37,6 +40,9 @@ BITLINE_F = 21e-15
 STEP_S = 0.1e-9
 # without a maximum step ngspice takes tstep as its largest, 300 points a write
 MAX_STEP_S = 2e-9
+# the slowest full-range code step, 2.3 us, leaves over 2 us inside the band
+# before the last microsecond that sets the final level
+STEP_SETTLE_S = 5e-6
 
 
 @dataclass
@@ -351,7 +357,7 @@ def find_code(corner, workdir=None):
     if sorted(vwl) != list(range(32)):
         raise SimulationError("the regulator run did not give every code")
     down_s, up_s = regulator.code_step_settles(corner, [(31, 0), (0, 31)], vdd=TRIM_VDD, temp=TRIM_TEMP,
-                                               workdir=workdir, name="code_steps")
+                                               workdir=workdir, name="code_steps", settle=STEP_SETTLE_S)
     span = vwl[31] - vwl[0]
     if span <= 0 or down_s <= 0 or up_s <= 0:
         raise SimulationError("the word-line level does not rise with the code")

@@ -7,7 +7,7 @@ from . import macro
 from .codestep import find_code, report
 from .netlist import schematic_netlist, shifted_variant
 from .offset import HISTORIES, latch_drift, offset_histories, sense_target, skew_of
-from .spice import Corner, SimulationError, emit, read_values, run_ngspice
+from .spice import Corner, SimulationError, emit, read_values
 
 BENCH = "function"
 IDLE_BEFORE = 1
@@ -119,7 +119,7 @@ def main():
         histories = offset_histories(corner, corner.workdir)
         drift = latch_drift(corner, corner.workdir, histories[0][0])
         text, names, samples = deck(corner, result.code, accesses, expected, histories, drift)
-        log = run_ngspice(text, corner.workdir, "function")
+        log = macro.run_from_written_state(text, corner.workdir, "function")
         if operating_point_failed(log):
             raise SimulationError("the operating point did not converge")
         values = read_values(log, names)

@@ -253,11 +253,13 @@ def replace_includes(header, replacements):
 
 def leaf_header(header, replacements):
     """A flattened header for decks of the leaf cells alone: the cells' own
-    model cards, and no standard-cell library."""
+    model cards, and neither the standard-cell library nor the kit's special
+    devices (a third of each load of a threshold deck, which none of the
+    leaves uses)."""
     out = []
     for line in header.splitlines():
         found = re.match(INCLUDE, line)
-        if found and found.group(1).endswith("sky130_fd_sc_hd.spice"):
+        if found and found.group(1).endswith(("sky130_fd_sc_hd.spice", "specialized_cells.spice")):
             continue
         if found and found.group(1).endswith("models_fet.spice"):
             flat = Path(replacements[found.group(1)]).with_name("models_fet_cells.spice")

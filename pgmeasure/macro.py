@@ -1,6 +1,9 @@
+import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
-from .spice import ROOT, SimulationError, include
+from .spice import NUMBER, ROOT, SimulationError, include, run_ngspice
 
 PERIOD = 50e-9
 FIRST_EDGE = 40e-9
@@ -270,3 +273,101 @@ def core_with_sense(names):
     if found != set(range(COLUMNS)):
         raise SimulationError(f"passive_guard_core has sense amplifiers {sorted(found)}, not one a column")
     return "\n".join(lines) + "\n"
+
+
+# a whole-macro deck whose cells carry .ic lines goes into dynamic gmin
+# stepping for its operating point, which took 135 CPU-seconds of the
+# function deck at tt, while the same circuit without them converges in about
+# 8 s; so the circuit is solved without them, and the transient starts with
+# uic from that solution, with the written cells and latches laid over it
+IC_PAIR = re.compile(r"v\(([^)\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def held_nodes(deck):
+    """The nodes that the deck's .ic lines set, in lower case."""
+    held = {}
+    for line in deck.splitlines():
+        if re.match(r"^\.ic\s", line, re.IGNORECASE):
+            pairs = IC_PAIR.findall(line)
+            if not pairs:
+                raise SimulationError(f"an .ic line without a node: {line!r}")
+            for node, value in pairs:
+                held[node.lower()] = value
+    return held
+
+
+def _control_block(lines):
+    starts = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise SimulationError("the deck needs exactly one .control block")
+    return starts[0], ends[0]
+
+
+def operating_point_deck(deck, table):
+    """The deck without its .ic lines, solving only the operating point and
+    printing every vector into table."""
+    lines = [line for line in deck.splitlines() if not re.match(r"^\.ic\s", line, re.IGNORECASE)]
+    start, end = _control_block(lines)
+    control = [".control", "set num_threads=1", "op", f"print all > {table}", ".endc"]
+    return "\n".join(lines[:start] + control + lines[end + 1:]) + "\n"
+
+
+def read_operating_point(path):
+    """Node voltages of a printed operating point, by lower-case name. Device
+    internals (m. names, #body nodes) and source currents are left out, since
+    .ic cannot reach them; the sc_hd cells' own nets end in # and are kept."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no operating point at {path}")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        hit = re.fullmatch(rf"\s*(\S+)\s*=\s*({NUMBER})\s*", line)
+        if hit is None:
+            raise SimulationError(f"garbled line in {path}: {line!r}")
+        name = hit.group(1).lower()
+        if name.startswith("m.") or "#" in name[:-1]:
+            continue
+        value = float(hit.group(2))
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}: {name} is not finite")
+        nodes[name] = value
+    if not nodes:
+        raise SimulationError(f"{path} holds no node")
+    return nodes
+
+
+def written_transient_deck(deck, nodes):
+    """The deck with an .ic line for every solved node that its own .ic lines
+    leave free, and uic on its one transient."""
+    held = held_nodes(deck)
+    missing = sorted(set(held) - set(nodes))
+    if missing:
+        raise SimulationError(f"{len(missing)} held nodes are not in the circuit, such as {missing[0]}")
+    lines = deck.splitlines()
+    start, end = _control_block(lines)
+    trans = [i for i in range(start, end) if re.match(r"^\s*tran\s", lines[i], re.IGNORECASE)]
+    if len(trans) != 1:
+        raise SimulationError(f"{len(trans)} transients in the deck where one is due")
+    if re.search(r"\buic\b", lines[trans[0]], re.IGNORECASE):
+        raise SimulationError("the deck's transient already skips its operating point")
+    lines[trans[0]] += " uic"
+    free = [f".ic v({name})={value:.7g}" for name, value in nodes.items() if name not in held]
+    return "\n".join(lines[:start] + ["* solved state of every node the cells leave free"] + free
+                     + lines[start:]) + "\n"
+
+
+def run_from_written_state(deck, workdir, name, timeout=1800, live=False):
+    """Runs a deck whose .ic lines write the cells: the operating point of the
+    circuit without them first, then the transient from that point with the
+    written state laid over it."""
+    table = f"{name}_op.txt"
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    Path(workdir, table).unlink(missing_ok=True)
+    log = run_ngspice(operating_point_deck(deck, table), workdir, f"{name}_op")
+    if re.search(r"(gmin stepping failed|source stepping failed|op failed)", log, re.IGNORECASE):
+        raise SimulationError(f"{name}: the operating point did not converge")
+    nodes = read_operating_point(Path(workdir, table))
+    return run_ngspice(written_transient_deck(deck, nodes), workdir, name, timeout=timeout, live=live)

@@ -8,6 +8,7 @@ from .spice import Corner, SimulationError, emit, read_table, run_ngspice
 
 TRIM_VDD = 1.62
 TRIM_TEMP = 25
+TOP_CODE = 31
 
 MIN_POINTS = 20
 
@@ -291,6 +292,7 @@ def main(argv):
     result = measure(corner.header(leaf=True), cells, corner.vdd, vwl, corner.workdir, "margins")
 
     report("margins", step)
+    emit("margins", "code_room", TOP_CODE - code)
     emit("margins", "vwl_v", vwl)
     emit("margins", "read_snm_mv", result["read_snm"] * 1e3)
     emit("margins", "lobe_q0_mv", result["lobe_q0"] * 1e3)

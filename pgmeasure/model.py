@@ -122,7 +122,7 @@ def front_end_delays(times, clock, word_line, sae, vdd, vwl):
 
 def front_end(corner, vwl):
     deck = front_end_deck(corner.header(), corner.netlist(), corner.vdd, vwl)
-    run_ngspice(deck, corner.workdir, "front")
+    macro.run_from_written_state(deck, corner.workdir, "front")
     columns = read_table(corner.workdir / "front.dat", [0, 1, 3, 5])
     times, clock, word_line, sae = columns
     clk_wl, wl_sae = front_end_delays(times, clock, word_line, sae, corner.vdd, vwl)
@@ -350,7 +350,8 @@ def retention_current(corner, code):
     """Retention supply current in nA: the array half and the logic half."""
     parts = {}
     for name, deck in (("array", retention_array_deck(corner)), ("logic", retention_logic_deck(corner, code))):
-        log = run_ngspice(deck, corner.workdir, f"retention_{name}")
+        run = macro.run_from_written_state if macro.held_nodes(deck) else run_ngspice
+        log = run(deck, corner.workdir, f"retention_{name}")
         if operating_point_failed(log):
             raise SimulationError(f"the retention deck of the {name} did not converge")
         current = -read_values(log, ["supply"])["supply"]
@@ -369,7 +370,7 @@ def column_read(corner, vwl):
     data = corner.workdir / access.DATA
     if data.exists():
         data.unlink()
-    run_ngspice(deck, corner.workdir, "column")
+    macro.run_from_written_state(deck, corner.workdir, "column")
     return access.access_figures(access.read_waves(data), corner.vdd, vwl)["clk_to_out_ns"]
 
 

@@ -94,10 +94,10 @@ def code_step_settle(corner, from_code, to_code, vdd, temp, workdir, name):
     return code_step_settles(corner, [(from_code, to_code)], vdd, temp, workdir, name)[0]
 
 
-def code_step_settles(corner, steps, vdd, temp, workdir, name):
+def code_step_settles(corner, steps, vdd, temp, workdir, name, settle=9e-6):
     """Settling time of each code change (from, to) in steps, from one ngspice run."""
     settles = []
-    for times, vwl, step_time in code_step_waveforms(corner, steps, vdd, temp, workdir, name):
+    for times, vwl, step_time in code_step_waveforms(corner, steps, vdd, temp, workdir, name, settle):
         final = tail_average(times, vwl, times[-1] - 1e-6)
         settles.append(settle_time(times, vwl, step_time, final, CODE_STEP / 2))
     return settles

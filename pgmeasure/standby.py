@@ -3,7 +3,7 @@ import sys
 from . import macro
 from .codestep import find_code, report
 from .function import operating_point_failed
-from .spice import Corner, SimulationError, emit, read_values, run_ngspice
+from .spice import Corner, SimulationError, emit, read_values
 
 BENCH = "standby"
 LOAD_CYCLE = 1
@@ -62,7 +62,7 @@ def main():
         result = find_code(corner)
         report(BENCH, result)
         text, names, samples, expected = deck(corner, result.code)
-        log = run_ngspice(text, corner.workdir, "standby")
+        log = macro.run_from_written_state(text, corner.workdir, "standby")
         if operating_point_failed(log):
             raise SimulationError("the operating point did not converge")
         values = read_values(log, names)

@@ -1,6 +1,12 @@
+import math
+from pathlib import Path
+
 import pytest
 
 from pgmeasure import macro
+from pgmeasure.spice import SimulationError, read_values
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_checkerboard_alternates_by_row_and_inverts():
@@ -59,3 +65,70 @@ def test_cell_node_follows_the_extracted_names():
 
 def test_core_levels_leave_the_array_to_the_extracted_netlist():
     assert not any("array" in path or "column" in path for path in macro.CORE_LEVELS)
+
+
+WRITTEN_DECK = """* two nodes, one held
+vin in 0 1
+rin in a 1k
+ca a 0 1p
+rb b 0 1k
+cb b 0 1p
+.ic v(b)=0.5
+.control
+set num_threads=1
+tran 10p 2n 0 10p
+meas tran a_start find v(a) at=1p
+meas tran b_late find v(b) at=1n
+print a_start b_late
+.endc
+.end
+"""
+
+
+def test_operating_point_is_read_without_device_internals():
+    nodes = macro.read_operating_point(CASES / "operating_point_print.txt")
+    assert nodes == {"a0": pytest.approx(4.642605e-09), "vwl": pytest.approx(1.330209),
+                     "xcore.xarray.xcell_r0_c0_q": pytest.approx(0.6724111),
+                     "xa0_drv.a_27_47#": pytest.approx(1.8)}
+
+
+def test_operating_point_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        macro.read_operating_point(tmp_path / "none.txt")
+    with pytest.raises(SimulationError, match="garbled"):
+        macro.read_operating_point(CASES / "operating_point_garbled.txt")
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(SimulationError):
+        macro.read_operating_point(tmp_path / "empty.txt")
+
+
+def test_operating_point_deck_drops_the_held_state():
+    text = macro.operating_point_deck(WRITTEN_DECK, "op.txt")
+    assert ".ic" not in text and "tran" not in text
+    assert "print all > op.txt" in text and text.count(".control") == 1
+
+
+def test_transient_deck_lays_the_held_state_over_the_solution():
+    text = macro.written_transient_deck(WRITTEN_DECK, {"in": 1.0, "a": 1.0, "b": 0.0})
+    assert "tran 10p 2n 0 10p uic" in text
+    assert ".ic v(a)=1" in text and ".ic v(in)=1" in text
+    # the deck's own value wins over the solved one
+    assert ".ic v(b)=0.5" in text and ".ic v(b)=0\n" not in text
+
+
+def test_transient_deck_refuses_a_held_node_outside_the_circuit():
+    with pytest.raises(SimulationError, match="not in the circuit"):
+        macro.written_transient_deck(WRITTEN_DECK, {"in": 1.0, "a": 1.0})
+    with pytest.raises(SimulationError, match="transients"):
+        macro.written_transient_deck(WRITTEN_DECK.replace("print a_start", "tran 10p 1n\nprint a_start"),
+                                     {"in": 1.0, "a": 1.0, "b": 0.0})
+    with pytest.raises(SimulationError, match="control"):
+        macro.operating_point_deck(WRITTEN_DECK.replace(".endc\n", ""), "op.txt")
+
+
+def test_written_state_run_starts_from_the_solved_circuit(tmp_path):
+    # a plain uic would start a at 0; b decays from its held 0.5 with 1 ns
+    values = read_values(macro.run_from_written_state(WRITTEN_DECK, tmp_path, "written"),
+                         ["a_start", "b_late"])
+    assert values["a_start"] == pytest.approx(1.0, abs=1e-3)
+    assert values["b_late"] == pytest.approx(0.5 * math.exp(-1), rel=0.02)

@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SC_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 export LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all netlist trim layout test signoff function-tt logic flow crossings input-timing whole-trim retention-sweep vwl-sweep plots clean
+.PHONY: all netlist trim layout test signoff function-tt logic flow crossings input-timing whole-trim retention-sweep vwl-sweep top-codes plots clean
 
 all: netlist trim layout
 
@@ -59,6 +59,13 @@ RETENTION_CORNERS := tt_0c,tt,tt_50c,tt_70c,ff_0c,ff_25c,ff_50c,ff
 retention-sweep: all
 	signoff sim benches/retention.toml standby --corner $(RETENTION_CORNERS) --samples 0 -j 3 \
 	  --out build/signoff/retention
+
+# vwl of codes 28 to 31 under word-line pulses at 1.62 V, 0 and 70 C, run once outside CI
+TOP_CODES_CORNERS := tt_0c,tt_70c,ss_0c,ss_70c,ff_0c,ff_70c,sf_0c,sf_70c,fs_0c,fs_70c
+top-codes: all
+	signoff sim benches/top_codes.toml top_codes --corner $(TOP_CODES_CORNERS) --samples 0 -j 2 \
+	  --out build/signoff/top_codes
+	$(PYTHON) -m pgmeasure.topcodes --table build/signoff/top_codes --corners $(TOP_CODES_CORNERS)
 
 # the datasheet's curves from a full run (RUN) and the sweeps beside it
 RUN ?= build/signoff/passive_guard

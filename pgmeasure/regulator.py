@@ -4,6 +4,10 @@ from pathlib import Path
 from .spice import SimulationError, read_table, read_values, run_ngspice
 
 CODE_STEP = 0.015
+# ladder and Rref in res_high_po units of the schematic
+FIXED_UNITS = 6
+REFERENCE_UNITS = 80
+TOP_CODE = 31
 WORD_LINE_CAP = 40e-15
 ACCESS_RATE = 20e6
 PERIOD = 1 / ACCESS_RATE
@@ -13,6 +17,12 @@ def code_bits(code):
     if not 0 <= int(code) <= 31 or int(code) != code:
         raise SimulationError(f"code {code} is outside 0 to 31")
     return [(int(code) >> bit) & 1 for bit in range(5)]
+
+
+def nominal_underdrive(code, vref):
+    """vdd - vwl that the ladder asks for at a code: the fixed units and every segment left in."""
+    code_bits(code)
+    return (FIXED_UNITS + TOP_CODE - int(code)) * vref / REFERENCE_UNITS
 
 
 def supplies(vdd):

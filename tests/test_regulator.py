@@ -131,3 +131,45 @@ def test_code_steps_fail_on_a_missing_or_short_waveform(tmp_path, monkeypatch):
         code_step_settles(corner, [(31, 0)], 1.62, 25, tmp_path, "short")
     with pytest.raises(SimulationError):
         code_step_settles(corner, [], 1.62, 25, tmp_path, "none")
+
+
+def schematic_devices():
+    from pgmeasure.spice import ROOT
+    path = ROOT / "build/xschem/wl_regulator.spice"
+    assert path.is_file(), "the netlisted wl_regulator is missing (make netlist)"
+    devices = {}
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            devices[words[0]] = (words[model], words[1:model])
+    return devices
+
+
+def series_units(devices, start, end):
+    """Resistor units on the string from start to end, whose inner nodes join two resistors only."""
+    resistors = {name: nets[:2] for name, (model, nets) in devices.items() if model.endswith("res_high_po")}
+    counts = []
+    for first in [name for name, nets in resistors.items() if start in nets]:
+        name, node, units = first, start, 0
+        while True:
+            node = next(net for net in resistors[name] if net != node)
+            units += 1
+            if node == end:
+                counts.append(units)
+                break
+            following = [other for other, nets in resistors.items() if node in nets and other != name]
+            if len(following) != 1:
+                break
+            name = following[0]
+    assert len(counts) == 1, f"{len(counts)} strings run from {start} to {end}"
+    return counts[0]
+
+
+def test_ladder_constants_match_the_schematic():
+    devices = schematic_devices()
+    top_switch_source = devices["XMSW4"][1][2]
+    assert series_units(devices, "vdd", top_switch_source) == regulator.FIXED_UNITS == 6
+    assert series_units(devices, "ref_top", "vss") == regulator.REFERENCE_UNITS == 80
+    segments = [series_units(devices, devices[f"XMSW{bit}"][1][2], devices[f"XMSW{bit}"][1][0]) for bit in range(5)]
+    assert segments == [1, 2, 4, 8, 16]

@@ -20,7 +20,7 @@ passive-guard is a 256-bit retention SRAM hard macro on SKY130 at 1.8 V (1.62 to
  trim (sc_hd): rst_n, trim_start, code_in, code_load -> code[4:0], test_weak, code_out, trim_done, trim_fail
 ```
 
-The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are xschem schematics in `cells/xschem`, netlisted at build time. The array with its precharge, `sram_array`, is drawn in Magic by `layout/sram_array.tcl` (`make layout`), signed off by `signoff/sram_array.toml`, and simulated in the whole-macro benches and the access bench from its extracted layout. The wl_regulator schematic is typed out by `wl_regulator_sch.py` beside it, and the others are hand-written. The levels above them are SPICE in `cells/spice`: decoder, wl_drivers, timing, io, passive_guard_core, and passive_guard, which adds the trim's sc_hd netlist, are hand-written, and sram_array, the schematic that LVS compares with the layout, is typed out by `regular.py` beside them. The trim is `rtl/trim.sv`, synthesised with Yosys to sky130_fd_sc_hd and written out as SPICE by `synth/netlist_to_spice.py`. The flow bench takes it through OpenROAD-flow-scripts with the settings in `synth/flow` (`make flow`). The benches and their measurements are the Python package `pgmeasure`. Design notes, with the failures met and their fixes, are in `doc/notes`, and the design review's table is `doc/design_review.rst`.
+The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are xschem schematics in `cells/xschem`, netlisted at build time. The array with its precharge, `sram_array`, is drawn in Magic by `layout/sram_array.tcl` (`make layout`), signed off by `signoff/sram_array.toml`, and simulated in the whole-macro benches and the access bench from its extracted layout. All five are drawn by hand. The levels above them are SPICE in `cells/spice`: decoder, wl_drivers, timing, io, passive_guard_core, and passive_guard, which adds the trim's sc_hd netlist, are hand-written, and sram_array, the schematic that LVS compares with the layout, is typed out by `regular.py` beside them. The trim is `rtl/trim.sv`, synthesised with Yosys to sky130_fd_sc_hd and written out as SPICE by `synth/netlist_to_spice.py`. The flow bench takes it through OpenROAD-flow-scripts with the settings in `synth/flow` (`make flow`). The benches and their measurements are the Python package `pgmeasure`. Design notes, with the failures met and their fixes, are in `doc/notes`, and the design review's table is `doc/design_review.rst`.
 
 ## Results
 
@@ -50,7 +50,7 @@ From the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit e2
 | trim_yield (project) | 0 trim_fail in each of 20 samples | 0 at every corner; codes 3 to 31 | tt, ss, ff, sf, fs |
 | sense_margin (project) | at least 6 sigma | 6.8 sigma, the lowest | ss |
 
-The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit (`signoff run signoff/sram_array.toml` at commit 250d418, the same circuits, which ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched, precharge_restore met and the planted fault bitline_via_wrong_edge caught). The trim through the OpenROAD flow has 620 cells and 4968.5 um2 of cell area. In run e29a29c the planted faults miller_cap_to_vss and settle_skipped were caught. The crossings of the ranges were run outside CI by `make crossings` at commit d80c97e, with every row met (design notes, integration). Setup and hold of the inputs come from `make input-timing`, and the whole-macro trim on transistors from `make whole-trim` (design notes, sense and timing; integration). The whole-macro trim on transistors at tt (`make whole-trim` at commit 229096e) judged every probe as the code step's model did and ended at code 10 without trim_fail, the code step's code.
+The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit (`signoff run signoff/sram_array.toml` at commit 250d418, the same circuits, which ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched, precharge_restore met and the planted fault bitline_via_wrong_edge caught). The trim through the OpenROAD flow has 620 cells and 4968.5 um2 of cell area. In run e29a29c the planted faults miller_cap_to_vss and settle_skipped were caught. The crossings of the ranges were run outside CI by `make crossings` at commit d80c97e, with every row met (design notes, integration). vwl of the top codes at 1.62 V, 0 and 70 C comes from `make top-codes` (design notes, regulator). Setup and hold of the inputs come from `make input-timing`, and the whole-macro trim on transistors from `make whole-trim` (design notes, sense and timing; integration). The whole-macro trim on transistors at tt (`make whole-trim` at commit 229096e) judged every probe as the code step's model did and ended at code 10 without trim_fail, the code step's code.
 
 ## Tools
 

@@ -111,14 +111,14 @@ C {sky130_fd_pr/res_high_po.sym} 1280 520 0 0 {name=RZS[1:10] W=0.69 L=13.485 mo
 C {devices/lab_pin.sym} 1280 490 0 0 {name=l12 lab=ref_top,ref_zero[1:9]}
 C {devices/lab_pin.sym} 1280 550 0 0 {name=l13 lab=ref_zero[1:9],ref_comp}
 C {devices/lab_pin.sym} 1260 520 0 0 {name=l14 lab=vss}
-T {nulling resistor, 10 units,
-about 69 kohm} 1300 570 0 0 0.2 0.2 {}
+T {nulling resistor, 10 units of
+W 0.69 L 13.485, about 69 kohm} 1300 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1280 800 0 0 {name=RREF[1:80] W=0.69 L=13.485 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 770 0 0 {name=l15 lab=ref_top,ref[1:79]}
 C {devices/lab_pin.sym} 1280 830 0 0 {name=l16 lab=ref[1:79],vss}
 C {devices/lab_pin.sym} 1260 800 0 0 {name=l17 lab=vss}
-T {Rref, 80 units: vref / Rref
-about 2.2 uA} 1300 850 0 0 0.2 0.2 {}
+T {Rref, 80 units of W 0.69 L 13.485:
+vref / Rref about 2.2 uA} 1300 850 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 200 0 0 {name=MMIR W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1460 0 1460 170 {lab=vdd}
@@ -147,7 +147,7 @@ C {sky130_fd_pr/res_high_po.sym} 1860 100 0 0 {name=RLAD[1:6] W=0.69 L=13.485 mo
 C {devices/lab_pin.sym} 1860 70 0 0 {name=l19 lab=vdd,ladder[1:5]}
 C {devices/lab_pin.sym} 1860 130 0 0 {name=l20 lab=ladder[1:6]}
 C {devices/lab_pin.sym} 1840 100 0 0 {name=l21 lab=vss}
-T {fixed offset: 6 units, about 90 mV at code 31} 1600 20 0 0 0.25 0.25 {}
+T {fixed offset: 6 units, about 0.1 V of underdrive at code 31} 1600 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1860 240 0 0 {name=RLAD[7:22] W=0.69 L=13.485 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1860 210 0 0 {name=l22 lab=ladder[6:21]}
 C {devices/lab_pin.sym} 1860 270 0 0 {name=l23 lab=ladder[7:22]}
@@ -198,9 +198,10 @@ C {devices/lab_pin.sym} 2180 380 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 2180 520 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 2180 660 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 2180 800 0 1 {name=l49 lab=vdd}
-T {binary segments of 16, 8, 4, 2 and 1 units, each
-bypassed while its code bit is high by an lvt
-20/0.35 switch, far below one unit when on} 1600 960 0 0 0.2 0.2 {}
+T {binary segments of 16, 8, 4, 2 and 1 units (W 0.69
+L 13.485 as every unit), each bypassed while its
+code bit is high by an lvt 20/0.35 switch, far
+below one unit when on} 1600 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 1180 0 0 {name=MSINK W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2180 900 2180 1150 {lab=ladder_tap}
 N 1660 1120 2140 1120 {lab=mirror_gate}
@@ -282,8 +283,8 @@ C {sky130_fd_pr/res_high_po.sym} 2960 750 2 0 {name=RZ1 W=0.69 L=13.485 model=re
 C {devices/lab_pin.sym} 2980 570 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 2980 660 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 2980 750 0 1 {name=l66 lab=vss}
-T {Miller cap 1.5 pF with
-3 units, about 21 kohm} 3000 470 0 0 0.2 0.2 {}
+T {Miller cap 1.5 pF with 3 units
+of W 0.69 L 13.485, about 21 kohm} 3000 470 0 0 0.2 0.2 {}
 N 2960 780 2960 900 {lab=vwl}
 N 2680 900 2960 900 {lab=vwl}
 N 2960 900 3060 900 {lab=vwl}

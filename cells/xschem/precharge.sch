@@ -4,23 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {0.84 um: 16-cell bitline restored in 0.7 ns at ss, 1.62 V, 0 C} -200 -160 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=bl}
-C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=blb}
-C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=pre_n}
-C {devices/iopin.sym} -300 -210 0 0 {name=p4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=PPRE_BL W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pre_n}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=bl}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=PPRE_BLB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=pre_n}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=blb}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=PEQUALIZE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=bl}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=pre_n}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=blb}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+T {W 0.84: a 16-cell bitline restored in 0.7 ns at ss, 1.62 V, 0 C} 230 -20 0 0 0.25 0.25 {}
+T {nrd, nrs 0.14/W: the model's default, which the drawn devices carry} 230 10 0 0 0.25 0.25 {}
+N -260 -60 140 -60 {lab=vdd}
+N -140 -60 -140 -30 {lab=vdd}
+N 140 -60 140 -30 {lab=vdd}
+N -140 0 -120 0 {lab=vdd}
+N -120 0 -120 -60 {lab=vdd}
+N 140 0 120 0 {lab=vdd}
+N 120 0 120 -60 {lab=vdd}
+N 0 120 0 -60 {lab=vdd}
+N -140 30 -140 260 {lab=bl}
+N 140 30 140 260 {lab=blb}
+N -30 120 -140 120 {lab=bl}
+N 30 120 140 120 {lab=blb}
+N -260 200 180 200 {lab=pre_n}
+N -180 0 -180 200 {lab=pre_n}
+N 180 0 180 200 {lab=pre_n}
+N 0 160 0 200 {lab=pre_n}
+C {devices/iopin.sym} -140 260 0 0 {name=p1 lab=bl}
+C {devices/iopin.sym} 140 260 0 0 {name=p2 lab=blb}
+C {devices/ipin.sym} -260 200 0 0 {name=p3 lab=pre_n}
+C {devices/iopin.sym} -260 -60 0 1 {name=p4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -160 0 0 0 {name=PPRE_BL W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 0 0 1 {name=PPRE_BLB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 140 3 0 {name=PEQUALIZE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

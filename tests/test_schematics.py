@@ -12,10 +12,9 @@ LEAVES = ["bitcell", "precharge", "sense_amp", "write_driver"]
 PINS = {"fet": 4, "res_high_po": 3, "cap_mim": 2}
 KIT_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
-# nrd and nrs as a coefficient over W: the drawn cells take the model's own
-# default, which their extracted devices get, and the cells not yet drawn the
-# kit symbol's
-NRD = {"bitcell": 0.14, "precharge": 0.14, "sense_amp": 0.29, "write_driver": 0.29}
+# nrd and nrs as a coefficient over W: the model's own default, which an
+# extracted device gets
+NRD = 0.14
 
 
 class NetlistError(Exception):
@@ -180,9 +179,10 @@ def strings(netlist):
 
 
 def canonical(netlist):
-    """The strings and the other devices, with numbered junctions of a chain
-    (ladder_9) named by the pins of the other devices on them, so that a
-    renumbered ladder keeps its junctions; nets inside a string are dropped."""
+    """The strings and the other devices, with every junction of a string that
+    is not a port named by the pins of the other devices on it, so that a
+    renumbered or respelled ladder (ladder_9, ladder[6]) keeps its junctions;
+    nets inside a string are dropped."""
     found, others = strings(netlist)
     pins = {}
     for device in others.values():
@@ -190,10 +190,8 @@ def canonical(netlist):
             pins.setdefault(net, set()).add(f"{device.name}.{index}")
     names = {}
     for net in {net for ends, _, _ in found for net in ends}:
-        if re.fullmatch(r"\w+_\d+", net) and net not in netlist.ports and net in pins:
-            names[net] = re.sub(r"_\d+$", "", net) + "{" + ",".join(sorted(pins[net])) + "}"
-    if len(set(names.values())) != len(names):
-        raise NetlistError(f"{netlist.name}: two chain junctions share the same pins")
+        if net not in netlist.ports and net in pins:
+            names[net] = "{" + ",".join(sorted(pins[net])) + "}"
 
     def rename(net):
         return names.get(net, net)
@@ -264,10 +262,8 @@ def nrd_is(device, key, coefficient):
         abs(device.number(key) - coefficient / device.number("w")) <= 1e-9
 
 
-def leaf_changes(cell):
-    def parameter(old, new, key):
-        return old.params[key] == "0" and nrd_is(new, key, NRD[cell])
-    return parameter
+def nrd_change(old, new, key):
+    return old.params[key] == "0" and nrd_is(new, key, NRD)
 
 
 def poly_ohms(width, length):
@@ -275,18 +271,14 @@ def poly_ohms(width, length):
     return (378.3 + 317.17 * length) / width
 
 
-def regulator_parameter(old, new, key):
-    return old.params[key] == "0" and nrd_is(new, key, 0.29)
-
-
 def regulator_string(ends, old, new):
     """A unit at a kit width of about the same resistance, and the fixed ladder
-    string (vdd to its first switch) from 9 units to 6; each may or may not be
-    there yet."""
+    string (vdd to the source of its first switch) from 9 units to 6; each may
+    or may not be there yet."""
     (unit_a, count_a), (unit_b, count_b) = old, new
     if unit_a != unit_b and not kit_unit(unit_a, unit_b):
         return False
-    fixed = "vdd" in ends and any(net.startswith("ladder") for net in ends)
+    fixed = "vdd" in ends and any(re.search(r"\bXMSW\d+\.2\b", net) for net in ends)
     return count_a == count_b or (fixed and (count_a, count_b) == (9, 6))
 
 
@@ -312,15 +304,14 @@ def before(cell):
 
 @pytest.mark.parametrize("cell", LEAVES)
 def test_leaf_netlists_as_before(cell):
-    assert differences(before(cell), built(cell), leaf_changes(cell)) == []
+    assert differences(before(cell), built(cell), nrd_change) == []
 
 
-@pytest.mark.parametrize("cell", LEAVES)
-def test_leaf_mosfets_carry_their_nrd_and_nrs(cell):
-    for device in built(cell).devices.values():
-        if device.kind == "fet":
-            for key in ("nrd", "nrs"):
-                assert nrd_is(device, key, NRD[cell]), f"{device.name} {key}={device.params[key]}"
+@pytest.mark.parametrize("cell", LEAVES + ["wl_regulator"])
+def test_mosfets_carry_the_model_nrd_and_nrs(cell):
+    wrong = [f"{d.name} {key}={d.params[key]}" for d in built(cell).devices.values() if d.kind == "fet"
+             for key in ("nrd", "nrs") if not nrd_is(d, key, NRD)]
+    assert wrong == []
 
 
 def zero_nrd(netlist):
@@ -343,11 +334,10 @@ def test_no_dangling_wire(cell):
 
 
 def test_regulator_as_before_apart_from_its_listed_changes():
-    found = differences(before("wl_regulator"), built("wl_regulator"), regulator_parameter, regulator_string)
+    found = differences(before("wl_regulator"), built("wl_regulator"), nrd_change, regulator_string)
     assert found == []
 
 
-@pytest.mark.xfail(strict=True, reason="the regulator's MOSFETs keep nrd=0 until its redrawn schematic lands")
 def test_no_regulator_device_sets_nrd_or_nrs_to_zero():
     assert zero_nrd(built("wl_regulator")) == []
 
@@ -409,10 +399,11 @@ def test_size_and_model_changes_are_caught():
 
 def test_listed_nrd_change_is_excused_and_no_other():
     new = parse(CELL.replace("nrd=0\n+ nrs=0", "nrd='0.14 / W'\n+ nrs='0.14 / W'"))
-    assert differences(parse(CELL), new, leaf_changes("bitcell")) == []
-    assert len(differences(parse(CELL), new, leaf_changes("sense_amp"))) == 2
+    assert differences(parse(CELL), new, nrd_change) == []
+    symbol = parse(CELL.replace("nrd=0\n+ nrs=0", "nrd='0.29 / W'\n+ nrs='0.29 / W'"))
+    assert len(differences(parse(CELL), symbol, nrd_change)) == 2
     twice = parse(CELL.replace("nrd=0\n+ nrs=0", "nrd='0.28 / W'\n+ nrs='0.14 / W'"))
-    assert differences(parse(CELL), twice, leaf_changes("bitcell")) == ["XN1: nrd=0 became '0.28 / W'"]
+    assert differences(parse(CELL), twice, nrd_change) == ["XN1: nrd=0 became '0.28 / W'"]
 
 
 def test_zero_nrd_and_automatic_nets_are_found():
@@ -422,17 +413,36 @@ def test_zero_nrd_and_automatic_nets_are_found():
     assert automatic_nets(parse(CELL)) == []
 
 
-def ladder(units, width=1, length=20, first=1, nrd="0"):
-    lines = [".subckt reg vdd tap g vss"]
-    nets = ["vdd"] + [f"ladder_{first + i}" for i in range(units - 1)] + ["ladder_end"]
-    for index in range(units):
-        lines.append(f"XR{first + index} {nets[index + 1]} {nets[index]} vss sky130_fd_pr__res_high_po "
+def ladder_text(fixed=9, switched=(2, 1), width=1, length=20, nrd="0", first=1, vector=False):
+    """A regulator's ladder: a fixed string up from vdd, then one string for
+    each switch that shorts it, the last ending on the tap."""
+    total = fixed + sum(switched)
+
+    def junction(k):
+        if k == 0:
+            return "vdd"
+        if k == total:
+            return "ladder_tap"
+        return f"ladder[{first + k - 1}]" if vector else f"ladder_{first + k - 1}"
+
+    lines = [".subckt reg vdd out vss"]
+    for k in range(total):
+        name = f"XRLAD[{first + k}]" if vector else f"XRLAD{first + k}"
+        lines.append(f"{name} {junction(k + 1)} {junction(k)} vss sky130_fd_pr__res_high_po "
                      f"W={width} L={length} mult=1 m=1")
-    lines.append("XR99 tap ladder_end vss sky130_fd_pr__res_high_po W=1 L=20 mult=1 m=1")
-    lines.append("XM1 tap g ladder_end vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 "
-                 f"pd=40.58 ps=40.58 nrd={nrd} nrs={nrd} sa=0 sb=0 sd=0 mult=1 m=1")
-    lines.append(".ends")
-    return parse("\n".join(lines) + "\n")
+    bottom = fixed
+    for index, count in enumerate(switched):
+        switch = len(switched) - 1 - index
+        lines.append(f"XMSW{switch} {junction(bottom + count)} code_b{switch} {junction(bottom)} vdd "
+                     "sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 "
+                     f"nrd={nrd} nrs={nrd} sa=0 sb=0 sd=0 mult=1 m=1")
+        bottom += count
+    lines.append("XROUT out ladder_tap vss sky130_fd_pr__res_high_po W=1 L=20 mult=1 m=1")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def ladder(*args, **kwargs):
+    return parse(ladder_text(*args, **kwargs))
 
 
 def exact(ends, old, new):
@@ -441,8 +451,9 @@ def exact(ends, old, new):
 
 def test_renumbered_string_compares_by_count():
     assert differences(ladder(9), ladder(9, first=30), string=exact) == []
+    assert differences(ladder(9), ladder(9, first=6, vector=True), string=exact) == []
     assert len(differences(ladder(9), ladder(8), string=exact)) == 1
-    assert len(differences(ladder(9), ladder(8, first=30), string=exact)) == 1
+    assert len(differences(ladder(9), ladder(8, first=30, vector=True), string=exact)) == 1
 
 
 def test_string_tapped_inside_is_not_merged():
@@ -453,7 +464,7 @@ def test_string_tapped_inside_is_not_merged():
 
 
 def regulator(old, new):
-    return differences(old, new, regulator_parameter, regulator_string)
+    return differences(old, new, nrd_change, regulator_string)
 
 
 def test_regulator_changes_allow_only_what_is_listed():
@@ -461,6 +472,7 @@ def test_regulator_changes_allow_only_what_is_listed():
     assert regulator(ladder(9), ladder(6)) == []
     assert regulator(ladder(9), ladder(9, width=0.69, length=13.8)) == []
     assert regulator(ladder(9), ladder(6, width=0.69, length=13.8, first=40)) == []
+    assert regulator(ladder(9), ladder(6, width=0.69, length=13.485, vector=True)) == []
     # twice the resistance, a width the kit does not make, or another count
     assert regulator(ladder(9), ladder(9, width=0.69, length=27.6))
     assert regulator(ladder(9), ladder(9, width=0.5, length=10))
@@ -468,10 +480,35 @@ def test_regulator_changes_allow_only_what_is_listed():
     assert regulator(ladder(9), ladder(12))
 
 
-def test_regulator_nrd_change_is_the_kit_symbol_default():
-    assert regulator(ladder(9), ladder(9, nrd="'0.29 / W'")) == []
-    assert regulator(ladder(9), ladder(9, nrd="'0.14 / W'"))
-    assert differences(ladder(9), ladder(9, nrd="'0.29 / W'"), string=exact)
+def swap(text, a, b):
+    return text.replace(a, "\0").replace(b, a).replace("\0", b)
+
+
+def test_regulator_switch_and_string_faults_are_caught():
+    old = ladder(9, switched=(4, 2, 1))
+    new = ladder_text(6, switched=(4, 2, 1), width=0.69, length=13.485, vector=True)
+    assert regulator(old, parse(new)) == []
+    # two switches swapped, one switch turned round, a narrower switch
+    assert regulator(old, parse(swap(new, "XMSW1 ", "XMSW2 ")))
+    assert regulator(old, parse(new.replace("XMSW0 ladder_tap code_b0 ladder[12]",
+                                            "XMSW0 ladder[12] code_b0 ladder_tap")))
+    assert regulator(old, parse(new.replace("XMSW0 ladder_tap code_b0 ladder[12] vdd "
+                                            "sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20",
+                                            "XMSW0 ladder_tap code_b0 ladder[12] vdd "
+                                            "sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10")))
+    # a switched string shortened, or cut by the fixed string's 9 to 6
+    assert regulator(old, ladder(6, switched=(3, 2, 1), width=0.69, length=13.485, vector=True))
+    assert regulator(ladder(9, switched=(9, 1)), ladder(9, switched=(6, 1)))
+    # two switched strings swapped, and one unit of a switched string at another width
+    assert regulator(old, ladder(6, switched=(2, 4, 1), width=0.69, length=13.485, vector=True))
+    assert regulator(old, parse(new.replace("XRLAD[8] ladder[8] ladder[7] vss sky130_fd_pr__res_high_po W=0.69",
+                                            "XRLAD[8] ladder[8] ladder[7] vss sky130_fd_pr__res_high_po W=0.35")))
+
+
+def test_regulator_nrd_change_is_the_model_default():
+    assert regulator(ladder(9), ladder(9, nrd="'0.14 / W'")) == []
+    assert regulator(ladder(9), ladder(9, nrd="'0.29 / W'"))
+    assert differences(ladder(9), ladder(9, nrd="'0.14 / W'"), string=exact)
 
 
 def test_poly_estimate_known_answer():

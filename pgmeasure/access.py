@@ -1,7 +1,7 @@
 import math
 import sys
 
-from .macro import cell_node, run_from_written_state
+from .macro import OPTIONS, cell_node, run_from_written_state
 from .netlist import aged_cell, schematic_netlist, shifted_variant
 from .offset import (HISTORIES, SKEW_SIGMAS, latch_drift, offset_histories, sense_target, sigma_upper,
                      skew_of)
@@ -92,7 +92,7 @@ def access_deck(header, netlist, corner, vwl, skews, weaks):
     lines = ["* clock to sense output, far row of the extracted array", header, netlist, aged, amplifiers,
              include("cells/spice/io.sp"), include("cells/spice/timing.sp"),
              include("cells/spice/decoder.sp"), include("cells/spice/wl_drivers.sp"),
-             ".option num_threads=1", ".option klu", ""]
+             *OPTIONS, ""]
 
     lines += ["* supplies",
               f"Vdd vdd 0 {vdd:g}",

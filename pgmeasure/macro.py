@@ -21,8 +21,10 @@ TRIM_NETLIST = "build/trim/trim.spice"
 
 # one thread a run; KLU solves the whole-macro matrix with the same figures in
 # a third of the default solver's CPU time (power at tt) and a quarter less
-# (function at tt)
-OPTIONS = [".option num_threads=1", ".option klu"]
+# (function at tt). Device bypass is off by default in this ngspice, and
+# skipping the devices that have not moved took 14% off the first 400 ns of
+# the function deck at tt with the same time points, vwl within 0.02 mV
+OPTIONS = [".option num_threads=1", ".option klu", ".option bypass=1"]
 
 # the datasheet's wait before the first access after rst_n or code_load
 # (3.2 us at 20 MHz), which covers the slowest full-range code step

@@ -74,7 +74,7 @@ def front_end_deck(header, netlist, vdd, vwl):
     lines = ["* clock to word line and to sae", header, netlist,
              include("cells/spice/io.sp"), include("cells/spice/timing.sp"),
              include("cells/spice/decoder.sp"), include("cells/spice/wl_drivers.sp"),
-             ".option num_threads=1", ".option klu", "",
+             *macro.OPTIONS, "",
              f"Vdd vdd 0 {vdd:g}",
              f"Vvwl vwl_source 0 {vwl:.6g}", "Rvwl vwl_source vwl 20",
              f"Vclk clk_source 0 {pwl(clock)}", "Rclk clk_source clk 200",

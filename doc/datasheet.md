@@ -15,7 +15,7 @@ The macro has three views. The transistor view is the SPICE netlist `cells/spice
 | d[15:0] | in | write data |
 | q[15:0] | out | read data, valid after the sense amplifiers fire and held until the next read; undefined after power-up until the first read |
 | ret | in | retention: regulator off, word lines low, no access |
-| rst_n | in | asynchronous reset of the trim: test mode off, flags low, code 31 |
+| rst_n | in | asynchronous reset of the trim: test mode off, flags low, code 31, accesses refused until a code is set |
 | code_in[4:0], code_load | in | a stored code, taken at the rising edge of clk while code_load is high |
 | trim_start | in | starts the production trim, sampled at the rising edge of clk |
 | code_out[4:0] | out | the code in use |
@@ -56,7 +56,7 @@ Every hold is negative, so an input may change at the clock edge itself. q holds
 
 ## Code restore
 
-After rst_n the code is 31. The system restores the stored code through code_in and code_load, and must not access the macro for 3.2 us (64 cycles at 20 MHz) after rst_n rises or after code_load, so that vwl can settle on the new code. The slowest simulated full-range code step is 1.94 us (code 31 to 0 at ss, run A), and 2.28 us at the crossings of the ranges (design notes, integration).
+After rst_n the code is 31, where an aged cell keeps little read margin, so the macro ignores cen until code_load or a trim that ends without trim_fail has set a code. A read or write issued before that leaves the array and q unchanged (logic bench, cases read_refused_after_reset and read_granted_after_code_load). The system restores the stored code through code_in and code_load, and must not access the macro for 3.2 us (64 cycles at 20 MHz) after code_load, so that vwl can settle on the new code. The slowest simulated full-range code step is 1.94 us (code 31 to 0 at ss, run A), and 2.28 us at the crossings of the ranges (design notes, integration).
 
 ## Retention
 

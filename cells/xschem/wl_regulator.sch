@@ -172,11 +172,11 @@ C {devices/lab_wire.sym} 2040 740 0 0 {name=l35 lab=ladder[36]}
 N 1860 830 1860 900 {lab=ladder_tap}
 N 1860 900 2180 900 {lab=ladder_tap}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 240 0 0 {name=MSW4 W=20 L=0.35 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 380 0 0 {name=MSW3 W=20 L=0.35 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 520 0 0 {name=MSW2 W=20 L=0.35 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 660 0 0 {name=MSW1 W=20 L=0.35 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 800 0 0 {name=MSW0 W=20 L=0.35 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 240 0 0 {name=MSW4 W=20 L=0.15 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 380 0 0 {name=MSW3 W=30 L=0.15 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 520 0 0 {name=MSW2 W=40 L=0.15 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 660 0 0 {name=MSW1 W=60 L=0.15 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 800 0 0 {name=MSW0 W=80 L=0.15 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2180 170 2180 210 {lab=ladder[6]}
 C {devices/lab_pin.sym} 2180 170 0 1 {name=l36 lab=ladder[6]}
 N 2180 270 2180 350 {lab=ladder[22]}
@@ -198,10 +198,22 @@ C {devices/lab_pin.sym} 2180 380 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 2180 520 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 2180 660 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 2180 800 0 1 {name=l49 lab=vdd}
-T {binary segments of 16, 8, 4, 2 and 1 units (W 0.69
-L 13.485 as every unit), each bypassed while its
-code bit is high by an lvt 20/0.35 switch, far
-below one unit when on} 1600 960 0 0 0.2 0.2 {}
+T {source at vdd - 0.10 V,
+W 20 for 0.21 kohm} 2258 252 0 0 0.15 0.15 {}
+T {source down to vdd - 0.35 V,
+W 30 for 0.28 kohm} 2258 392 0 0 0.15 0.15 {}
+T {source down to vdd - 0.47 V,
+W 40 for 0.40 kohm} 2258 532 0 0 0.15 0.15 {}
+T {source down to vdd - 0.53 V,
+W 60 for 0.45 kohm} 2258 672 0 0 0.15 0.15 {}
+T {source down to vdd - 0.57 V,
+W 80 for 0.48 kohm} 2258 812 0 0 0.15 0.15 {}
+T {binary segments of 16, 8, 4, 2 and 1 units (W 0.69 L 13.485 as every unit), each
+bypassed while its code bit is high by a pfet_01v8 switch at L 0.15. An off switch has
+its gate only the fixed units' 90 mV above its source, where the former lvt 20/0.35
+switch leaked 141 nA at fs, 70 C and this one leaks 0.2 nA. Each W keeps the on-resistance
+at ss, 1.62 V, 0 C, at the lowest source voltage that its codes leave it, at or below
+the former switch's (under 0.5 kohm, a fourteenth of a unit)} 1600 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 1180 0 0 {name=MSINK W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2180 900 2180 1150 {lab=ladder_tap}
 N 1660 1120 2140 1120 {lab=mirror_gate}
@@ -213,8 +225,8 @@ T {ladder sink, 2/4} 2200 1220 0 0 0.2 0.2 {}
 
 N 2180 900 2360 900 {lab=ladder_tap}
 C {devices/lab_wire.sym} 2340 900 0 0 {name=l51 lab=ladder_tap}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 900 0 0 {name=MAIN W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 900 0 1 {name=MAFB W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 900 0 0 {name=MAIN W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 900 0 1 {name=MAFB W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 900 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 2640 900 0 0 {name=l53 lab=vss}
 N 2400 930 2400 960 {lab=amp_tail}
@@ -223,8 +235,10 @@ N 2400 960 2520 960 {lab=amp_tail}
 C {devices/lab_wire.sym} 2500 960 0 0 {name=l54 lab=amp_tail}
 N 2520 960 2640 960 {lab=amp_tail}
 N 2520 960 2520 1150 {lab=amp_tail}
-T {lvt 4/1 pair, matched,
-for a tap down to 0.95 V} 2440 990 0 0 0.2 0.2 {}
+T {nfet_01v8 4/1 pair, matched. Its threshold keeps 86 mV or more
+across each input at code 31 with sf at 0 C, where the lvt pair had 7 to 31 mV,
+and leaves the tail 0.38 V above vss at code 0 (ss, 1.62 V, 0 C).
+Its kit mismatch is 0.6 times the lvt device's} 2540 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1180 0 0 {name=MATAIL W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2140 1120 2480 1120 {lab=mirror_gate}
 N 2480 1120 2480 1180 {lab=mirror_gate}
@@ -291,12 +305,14 @@ N 2960 900 3060 900 {lab=vwl}
 N 3060 270 3060 600 {lab=vwl}
 N 3060 600 3060 900 {lab=vwl}
 N 3060 900 3060 1150 {lab=vwl}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 1180 0 0 {name=MBLEED W=6 L=4 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1180 0 0 {name=MBLEED W=5.8 L=4 nf=1 mult=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2480 1120 3020 1120 {lab=mirror_gate}
 N 3020 1120 3020 1180 {lab=mirror_gate}
 N 3060 1210 3060 1300 {lab=vss}
 N 3060 1180 3060 1210 {lab=vss}
-T {6/4 bleeder, 8 uA} 3080 1220 0 0 0.2 0.2 {}
+T {5.8/4 bleeder, 7.6 uA
+at tt: W 6 left the idle
+current over 18.4 uA} 3080 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3240 1180 0 0 {name=MPDOUT W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3060 600 3260 600 {lab=vwl}
 N 3260 600 3260 1150 {lab=vwl}

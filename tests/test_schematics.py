@@ -333,9 +333,46 @@ def test_no_dangling_wire(cell):
     assert automatic_nets(built(cell)) == []
 
 
+# devices resized after the redraw, each with its reason beside it in the
+# schematic: the error-amplifier pair and the segment switches for the top
+# codes' headroom, the bleeder for the idle current
+RESIZED = {
+    "XMAFB": ("sky130_fd_pr__nfet_01v8", 4, 1),
+    "XMAIN": ("sky130_fd_pr__nfet_01v8", 4, 1),
+    "XMBLEED": ("sky130_fd_pr__nfet_01v8", 5.8, 4),
+    "XMSW0": ("sky130_fd_pr__pfet_01v8", 80, 0.15),
+    "XMSW1": ("sky130_fd_pr__pfet_01v8", 60, 0.15),
+    "XMSW2": ("sky130_fd_pr__pfet_01v8", 40, 0.15),
+    "XMSW3": ("sky130_fd_pr__pfet_01v8", 30, 0.15),
+    "XMSW4": ("sky130_fd_pr__pfet_01v8", 20, 0.15),
+}
+
+
+def resized(netlist, changes):
+    """netlist with each listed MOSFET at its new model and size, and junction
+    areas and perimeters of a 0.29 um diffusion as the schematics draw them."""
+    devices = dict(netlist.devices)
+    for name, (model, width, length) in changes.items():
+        old = devices[name]
+        params = dict(old.params, w=f"{width:g}", l=f"{length:g}",
+                      ad=f"{width * 0.29:g}", pd=f"{2 * (width + 0.29):g}")
+        params.update(**{"as": params["ad"], "ps": params["pd"]})
+        devices[name] = Device(name, model, old.nets, params)
+    return Netlist(netlist.name, netlist.ports, devices)
+
+
 def test_regulator_as_before_apart_from_its_listed_changes():
-    found = differences(before("wl_regulator"), built("wl_regulator"), nrd_change, regulator_string)
+    found = differences(resized(before("wl_regulator"), RESIZED), built("wl_regulator"),
+                        nrd_change, regulator_string)
     assert found == []
+
+
+def test_regulator_resizing_is_listed():
+    found = differences(before("wl_regulator"), built("wl_regulator"), nrd_change, regulator_string)
+    assert {entry.split(":")[0] for entry in found} == set(RESIZED)
+    wrong = dict(RESIZED, XMBLEED=("sky130_fd_pr__nfet_01v8", 6, 4))
+    assert differences(resized(before("wl_regulator"), wrong), built("wl_regulator"),
+                       nrd_change, regulator_string)
 
 
 def test_no_regulator_device_sets_nrd_or_nrs_to_zero():

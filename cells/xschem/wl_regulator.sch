@@ -19,14 +19,14 @@ N -40 1300 4120 1300 {lab=vss}
 T {vdd - vwl = vref R(code) / Rref, with R(code) = 6 fixed units plus the segments left in by the code} -40 -120 0 0 0.3 0.3 {}
 T {every res_high_po unit is W 0.69, the kit's 0.69 um width, at L 13.485 for 6.88 kohm at tt, 27 C, so ladder and Rref match unit for unit} -40 -80 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MBIAS W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MBIAS W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 0 120 170 {lab=vdd}
 N 120 200 120 170 {lab=vdd}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l1 lab=en_b}
 T {servo tail bias, on with en:
 0.42/8 long channel, about 1.4 uA} 140 250 0 0 0.2 0.2 {}
 N 120 230 120 1120 {lab=bias_gate}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1180 0 0 {name=MBIASD W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1180 0 0 {name=MBIASD W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 120 1120 120 1150 {lab=bias_gate}
 N 80 1180 60 1180 {lab=bias_gate}
 N 60 1180 60 1120 {lab=bias_gate}
@@ -34,7 +34,7 @@ N 60 1120 120 1120 {lab=bias_gate}
 N 120 1210 120 1300 {lab=vss}
 N 120 1180 120 1210 {lab=vss}
 T {1/2 diode, as MSTAIL} 140 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1180 0 0 {name=MPDBIAS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1180 0 0 {name=MPDBIAS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 120 1120 340 1120 {lab=bias_gate}
 N 340 1120 340 1150 {lab=bias_gate}
 N 340 1210 340 1300 {lab=vss}
@@ -43,14 +43,14 @@ C {devices/lab_pin.sym} 300 1180 0 0 {name=l2 lab=en_b}
 T {pull-downs and pull-ups 0.42/0.5:
 hold the bias off while en is low} 360 1220 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 440 200 0 0 {name=MPUSERVO W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 200 0 0 {name=MPUSERVO W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 460 0 460 170 {lab=vdd}
 N 460 200 460 170 {lab=vdd}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l3 lab=en}
 N 460 230 460 420 {lab=servo_out}
 N 460 420 720 420 {lab=servo_out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 200 0 1 {name=MSLO W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 200 0 0 {name=MSLD W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 200 0 1 {name=MSLO W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 200 0 0 {name=MSLD W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 720 0 720 170 {lab=vdd}
 N 720 200 720 170 {lab=vdd}
 N 880 0 880 170 {lab=vdd}
@@ -66,8 +66,8 @@ N 720 230 720 420 {lab=servo_out}
 N 720 420 720 870 {lab=servo_out}
 T {lvt 1/2 loads keep the pair
 in saturation at 1.62 V} 740 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=MSIN W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 1 {name=MSFB W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=MSIN W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 1 {name=MSFB W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 600 900 680 900 {lab=vref}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l6 lab=vss}
@@ -78,7 +78,7 @@ C {devices/lab_wire.sym} 790 960 0 0 {name=l7 lab=servo_tail}
 N 800 960 880 960 {lab=servo_tail}
 N 800 960 800 1150 {lab=servo_tail}
 T {servo pair 2/1, matched} 740 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1180 0 0 {name=MSTAIL W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1180 0 0 {name=MSTAIL W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 340 1120 740 1120 {lab=bias_gate}
 C {devices/lab_wire.sym} 540 1120 0 0 {name=l8 lab=bias_gate}
 N 740 1120 740 1180 {lab=bias_gate}
@@ -87,7 +87,7 @@ N 800 1210 800 1300 {lab=vss}
 N 800 1180 800 1210 {lab=vss}
 T {1/2 servo tail} 820 1220 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 200 0 0 {name=MREF W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 200 0 0 {name=MREF W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1100 0 1100 170 {lab=vdd}
 N 1100 200 1100 170 {lab=vdd}
 N 720 420 1000 420 {lab=servo_out}
@@ -120,14 +120,14 @@ C {devices/lab_pin.sym} 1260 800 0 0 {name=l17 lab=vss}
 T {Rref, 80 units of W 0.69 L 13.485:
 vref / Rref about 2.2 uA} 1300 850 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 200 0 0 {name=MMIR W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 200 0 0 {name=MMIR W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1460 0 1460 170 {lab=vdd}
 N 1460 200 1460 170 {lab=vdd}
 N 1040 420 1400 420 {lab=servo_out}
 N 1400 420 1400 200 {lab=servo_out}
 N 1400 200 1420 200 {lab=servo_out}
 N 1460 230 1460 1120 {lab=mirror_gate}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1180 0 0 {name=MND W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1180 0 0 {name=MND W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1460 1120 1460 1150 {lab=mirror_gate}
 N 1420 1180 1400 1180 {lab=mirror_gate}
 N 1400 1180 1400 1120 {lab=mirror_gate}
@@ -136,7 +136,7 @@ N 1460 1210 1460 1300 {lab=vss}
 N 1460 1180 1460 1210 {lab=vss}
 T {2/4 long channel for
 mirror accuracy, as MSINK} 1480 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 1180 0 0 {name=MPDMIRROR W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1180 0 0 {name=MPDMIRROR W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1460 1120 1660 1120 {lab=mirror_gate}
 N 1660 1120 1660 1150 {lab=mirror_gate}
 N 1660 1210 1660 1300 {lab=vss}
@@ -172,11 +172,11 @@ C {devices/lab_wire.sym} 2040 740 0 0 {name=l35 lab=ladder[36]}
 N 1860 830 1860 900 {lab=ladder_tap}
 N 1860 900 2180 900 {lab=ladder_tap}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2160 240 0 0 {name=MSW4 W=20 L=0.15 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 380 0 0 {name=MSW3 W=30 L=0.15 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 520 0 0 {name=MSW2 W=40 L=0.15 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 660 0 0 {name=MSW1 W=60 L=0.15 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 800 0 0 {name=MSW0 W=80 L=0.15 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 240 0 0 {name=MSW4 W=20 L=0.15 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 380 0 0 {name=MSW3 W=30 L=0.15 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 520 0 0 {name=MSW2 W=40 L=0.15 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 660 0 0 {name=MSW1 W=60 L=0.15 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 800 0 0 {name=MSW0 W=80 L=0.15 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2180 170 2180 210 {lab=ladder[6]}
 C {devices/lab_pin.sym} 2180 170 0 1 {name=l36 lab=ladder[6]}
 N 2180 270 2180 350 {lab=ladder[22]}
@@ -214,7 +214,7 @@ its gate only the fixed units' 90 mV above its source, where the former lvt 20/0
 switch leaked 141 nA at fs, 70 C and this one leaks 0.2 nA. Each W keeps the on-resistance
 at ss, 1.62 V, 0 C, at the lowest source voltage that its codes leave it, at or below
 the former switch's (under 0.5 kohm, a fourteenth of a unit)} 1600 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1180 0 0 {name=MSINK W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1180 0 0 {name=MSINK W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2180 900 2180 1150 {lab=ladder_tap}
 N 1660 1120 2140 1120 {lab=mirror_gate}
 C {devices/lab_wire.sym} 1820 1120 0 0 {name=l50 lab=mirror_gate}
@@ -225,8 +225,8 @@ T {ladder sink, 2/4} 2200 1220 0 0 0.2 0.2 {}
 
 N 2180 900 2360 900 {lab=ladder_tap}
 C {devices/lab_wire.sym} 2340 900 0 0 {name=l51 lab=ladder_tap}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 900 0 0 {name=MAIN W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2660 900 0 1 {name=MAFB W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 900 0 0 {name=MAIN W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 900 0 1 {name=MAFB W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 900 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 2640 900 0 0 {name=l53 lab=vss}
 N 2400 930 2400 960 {lab=amp_tail}
@@ -239,14 +239,14 @@ T {nfet_01v8 4/1 pair, matched. Its threshold keeps 86 mV or more
 across each input at code 31 with sf at 0 C, where the lvt pair had 7 to 31 mV,
 and leaves the tail 0.38 V above vss at code 0 (ss, 1.62 V, 0 C).
 Its kit mismatch is 0.6 times the lvt device's} 2540 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1180 0 0 {name=MATAIL W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1180 0 0 {name=MATAIL W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2140 1120 2480 1120 {lab=mirror_gate}
 N 2480 1120 2480 1180 {lab=mirror_gate}
 N 2520 1210 2520 1300 {lab=vss}
 N 2520 1180 2520 1210 {lab=vss}
 T {1/4, 1 uA tail} 2540 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 200 0 1 {name=MALO W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 200 0 0 {name=MALD W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 200 0 1 {name=MALO W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 200 0 0 {name=MALD W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2400 0 2400 170 {lab=vdd}
 N 2400 200 2400 170 {lab=vdd}
 N 2640 0 2640 170 {lab=vdd}
@@ -261,7 +261,7 @@ N 2640 260 2640 870 {lab=amp_mirror}
 N 2400 230 2400 420 {lab=pass_gate}
 N 2400 420 2400 870 {lab=pass_gate}
 T {lvt 1/1 mirror load} 2440 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 200 0 0 {name=MPUPASS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 200 0 0 {name=MPUPASS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2840 0 2840 170 {lab=vdd}
 N 2840 200 2840 170 {lab=vdd}
 C {devices/lab_pin.sym} 2800 200 0 0 {name=l56 lab=en}
@@ -269,7 +269,7 @@ N 2840 230 2840 420 {lab=pass_gate}
 N 2400 420 2840 420 {lab=pass_gate}
 C {devices/lab_wire.sym} 2820 420 0 0 {name=l57 lab=pass_gate}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3040 100 0 0 {name=MHEAD W=20 L=0.15 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3040 100 0 0 {name=MHEAD W=20 L=0.15 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 N 3060 0 3060 70 {lab=vdd}
 N 3060 100 3060 70 {lab=vdd}
 C {devices/lab_pin.sym} 3020 100 0 0 {name=l58 lab=en_b}
@@ -277,7 +277,7 @@ N 3060 130 3060 210 {lab=pass_source}
 C {devices/lab_wire.sym} 3060 170 0 0 {name=l59 lab=pass_source}
 T {hvt 20/0.15 header blocks the
 lvt pass device in retention} 3200 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 240 0 0 {name=MPASS W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 240 0 0 {name=MPASS W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3060 240 0 1 {name=l60 lab=vdd}
 N 2840 420 2960 420 {lab=pass_gate}
 N 2960 420 2960 240 {lab=pass_gate}
@@ -305,7 +305,7 @@ N 2960 900 3060 900 {lab=vwl}
 N 3060 270 3060 600 {lab=vwl}
 N 3060 600 3060 900 {lab=vwl}
 N 3060 900 3060 1150 {lab=vwl}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 1180 0 0 {name=MBLEED W=5.8 L=4 nf=1 mult=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1180 0 0 {name=MBLEED W=5.8 L=4 nf=1 mult=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2480 1120 3020 1120 {lab=mirror_gate}
 N 3020 1120 3020 1180 {lab=mirror_gate}
 N 3060 1210 3060 1300 {lab=vss}
@@ -313,7 +313,7 @@ N 3060 1180 3060 1210 {lab=vss}
 T {5.8/4 bleeder, 7.6 uA
 at tt: W 6 left the idle
 current over 18.4 uA} 3080 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 1180 0 0 {name=MPDOUT W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 1180 0 0 {name=MPDOUT W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3060 600 3260 600 {lab=vwl}
 N 3260 600 3260 1150 {lab=vwl}
 N 3260 1210 3260 1300 {lab=vss}
@@ -357,8 +357,8 @@ N 0 1850 2280 1850 {lab=vss}
 C {devices/lab_pin.sym} 0 1450 0 0 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 0 1850 0 0 {name=l69 lab=vss}
 T {minimum 0.42/0.5 inverters: en and the code bits arrive as sc_hd levels at vdd} 0 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 1560 0 0 {name=MENP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 160 1740 0 0 {name=MENN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 1560 0 0 {name=MENP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1740 0 0 {name=MENN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 180 1450 180 1530 {lab=vdd}
 N 180 1560 180 1530 {lab=vdd}
 N 180 1770 180 1850 {lab=vss}
@@ -370,8 +370,8 @@ C {devices/lab_pin.sym} 240 1650 0 1 {name=l70 lab=en_b}
 N 140 1560 140 1650 {lab=en}
 N 140 1650 140 1740 {lab=en}
 N 60 1650 140 1650 {lab=en}
-C {sky130_fd_pr/pfet_01v8.sym} 580 1560 0 0 {name=MCP0 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 580 1740 0 0 {name=MCN0 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 580 1560 0 0 {name=MCP0 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1740 0 0 {name=MCN0 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 600 1450 600 1530 {lab=vdd}
 N 600 1560 600 1530 {lab=vdd}
 N 600 1770 600 1850 {lab=vss}
@@ -383,8 +383,8 @@ C {devices/lab_pin.sym} 660 1650 0 1 {name=l71 lab=code_b0}
 N 560 1560 560 1650 {lab=code0}
 N 560 1650 560 1740 {lab=code0}
 N 480 1650 560 1650 {lab=code0}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1560 0 0 {name=MCP1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1740 0 0 {name=MCN1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1560 0 0 {name=MCP1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1740 0 0 {name=MCN1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1020 1450 1020 1530 {lab=vdd}
 N 1020 1560 1020 1530 {lab=vdd}
 N 1020 1770 1020 1850 {lab=vss}
@@ -396,8 +396,8 @@ C {devices/lab_pin.sym} 1080 1650 0 1 {name=l72 lab=code_b1}
 N 980 1560 980 1650 {lab=code1}
 N 980 1650 980 1740 {lab=code1}
 N 900 1650 980 1650 {lab=code1}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 1560 0 0 {name=MCP2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 1740 0 0 {name=MCN2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 1560 0 0 {name=MCP2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 1740 0 0 {name=MCN2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1440 1450 1440 1530 {lab=vdd}
 N 1440 1560 1440 1530 {lab=vdd}
 N 1440 1770 1440 1850 {lab=vss}
@@ -409,8 +409,8 @@ C {devices/lab_pin.sym} 1500 1650 0 1 {name=l73 lab=code_b2}
 N 1400 1560 1400 1650 {lab=code2}
 N 1400 1650 1400 1740 {lab=code2}
 N 1320 1650 1400 1650 {lab=code2}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 1560 0 0 {name=MCP3 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 1740 0 0 {name=MCN3 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 1560 0 0 {name=MCP3 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1740 0 0 {name=MCN3 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1860 1450 1860 1530 {lab=vdd}
 N 1860 1560 1860 1530 {lab=vdd}
 N 1860 1770 1860 1850 {lab=vss}
@@ -422,8 +422,8 @@ C {devices/lab_pin.sym} 1920 1650 0 1 {name=l74 lab=code_b3}
 N 1820 1560 1820 1650 {lab=code3}
 N 1820 1650 1820 1740 {lab=code3}
 N 1740 1650 1820 1650 {lab=code3}
-C {sky130_fd_pr/pfet_01v8.sym} 2260 1560 0 0 {name=MCP4 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 1740 0 0 {name=MCN4 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 1560 0 0 {name=MCP4 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 1740 0 0 {name=MCN4 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2280 1450 2280 1530 {lab=vdd}
 N 2280 1560 2280 1530 {lab=vdd}
 N 2280 1770 2280 1850 {lab=vss}

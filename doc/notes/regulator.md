@@ -6,9 +6,19 @@ wl_regulator supplies vwl, the supply of the 16 word-line drivers, and holds it 
 
 vdd - vwl = vref R(code) / Rref
 
-A servo amplifier forces vref across Rref, a string of 80 res_high_po units (6.88 kohm each at tt, 27 C), so the reference current is about 2.2 uA. A PMOS mirror copies that current into an NMOS mirror, whose sink draws it through the ladder from vdd. The ladder holds 6 fixed units and then binary segments of 16, 8, 4, 2 and 1 units, each bypassed by a pfet_01v8_lvt switch when its code bit is high. The ladder current is the same at every code, each unit is one code step of vref/80 = 15 mV, and code 31 leaves 6 units (90 mV nominal, 101 mV measured at tt, 1.62 V, with the switches' drop) while code 0 leaves 37 units (555 mV nominal, 583 mV measured). Because R(code) and Rref are the same unit, the underdrive follows the resistor ratio and does not move with vdd.
+A servo amplifier forces vref across Rref, a string of 80 res_high_po units (6.88 kohm each at tt, 27 C), so the reference current is about 2.2 uA. A PMOS mirror copies that current into an NMOS mirror, whose sink draws it through the ladder from vdd. The ladder holds 6 fixed units and then binary segments of 16, 8, 4, 2 and 1 units, each bypassed by a pfet_01v8 switch at L = 0.15 um when its code bit is high. The ladder current is the same at every code, each unit is one code step of vref/80 = 15 mV, and code 31 leaves 6 units (90 mV nominal, 100 mV measured at tt, 1.62 V, with the switches' drop) while code 0 leaves 37 units (555 mV nominal, 584 mV measured). Because R(code) and Rref are the same unit, the underdrive follows the resistor ratio and does not move with vdd.
 
-The error amplifier is a two-stage Miller amplifier. Its first stage is an nfet_01v8_lvt pair with a pfet_01v8_lvt mirror load and a 1 uA tail, its second stage is the pass device (pfet_01v8_lvt, W/L = 20/0.5) and its non-inverting input is the ladder tap. Cc (1.5 pF, cap_mim_m3_1) with a 21 kohm nulling resistor (3 units) runs from vwl to the pass gate. The reservoir on vwl is seven 30 um by 30 um cap_mim_m3_1 (12.8 pF), which sets the second pole at gm_pass/Cres. A bleeder of 8 uA from the same NMOS mirror keeps the pass device's transconductance up at idle and pulls vwl down after a code step toward deeper underdrive. The servo amplifier's tail comes from a long-channel PMOS (W/L = 0.42/8) that is on only while en is high, so the servo loop needs no start-up circuit. Its Miller capacitor is 1 pF with a 69 kohm nulling resistor (10 units) across the reference transistor.
+An off switch has its gate at vdd, and its source sits only the fixed units' drop (90 mV) below that when every segment above it is bypassed. The standard-threshold switch leaks at most 0.42 nA there (ff and fs, 70 C), which moves no code by more than 0.05 mV. Each switch is as wide as its lowest source voltage needs, since a lower switch is on with more of the ladder above it. At ss, 1.62 V, 0 C the on-resistances are 0.21 to 0.48 kohm, at most a fourteenth of a unit.
+
+| switch | segment | W/L (um) | lowest source voltage when on | on-resistance at ss, 1.62 V, 0 C (kohm) |
+|---|---|---|---|---|
+| MSW4 | 16 | 20/0.15 | vdd - 0.10 V | 0.21 |
+| MSW3 | 8 | 30/0.15 | vdd - 0.35 V | 0.28 |
+| MSW2 | 4 | 40/0.15 | vdd - 0.47 V | 0.40 |
+| MSW1 | 2 | 60/0.15 | vdd - 0.53 V | 0.45 |
+| MSW0 | 1 | 80/0.15 | vdd - 0.57 V | 0.48 |
+
+The error amplifier is a two-stage Miller amplifier. Its first stage is an nfet_01v8 pair (W/L = 4/1) with a pfet_01v8_lvt mirror load and a 1 uA tail, its second stage is the pass device (pfet_01v8_lvt, W/L = 20/0.5) and its non-inverting input is the ladder tap. At the top codes both inputs sit within 0.1 V of vdd. The tail then sits a pair Vgs below the tap, the mirror load holds one drain a load Vsg below vdd and the pass gate holds the other a pass-device Vsg below vdd, so each input device has the underdrive plus its own Vgs, less that Vsg, across it. The pair is therefore a standard-threshold device, whose larger Vgs leaves 86 mV or more across each input at code 31 (sf, 1.62 V, 0 C) and still keeps the tail 0.38 V above vss at code 0 (ss, 1.62 V, 0 C). Cc (1.5 pF, cap_mim_m3_1) with a 21 kohm nulling resistor (3 units) runs from vwl to the pass gate. The reservoir on vwl is seven 30 um by 30 um cap_mim_m3_1 (12.8 pF), which sets the second pole at gm_pass/Cres. A bleeder of 7.6 uA (W/L = 5.8/4) from the same NMOS mirror keeps the pass device's transconductance up at idle and pulls vwl down after a code step toward deeper underdrive. The servo amplifier's tail comes from a long-channel PMOS (W/L = 0.42/8) that is on only while en is high, so the servo loop needs no start-up circuit. Its Miller capacitor is 1 pF with a 69 kohm nulling resistor (10 units) across the reference transistor.
 
 With en low the bias PMOS is off, the servo output and the pass gate are pulled to vdd, the NMOS mirror gate and the bias gate are pulled to vss, and vwl is pulled to vss. A pfet_01v8_hvt header (W/L = 20/0.15, gate en_b) sits between vdd and the source of the pass device, because the lvt pass device alone leaks 86 nA at ff, 70 C with only 0.42 V across it. The five code bits and en are sc_hd logic levels at vdd, and each is inverted inside the cell.
 
@@ -22,7 +32,7 @@ Every resistor of the cell is the same unit, res_high_po at the kit's 0.69 um wi
 | RZS[1:10] | 10 | ref_top to ref_comp | servo nulling resistor, about 69 kohm |
 | RZ1 to RZ3 | 3 | vwl to miller | main nulling resistor, about 21 kohm |
 
-The kit offers res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um. A one-unit ngspice run at tt, 27 C with 0.1 V across the unit (the kit's combined models) gave 6876.3 ohm for the former W 1.00, L 20 unit, 471.0 ohm/um at W 0.69 and 230.3 ohm/um at W 1.41, so the same resistance needs L 13.485 um at W 0.69 (6876.8 ohm) or L 28.65 um at W 1.41 (6876.2 ohm). The narrow unit has a body of 9.3 um2 against 40.4 um2, which for the 130 units of the cell is 1,210 um2 against 5,250 um2 (2,600 um2 at the former 1 um, 2,665 um2 for the whole array). Its kit mismatch is 0.78% a unit against 0.36%, which puts a sigma of 0.86 mV on R(code)/Rref at code 0 and 0.30 mV at code 31 (0.40 and 0.14 mV at 1.41 um). Operating points of the whole cell with mismatch at tt, 1.62 V (seeds 1 to 20, run by hand) gave a sigma of 19.3 mV at code 0, 12.0 mV at code 15 and 6.0 mV at code 31, set by the current mirrors and the error amplifier's pair, whose currents are the same at either width. The narrow unit therefore costs no measurable accuracy, and it is used. Its width bias at the ss and ff corners moves the reference current by about 1.6% (0.8% at 1.41 um), which the ratio cancels.
+The kit offers res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um. A one-unit ngspice run at tt, 27 C with 0.1 V across the unit (the kit's combined models) gave 6876.3 ohm for the former W 1.00, L 20 unit, 471.0 ohm/um at W 0.69 and 230.3 ohm/um at W 1.41, so the same resistance needs L 13.485 um at W 0.69 (6876.8 ohm) or L 28.65 um at W 1.41 (6876.2 ohm). The narrow unit has a body of 9.3 um2 against 40.4 um2, which for the 130 units of the cell is 1,210 um2 against 5,250 um2 (2,600 um2 at the former 1 um, 2,665 um2 for the whole array). Its kit mismatch is 0.78% a unit against 0.36%, which puts a sigma of 0.86 mV on R(code)/Rref at code 0 and 0.30 mV at code 31 (0.40 and 0.14 mV at 1.41 um). Operating points of the whole cell with mismatch at tt, 1.62 V (seeds 1 to 20, run by hand with the former lvt pair) gave a sigma of 19.3 mV at code 0, 12.0 mV at code 15 and 6.0 mV at code 31, set by the current mirrors and the error amplifier's pair, whose currents are the same at either width. The narrow unit therefore costs no measurable accuracy, and it is used. Its width bias at the ss and ff corners moves the reference current by about 1.6% (0.8% at 1.41 um), which the ratio cancels.
 
 | port | direction | description |
 |---|---|---|
@@ -44,7 +54,17 @@ pgmeasure.regulator.loaded_vwl runs all the codes it is given in one ngspice pro
 
 ## Results
 
-Schematic with 6 fixed units at W 0.69 um and the kit's nrd and nrs on every MOSFET, `signoff sim signoff/passive_guard.toml loop --corner tt,ss,ff,sf,fs -j 2` and the same for startup, at commit a924656.
+Schematic at commit 337b3e9 (6 fixed units at W 0.69 um, nfet_01v8 input pair, pfet_01v8 segment switches, bleeder W 5.8 um, the kit's nrd and nrs on every MOSFET), `signoff sim signoff/passive_guard.toml loop --corner tt,ss,ff,sf,fs -j 2` and the same for startup (33.8 and 65.3 s of CPU).
+
+| corner | lowest phase margin (deg) | main loop crossover (MHz) | servo margin (deg) | startup, code 31 (us) | step 31 to 0 (us) | step 0 to 31 (us) | idle current (uA) | retention leakage (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 59.8 | 0.93 | 82.2 | 3.61 | 1.77 | 0.98 | 18.11 | 0.05 |
+| ss | 62.7 | 0.78 | 88.6 | 5.55 | 2.07 | 1.24 | 15.7 | 0.03 |
+| ff | 57.9 | 1.05 | 69.7 | 2.49 | 1.49 | 0.78 | 21.3 | 1.68 |
+| sf | 60.2 | 1.03 | 87.8 | 3.77 | 1.73 | 0.93 | 19.2 | 0.04 |
+| fs | 62.1 | 0.75 | 76.8 | 3.35 | 1.98 | 1.08 | 17.3 | 5.50 |
+
+The same runs at commit a924656, the redraw before the changes of the design failures below, gave the next table. The main loop at sf now has gain at code 31 (69.1 deg at 0.87 MHz idle), and its lowest margin, 60.2 deg, is at idle and code 0 as at every other corner. The lowest margin over the corners is 57.9 deg at ff against 58.0 deg. A trial with the new pair and switches at the former bleeder width gave 58.5 deg there, so the smaller bleeder took 0.6 deg. The idle current at tt is 18.11 uA against 18.41 uA. With 0.3 uA less bleeder the step 31 to 0 is 0.10 to 0.15 us slower at every corner (2.07 us at ss). Start-up is within 0.02 us of before except at sf, where it is 0.35 us faster.
 
 | corner | lowest phase margin (deg) | main loop crossover (MHz) | servo margin (deg) | startup, code 31 (us) | step 31 to 0 (us) | step 0 to 31 (us) | idle current (uA) | retention leakage (nA) |
 |---|---|---|---|---|---|---|---|---|
@@ -54,7 +74,7 @@ Schematic with 6 fixed units at W 0.69 um and the kit's nrd and nrs on every MOS
 | sf | not measured | | | 4.12 | 1.63 | 1.62 | 19.5 | 0.04 |
 | fs | 62.0 | 0.78 | 76.8 | 3.33 | 1.83 | 1.04 | 17.6 | 5.50 |
 
-The same runs at commit 7829837 (9 fixed units of W 1.00 um, nrd = nrs = 0) gave the figures of the table below. The lowest margin is still the main loop at idle and code 0, within 0.3 deg of before. At code 31 the crossover falls (0.91 to 0.78 MHz at tt) and the margin there rises, with less drop across the pass device. Start-up at code 31 is 0.1 to 0.4 us slower and the step 0 to 31 at sf 0.6 us slower, all inside their limits and the 3.2 us settle count. The idle current at tt is 18.41 uA against 18.42 uA before. At sf (1.98 V, 0 C) the main loop has a gain of 0.62 at 10 Hz at code 31, so loop.phase_margin_deg is not printed and regulator_phase_margin has no value there (design failures, below).
+The same runs at commit 7829837 (9 fixed units of W 1.00 um, nrd = nrs = 0) gave the figures of the table below. The redraw at a924656 left the lowest margin at the main loop at idle and code 0, within 0.3 deg. At code 31 the crossover fell (0.91 to 0.78 MHz at tt) and the margin there rose, with less drop across the pass device. Start-up at code 31 was 0.1 to 0.4 us slower and the step 0 to 31 at sf 0.6 us slower. At sf (1.98 V, 0 C) the main loop had a gain of 0.62 at 10 Hz at code 31, so loop.phase_margin_deg was not printed and regulator_phase_margin had no value there.
 
 | corner | lowest phase margin (deg) | main loop crossover (MHz) | servo margin (deg) | startup, code 31 (us) | step 31 to 0 (us) | step 0 to 31 (us) | idle current (uA) | retention leakage (nA) |
 |---|---|---|---|---|---|---|---|---|
@@ -64,17 +84,19 @@ The same runs at commit 7829837 (9 fixed units of W 1.00 um, nrd = nrs = 0) gave
 | sf | 60.7 | 1.06 | 86.1 | 3.70 | 1.61 | 1.00 | 19.5 | 0.04 |
 | fs | 62.2 | 0.78 | 75.6 | 3.20 | 1.87 | 1.02 | 17.6 | 5.50 |
 
-The nominal code step (`signoff sim signoff/passive_guard.toml margins --corner tt,ss,ff,sf,fs --samples 0 -j 2` at commits 7829837 and a924656, nominal cell) moved by the 3 codes of the window at every corner but sf. There the deepest code, 0, now writes every cell, so the code is 0 plus the 2-code guard band, 554 mV of underdrive against 600 mV before.
+The nominal code step (`signoff sim signoff/passive_guard.toml margins --corner tt,ss,ff,sf,fs --samples 0 -j 2`, nominal cell) ran at commits 7829837, a924656 and 337b3e9 (68.6 s of CPU at 337b3e9). The redraw moved the code by the 3 codes of the window at every corner but sf. There the deepest code, 0, writes every cell, so the code is 0 plus the 2-code guard band, 554 mV of underdrive against 600 mV before. The changes of 337b3e9 moved no code, and no code's vwl by more than 0.8 mV. The fs die keeps code 16, whose step from code 15 is now whole.
 
-| corner | code before, after | code's vwl before, after (V) | read SNM before, after (mV) | writability before, after (mV) | code step CPU before, after (s) |
+| corner | code | code's vwl (V) | read SNM (mV) | writability (mV) | code step CPU (s) |
 |---|---|---|---|---|---|
-| tt | 10, 7 | 1.1431, 1.1420 | 395.9, 396.2 | 419.0, 418.9 | 10.1, 10.9 |
-| ss | 14, 11 | 1.2051, 1.2049 | 407.6, 407.7 | 277.4, 277.4 | 11.3, 13.6 |
-| ff | 6, 3 | 1.0798, 1.0797 | 335.2, 334.1 | 565.6, 570.2 | 9.4, 9.2 |
-| sf | 2, 2 | 1.0197, 1.0660 | 352.4, 336.9 | 534.2, 577.5 | 10.6, 12.6 |
-| fs | 19, 16 | 1.2831, 1.2845 | 407.9, 405.7 | 316.9, 321.8 | 9.1, 9.7 |
+| tt | 10, 7, 7 | 1.1431, 1.1420, 1.1428 | 395.9, 396.2, 395.9 | 419.0, 418.9, 418.9 | 10.1, 10.9, 10.7 |
+| ss | 14, 11, 11 | 1.2051, 1.2049, 1.2057 | 407.6, 407.7, 407.4 | 277.4, 277.4, 278.9 | 11.3, 13.6, 13.2 |
+| ff | 6, 3, 3 | 1.0798, 1.0797, 1.0800 | 335.2, 334.1, 335.5 | 565.6, 570.2, 565.1 | 9.4, 9.2, 12.5 |
+| sf | 2, 2, 2 | 1.0197, 1.0660, 1.0658 | 352.4, 336.9, 337.0 | 534.2, 577.5, 579.5 | 10.6, 12.6, 10.2 |
+| fs | 19, 16, 16 | 1.2831, 1.2845, 1.2837 | 407.9, 405.7, 408.2 | 316.9, 321.8, 317.0 | 9.1, 9.7, 12.9 |
 
-The idle supply current at tt stays inside the budget of 20 uA, and the leakage with en low at ff, 1.98 V, 70 C (1.7 nA) inside 20 nA. The worst code step at the corners, 1.93 us (31 to 0 at ss), stays inside the 64 cycles (3.2 us) of the trim's settle count. The crossings of the ranges were last run on the schematic with 9 fixed units, once with `--at vdd=...`:
+Each cell gives the figures at 7829837, a924656 and 337b3e9 in that order.
+
+The idle supply current at tt stays inside the budget of 20 uA, and the leakage with en low at ff, 1.98 V, 70 C (1.7 nA) inside 20 nA. The worst code step at the corners, 2.07 us (31 to 0 at ss), stays inside the 64 cycles (3.2 us) of the trim's settle count. The crossings of the ranges were last run on the schematic with 9 fixed units, once with `--at vdd=...`, and have not been run since:
 
 | case | lowest phase margin (deg) | startup (us) | step 31 to 0 (us) |
 |---|---|---|---|
@@ -83,43 +105,43 @@ The idle supply current at tt stays inside the budget of 20 uA, and the leakage 
 
 ### Top codes
 
-`make top-codes` at commit a924656 (26.1 s of CPU, 15.6 s on two cores). Underdrive in mV at 1.62 V, with the error against the corner's staircase in parentheses; the step of every corner is 15.5 to 15.6 mV.
+`make top-codes` at commit 337b3e9 (27.1 s of CPU, 15.2 s on two cores). Underdrive in mV at 1.62 V, with the error against the corner's staircase in parentheses. The step of every corner is 15.6 to 15.8 mV.
 
 | corner | code 28 | code 29 | code 30 | code 31 |
 |---|---|---|---|---|
-| tt, 0 C | 147.4 (-1.5) | 132.1 (-1.2) | 116.3 (-1.4) | 101.1 (-1.1) |
-| tt, 70 C | 148.5 (-1.2) | 133.3 (-0.8) | 117.5 (-1.0) | 102.3 (-0.6) |
-| ss, 0 C | 147.5 (-1.6) | 132.2 (-1.4) | 116.4 (-1.8) | 101.3 (-1.4) |
-| ss, 70 C | 148.6 (-1.5) | 133.4 (-1.2) | 117.6 (-1.4) | 102.4 (-1.1) |
-| ff, 0 C | 147.0 (-1.4) | 131.8 (-1.0) | 116.0 (-1.3) | 100.8 (-0.9) |
-| ff, 70 C | 148.1 (+0.1) | 133.0 (+0.6) | 117.2 (+0.5) | 102.2 (+1.1) |
-| sf, 0 C | 112.9 (-35.0) | 94.2 (-38.1) | 83.5 (-33.2) | 77.8 (-23.3) |
-| sf, 70 C | 145.7 (-3.8) | 128.9 (-5.1) | 110.3 (-8.1) | 93.0 (-9.8) |
-| fs, 0 C | 147.7 (-1.3) | 132.4 (-1.0) | 116.7 (-1.2) | 101.4 (-0.9) |
-| fs, 70 C | 148.0 (+3.5) | 132.9 (+3.9) | 117.6 (+4.2) | 102.6 (+4.8) |
+| tt, 0 C | 147.2 (-1.1) | 131.5 (-1.1) | 115.7 (-1.3) | 100.0 (-1.4) |
+| tt, 70 C | 148.1 (-0.9) | 132.4 (-0.9) | 116.6 (-1.0) | 100.9 (-1.1) |
+| ss, 0 C | 147.4 (-1.2) | 131.7 (-1.3) | 116.0 (-1.5) | 100.3 (-1.6) |
+| ss, 70 C | 148.2 (-1.0) | 132.5 (-1.1) | 116.7 (-1.2) | 101.0 (-1.3) |
+| ff, 0 C | 146.8 (-1.0) | 131.1 (-1.0) | 115.3 (-1.2) | 99.6 (-1.2) |
+| ff, 70 C | 147.8 (-0.6) | 132.1 (-0.6) | 116.3 (-0.7) | 100.6 (-0.6) |
+| sf, 0 C | 146.8 (-1.3) | 131.0 (-1.5) | 115.1 (-1.8) | 99.3 (-2.0) |
+| sf, 70 C | 147.8 (-1.0) | 132.0 (-1.1) | 116.2 (-1.3) | 100.4 (-1.4) |
+| fs, 0 C | 147.4 (-1.0) | 131.8 (-1.1) | 116.0 (-1.3) | 100.3 (-1.3) |
+| fs, 70 C | 148.1 (-0.7) | 132.5 (-0.7) | 116.8 (-0.7) | 101.2 (-0.6) |
 
-Six codes are off their step by more than half a step: all four with sf transistors at 0 C (23 to 38 mV short) and codes 30 and 31 at sf, 70 C (8.1 and 9.8 mV short). Each error makes the word line higher than asked. Over all 32 codes at sf, 0 C (run by hand on the same folder) the steps widen from code 23 on (19 to 29 mV) and close up above code 28 (18.7, 10.7 and 5.7 mV), so the loop falls short from about 0.2 V of underdrive upward. At fs, 70 C the step from code 15 to 16 is 7.7 mV instead of about 15.5 mV, because the top segment's off switch now has only the 6 fixed units' drop on its gate, and every code below 16 sits about half a step shallow. The staircase stays monotonic.
+Every top code lies within 2.0 mV of its corner's staircase, the word line slightly higher than asked. At commit a924656 six codes were off their step, with sf transistors (design failures, below). All 32 codes at 1.62 and 1.98 V were run on two of the same folders (`python3 benches/vwl_vs_vdd.py FOLDER --every-code OUT`, 15 s of CPU each). At fs, 70 C every step lies between 15.1 and 16.4 mV, and the step from code 15 to 16 is 16.4 mV at 1.62 V. At sf, 0 C the steps lie between 14.0 and 17.2 mV. The largest steps are at the carries into bits 3 and 4, where the on-resistance of the lower switches leaves the ladder.
 
 ### vwl against vdd
 
-Recorded on the schematic with 9 fixed units of W 1.00 um, under 20 MHz word-line pulses, outside signoff, on the folders of `signoff sim signoff/passive_guard.toml loop --corner tt,ss,ff,sf,fs` at each corner's temperature:
+Recorded at commit 337b3e9, under 20 MHz word-line pulses, outside signoff, on the folders of `signoff sim signoff/passive_guard.toml loop --corner tt,ss,ff,sf,fs` at each corner's temperature (five supplies from 1.62 to 1.98 V a corner):
 
     python3 benches/vwl_vs_vdd.py $PWD/build/signoff/passive_guard.sim.loop/spec/loop/tt
 
 | corner | vdd (V) | underdrive at code 0 (mV) | at code 15 (mV) | at code 31 (mV) |
 |---|---|---|---|---|
-| tt, 25 C | 1.62 | 628.2 | 398.5 | 146.3 |
-| tt, 25 C | 1.98 | 624.5 | 395.2 | 145.0 |
-| ss, 0 C | 1.62 | 623.5 | 397.8 | 146.1 |
-| ss, 0 C | 1.98 | 626.4 | 396.8 | 145.9 |
-| ff, 70 C | 1.62 | 631.1 | 399.4 | 146.7 |
-| ff, 70 C | 1.98 | 620.0 | 391.3 | 143.7 |
-| fs, 70 C | 1.62 | 625.1 | 394.3 | 146.4 |
-| fs, 70 C | 1.98 | 615.1 | 387.0 | 143.8 |
-| sf, 0 C | 1.62 | 625.1 | 398.8 | 111.0 |
-| sf, 0 C | 1.98 | 627.4 | 397.3 | 138.5 |
+| tt, 25 C | 1.62 | 584.1 | 352.6 | 100.3 |
+| tt, 25 C | 1.98 | 581.2 | 350.3 | 100.1 |
+| ss, 0 C | 1.62 | 582.3 | 352.1 | 100.3 |
+| ss, 0 C | 1.98 | 582.8 | 351.8 | 100.5 |
+| ff, 70 C | 1.62 | 587.9 | 354.1 | 100.6 |
+| ff, 70 C | 1.98 | 578.3 | 348.3 | 100.1 |
+| fs, 70 C | 1.62 | 585.8 | 353.2 | 101.2 |
+| fs, 70 C | 1.98 | 577.4 | 348.0 | 100.4 |
+| sf, 0 C | 1.62 | 583.5 | 352.6 | 99.3 |
+| sf, 0 C | 1.98 | 583.5 | 351.7 | 100.0 |
 
-The same script on the loop folder of that full run at tt, with the buf_8 load, gave 629.7, 400.3 and 148.5 mV at 1.62 V and at most 5 mV of change up to 1.98 V. The underdrive moves by at most 11 mV, less than a code step, from 1.62 to 1.98 V, except at the top codes with sf transistors at 0 C. There the first stage runs short of headroom below about 1.8 V, and code 31 gives 111 mV instead of 146 mV at 1.62 V. The error only makes the word line higher, which eases the write, and sf dies trim to codes near 10 (design notes, bitcell), so no trimmed die uses those codes.
+The underdrive moves by at most 10.3 mV over the supply range (ff, code 0, 1.62 against 1.89 V), less than a code step, and by at most 1.0 mV at code 31 at every corner. With the lvt pair and 9 fixed units, sf at 0 C had given 111 mV at code 31 and 1.62 V where 146 mV was asked.
 
 ## Design failures met
 
@@ -133,6 +155,7 @@ The same script on the loop folder of that full run at tt, with the buf_8 load, 
 | the trim raised trim_fail on 19 of 20 sampled fs dies (1 of 20 at ss) | with 13 fixed units, code 31 left 0.2 V of underdrive, and the weakest of 256 cells at fs needs a word line within 4 codes of that, so the 4-code guard band passed 31 | The fixed units were cut to 9, which moves the whole window 4 codes (60 mV) toward smaller underdrive, and the guard band was derived again as 2 codes (design notes, bitcell). With 10 units one fs die still landed on code 31 exactly (`signoff sim signoff/passive_guard.toml margins --corner fs --samples 20`). With 8 units the loop ran short of gain at code 31 with sf transistors at 0 C, giving 90 mV where 130 mV was asked at 1.62 V. |
 | at fs the highest of 20 sampled dies trimmed to code 31, so a die one code weaker would raise trim_fail | with 9 fixed units code 31 left 0.145 V of underdrive | fixed units cut from 9 to 6, which moves the window 3 codes (45 mV) toward smaller underdrive; the nominal codes fell by 3 at tt, ss, ff and fs. The 20-sample runs were not repeated |
 | every res_high_po unit was W 1.00 um, a width the kit does not offer | the generic res_high_po model takes any W, and DRC (a minimum width only) and LVS (no body comparison) pass any painted width, so nothing flagged it | every unit moved to the kit's 0.69 um width at L 13.485 um, the length at which a one-unit run at tt, 27 C gives the former 6.88 kohm |
-| at sf, 1.98 V, 0 C the main loop's gain at code 31 is 0.62, and at 1.62 V, 0 C codes 28 to 31 sit 23 to 38 mV short (open) | with 6 fixed units the first stage's inputs sit within 0.1 V of vdd, the mirror load holds the pair's drains at 1.26 V and the tail rises to 1.24 V, so the slow nfet pair runs with 15 to 31 mV across it and has no gain | not applied yet, since it changes the amplifier's devices. On a copy, MALD and MALO at W 4 (from 1) gave 60.3 deg at sf (82.3 deg at code 31, 0.75 MHz), and 7 fixed units gave 60.5 deg with the code 31 crossover down to 0.18 MHz (8 units, 0.36 MHz) |
-
-With 6 fixed units regulator_phase_margin has no value at sf. The two changes tried on a copy were run at sf only.
+| at sf, 1.98 V, 0 C the main loop's gain at code 31 was 0.62 at 10 Hz, so regulator_phase_margin had no value there | with 6 fixed units the error amplifier's inputs sit within 0.1 V of vdd. The mirror load held the nfet_01v8_lvt pair's drains at 1.26 V while its tail rose to 1.24 V, so the pair ran with 15 to 31 mV across it and had no gain | pair made nfet_01v8 at the same 4/1, whose larger Vgs puts the tail 0.12 V lower (133 and 165 mV across the inputs there), giving 60.2 deg lowest margin at sf and 69.1 deg at code 31. Mirror loads at W 4 restored the loop at 1.98 V on a copy but left vwl 23 mV too deep at code 31 at 1.62 V, 0 C (an operating point run by hand), because the pass device, with 0.1 V across it, then needed the pass gate below the swing that the lvt pair's high tail allows. 7 or 8 fixed units also restored it but give back the window |
+| at 1.62 V with sf transistors codes 28 to 31 sat 23 to 38 mV short of their step at 0 C, and codes 30 and 31 8.1 and 9.8 mV short at 70 C, the word line higher than asked | the same loss of headroom. At 1.62 V, 0 C and code 31 the lvt pair had 7 and 14 mV across its two devices, so the loop gave up its gain from about 0.2 V of underdrive upward | the nfet_01v8 pair. sf codes 28 to 31 lie within 2.0 mV of their staircase at 0 C and 1.4 mV at 70 C, and at 1.62 V code 31 gives 99.3 mV against 100.0 mV at 1.98 V |
+| at fs, 70 C the step from code 15 to 16 was 7.7 mV instead of about 15.5 mV, and every code below 16 sat about half a step shallow | with 6 fixed units an off switch has its gate only 90 mV above its source. The pfet_01v8_lvt 20/0.35 switch of the top segment leaked 141 nA there, 6% of the ladder current, across its 16 units, and the switches of the 8 and 4 unit segments leaked 95 and 63 nA while the top segment was bypassed | every segment switch made pfet_01v8 at L 0.15, which leaks at most 0.42 nA at ff and fs, 70 C, with W 20, 30, 40, 60 and 80 from the top segment down, so that each on-resistance at ss, 1.62 V, 0 C (0.21 to 0.48 kohm) stays at or below that of the switch it replaced (0.23 to 0.54 kohm). The step from 15 to 16 at fs, 70 C is 16.4 mV. The 6 fixed units stay |
+| idle current 18.41 uA at tt, over the 18.4 uA of the datasheet | the 7.9 uA bleeder at W 6 | bleeder W cut to 5.8 um, giving 7.6 uA and 18.11 uA in all. The lowest margin is 57.9 deg (ff) against 58.5 deg in a trial at W 6, and the step 31 to 0 at ss 2.07 us |

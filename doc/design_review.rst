@@ -6,7 +6,9 @@ each fault below was worked through by hand on a concrete case before the
 plan was fixed. A second reading of the fixed plan found five more cases
 (S1 to S5). The change that made the write driver hold the idle bitline and
 the code step judge each cell by a transient was read the same way (W0 to
-W5). Each row gives the failing case, its severity, the fix, and the
+W5). The macro with every locked row met and its array drawn was then read
+against the plan's next steps, and the findings that this work addresses
+are E1, E2, E4, E5, E6 and E11. Each row gives the failing case, its severity, the fix, and the
 test or run that covers it. Where a covering run is not yet in place the row
 says so, and the open item is listed in ``signoff/pending``.
 
@@ -53,8 +55,9 @@ says so, and the open item is listed in ``signoff/pending``.
        the loop, about -25 degrees of margin.
      - blocks regulator_phase_margin
      - The pass device is the amplifier's second stage, with Cc and a nulling
-       resistor from vwl, so the reservoir sets the second pole. An 8 uA
-       bleeder sets the idle transconductance.
+       resistor from vwl, so the reservoir sets the second pole. A bleeder of
+       about 8 uA (7.6 uA in the redrawn regulator) sets the idle
+       transconductance.
      - loop bench at every corner, idle and full load, codes 0 and 31
    * - R5
      - Thresholds taken at the corner's supply, temperature and aging build
@@ -360,3 +363,64 @@ test or run that covers it.
      - minor
      - The pull current is cut so the fall spans about 0.3 V below vdd.
      - model bench at every corner
+   * - E1
+     - The 20 sampled fs dies trimmed to codes 24 to 31, so a die one code
+       weaker than the highest would raise trim_fail. A larger step only
+       deepens code 31.
+     - yield at fs
+     - The ladder's fixed offset is 6 units instead of 9, which moves the
+       window three codes toward smaller underdrive (code 31 about 100 mV at
+       1.62 V). The error-amplifier pair became nfet_01v8 and the segment
+       switches pfet_01v8, so that the top codes keep their step.
+     - margins row code_room (at least 3 codes over the 20 samples, every
+       corner); ``make trim-dies`` (100 dies at fs and ss, no trim_fail);
+       ``make top-codes``
+   * - E2
+     - With code 31 at about 100 mV of underdrive, a read after rst_n and before
+       code_load runs on an aged cell with little read margin.
+     - data loss in the field
+     - After rst_n the trim holds the core's cen low until code_load, or a
+       trim that ends without trim_fail, has set a code.
+     - logic bench cases read_refused_after_reset,
+       read_granted_after_code_load and read_after_code_load_returns_data;
+       flow rows
+   * - E4
+     - The latch skew, the latch drift and the loop's break found their
+       devices by schematic name, which an extracted netlist renumbers and
+       splits into fingers.
+     - blocks function, access and the loop once drawn
+     - Each hook finds the devices of its schematic device by gate and
+       channel nets and kind, takes every finger, moves all their gates to
+       one node, and fails unless the widths add up to the schematic's.
+     - tests on hand-written extraction-shaped sense_amp and wl_regulator
+       netlists (fingers, dummies, a missing finger); loop and access at tt
+       unchanged
+   * - E5
+     - All 133 res_high_po units were W 1.00 um, a width the kit does not
+       offer, which DRC and LVS do not catch.
+     - a regulator that cannot be built
+     - Every unit is W 0.69 um at L 13.485 um, the same 6.88 kohm at tt, and
+       the regulator is drawn by hand in xschem with its devices in their
+       topology.
+     - schematic test against the netlist before the redraw; loop and
+       startup at every corner
+   * - E6
+     - CI had no room: 181 CPU-minutes of sign-off and 40.9 minutes of
+       ``.ci/run`` at commit 7829837 on the landing machine, with the sampled
+       code step at 33.5 s.
+     - likely CI refusal
+     - Whole-macro decks start from the solved circuit with the written
+       cells laid over it instead of a gmin-stepped operating point, device
+       bypass in those decks, two cell pairs a threshold deck and a shorter
+       code-step run, and the model fault reruns the sense margin at ss
+       alone.
+     - ``.ci/run`` in a clean clone with the sign-off CPU printed; the
+       integration notes record each attempt
+   * - E11
+     - Every leaf device set nrd=0 and nrs=0, so the schematic cells lacked
+       the source and drain resistance that the extracted array carries, and
+       the aged read SNM read up to 11.6 mV high.
+     - systematic error in the margins and the code
+     - Every leaf MOSFET carries nrd and nrs of 0.14/W, the model's default
+       that an extracted device gets.
+     - schematic test (no zero nrd or nrs); margins and code step rerun

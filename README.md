@@ -64,6 +64,8 @@ Run the tests:
 
     make test
 
+Both targets first install the Python packages that the benches and tests import (pytest and numpy) with pip, so they work on a fresh machine that has the tools above.
+
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is what `.ci/run` does after the tests.
 
 ## How the code is found

@@ -30,7 +30,7 @@ In the model, vref, vdd and vss are real inputs and the buses are vectors (a as 
 
 An access uses the high phase of clk. At the rising edge the input flops take cen, we and a, the data register takes d in a write, and precharge is released. The selected word line rises to vwl after a short delay that lets the address settle. In a read the sense amplifiers fire after a delay chain, the word line closes at once, and q takes the row. In a write the write drivers pull one bitline of each column low and hold the other at vdd until the delayed clock falls. The bitlines are precharged again once the clock, its delayed copy and the sense enable are all low. Each access is one whole row, so there is no column select or byte mask.
 
-The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.10 V) and code 0 the deepest (about 0.58 V), in steps of about 15.5 mV (tt, 1.62 V, design notes, regulator). Between 1.62 and 1.98 V the underdrive of any code moves by at most 3.8 mV at tt (run E), so the code found at 1.62 V serves the whole supply range. With sf transistors at 0 C codes 28 to 31 fall short (code 31 gives 78 mV at 1.62 V, and at 1.98 V the loop has no gain at code 31), which only makes the write easier, and the nominal sf die trims to code 2.
+The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.10 V) and code 0 the deepest (about 0.58 V), in steps of about 15.5 mV (tt, 1.62 V, design notes, regulator). Between 1.62 and 1.98 V the underdrive of any code moves by at most 3.8 mV at tt (run E), so the code found at 1.62 V serves the whole supply range. Codes 28 to 31 at 1.62 V stay within 2.0 mV of their staircase at 0 and 70 C for every process (`make top-codes`, design notes, regulator), and the nominal sf die trims to code 2.
 
 ![vwl against code at 1.62 and 1.98 V, tt, 25 C, under 20 MHz word-line pulses (schematic regulator, run E)](plots/vwl_codes.png)
 

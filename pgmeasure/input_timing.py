@@ -9,6 +9,13 @@ BENCH = "input_timing"
 
 TIMING_PERIOD = 10e-9
 TIMING_FIRST = 20e-9
+# after rst_n the trim refuses cen until a code is set, so one edge with
+# code_load high sets code 0 before the sweeps. code_load stays high for most
+# of that cycle: the trim's gated clock has no tree in this netlist and rose
+# over about 1.5 ns at ff, so a load that fell 2 ns after the edge was missed
+CODE_LOAD_EDGE = 10e-9
+CODE_LOAD_FROM = 7e-9
+CODE_LOAD_UNTIL = CODE_LOAD_EDGE + 0.7 * TIMING_PERIOD
 OFFSETS = [round(-0.6e-9 + 0.05e-9 * step, 12) for step in range(31)]
 SAMPLE_AFTER = 4e-9
 # each sweep moves one group of inputs across the clock edge; we is held
@@ -52,7 +59,7 @@ def input_timing_deck(corner):
         moving = dict(SWEEPS)[cycle["sweep"]]
         for pin in moving:
             levels[pin].append((cycle["edge"] - cycle["offset"], vdd if cycle["rising"] else 0.0))
-    clock = [(0.0, 0.0)]
+    clock = [(0.0, 0.0), (CODE_LOAD_EDGE, vdd), (CODE_LOAD_EDGE + TIMING_PERIOD / 2, 0.0)]
     for cycle in cycles:
         clock += [(cycle["edge"], vdd), (cycle["edge"] + TIMING_PERIOD / 2, 0.0)]
     core = " ".join(["core_cen", "core_we"] + [f"core_a{b}" for b in range(4)] + [f"core_d{c}" for c in range(COLUMNS)])
@@ -63,7 +70,9 @@ def input_timing_deck(corner):
              f"Vclk clk_source 0 {pwl(clock)}", "Xclk clk_source 0 0 vio vio clk sky130_fd_sc_hd__buf_2",
              f"Vrst rst_source 0 {pwl([(0.0, 0.0), (5e-9, vdd)])}",
              "Xrst rst_source 0 0 vio vio rst_n sky130_fd_sc_hd__buf_2",
-             "Vquiet quiet 0 0", "Rstart quiet trim_start 1k", "Rload quiet code_load 1k"]
+             f"Vload load_source 0 {pwl([(0.0, 0.0), (CODE_LOAD_FROM, vdd), (CODE_LOAD_UNTIL, 0.0)])}",
+             "Xload load_source 0 0 vio vio code_load sky130_fd_sc_hd__buf_2",
+             "Vquiet quiet 0 0", "Rstart quiet trim_start 1k"]
     lines += [f"Rcode{b} quiet code_in{b} 1k" for b in range(5)]
     lines += [f"Rq{c} quiet q{c} 1k" for c in range(COLUMNS)]
     for pin, points in levels.items():

@@ -1,6 +1,9 @@
 import pytest
 
-from pgmeasure.input_timing import OFFSETS, SWEEPS, capture_window, timing_schedule
+import re
+
+from pgmeasure.input_timing import (CODE_LOAD_EDGE, OFFSETS, SWEEPS, TIMING_FIRST, capture_window,
+                                     input_timing_deck, timing_schedule)
 from pgmeasure.spice import SimulationError
 
 
@@ -44,3 +47,32 @@ def test_schedule_runs_each_offset_both_ways_and_we_falls_first():
     others = [cycle for cycle in cycles if cycle["sweep"] != "we"]
     assert others[0]["rising"] is True
     assert [c["rising"] for c in others[:4]] == [True, False, True, False]
+
+
+class _Corner:
+    vdd = 1.8
+
+    def header(self):
+        return "* corner header"
+
+
+def _steps(deck, source):
+    """(time, level) of each change of a pwl source of the deck."""
+    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    numbers = [float(n) for n in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    return [(points[k][0], points[k + 1][1]) for k in range(1, len(points) - 1, 2)]
+
+
+def test_deck_sets_a_code_before_the_first_sweep():
+    # after rst_n the trim passes cen only once a code is set, so code_load
+    # must be high at a clock edge after reset and low again before the sweeps
+    deck = input_timing_deck(_Corner())
+    clock = _steps(deck, "Vclk")
+    load = _steps(deck, "Vload")
+    reset = _steps(deck, "Vrst")
+    assert clock[0] == (CODE_LOAD_EDGE, 1.8)
+    assert reset[0][0] < load[0][0] < CODE_LOAD_EDGE < load[1][0] < TIMING_FIRST
+    assert load[0][1] == 1.8 and load[1][1] == 0.0
+    assert clock[2][0] == pytest.approx(TIMING_FIRST)
+    assert "Rload" not in deck

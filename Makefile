@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SC_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 export LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all netlist trim layout python-packages test signoff function-tt logic flow crossings trim-dies input-timing whole-trim retention-sweep vwl-sweep top-codes plots clean
+.PHONY: all netlist trim layout python-packages plot-packages test signoff function-tt logic flow crossings trim-dies input-timing whole-trim retention-sweep vwl-sweep top-codes plots clean
 
 all: netlist trim layout
 
@@ -37,6 +37,10 @@ build/trim/trim.spice: rtl/trim.sv synth/trim.ys synth/netlist_to_spice.py
 # the packages that the benches and tests import, for a fresh machine
 python-packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest numpy
+
+# the datasheet's curves also need matplotlib, which nothing else imports
+plot-packages: python-packages
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir matplotlib
 
 test: all python-packages
 	$(PYTHON) -m pytest -q tests
@@ -84,7 +88,7 @@ PYTHON_EXE ?= python3
 vwl-sweep:
 	$(PYTHON) benches/vwl_vs_vdd.py $(RUN)/spec/loop/tt --every-code build/signoff/vwl_sweep
 
-plots: layout vwl-sweep
+plots: layout vwl-sweep plot-packages
 	$(PYTHON) doc/plots/plot_main_curves.py $(RUN) --vwl build/signoff/vwl_sweep/vwl_codes.csv \
 	  --retention build/signoff/retention
 	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/sram_array.gds

@@ -405,17 +405,20 @@ test or run that covers it.
      - schematic test against the netlist before the redraw; loop and
        startup at every corner
    * - E6
-     - CI had no room: 181 CPU-minutes of sign-off and 40.9 minutes of
-       ``.ci/run`` at commit 7829837 on the landing machine, with the sampled
-       code step at 33.5 s.
+     - CI had no room: ``.ci/run`` at commit 7829837 took 64.8 minutes and
+       358 CPU-minutes of sign-off on one machine, and 22.1 minutes and 115.9
+       CPU-minutes on the machine of this work, with the sampled code step at
+       22.7 s against its 20 s.
      - likely CI refusal
      - Whole-macro decks start from the solved circuit with the written
        cells laid over it instead of a gmin-stepped operating point, device
        bypass in those decks, two cell pairs a threshold deck and a shorter
        code-step run, and the model fault reruns the sense margin at ss
        alone.
-     - ``.ci/run`` in a clean clone with the sign-off CPU printed; the
-       integration notes record each attempt
+     - ``.ci/run`` in a fresh clone at commits 7829837 and 5f7e4e0 on one
+       machine: 15.0 minutes and 94.1 CPU-minutes (81%) against 22.1 and
+       115.9. The 60% is open as signoff_cpu and the code step as
+       codestep_cpu, each with its attempts in the integration notes
    * - E11
      - Every leaf device set nrd=0 and nrs=0, so the schematic cells lacked
        the source and drain resistance that the extracted array carries, and
@@ -423,4 +426,5 @@ test or run that covers it.
      - systematic error in the margins and the code
      - Every leaf MOSFET carries nrd and nrs of 0.14/W, the model's default
        that an extracted device gets.
-     - schematic test (no zero nrd or nrs); margins and code step rerun
+     - schematic test (no zero nrd or nrs); nominal margins and code step
+       at every corner with and without them (design notes, bitcell)

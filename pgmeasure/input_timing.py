@@ -10,12 +10,16 @@ BENCH = "input_timing"
 TIMING_PERIOD = 10e-9
 TIMING_FIRST = 20e-9
 # after rst_n the trim refuses cen until a code is set, so one edge with
-# code_load high sets code 0 before the sweeps. code_load stays high for most
-# of that cycle: the trim's gated clock has no tree in this netlist and rose
-# over about 1.5 ns at ff, so a load that fell 2 ns after the edge was missed
+# code_load high sets code 0 before the sweeps; code_load is held for most
+# of that cycle, as the whole-macro benches hold it for a whole cycle
 CODE_LOAD_EDGE = 10e-9
 CODE_LOAD_FROM = 7e-9
 CODE_LOAD_UNTIL = CODE_LOAD_EDGE + 0.7 * TIMING_PERIOD
+# with the 0.5 ns step limit the code_set flop missed that edge at ff, 70 C
+# and took it with 0.05 ns steps, so a source of breakpoints every 0.05 ns
+# paces the 3 ns after the edge
+PACE_STEP = 0.05e-9
+PACE_SPAN = 3e-9
 OFFSETS = [round(-0.6e-9 + 0.05e-9 * step, 12) for step in range(31)]
 SAMPLE_AFTER = 4e-9
 # each sweep moves one group of inputs across the clock edge; we is held
@@ -48,6 +52,15 @@ def timing_schedule():
     return cycles
 
 
+def pace_points():
+    """A pwl that turns every PACE_STEP from just before the code_load edge
+    for PACE_SPAN, so that ngspice steps no longer than that there."""
+    count = round(PACE_SPAN / PACE_STEP)
+    start = CODE_LOAD_EDGE - 2 * PACE_STEP
+    points = " ".join(f"{start + k * PACE_STEP:.6g} {k % 2}" for k in range(count + 1))
+    return f"pwl(0 0 {points})"
+
+
 def input_timing_deck(corner):
     """The trim's netlist, whose multiplexer passes the pins in normal mode,
     into the core's input flops (io), with every input from a bench driver."""
@@ -72,6 +85,7 @@ def input_timing_deck(corner):
              "Xrst rst_source 0 0 vio vio rst_n sky130_fd_sc_hd__buf_2",
              f"Vload load_source 0 {pwl([(0.0, 0.0), (CODE_LOAD_FROM, vdd), (CODE_LOAD_UNTIL, 0.0)])}",
              "Xload load_source 0 0 vio vio code_load sky130_fd_sc_hd__buf_2",
+             f"Vpace pace 0 {pace_points()}", "Rpace pace 0 1k",
              "Vquiet quiet 0 0", "Rstart quiet trim_start 1k"]
     lines += [f"Rcode{b} quiet code_in{b} 1k" for b in range(5)]
     lines += [f"Rq{c} quiet q{c} 1k" for c in range(COLUMNS)]

@@ -76,3 +76,13 @@ def test_deck_sets_a_code_before_the_first_sweep():
     assert load[0][1] == 1.8 and load[1][1] == 0.0
     assert clock[2][0] == pytest.approx(TIMING_FIRST)
     assert "Rload" not in deck
+
+
+def test_pace_covers_the_code_load_edge_in_small_steps():
+    deck = input_timing_deck(_Corner())
+    line = next(line for line in deck.splitlines() if line.startswith("Vpace "))
+    numbers = [float(n) for n in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    times = numbers[2::2]
+    gaps = [b - a for a, b in zip(times, times[1:])]
+    assert times[0] < CODE_LOAD_EDGE < CODE_LOAD_EDGE + 2e-9 < times[-1] < TIMING_FIRST
+    assert max(gaps) <= 0.05e-9 * 1.001 and min(gaps) > 0

@@ -24,33 +24,35 @@ The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are x
 
 ## Results
 
-From the run `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit e29a29c. Every row and the goal were met. The run ended SIGNOFF FAIL only on its planted model fault, whose shortened sense chain broke the read at ss instead of moving the sense margin; the fault was then changed to drop the chain's third cell, which gives 5.56 sigma at ss with the read intact (design notes, model). The leaf cells are simulated on their schematics, and the function, access, model, standby and power benches hold the extracted array.
+From `.ci/run` of 2026-12-26 at commit 5f7e4e0, in a fresh clone with an empty HOME on eight cores: 279 tests passed, and `signoff run signoff/passive_guard.toml` and `signoff run signoff/sram_array.toml` both ended SIGNOFF PASS, with every row, project row and the goal met and every planted fault caught. The leaf cells are simulated on their schematics, and the function, access, model, standby and power benches hold the extracted array.
 
 | row | limit | figure | corner |
 |---|---|---|---|
 | function_typical | 0 bit errors | 0 of 288 bits, every latch skewed against its data | tt |
 | function | 0 bit errors | 0 of 288 bits at each corner, every latch skewed against its data | tt, ss, ff, sf, fs |
-| read_access | at most 8 ns | 5.50 ns on the extracted array, the weakest point of the sense budget | ss |
-| read_snm_mean | at least 60 mV | 265.6 mV, the lowest mean of 20 samples | ff |
-| read_snm_sigma | at most 232.5 mV | 37.6 mV, the highest | ff |
-| mean minus 4 sigma (goal) | at least 60 mV | 115.4 mV | worst mean and worst sigma |
-| writability | at least 250 mV | 277.4 mV, the lowest | ss |
-| standby | at most 1000 nA | 37.1 nA, the last 2 us of 10 us in retention | ff |
-| standby_stretch | at most 500 nA | 37.1 nA | ff |
-| active_current | at most 100 uA | 77.5 uA at code 10 | tt |
-| regulator_phase_margin | at least 45 deg | 58.2 deg, the lowest | ff |
-| regulator_startup | at most 10 us | 5.39 us, the slowest | ss |
-| model_agreement | at most 15 % | 2.1 %, the largest (model 2.48 ns against 2.53 ns on the extracted column) | ff; 0.5 to 1.5 % at the others |
-| read_pfail_stretch | at most 1e-6 per cell | 6.1e-18, the largest, under a normal tail (design notes, model) | ff |
+| read_access | at most 8 ns | 5.51 ns on the extracted array, the weakest point of the sense budget | ss |
+| read_snm_mean | at least 60 mV | 254.2 mV, the lowest mean of 20 samples | ff |
+| read_snm_sigma | at most 232.5 mV | 38.9 mV, the highest | ff |
+| mean minus 4 sigma (goal) | at least 60 mV | 98.7 mV | worst mean and worst sigma |
+| writability | at least 250 mV | 278.9 mV, the lowest | ss |
+| standby | at most 1000 nA | 36.8 nA, the last 2 us of 10 us in retention | ff |
+| standby_stretch | at most 500 nA | 36.8 nA | ff |
+| active_current | at most 100 uA | 78.1 uA at code 7 | tt |
+| regulator_phase_margin | at least 45 deg | 58.1 deg, the lowest | ff |
+| regulator_startup | at most 10 us | 5.55 us, the slowest | ss |
+| model_agreement | at most 15 % | 1.2 %, the largest (model 2.50 ns against 2.53 ns on the extracted column) | ff; 0.5 to 1.0 % at the others |
+| read_pfail_stretch | at most 1e-6 per cell | 4.8e-16, the largest, under a normal tail (design notes, model) | ff |
 | logic_bench | 0 failed checks | 0 | none |
 | logic_reset | 0 unknown outputs | 0 | none |
 | flow_violations | 0 violations | 0 | slow and fast in the bench |
-| flow_setup_slack | at least 0 ns, 5% derate | 28.86 ns, at slow | slow and fast in the bench |
-| flow_hold_slack | at least 0 ns, 5% derate | 0.195 ns, at fast | slow and fast in the bench |
-| trim_yield (project) | 0 trim_fail in each of 20 samples | 0 at every corner; codes 3 to 31 | tt, ss, ff, sf, fs |
-| sense_margin (project) | at least 6 sigma | 6.8 sigma, the lowest | ss |
+| flow_setup_slack | at least 0 ns, 5% derate | 28.76 ns, at slow | slow and fast in the bench |
+| flow_hold_slack | at least 0 ns, 5% derate | 0.257 ns, at fast | slow and fast in the bench |
+| trim_yield (project) | 0 trim_fail in each of 20 samples | 0 at every corner; codes 4 to 28 | tt, ss, ff, sf, fs |
+| code_room (project) | at least 3 codes above each of 20 samples | 3, the least (a die at code 28) | fs; 8 to 21 at the others |
+| sense_margin (project) | at least 6 sigma | 7.1 sigma | ss |
+| sense_margin_corners (project) | at least 6 sigma | 14.7 sigma, the lowest | fs |
 
-The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit (`signoff run signoff/sram_array.toml` at commit 250d418, the same circuits, which ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched, precharge_restore met and the planted fault bitline_via_wrong_edge caught). The trim through the OpenROAD flow has 620 cells and 4968.5 um2 of cell area. In run e29a29c the planted faults miller_cap_to_vss and settle_skipped were caught. The crossings of the ranges were run outside CI by `make crossings` at commit d80c97e, with every row met (design notes, integration). vwl of the top codes at 1.62 V, 0 and 70 C comes from `make top-codes` (design notes, regulator). Setup and hold of the inputs come from `make input-timing`, and the whole-macro trim on transistors from `make whole-trim` (design notes, sense and timing; integration). The whole-macro trim on transistors at tt (`make whole-trim` at commit 229096e) judged every probe as the code step's model did and ended at code 10 without trim_fail, the code step's code.
+The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit; its sign-off in the same run was DRC clean in KLayout and Magic, LVS matched, met precharge_restore and caught the planted fault bitline_via_wrong_edge. The trim through the OpenROAD flow has 615 cells and 5048.6 um2 of cell area. In the same run the planted faults miller_cap_to_vss, settle_skipped and sense_chain_short were caught. `make trim-dies` trimmed 100 fixed-seed dies at fs and at ss without a trim_fail, at codes 23 to 30 and 17 to 25 (design notes, bitcell). vwl of the top codes at 1.62 V, 0 and 70 C comes from `make top-codes`, every code within 2.0 mV of its staircase (design notes, regulator). Setup and hold of the inputs come from `make input-timing` (design notes, sense and timing). The crossings of the ranges were run outside CI by `make crossings` at commit d80c97e, before the 6-unit ladder, with every row met, and the whole-macro trim on transistors at tt (`make whole-trim` at commit 229096e) judged every probe as the code step's model did and ended at code 10 without trim_fail, the code step's code (design notes, integration); neither has been run on the present ladder.
 
 ## Tools
 
@@ -74,19 +76,19 @@ A trim of the whole macro on transistors is too long for CI, so every bench that
 
 ## Run table
 
-CPU time of each bench at one corner, one core each, from `/usr/bin/time` around `signoff sim signoff/passive_guard.toml BENCH --corner C -j 1` on 2026-12-25, with other simulations sharing the eight cores. loop, startup, logic, access and standby ran at commit adfba3e, margins with its 20 samples at the same commit with `-j 4`, and function and power with the step limits of the final benches (2 ns and 5 ns) on a copy of the tree that brought them in. flow ran at commit 0330913 with its one thread, and model on the tree of commit 1ea70db. Peak memory is that of the largest single process, where it was recorded.
+CPU time of each bench at one corner, one core each, from `/usr/bin/time -v` around `signoff sim signoff/passive_guard.toml BENCH --corner tt -j 1 --samples 0` on the tree of commit 5f7e4e0 on 2026-12-26, the benches run side by side on the eight cores (at most eight at once). margins ran with its 20 samples (no `--samples 0`), and logic and flow without a corner. Peak memory is that of the largest single process.
 
 | bench | rows | corner | CPU time (s) | peak memory (MB) |
 |---|---|---|---|---|
-| function | function_typical, function | ss | 552 | not recorded |
-| access | read_access, sense_margin | tt | 148 | 147 |
-| margins (nominal and 20 samples) | read_snm_mean, read_snm_sigma, writability, trim_yield | tt | 694 | 526 |
-| standby | standby, standby_stretch | tt | 578 | 235 |
-| power | active_current | tt | 755 | not recorded |
-| loop | regulator_phase_margin | tt | 6.7 | 102 |
-| startup | regulator_startup | tt | 13.3 | 102 |
-| logic | logic_bench, logic_reset | none | 2.6 | 101 |
-| flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 163 | 587 |
-| model | model_agreement, read_pfail_stretch | tt / ss | 176 / 185 | 183 |
+| function | function_typical, function | tt | 258 | 176 |
+| access | read_access, sense_margin, sense_margin_corners | tt | 74 | 157 |
+| margins (nominal and 20 samples) | read_snm_mean, read_snm_sigma, writability, trim_yield, code_room | tt | 442 | 464 |
+| standby | standby, standby_stretch | tt | 229 | 260 |
+| power | active_current | tt | 275 | 259 |
+| loop | regulator_phase_margin | tt | 4.2 | 104 |
+| startup | regulator_startup | tt | 6.6 | 104 |
+| logic | logic_bench, logic_reset | none | 1.5 | 104 |
+| flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 137 | 601 |
+| model | model_agreement, read_pfail_stretch | tt | 112 | 198 |
 
-The whole run of `signoff run signoff/passive_guard.toml` at commit e29a29c took 8,227 CPU-seconds (137 CPU-minutes) and 27.5 minutes on eight cores, beside the whole-macro trim and other simulations. `signoff run signoff/sram_array.toml` takes about 3 CPU-minutes. `.ci/run` runs the two side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME it passed at commit eadf7b1 in 25.5 minutes on eight cores (132.3 CPU-minutes of sign-off) with SIGNOFF PASS on both configurations and 205 tests, and at d80c97e in 28.2 minutes with the whole-macro trim beside it; under heavier load (e16d9e9) it took 35.2 minutes, over the 30 minutes that CI aims at (ci_time in `signoff/pending`).
+`.ci/run` runs the two configurations side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME on eight cores, with nothing else running, it took 15.0 minutes at commit 5f7e4e0, with 5,648 CPU-seconds (94.1 CPU-minutes) of sign-off for passive_guard and 106 for sram_array, against 22.1 minutes and 6,955 CPU-seconds at commit 7829837 on the same machine in the same session. The sign-off CPU is 81% of that, over the 60% aimed at (signoff_cpu in `signoff/pending`, design notes, integration). Scaled by the two machines' times for commit 7829837 (64.8 and 22.1 minutes), a machine that took 64.8 minutes would take about 44.

@@ -1,6 +1,6 @@
 # passive-guard datasheet
 
-passive-guard is a 256-bit SRAM hard macro for the always-on domain of a wearable, on SKY130 at 1.8 V. It holds 16 words of 16 bits and keeps them through years of static stress. The 6T cell has long pfet_01v8_hvt pull-ups, and its read margin comes from a regulated word-line underdrive. A production trim sets the underdrive of each die as deep as the cells still allow a write, plus a guard band for ten years of bias-temperature shift. In retention the regulator, precharge, sense amplifiers and write drivers are off and the macro draws 11.7 nA at tt and 37.1 nA at ff.
+passive-guard is a 256-bit SRAM hard macro for the always-on domain of a wearable, on SKY130 at 1.8 V. It holds 16 words of 16 bits and keeps them through years of static stress. The 6T cell has long pfet_01v8_hvt pull-ups, and its read margin comes from a regulated word-line underdrive. A production trim sets the underdrive of each die as deep as the cells still allow a write, plus a guard band for ten years of bias-temperature shift. In retention the regulator, precharge, sense amplifiers and write drivers are off and the macro draws 11.7 nA at tt and 36.8 nA at ff.
 
 The macro has three views. The transistor view is the SPICE netlist `cells/spice/passive_guard.sp` with the xschem leaf cells, the array with its precharge as Magic extracted it (capacitance only), and the trim as its synthesised sky130_fd_sc_hd netlist. The real-number model `model/passive_guard_model.sv` has the same ports and holds the trim RTL. The trim alone is also taken through the kit's OpenROAD flow. Every figure below says whether it comes from the model, from the schematic leaf cells alone, or from a bench that holds the extracted array (extracted), and names its run. The runs are listed at the end.
 
@@ -30,7 +30,7 @@ In the model, vref, vdd and vss are real inputs and the buses are vectors (a as 
 
 An access uses the high phase of clk. At the rising edge the input flops take cen, we and a, the data register takes d in a write, and precharge is released. The selected word line rises to vwl after a short delay that lets the address settle. In a read the sense amplifiers fire after a delay chain, the word line closes at once, and q takes the row. In a write the write drivers pull one bitline of each column low and hold the other at vdd until the delayed clock falls. The bitlines are precharged again once the clock, its delayed copy and the sense enable are all low. Each access is one whole row, so there is no column select or byte mask.
 
-The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.10 V) and code 0 the deepest (about 0.58 V), in steps of about 15.5 mV (tt, 1.62 V, design notes, regulator). Between 1.62 and 1.98 V the underdrive of any code moves by at most 3.8 mV at tt (run E), so the code found at 1.62 V serves the whole supply range. Codes 28 to 31 at 1.62 V stay within 2.0 mV of their staircase at 0 and 70 C for every process (`make top-codes`, design notes, regulator), and the nominal sf die trims to code 2.
+The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.10 V) and code 0 the deepest (about 0.58 V), in steps of about 15.6 mV (tt, 1.62 V, run E). Between 1.62 and 1.98 V the underdrive of any code moves by at most 3.3 mV at tt (run E), so the code found at 1.62 V serves the whole supply range. Codes 28 to 31 at 1.62 V stay within 2.0 mV of their staircase at 0 and 70 C for every process (run G, design notes, regulator), and the nominal sf die trims to code 2.
 
 ![vwl against code at 1.62 and 1.98 V, tt, 25 C, under 20 MHz word-line pulses (schematic regulator, run E)](plots/vwl_codes.png)
 
@@ -43,12 +43,12 @@ The inputs pass the trim's multiplexer before the core's flops, so setup and hol
 | setup, cen, a, d (ns) | 0.27 | 0.42 | 0.19 | 0.24 | 0.27 | schematic (trim netlist and flops), C |
 | setup, we (ns) | 0.52 | 0.82 | 0.41 | 0.49 | 0.61 | schematic, C |
 | hold, any input (ns) | -0.06 | -0.12 | -0.06 | -0.08 | -0.09 | schematic, C |
-| clock to q, model (ns) | 3.25 | 5.06 | 2.48 | 2.74 | 3.92 | model, A |
-| clock to q, nominal aged cell (ns) | 3.29 | 5.14 | 2.53 | 2.78 | 3.94 | extracted, A (model bench) |
-| model against the column | 1.3% | 1.5% | 2.1% | 1.5% | 0.5% | A, at most 15% |
-| clock to q, six-sigma point (ns) | 3.29 | 5.50 | 2.53 | 2.78 | 4.00 | extracted, A (access bench); at most 8 ns at ss |
-| clock to word line (ns) | 1.41 | 2.44 | 1.06 | 1.22 | 1.65 | extracted, A |
-| clock to sae (ns) | 2.71 | 4.22 | 2.10 | 2.36 | 3.15 | extracted, A |
+| clock to q, model (ns) | 3.27 | 5.11 | 2.50 | 2.76 | 3.95 | model, A |
+| clock to q, nominal aged cell (ns) | 3.29 | 5.16 | 2.53 | 2.79 | 3.97 | extracted, A (model bench) |
+| model against the column | 0.7% | 1.0% | 1.2% | 1.0% | 0.5% | A, at most 15% |
+| clock to q, six-sigma point (ns) | 3.29 | 5.51 | 2.53 | 2.79 | 4.04 | extracted, A (access bench); at most 8 ns at ss |
+| clock to word line (ns) | 1.41 | 2.44 | 1.06 | 1.20 | 1.65 | extracted, A |
+| clock to sae (ns) | 2.71 | 4.22 | 2.10 | 2.35 | 3.15 | extracted, A |
 
 Every hold is negative, so an input may change at the clock edge itself. q holds the last read through writes and idle cycles, and changes only in a read.
 
@@ -56,11 +56,11 @@ Every hold is negative, so an input may change at the clock edge itself. q holds
 
 ## Code restore
 
-After rst_n the code is 31, where an aged cell keeps little read margin, so the macro ignores cen until code_load or a trim that ends without trim_fail has set a code. A read or write issued before that leaves the array and q unchanged (logic bench, cases read_refused_after_reset and read_granted_after_code_load). The system restores the stored code through code_in and code_load, and must not access the macro for 3.2 us (64 cycles at 20 MHz) after code_load, so that vwl can settle on the new code. The slowest simulated full-range code step is 1.94 us (code 31 to 0 at ss, run A), and 2.28 us at the crossings of the ranges (design notes, integration).
+After rst_n the code is 31, where an aged cell keeps little read margin, so the macro ignores cen until code_load or a trim that ends without trim_fail has set a code. A read or write issued before that leaves the array and q unchanged (logic bench, cases read_refused_after_reset and read_granted_after_code_load). The system restores the stored code through code_in and code_load, and must not access the macro for 3.2 us (64 cycles at 20 MHz) after code_load, so that vwl can settle on the new code. The slowest simulated full-range code step is 2.07 us (code 31 to 0 at ss, run A), and it was 2.28 us at the crossings of the ranges with the earlier 9-unit ladder (design notes, integration). Hold code_in and code_load for the whole clock cycle around the edge that takes them, as the benches do: their setup and hold have not been measured.
 
 ## Retention
 
-While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. ret is not sampled by the clock, so it must change only while no access is under way: cen must be low at the rising edges of clk before and after each edge of ret. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.39 us at ss, run A).
+While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. ret is not sampled by the clock, so it must change only while no access is under way: cen must be low at the rising edges of clk before and after each edge of ret. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.55 us at ss, run A).
 
 ![Settled retention current against temperature at tt, 1.8 V and ff, 1.98 V (extracted, run B)](plots/retention_current.png)
 
@@ -68,7 +68,14 @@ While ret is high the regulator's bias is off, vwl is pulled to vss, and prechar
 
 The trim runs once at production test, at 1.62 V and 25 C, with trim_start. It takes 2,184 cycles (109 us at 20 MHz), as counted in every Icarus run of the trim. It searches the 32 codes in five probes and then tests code 31. Before each probe it waits 64 cycles for vwl to settle after every code change. For each polarity of the checkerboard it presets the complement with the normal write driver at code 31, writes the pattern through the weak test-mode driver at the candidate code, and reads it back. The weak driver holds the written bitline near 0.25 V (0.24 to 0.26 V over the five processes at 1.62 V, design notes, bitcell) and the other bitline at vdd, so a code passes only where every cell flips within the high phase with its bitline at that level. The lowest passing code plus a guard band of 2 codes is the result, shown on code_out and kept until rst_n or code_load. trim_fail rises if no code passes or the guard band would pass 31, and the code then stays at 31. The array's contents are lost by the trim. Outside the trim the trim logic's clock is gated off.
 
-The trim logic, taken alone through the kit's OpenROAD flow at 20 MHz with a 5% derate (run A, flow bench), has 620 cells and 4,968.5 um2 of cell area in a core of 8,678.3 um2, routes with no violation, and has 28.86 ns of setup slack at the slow corner and 0.195 ns of hold slack at the fast one.
+The trim logic, taken alone through the kit's OpenROAD flow at 20 MHz with a 5% derate (run A, flow bench), has 615 cells and 5,048.6 um2 of cell area in a core of 8,678.3 um2, routes with no violation, and has 28.76 ns of setup slack at the slow corner and 0.257 ns of hold slack at the fast one.
+
+Codes of 100 fixed-seed dies at fs and ss, from the code step (schematic, run F). No die raised trim_fail.
+
+| code | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | trim_fail |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fs dies | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 12 | 34 | 28 | 12 | 6 | 2 | 2 | 0 |
+| ss dies | 2 | 6 | 10 | 28 | 27 | 15 | 8 | 2 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ![Code step of mismatch sample 1 at tt: vwl of every code and the worst weak-write threshold of its 512 writes (schematic, run A)](plots/trim_tt.png)
 
@@ -79,29 +86,30 @@ The limits are the specification's. Codes are those that the trim selects at eac
 | parameter | tt | ss | ff | sf | fs | limit | source, run |
 |---|---|---|---|---|---|---|---|
 | bit errors, checkerboard and inverse, every latch skewed by its offset target | 0 of 288 | 0 of 288 | 0 of 288 | 0 of 288 | 0 of 288 | 0 | extracted, A |
-| selected code, nominal cells | 10 | 14 | 6 | 2 | 19 | | schematic, A |
-| selected code, 20 mismatch samples | 14-23 | 18-27 | 10-19 | 3-15 | 24-31 | | schematic, A |
+| selected code, nominal cells | 7 | 11 | 4 | 2 | 16 | | schematic, A |
+| selected code, 20 mismatch samples | 14-19 | 18-23 | 10-15 | 4-10 | 23-28 | | schematic, A |
 | trim_fail in the 20 samples | 0 | 0 | 0 | 0 | 0 | 0 (project row) | schematic, A |
-| aged read SNM, mean of 20 samples (mV) | 325.2 | 332.4 | 265.6 | 296.6 | 328.7 | at least 60 | schematic, A |
-| aged read SNM, sigma of 20 samples (mV) | 36.3 | 34.3 | 37.6 | 37.2 | 35.4 | at most 232.5 | schematic, A |
-| aged read SNM, mean and sigma of 40 copies at the nominal code (mV) | 388 / 34.3 | 402 / 32.2 | 323 / 37.8 | 342 / 36.6 | 401 / 33.0 | | schematic, A (model bench) |
-| aged read failure probability a cell | 6.5e-30 | 5.7e-36 | 6.1e-18 | 4.6e-21 | 3.2e-34 | at most 1e-6 (stretch) | model, A |
-| aged writability, lowest of 20 samples (mV) | 474.4 | 335.7 | 635.3 | 583.4 | 385.0 | | schematic, A |
-| aged writability, nominal cell (mV) | 418.9 | 277.4 | 565.6 | 534.2 | 316.9 | at least 250 | schematic, A |
-| sense margin, lowest over the six-sigma circle (sigma) | 34.8 | 6.8 | 75.7 | 68.3 | 14.2 | at least 6 (project row) | extracted, A |
-| sense amplifier offset sigma, 95% upper bound (mV) | 19.4 | 17.5 | 19.8 | 19.4 | 18.0 | | schematic, A |
-| aged cell read current (uA) | 62.4 | 29.8 | 103.7 | 98.3 | 34.9 | | schematic, A |
+| codes left above the highest of the 20 samples | 12 | 8 | 16 | 21 | 3 | at least 3 (project row) | schematic, A |
+| aged read SNM, mean of 20 samples (mV) | 319.6 | 328.8 | 254.2 | 282.6 | 325.9 | at least 60 | schematic, A |
+| aged read SNM, sigma of 20 samples (mV) | 35.5 | 33.6 | 38.9 | 37.1 | 34.2 | at most 232.5 | schematic, A |
+| aged read SNM, mean and sigma of 40 copies at the nominal code (mV) | 384 / 34.8 | 401 / 32.4 | 309 / 38.5 | 315 / 37.3 | 401 / 33.0 | | schematic, A (model bench) |
+| aged read failure probability a cell | 1.2e-28 | 1.6e-35 | 4.8e-16 | 1.5e-17 | 3.7e-34 | at most 1e-6 (stretch) | model, A |
+| aged writability, lowest of 20 samples (mV) | 480.1 | 340.5 | 641.5 | 589.7 | 380.2 | | schematic, A |
+| aged writability, nominal cell (mV) | 420.7 | 278.9 | 580.6 | 581.5 | 317.0 | at least 250 | schematic, A |
+| sense margin, lowest over the six-sigma circle (sigma) | 36.6 | 7.1 | 81.4 | 85.7 | 14.7 | at least 6 (project rows) | extracted, A |
+| sense amplifier offset sigma, 95% upper bound (mV) | 19.3 | 17.4 | 19.8 | 19.2 | 18.0 | | schematic, A |
+| aged cell read current (uA) | 56.5 | 27.6 | 94.4 | 93.3 | 32.3 | | schematic, A |
 | bitline capacitance near vdd, largest column (fF) | 18.5 | 19.7 | 17.3 | 17.1 | 20.0 | | extracted, A (model bench) |
-| vwl droop in a read or write (mV) | 10.5 | 8.8 | 12.7 | 10.1 | 11.5 | | extracted, A |
-| retention current (nA) | 9.0 | 6.9 | 36.5 | 12.6 | 20.1 | | extracted halves, A (model bench) |
-| retention current, whole macro settled (nA) | 11.7 | | 37.1 | | | at most 1000 at ff (500 stretch) | extracted, B (tt), A (ff) |
-| active current, alternating write and read (uA) | 77.5 | | | | | at most 100 | extracted, A |
-| regulator idle current (uA) | 18.4 | 15.9 | 21.7 | 19.5 | 17.6 | | schematic, A |
-| regulator phase margin, lowest of main and servo loops (deg) | 60.2 | 63.2 | 58.2 | 60.7 | 62.2 | at least 45 | schematic, A |
-| regulator start-up, ret falls to vwl within 1% (us) | 3.48 | 5.39 | 2.38 | 3.70 | 3.20 | at most 10 | schematic, A |
-| code step 31 to 0 / 0 to 31 (us) | 1.64 / 0.95 | 1.94 / 1.20 | 1.40 / 0.74 | 1.61 / 1.00 | 1.87 / 1.02 | | schematic, A |
+| vwl droop in a read or write (mV) | 10.7 | 9.0 | 13.2 | 10.5 | 11.9 | | extracted, A |
+| retention current (nA) | 8.9 | 6.7 | 36.4 | 12.5 | 20.4 | | extracted halves, A (model bench) |
+| retention current, whole macro settled (nA) | 11.7 | | 36.8 | | | at most 1000 at ff (500 stretch) | extracted, B (tt), A (ff) |
+| active current, alternating write and read (uA) | 78.1 | | | | | at most 100 | extracted, A |
+| regulator idle current (uA) | 18.1 | 15.7 | 21.3 | 19.2 | 17.3 | | schematic, A |
+| regulator phase margin, lowest of main and servo loops (deg) | 59.9 | 62.8 | 58.1 | 60.3 | 62.2 | at least 45 | schematic, A |
+| regulator start-up, ret falls to vwl within 1% (us) | 3.61 | 5.55 | 2.49 | 3.77 | 3.34 | at most 10 | schematic, A |
+| code step 31 to 0 / 0 to 31 (us) | 1.77 / 0.98 | 2.07 / 1.24 | 1.49 / 0.78 | 1.73 / 0.93 | 1.97 / 1.08 | | schematic, A |
 
-Aged read SNM mean minus 4 sigma, from the lowest mean and the highest sigma (both ff), is 115.4 mV against a goal of at least 60 mV (run A). The model's retention current is the sum of two halves of the macro, each held in retention from the start and averaged over its second microsecond. The whole macro, written and then held in retention for 10 us, gives 11.7 nA at tt and 37.1 nA at ff, 30% and 2% above the halves, so the model's figure is an estimate, low by about a quarter at tt. The read failure probability assumes a normal tail of the aged SNM beyond the 40 copies (design notes, model), so its very small values say only that the mean lies far more than six sigma from zero.
+Aged read SNM mean minus 4 sigma, from the lowest mean and the highest sigma (both ff), is 98.7 mV against a goal of at least 60 mV (run A). The model's retention current is the sum of two halves of the macro, each held in retention from the start and averaged over its second microsecond. The whole macro, written and then held in retention for 10 us, gives 11.7 nA at tt and 36.8 nA at ff, 32% and 1% above the halves, so the model's figure is an estimate, low by about a quarter at tt. The read failure probability assumes a normal tail of the aged SNM beyond the 40 copies (design notes, model), so its very small values say only that the mean lies far more than six sigma from zero.
 
 ![Aged read butterfly of the nominal cell at ff, the corner with the lowest mean read SNM, at its code (schematic, run A)](plots/read_butterfly.png)
 
@@ -117,19 +125,21 @@ The array with its precharge and tap rows is 76.35 um by 34.90 um, 2,664.6 um2 o
 
 ## Runs
 
-- A: `signoff run signoff/passive_guard.toml` of 2026-12-25 at commit e29a29c. Every row and the goal were met. The run ended SIGNOFF FAIL only on its planted model fault, which broke the read at ss instead of moving the sense margin and was then changed (design notes, model).
-- B: `make retention-sweep` on the tree of commit e29a29c (design notes, integration); its tt, 25 C figure is the whole macro settled in retention.
-- C: `make input-timing` at commit 5ca0442 (design notes, sense and timing). It holds the trim's netlist and the io flops alone, which have not changed since.
-- D: `signoff run signoff/sram_array.toml` at commit 250d418, the circuits of run A, which ended SIGNOFF PASS.
+- A: `signoff run signoff/passive_guard.toml` in `.ci/run` of 2026-12-26 at commit 5f7e4e0, in a fresh clone with an empty HOME. Every row, project row and the goal were met, the planted faults miller_cap_to_vss, settle_skipped and sense_chain_short were caught, and it ended SIGNOFF PASS.
+- B: `make retention-sweep` on the tree of commit 5f7e4e0 (design notes, integration); its tt, 25 C figure is the whole macro settled in retention.
+- C: `make input-timing` at commit 9799052 (design notes, sense and timing), whose bench sets a code with code_load before its sweeps. It holds the trim's netlist and the io flops alone.
+- D: `signoff run signoff/sram_array.toml` in the same `.ci/run` as run A, which ended SIGNOFF PASS.
 - E: `make vwl-sweep` on the loop folder of run A at tt.
+- F: `make trim-dies` on the tree of commit 5f7e4e0 (design notes, bitcell).
+- G: `make top-codes` on the tree of commit 5f7e4e0 (design notes, regulator).
 
 The plots are drawn by `make plots` (`doc/plots/plot_main_curves.py` and `doc/plots/plot_layout.py`) from the folders of runs A, B and E and the layout of run D.
 
 ## Known limitations
 
-Read access at ss is 5.50 ns, within the 8 ns of the specification but 1.0 ns above the design aim of 4.5 ns. The sense-enable delay covers the weakest cell's read current and the latch's offset together, with enough margin that a new draw of the fixed-seed mismatch sets still leaves 6 sigma (design notes, sense and timing).
+Read access at ss is 5.51 ns, within the 8 ns of the specification but 1.0 ns above the design aim of 4.5 ns. The sense-enable delay covers the weakest cell's read current and the latch's offset together, with enough margin that a new draw of the fixed-seed mismatch sets still leaves 6 sigma (design notes, sense and timing).
 
-At fs the highest of the 20 sampled dies trims to code 31, the top of the window, so an fs die whose weakest cell needs one code more raises trim_fail (design notes, bitcell).
+At fs the highest of 100 dies trims to code 30, one code below the top of the window (run F), so the trim yield at fs rests on the tail of the code's spread: a die that would need code 32 lies about 4.2 sigma out if the tail is normal (design notes, bitcell).
 
 The codes in this datasheet are those of the code step, which judges every cell by a transient weak write on a model of the trim. The production trim RTL against the whole core on transistors at tt, 1.62 V, 25 C (`make whole-trim` at commit 229096e, design notes, integration) judged every probe as the model did and ended at the same code, 10. It was run for the nominal die only, since it takes about 3 CPU-hours.
 

@@ -71,6 +71,30 @@ The aged shifts take less than 1 mV, a tenth of a code, from the write of 0 that
 
 which rtl/trim.sv holds as GUARD_CODES. The first landed trim used 4 codes, set before the aging was measured.
 
+## Trim of 100 dies
+
+`make trim-dies` runs the code step alone on 100 fixed-seed dies at fs and at ss (`signoff sim benches/trim_dies.toml code --corner fs,ss --samples 100 -j 8`), then `benches/trim_histogram.py`, which counts the dies at each code and fails on a missing or garbled die. At commit 5f7e4e0 (2026-12-26, 20.0 s of CPU a die on average, about 20 minutes on eight cores beside other simulations):
+
+| code | fs | ss |
+|---|---|---|
+| 17 | 0 | 2 |
+| 18 | 0 | 6 |
+| 19 | 0 | 10 |
+| 20 | 0 | 28 |
+| 21 | 0 | 27 |
+| 22 | 0 | 15 |
+| 23 | 4 | 8 |
+| 24 | 12 | 2 |
+| 25 | 34 | 2 |
+| 26 | 28 | 0 |
+| 27 | 12 | 0 |
+| 28 | 6 | 0 |
+| 29 | 2 | 0 |
+| 30 | 2 | 0 |
+| trim_fail | 0 | 0 |
+
+No die raises trim_fail at either corner. The highest fs dies trim to code 30, one code below the top of the window, where the highest of the 20 sampled dies of the margins bench leaves 3 (code_room). The fs codes have a mean of 25.7 and a sigma of 1.4 codes, so a die that would need code 32 lies about 4.2 sigma out, if the tail is normal.
+
 ## Design failures
 
 | failure | cause | fix |
@@ -81,18 +105,32 @@ which rtl/trim.sv holds as GUARD_CODES. The first landed trim used 4 codes, set 
 | The write sweep checker rejected runs with a bitline that rose. | The flip kicked the bitline through the 100 ohm source with no capacitance on it. | 20 fF wire estimate on each bitline, gear integration, and monotonicity required only up to the flip. |
 | A weak write on transistors needed six codes more than the static threshold at tt, and the whole-macro trim failed codes 11 and 13. | The other bitline floated from its precharge, and the selected cell discharged it within a nanosecond, which clamped the cell's low node. | Two pfet_01v8 in series on each side, gated by wen_n and by that side's data gate, hold the other bitline at vdd in a write; W 2, with the wen_n device at the bitline (design notes, integration). |
 
+## Source and drain resistance
+
+The leaf schematics first set nrd and nrs to zero on every device, so the schematic cells lacked the source and drain resistance that the extracted array's devices carry. Every leaf MOSFET now carries nrd and nrs of 0.14/W, the model's default, which an extracted device also gets, and `tests/test_schematics.py` fails on a zero. To see what the resistance alone moved, the tree of commit 5f7e4e0 was run with every leaf's nrd and nrs set back to zero on a copy (`signoff sim signoff/passive_guard.toml margins --corner tt,ss,ff,sf,fs --samples 0 -j 5`), against the nominal margins of the full `.ci/run` at that commit. Nominal cell, aged, at each corner's supply and temperature, each cell with nrd and nrs of zero, then with 0.14/W:
+
+| corner | code | read SNM (mV) | writability (mV) |
+|---|---|---|---|
+| tt | 7, 7 | 395.9, 392.2 | 418.1, 420.7 |
+| ss | 11, 11 | 407.3, 406.6 | 278.9, 278.9 |
+| ff | 3, 4 | 335.5, 321.3 | 566.3, 580.6 |
+| sf | 2, 2 | 337.0, 325.0 | 579.5, 581.5 |
+| fs | 16, 16 | 408.1, 407.8 | 317.6, 317.0 |
+
+The resistance takes 12.0 mV of read SNM at sf and 3.7 mV at tt at the same code. At ff the nominal die trims one code higher (4 against 3), 15.6 mV less underdrive, and reads 14.2 mV lower. The lowest writability, ss, did not move. The sampled codes and margins of the full run are in the table below.
+
 ## Signoff run
 
-From the full run of `signoff run signoff/passive_guard.toml` at commit e29a29c (2026-12-25), schematic, aged cell at each corner's supply and temperature. The nominal columns are the run without mismatch, the sampled columns the 20-sample run, each sample with its own code step.
+From the sign-off of passive_guard in `.ci/run` at commit 5f7e4e0 (2026-12-26), schematic, aged cell at each corner's supply and temperature, with the 6-unit ladder and the kit's nrd and nrs on every leaf device. The nominal columns are the run without mismatch, the sampled columns the 20-sample run, each sample with its own code step.
 
-| corner | nominal code | nominal SNM (mV) | nominal writability (mV) | sampled codes | SNM mean (mV) | SNM sigma (mV) | lowest sampled writability (mV) | samples with trim_fail |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 10 | 395.9 | 418.9 | 14 to 23 | 325.2 | 36.3 | 474.4 | 0 |
-| ss, 1.62 V, 0 C | 14 | 407.6 | 277.4 | 18 to 27 | 332.4 | 34.3 | 335.7 | 0 |
-| ff, 1.98 V, 70 C | 6 | 335.2 | 565.6 | 10 to 19 | 265.6 | 37.6 | 635.3 | 0 |
-| sf, 1.98 V, 0 C | 2 | 352.4 | 534.2 | 3 to 15 | 296.6 | 37.2 | 583.4 | 0 |
-| fs, 1.62 V, 70 C | 19 | 407.9 | 316.9 | 24 to 31 | 328.7 | 35.4 | 385.0 | 0 |
+| corner | nominal code | nominal SNM (mV) | nominal writability (mV) | sampled codes | SNM mean (mV) | SNM sigma (mV) | lowest sampled writability (mV) | samples with trim_fail | least code room |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 7 | 392.2 | 420.7 | 14 to 19 | 319.6 | 35.5 | 480.1 | 0 | 12 |
+| ss, 1.62 V, 0 C | 11 | 406.6 | 278.9 | 18 to 23 | 328.8 | 33.6 | 340.5 | 0 | 8 |
+| ff, 1.98 V, 70 C | 4 | 321.3 | 580.6 | 10 to 15 | 254.2 | 38.9 | 641.5 | 0 | 16 |
+| sf, 1.98 V, 0 C | 2 | 325.0 | 581.5 | 4 to 10 | 282.6 | 37.1 | 589.7 | 0 | 21 |
+| fs, 1.62 V, 70 C | 16 | 407.8 | 317.0 | 23 to 28 | 325.9 | 34.2 | 380.2 | 0 | 3 |
 
-The goal of row 3, the worst mean less four times the worst sigma, is 265.6 - 4 x 37.6 = 115.4 mV against 60 mV, both at ff. No sample at any corner raises trim_fail, so the project row trim_yield is met, but one fs sample trims to code 31, the end of the window, so an fs die whose weakest cell needs one code more fails the trim. The lowest writability, 277.4 mV, is that of the nominal cell at ss.
+The goal of row 3, the worst mean less four times the worst sigma, is 254.2 - 4 x 38.9 = 98.7 mV against 60 mV, both at ff. No sample at any corner raises trim_fail, so the project row trim_yield is met, and the highest fs sample trims to code 28, which leaves the 3 codes of the project row code_room. The lowest writability, 278.9 mV, is that of the nominal cell at ss.
 
-The run before it, at commit adfba3e, gave sampled SNM sigmas of 26.9 to 29.1 mV and a goal figure of 158.2 mV. Since then the code step judges each cell by a transient, the write driver holds the other bitline, and every leaf deck's mismatch was drawn again with the used-bin model cards (design notes, integration). The nominal figures did not move, and the sigmas of 20 samples moved by about a quarter, which is within the spread of a sigma estimated from 20 samples at the 95% level (0.76 to 1.46 of the true value) but lies on the same side at every corner, because the corners share their draws.
+The run at commit e29a29c, with 9 ladder units and nrd and nrs of zero, gave nominal codes 10, 14, 6, 2 and 19, sampled codes 14 to 23, 18 to 27, 10 to 19, 3 to 15 and 24 to 31, SNM means of 325.2, 332.4, 265.6, 296.6 and 328.7 mV and sigmas of 34.3 to 37.6 mV, and a goal figure of 115.4 mV. The means fell by 2.8 to 14.0 mV, most at sf and ff. Three changes lie between the runs and were not separated in the sampled runs: the source and drain resistance (above), the window that moved by 3 codes, and new draws of the code step's cells, whose decks now hold two pairs each under seeds of their own. The nominal codes moved down by 3 at tt, ss and fs and by 2 at ff, and sf stays at code 2. The run before it, at commit adfba3e, gave sampled SNM sigmas of 26.9 to 29.1 mV, before the transient code step, the bitline hold and the used-bin model cards drew every leaf deck's mismatch again (design notes, integration).

@@ -93,6 +93,35 @@ The model bench, the flow bench and the model fault sense_chain_short were then 
 
 With the transient code step and the bitline hold, `.ci/run` in a fresh clone at commit e16d9e9 passed, with SIGNOFF PASS on both configurations and 205 tests, in 35.2 minutes (138.7 CPU-minutes of sign-off, spec stage 1,784 s, faults 286 s), while the retention sweep took three cores for its first 22 minutes and the whole-macro trim and a model run took two more. At commit d80c97e, with only the whole-macro trim beside it, `.ci/run` passed the same way in 28.2 minutes (134.0 CPU-minutes of sign-off, spec stage 1,361 s, faults 292 s). At commit eadf7b1, with nothing beside it, it passed in 25.5 minutes (132.3 CPU-minutes of sign-off).
 
+### Sign-off CPU against commit 7829837
+
+The sign-off's CPU was then to fall to at most 60% of that of commit 7829837, measured on one machine, with `.ci/run` within 30 minutes. Both runs in the first table are `.ci/run` in a fresh clone with an empty HOME on the same eight-core machine on 2026-12-26, one after the other, with nothing else running. An earlier measurement of 7829837 on the same day, 181 CPU-minutes and 40.9 minutes, had other simulations beside it and is not compared.
+
+| commit | `.ci/run` (min) | passive_guard sign-off (CPU-s) | spec stage (s) | faults stage (s) | sram_array (CPU-s) |
+|---|---|---|---|---|---|
+| 7829837, before | 22.1 | 6,955 | 1,028 | 247 | 129 |
+| 5f7e4e0, attempt 1 | 15.0 | 5,648 (81%) | 802 | 58 | 106 |
+
+60% of 6,955 CPU-seconds is 4,173. Each job's time, from its folder (command file to log), summed by bench; eight jobs ran at once, so a job's time is close to its CPU:
+
+| bench | jobs | 7829837 (s) | 5f7e4e0 (s) | what changed |
+|---|---|---|---|---|
+| margins samples | 100 | 2,424 | 2,394 | two pairs a threshold deck, a 5 us code-step run, no special-device cards in leaf decks; the kit's nrd and nrs |
+| function | 5 | 1,988 | 1,494 | transient from the solved circuit with the written cells laid over it, device bypass |
+| model | 5 | 659 | 587 | the same start in the front, column and retention decks |
+| access | 5 | 467 | 418 | device bypass |
+| power | 1 | 457 | 302 | the same start as function |
+| standby | 1 | 427 | 254 | the same start as function |
+| fault sense_chain_short | 5, then 1 | 419 | 56 | the fault reruns sense_margin at ss alone |
+| flow | 1 | 142 | 138 | |
+| nominal margins, loop, startup, logic, other faults | 22 | 114 | 117 | |
+
+The sampled code step took 22.7 s of CPU on average at 7829837 and 22.4 s at 5f7e4e0 (18.4 to 26.9 s): two pairs a deck and the shorter run took about what the kit's nrd and nrs added, which is 12% of a threshold deck (one sample's deck run by hand, 15.2 s with them and 13.4 s without). In attempt 1 the 100 samples ended 513 s into the sign-off, standby and power started then and ended at 752 and 802 s, and the faults took 58 s, so `.ci/run` is well within its 30 minutes on this machine. A run of 7829837 on another machine took 64.8 minutes, so the same tree may take about 44 minutes there.
+
+Attempt 2 ran the function deck of attempt 1 at tt by hand with gear integration: 6,918 time points and 319 s against 4,217 and 218 s with the trapezoidal rule, so it was not adopted. Attempt 3 raised the function deck's step limit from 2 to 5 ns, by hand on the decks of attempt 1 at tt and ss, run side by side: 3,842 and 3,664 time points against 4,217 and 3,972, every sampled output within 50 mV of the 2 ns run and the droop within 0.05 mV, but 185 s against 190 s at tt and 182 s against 183 s at ss, so it was not adopted either.
+
+Where the rest goes. A function deck spends about 190 s of its corner's 300 s in the whole-macro transient: 21,765 Newton iterations over 4,217 time points, 64% of it in evaluating the 1,755 kit MOSFETs, 1,536 of them the array's (rusage of the tt deck). A sampled code step spends about 12 s in the 166 transients of its 128 threshold decks (100 time points and 70 ms each) and 3 s in their loads, and about 7 s in the regulator's two runs. The sense-amplifier offset decks take about 45 s of each function and access job and 15 s of each model job (39 or 13 decks of about 0.9 s, a third of it loading). Loading the offset decks once a measurement would save about 140 s in all. The 60% are therefore open as signoff_cpu in `signoff/pending`, with these three attempts, and codestep_cpu stays open with its fifth.
+
 ## Crossings of the ranges
 
 Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges in `benches/crossings.toml`, by `make crossings` on the tree of commit d80c97e, with the bitline hold and the longer sense chain (nominal cells, no mismatch samples; the first run, at commit 5737c67, met every row too). The regulator is held by loop and startup, the cell and the trim by margins, and the read path (decoder, word-line drivers, timing, sense amplifier, precharge and the extracted array) by access. The function, standby and power benches of the whole macro were not run there.
@@ -115,18 +144,18 @@ Every row that these benches carry is met at every crossing: the lowest phase ma
 
 ## Retention against temperature
 
-The standby bench of the whole macro was run once, outside CI, at 0, 25, 50 and 70 C at tt, 1.8 V and at ff, 1.98 V (low resistors and capacitors, as the ff corner), with the corners of `benches/retention.toml`. `make retention-sweep` on the tree of commit e29a29c, with the bitline hold in the write driver, ran
+The standby bench of the whole macro was run once, outside CI, at 0, 25, 50 and 70 C at tt, 1.8 V and at ff, 1.98 V (low resistors and capacitors, as the ff corner), with the corners of `benches/retention.toml`. `make retention-sweep` on the tree of commit 5f7e4e0 (the 6-unit ladder, the kit's nrd and nrs on the leaves, the transient from the solved circuit) ran
 
     signoff sim benches/retention.toml standby --corner tt_0c,tt,tt_50c,tt_70c,ff_0c,ff_25c,ff_50c,ff -j 3 --samples 0 --out build/signoff/retention
 
 | temp (C) | tt, 1.8 V (nA) | ff, 1.98 V (nA) |
 |---|---|---|
-| 0 | 9.70 | 15.69 |
-| 25 | 11.65 | 16.62 |
-| 50 | 13.20 | 21.51 |
-| 70 | 14.62 | 37.14 |
+| 0 | 9.92 | 16.03 |
+| 25 | 11.70 | 17.68 |
+| 50 | 13.97 | 21.37 |
+| 70 | 15.31 | 36.80 |
 
-Every run read its 48 bits back without error after retention, and the word lines stayed below 0.1 mV. The figure at ff, 70 C equals that of the full run at commit e29a29c. The same sweep at commit 34ef5d2, before the hold, gave figures within 0.2 nA of these at every point, since wen is low in retention and the hold's stack is then off. The current grows by only half from 0 to 70 C at tt, because in the kit's models the off current of a device with the full supply on its drain depends little on temperature in this range. Single devices of W 1 um and L 0.15 um, run by hand at tt with 1.8 V on the drain, gave 1.8 to 5.1 pA (nfet_01v8) and 3.3 to 3.9 pA (pfet_01v8_hvt) from 0 to 70 C, while the nfet's subthreshold current at 50 mV of drain grew eight times. The sweep took 3,735 CPU-seconds (7.8 CPU-minutes a run) and 23 minutes on three cores, beside other simulations; the run at 34ef5d2 took 4,447 CPU-seconds and 241 MB of peak memory.
+Every run read its 48 bits back without error after retention, and the word lines stayed below 0.2 mV. The figure at ff, 70 C equals that of the full `.ci/run` at the same commit. The same sweep at commit e29a29c, with 9 ladder units, nrd and nrs of zero and the old start, gave 9.70, 11.65, 13.20 and 14.62 nA at tt and 15.69, 16.62, 21.51 and 37.14 nA at ff, within 0.8 nA of these at every point but ff, 25 C (1.1 nA). The current grows by only half from 0 to 70 C at tt, because in the kit's models the off current of a device with the full supply on its drain depends little on temperature in this range. Single devices of W 1 um and L 0.15 um, run by hand at tt with 1.8 V on the drain, gave 1.8 to 5.1 pA (nfet_01v8) and 3.3 to 3.9 pA (pfet_01v8_hvt) from 0 to 70 C, while the nfet's subthreshold current at 50 mV of drain grew eight times. The sweep took 1,744 CPU-seconds (3.6 CPU-minutes a run) and 11.3 minutes on three cores, beside other simulations; the run at e29a29c took 3,735 CPU-seconds.
 
 ## Datasheet curves
 
@@ -141,4 +170,4 @@ Every run read its 48 bits back without error after retention, and the word line
 | trim_tt.png | the code step of mismatch sample 1 at tt, with the weak-write threshold of each cell | RUN/spec/margins/tt_sample_1 |
 | array_layout.png | the drawn array, drawing layers only | build/layout/sram_array.gds |
 
-The committed PNGs come from the full run `signoff run signoff/passive_guard.toml` at commit e29a29c, the retention sweep above on the same tree, and the layout as built at that commit. The worst corner for read stability there is ff (mean 265.6 mV, the nominal cell 335.2 mV at code 6), the slowest column at ss is column 13 (5.50 ns), and the underdrive changes by at most 3.8 mV from 1.62 to 1.98 V over all codes. The code step's plot shows only the worst weak-write level of the sample, because in a sampled step the other cells' levels are bounds.
+The committed PNGs come from the sign-off of passive_guard in `.ci/run` at commit 5f7e4e0 (`make plots RUN=` its folder), the retention sweep above on the same tree, and the layout as built at that commit. The worst corner for read stability there is ff (mean 254.2 mV, the nominal cell 321.3 mV at code 4), the slowest column at ss is column 14 (5.51 ns), and the underdrive changes by at most 3.3 mV from 1.62 to 1.98 V over all codes. The code step's plot shows only the worst weak-write level of the sample, because in a sampled step the other cells' levels are bounds. `make plots` installs matplotlib, which only the plots import.

@@ -64,6 +64,8 @@ Schematic at commit 337b3e9 (6 fixed units at W 0.69 um, nfet_01v8 input pair, p
 | sf | 60.2 | 1.03 | 87.8 | 3.77 | 1.73 | 0.93 | 19.2 | 0.04 |
 | fs | 62.1 | 0.75 | 76.8 | 3.35 | 1.98 | 1.08 | 17.3 | 5.50 |
 
+The loop and startup benches in the sign-off of `.ci/run` at commit 5f7e4e0, where every regulator MOSFET carries nrd and nrs of 0.14/W, the model's default, instead of the 0.29/W of the symbol's default at 337b3e9, gave the figures of the table above within 0.2 deg, 0.01 us, 0.01 MHz and 0.02 uA: lowest margin 58.1 deg at ff, start-up 5.55 us at ss, step 31 to 0 2.07 us at ss, idle current 18.12 uA at tt and retention leakage 5.50 nA at fs.
+
 The same runs at commit a924656, the redraw before the changes of the design failures below, gave the next table. The main loop at sf now has gain at code 31 (69.1 deg at 0.87 MHz idle), and its lowest margin, 60.2 deg, is at idle and code 0 as at every other corner. The lowest margin over the corners is 57.9 deg at ff against 58.0 deg. A trial with the new pair and switches at the former bleeder width gave 58.5 deg there, so the smaller bleeder took 0.6 deg. The idle current at tt is 18.11 uA against 18.41 uA. With 0.3 uA less bleeder the step 31 to 0 is 0.10 to 0.15 us slower at every corner (2.07 us at ss). Start-up is within 0.02 us of before except at sf, where it is 0.35 us faster.
 
 | corner | lowest phase margin (deg) | main loop crossover (MHz) | servo margin (deg) | startup, code 31 (us) | step 31 to 0 (us) | step 0 to 31 (us) | idle current (uA) | retention leakage (nA) |
@@ -120,7 +122,7 @@ The idle supply current at tt stays inside the budget of 20 uA, and the leakage 
 | fs, 0 C | 147.4 (-1.0) | 131.8 (-1.1) | 116.0 (-1.3) | 100.3 (-1.3) |
 | fs, 70 C | 148.1 (-0.7) | 132.5 (-0.7) | 116.8 (-0.7) | 101.2 (-0.6) |
 
-Every top code lies within 2.0 mV of its corner's staircase, the word line slightly higher than asked. At commit a924656 six codes were off their step, with sf transistors (design failures, below). All 32 codes at 1.62 and 1.98 V were run on two of the same folders (`python3 benches/vwl_vs_vdd.py FOLDER --every-code OUT`, 15 s of CPU each). At fs, 70 C every step lies between 15.1 and 16.4 mV, and the step from code 15 to 16 is 16.4 mV at 1.62 V. At sf, 0 C the steps lie between 14.0 and 17.2 mV. The largest steps are at the carries into bits 3 and 4, where the on-resistance of the lower switches leaves the ladder.
+Every top code lies within 2.0 mV of its corner's staircase, the word line slightly higher than asked. `make top-codes` on the tree of commit 5f7e4e0, with the regulator's nrd and nrs at 0.14/W (16.5 s of CPU, 9.7 s on two cores), gave every underdrive of the table within 0.2 mV and every error within 0.1 mV. At commit a924656 six codes were off their step, with sf transistors (design failures, below). All 32 codes at 1.62 and 1.98 V were run on two of the same folders (`python3 benches/vwl_vs_vdd.py FOLDER --every-code OUT`, 15 s of CPU each). At fs, 70 C every step lies between 15.1 and 16.4 mV, and the step from code 15 to 16 is 16.4 mV at 1.62 V. At sf, 0 C the steps lie between 14.0 and 17.2 mV. The largest steps are at the carries into bits 3 and 4, where the on-resistance of the lower switches leaves the ladder.
 
 ### vwl against vdd
 

@@ -91,25 +91,27 @@ The whole-macro function bench runs the same fixed-seed offset run in both histo
 
 ## Results
 
-Extracted array with the schematic leaf cells, at the code that the code step selects, from `signoff sim signoff/passive_guard.toml access --corner C -j 1 --samples 0` in the full run `signoff run signoff/passive_guard.toml` at commit e29a29c, with the bitline hold in the write driver and the mismatch sets drawn with the used-bin model cards. The offset is from the fixed-seed run (seed 7, 24 copies), the read current from the fixed-seed run of 100 aged cells (seed 11).
+Extracted array with the schematic leaf cells, at the code that the code step selects, from the access bench in the full `.ci/run` at commit 5f7e4e0 (`signoff run signoff/passive_guard.toml`, 2026-12-26), with the bitline hold in the write driver, the 6-unit ladder, the kit's nrd and nrs on the leaves and the mismatch sets drawn with the used-bin model cards. The offset is from the fixed-seed run (seed 7, 24 copies), the read current from the fixed-seed run of 100 aged cells (seed 11).
 
 | corner | code | vwl (V) | mean after 0 (mV) | mean after 1 (mV) | sigma upper bound (mV) | drift (mV) | read current (uA) | its sigma (uA) | threshold sigma, upper (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 10 | 1.327 | -1.32 | -1.27 | 19.39 | -65.7 | 62.4 | 7.69 | 74.1 |
-| ss, 1.62 V, 0 C | 14 | 1.206 | -0.78 | -0.78 | 17.52 | -49.8 | 29.8 | 5.54 | 69.5 |
-| ff, 1.98 V, 70 C | 6 | 1.448 | -1.01 | -0.98 | 19.78 | -65.4 | 103.7 | 9.22 | 79.2 |
-| sf, 1.98 V, 0 C | 2 | 1.381 | -1.05 | -1.01 | 19.36 | -65.7 | 98.3 | 9.38 | 74.4 |
-| fs, 1.62 V, 70 C | 19 | 1.284 | -0.79 | -0.77 | 17.96 | -47.7 | 34.9 | 5.57 | 73.9 |
+| tt, 1.8 V, 25 C | 7 | 1.327 | -1.33 | -1.29 | 19.33 | -65.4 | 56.5 | 6.84 | 72.9 |
+| ss, 1.62 V, 0 C | 11 | 1.206 | -0.77 | -0.77 | 17.45 | -49.7 | 27.6 | 5.05 | 69.0 |
+| ff, 1.98 V, 70 C | 4 | 1.463 | -1.04 | -0.98 | 19.81 | -66.4 | 94.4 | 8.10 | 77.7 |
+| sf, 1.98 V, 0 C | 2 | 1.427 | -1.03 | -1.00 | 19.24 | -65.7 | 93.3 | 8.26 | 74.0 |
+| fs, 1.62 V, 70 C | 16 | 1.283 | -0.84 | -0.77 | 18.05 | -48.5 | 32.3 | 5.08 | 73.1 |
 
 | corner | difference at sae, column 0 (mV) | budget (mV) | weakest cell at sae (mV) | sense margin (sigma) | worst column | kickback (mV) | cell dip (mV) | clock to wl (ns) | clock to sae (ns) | clock to q (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1803 | 343.8 | 630.4 | 34.8 | 14 | 169.3 | 57.4 | 1.41 | 2.71 | 3.29 |
-| ss | 1543 | 209.2 | 74.6 | 6.8 | 13 | 139.4 | 39.3 | 2.44 | 4.22 | 5.50 |
-| ff | 1926 | 322.6 | 1455.4 | 75.7 | 14 | 203.9 | 57.5 | 1.06 | 2.10 | 2.53 |
-| sf | 1916 | 326.2 | 1279.6 | 68.3 | 14 | 221.5 | 51.2 | 1.22 | 2.36 | 2.78 |
-| fs | 1621 | 271.1 | 201.9 | 14.2 | 14 | 121.9 | 59.1 | 1.65 | 3.15 | 4.00 |
+| tt | 1804 | 342.0 | 662.0 | 36.6 | 14 | 167.4 | 57.1 | 1.41 | 2.71 | 3.29 |
+| ss | 1547 | 212.0 | 78.3 | 7.1 | 13 | 139.7 | 42.7 | 2.44 | 4.22 | 5.51 |
+| ff | 1929 | 322.9 | 1569.2 | 81.4 | 14 | 199.8 | 55.7 | 1.06 | 2.10 | 2.53 |
+| sf | 1919 | 325.2 | 1608.8 | 85.7 | 14 | 216.8 | 43.7 | 1.20 | 2.35 | 2.79 |
+| fs | 1620 | 272.0 | 212.4 | 14.7 | 14 | 120.5 | 59.0 | 1.65 | 3.15 | 4.04 |
 
-The chain is clkdlybuf4s50_1, clkdlybuf4s25_1, clkdlybuf4s25_1 and clkdlybuf4s50_1 from wl_open, and at ss it leaves 6.8 sigma at its worst point, column 13. It was first clkdlybuf4s50_1, clkdlybuf4s25_1, clkdlybuf4s15_1 and clkdlybuf4s25_1, which left 7.1 sigma at column 13 (u = 5.87, v = 1.25) on the first draws. The chains tried at ss, each a `signoff sim ... access --corner ss` on a copy of the tree:
+The run at commit e29a29c, with 9 ladder units and nrd and nrs of zero, gave codes 3 higher at tt, ss and fs for the same vwl within 1 mV, code 6 at ff (vwl 15 mV lower) and code 2 at sf (vwl 46 mV lower, since the window moved and the sf die stays at code 2), read currents 5 to 10% higher, 6.8 sigma at ss (column 13) and 34.8, 75.7, 68.3 and 14.2 sigma at tt, ff, sf and fs, with clock to q within 0.04 ns of these.
+
+The chain is clkdlybuf4s50_1, clkdlybuf4s25_1, clkdlybuf4s25_1 and clkdlybuf4s50_1 from wl_open, and at ss it leaves 7.1 sigma at its worst point, column 13 (6.8 sigma at commit e29a29c). It was first clkdlybuf4s50_1, clkdlybuf4s25_1, clkdlybuf4s15_1 and clkdlybuf4s25_1, which left 7.1 sigma at column 13 (u = 5.87, v = 1.25) on the first draws. The chains tried at ss, each a `signoff sim ... access --corner ss` on a copy of the tree:
 
 | chain after clkdlybuf4s50_1, clkdlybuf4s25_1 | sense margin (sigma) | clock to sae (ns) | clock to q (ns) |
 |---|---|---|---|

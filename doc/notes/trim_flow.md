@@ -54,6 +54,8 @@ At both corners the worst setup path runs from an input through the test multipl
 
 The core is 8678.3 um2, so the cells fill 57% of it. The taps (108 cells) and the fill are not counted. Of the buffers, 27 are hold buffers inserted after the clock tree, at 68 endpoints that missed hold. The flow's synthesis gave 510 cells and 3717.3 um2 before buffering.
 
+After the trim gained its code_set flop, which holds cen off from rst_n until a code is set, the flow bench in the sign-off of `.ci/run` at commit 5f7e4e0 gave 615 cells and 5048.6 um2 of cell area in the same core, no route violation, setup slack 28.763 ns at slow and 29.595 ns at fast, and hold slack 0.803 ns at slow and 0.257 ns at fast. The table above was not redrawn by cell class for that run. `/usr/bin/time -v signoff sim signoff/passive_guard.toml flow -j 1` on the same tree took 137.3 s of CPU and 601 MB of peak memory.
+
 The same run took 162.6 s of CPU (152.6 s user, 10.0 s system), 2 min 41 s of wall time and 587 MB of peak memory (`/usr/bin/time -v`). Pin access, which the global router and the detailed router each run again, takes about 40 s of each stage's time, and global plus detailed routing take 118 s of the total.
 
 ## Failures

@@ -32,6 +32,15 @@ An access uses the high phase of clk. At the rising edge the input flops take ce
 
 The regulator holds the word lines a fixed underdrive below vdd, vdd - vwl = vref R(code)/Rref. Code 31 gives the smallest underdrive (about 0.10 V) and code 0 the deepest (about 0.58 V), in steps of about 15.6 mV (tt, 1.62 V, run E). Between 1.62 and 1.98 V the underdrive of any code moves by at most 3.3 mV at tt (run E), so the code found at 1.62 V serves the whole supply range. Codes 28 to 31 at 1.62 V stay within 2.0 mV of their staircase at 0 and 70 C for every process (run G, design notes, regulator), and the nominal sf die trims to code 2.
 
+Underdrive of the top codes at 1.62 V under 20 MHz word-line pulses, over tt, ss, ff, sf and fs at 0 and 70 C (schematic regulator, run G):
+
+| code | least underdrive (mV) | greatest underdrive (mV) | largest shortfall against the corner's staircase (mV) |
+|---|---|---|---|
+| 28 | 146.6 (ff, 0 C) | 148.1 (ss, 70 C) | 1.3 (sf, 0 C) |
+| 29 | 130.9 (ff and sf, 0 C) | 132.4 (ss, 70 C) | 1.5 (sf, 0 C) |
+| 30 | 115.0 (sf, 0 C) | 116.6 (ss, 70 C) | 1.7 (sf, 0 C) |
+| 31 | 99.1 (sf, 0 C) | 101.1 (fs, 70 C) | 2.0 (sf, 0 C) |
+
 ![vwl against code at 1.62 and 1.98 V, tt, 25 C, under 20 MHz word-line pulses (schematic regulator, run E)](plots/vwl_codes.png)
 
 ## Timing
@@ -40,9 +49,9 @@ The inputs pass the trim's multiplexer before the core's flops, so setup and hol
 
 | parameter | tt | ss | ff | sf | fs | source, run |
 |---|---|---|---|---|---|---|
-| setup, cen, a, d (ns) | 0.27 | 0.42 | 0.19 | 0.24 | 0.27 | schematic (trim netlist and flops), C |
+| setup, cen, a, d (ns) | 0.26 | 0.36 | 0.19 | 0.24 | 0.30 | schematic (trim netlist and flops), C |
 | setup, we (ns) | 0.52 | 0.82 | 0.41 | 0.49 | 0.61 | schematic, C |
-| hold, any input (ns) | -0.06 | -0.12 | -0.06 | -0.08 | -0.09 | schematic, C |
+| hold, any input (ns) | -0.06 | -0.11 | -0.06 | -0.08 | -0.08 | schematic, C |
 | clock to q, model (ns) | 3.27 | 5.11 | 2.50 | 2.76 | 3.95 | model, A |
 | clock to q, nominal aged cell (ns) | 3.29 | 5.16 | 2.53 | 2.79 | 3.97 | extracted, A (model bench) |
 | model against the column | 0.7% | 1.0% | 1.2% | 1.0% | 0.5% | A, at most 15% |
@@ -127,7 +136,7 @@ The array with its precharge and tap rows is 76.35 um by 34.90 um, 2,664.6 um2 o
 
 - A: `signoff run signoff/passive_guard.toml` in `.ci/run` of 2026-12-26 at commit 5f7e4e0, in a fresh clone with an empty HOME. Every row, project row and the goal were met, the planted faults miller_cap_to_vss, settle_skipped and sense_chain_short were caught, and it ended SIGNOFF PASS.
 - B: `make retention-sweep` on the tree of commit 5f7e4e0 (design notes, integration); its tt, 25 C figure is the whole macro settled in retention.
-- C: `make input-timing` at commit 9799052 (design notes, sense and timing), whose bench sets a code with code_load before its sweeps. It holds the trim's netlist and the io flops alone.
+- C: `make input-timing` on the tree of commit a1d9f80 (design notes, sense and timing), whose bench sets a code with code_load before its sweeps. It holds the trim's netlist and the io flops alone.
 - D: `signoff run signoff/sram_array.toml` in the same `.ci/run` as run A, which ended SIGNOFF PASS.
 - E: `make vwl-sweep` on the loop folder of run A at tt.
 - F: `make trim-dies` on the tree of commit 5f7e4e0 (design notes, bitcell).

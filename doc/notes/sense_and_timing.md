@@ -134,17 +134,17 @@ The last was taken. With every model card, so on the old draws, the hold alone t
 
 ## Setup and hold of the inputs
 
-The inputs reach the core's flops through the trim's multiplexer, so their setup and hold are those of the multiplexer in the trim's sc_hd netlist and the io flops together. `make input-timing` (the bench `pgmeasure.input_timing` in `benches/input_timing.toml`, outside CI) runs that netlist into io with every pin from a bench buf_2. It moves cen, a and d across the clock edge in 50 ps steps from a lag of 0.6 ns to a lead of 0.9 ns, rising and falling, with we held high because it enables the data register, and then we alone, falling first. Setup is the smallest lead from which every flop took the new value, and hold the smallest lag from which every flop kept the old one, both measured between the pins' 50% crossings. The run at commit 5ca0442 (`signoff sim benches/input_timing.toml input_timing --corner tt,ss,ff,sf,fs --samples 0 -j 5`) took about 430 s of CPU a corner.
+The inputs reach the core's flops through the trim's multiplexer, so their setup and hold are those of the multiplexer in the trim's sc_hd netlist and the io flops together. `make input-timing` (the bench `pgmeasure.input_timing` in `benches/input_timing.toml`, outside CI) runs that netlist into io with every pin from a bench buf_2. It moves cen, a and d across the clock edge in 50 ps steps from a lag of 0.6 ns to a lead of 0.9 ns, rising and falling, with we held high because it enables the data register, and then we alone, falling first. Setup is the smallest lead from which every flop took the new value, and hold the smallest lag from which every flop kept the old one, both measured between the pins' 50% crossings. The run on the tree of commit a1d9f80 (`make input-timing`, that is `signoff sim benches/input_timing.toml input_timing --corner tt,ss,ff,sf,fs --samples 0 -j 5`) took 1,881 s of CPU in all, about 376 s a corner, and 6.8 minutes beside the retention sweep. It holds the trim's netlist after the trim gained its code_set flop, which changed the multiplexer's synthesised gates. The run at commit 5ca0442, before that, gave the same figures within 0.01 ns except the setup of cen, a and d at ss (0.42 ns) and fs (0.27 ns).
 
 | corner | setup, cen, a, d (ns) | hold, cen, a, d (ns) | setup, we (ns) | hold, we (ns) |
 |---|---|---|---|---|
-| tt | 0.27 | -0.06 | 0.52 | -0.44 |
-| ss | 0.42 | -0.12 | 0.82 | -0.67 |
+| tt | 0.26 | -0.06 | 0.52 | -0.44 |
+| ss | 0.36 | -0.11 | 0.82 | -0.67 |
 | ff | 0.19 | -0.06 | 0.41 | -0.34 |
 | sf | 0.24 | -0.08 | 0.49 | -0.38 |
-| fs | 0.27 | -0.09 | 0.61 | -0.49 |
+| fs | 0.30 | -0.08 | 0.61 | -0.49 |
 
 we is the slowest input because it passes the trim's multiplexer and also enables the sixteen data flops. Every hold is negative, so an input may change at the clock edge itself. The sweep's largest lead is 0.9 ns, which the setup of we at ss (0.82 ns) comes close to, so a slower condition needs a wider sweep.
 
-Two failures were met while the bench was built. The first deck capped the step at 50 ps over its 124 cycles and had not finished one corner after six minutes, when it was stopped. The final deck caps the step at 0.5 ns and leaves the edges to ngspice's breakpoints and error control, and takes about 430 s a corner. The first sweep of we then began with a rising move while we was already high from the other sweep, so the capture at the largest lag read as new and the bench stopped. The we sweep now falls first.
+Two failures were met while the bench was built. The first deck capped the step at 50 ps over its 124 cycles and had not finished one corner after six minutes, when it was stopped. The final deck caps the step at 0.5 ns and leaves the edges to ngspice's breakpoints and error control, and takes about 430 s a corner. The first sweep of we then began with a rising move while we was already high from the other sweep, so the capture at the largest lag read as new and the bench stopped. The we sweep now falls first. After the trim began to refuse cen from rst_n until a code is set, the bench's cen never reached the flops, and its sweep stopped on a capture that never came. The deck now raises code_load over one clock edge before the sweeps (code 0). At ff that first edge still left the code unset: with the 0.5 ns step limit the code_set flop, clocked by the trim's gated clock, which rose over about 1.5 ns, did not take its input, while the same deck with 0.05 ns steps did. A source of breakpoints every 0.05 ns over the 3 ns after that edge now paces the step there, and the five corners' figures outside it are the same to the last digit as without it at tt, ss, sf and fs. `tests/test_input_timing.py` checks that the deck sets a code before the first sweep and paces its edge.
 

@@ -91,4 +91,4 @@ CPU time of each bench at one corner, one core each, from `/usr/bin/time -v` aro
 | flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 137 | 601 |
 | model | model_agreement, read_pfail_stretch | tt | 112 | 198 |
 
-`.ci/run` runs the two configurations side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME on eight cores, with nothing else running, it took 15.0 minutes at commit 5f7e4e0, with 5,648 CPU-seconds (94.1 CPU-minutes) of sign-off for passive_guard and 106 for sram_array, against 22.1 minutes and 6,955 CPU-seconds at commit 7829837 on the same machine in the same session. The sign-off CPU is 81% of that, over the 60% aimed at (signoff_cpu in `signoff/pending`, design notes, integration). Scaled by the two machines' times for commit 7829837 (64.8 and 22.1 minutes), a machine that took 64.8 minutes would take about 44.
+`.ci/run` runs the two configurations side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME on eight cores, with nothing else running, it took 15.0 minutes at commit 5f7e4e0, with 5,648 CPU-seconds (94.1 CPU-minutes) of sign-off for passive_guard and 106 for sram_array, against 22.1 minutes and 6,955 CPU-seconds at commit 7829837 on the same machine in the same session. At commit bf12fbc, with the same benches, it took 16.2 minutes and 5,600 CPU-seconds, passed 281 tests, and gave every figure to the last printed digit as at 5f7e4e0. The sign-off CPU is 81% of that, over the 60% aimed at (signoff_cpu in `signoff/pending`, design notes, integration). Scaled by the two machines' times for commit 7829837 (64.8 and 22.1 minutes), a machine that took 64.8 minutes would take about 44.

@@ -134,7 +134,7 @@ The array with its precharge and tap rows is 76.35 um by 34.90 um, 2,664.6 um2 o
 
 ## Runs
 
-- A: `signoff run signoff/passive_guard.toml` in `.ci/run` of 2026-12-26 at commit 5f7e4e0, in a fresh clone with an empty HOME. Every row, project row and the goal were met, the planted faults miller_cap_to_vss, settle_skipped and sense_chain_short were caught, and it ended SIGNOFF PASS.
+- A: `signoff run signoff/passive_guard.toml` in `.ci/run` of 2026-12-26 at commit 5f7e4e0, in a fresh clone with an empty HOME. Every row, project row and the goal were met, the planted faults miller_cap_to_vss, settle_skipped and sense_chain_short were caught, and it ended SIGNOFF PASS. `.ci/run` at commit bf12fbc, with the same benches, gave every figure to the last printed digit.
 - B: `make retention-sweep` on the tree of commit 5f7e4e0 (design notes, integration); its tt, 25 C figure is the whole macro settled in retention.
 - C: `make input-timing` on the tree of commit a1d9f80 (design notes, sense and timing), whose bench sets a code with code_load before its sweeps. It holds the trim's netlist and the io flops alone.
 - D: `signoff run signoff/sram_array.toml` in the same `.ci/run` as run A, which ended SIGNOFF PASS.

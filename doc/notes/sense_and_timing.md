@@ -134,7 +134,7 @@ The last was taken. With every model card, so on the old draws, the hold alone t
 
 ## Setup and hold of the inputs
 
-The inputs reach the core's flops through the trim's multiplexer, so their setup and hold are those of the multiplexer in the trim's sc_hd netlist and the io flops together. `make input-timing` (the bench `pgmeasure.input_timing` in `benches/input_timing.toml`, outside CI) runs that netlist into io with every pin from a bench buf_2. It moves cen, a and d across the clock edge in 50 ps steps from a lag of 0.6 ns to a lead of 0.9 ns, rising and falling, with we held high because it enables the data register, and then we alone, falling first. Setup is the smallest lead from which every flop took the new value, and hold the smallest lag from which every flop kept the old one, both measured between the pins' 50% crossings. The run on the tree of commit a1d9f80 (`make input-timing`, that is `signoff sim benches/input_timing.toml input_timing --corner tt,ss,ff,sf,fs --samples 0 -j 5`) took 1,881 s of CPU in all, about 376 s a corner, and 6.8 minutes beside the retention sweep. It holds the trim's netlist after the trim gained its code_set flop, which changed the multiplexer's synthesised gates. The run at commit 5ca0442, before that, gave the same figures within 0.01 ns except the setup of cen, a and d at ss (0.42 ns) and fs (0.27 ns).
+The inputs reach the core's flops through the trim's multiplexer, so their setup and hold are those of the multiplexer in the trim's sc_hd netlist and the io flops together. `make input-timing` (the bench `pgmeasure.input_timing` in `benches/input_timing.toml`, outside CI) runs that netlist into io with every pin from a bench buf_2. It moves cen, a and d across the clock edge in 50 ps steps from a lag of 0.6 ns to a lead of 0.9 ns, rising and falling, with we held high because it enables the data register, and then we alone, falling first. Setup is the smallest lead from which every flop took the new value, and hold the smallest lag from which every flop kept the old one, both measured between the pins' 50% crossings. The run on the tree of commit a1d9f80 (`make input-timing`, that is `signoff sim benches/input_timing.toml input_timing --corner tt,ss,ff,sf,fs --samples 0 -j 5`) took 1,881 s of CPU in all, about 376 s a corner, and 6.8 minutes on five cores. It holds the trim's netlist after the trim gained its code_set flop, which changed the multiplexer's synthesised gates. The run at commit 5ca0442, before that, gave the same figures within 0.01 ns except the setup of cen, a and d at ss (0.42 ns) and fs (0.27 ns).
 
 | corner | setup, cen, a, d (ns) | hold, cen, a, d (ns) | setup, we (ns) | hold, we (ns) |
 |---|---|---|---|---|

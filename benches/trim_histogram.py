@@ -4,7 +4,9 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-TOP_CODE = 31
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pgmeasure.regulator import TOP_CODE  # noqa: E402
 
 
 def read_die(log):

@@ -4,11 +4,11 @@ from pathlib import Path
 import numpy as np
 
 from .netlist import shifted_variant
+from .regulator import TOP_CODE, loaded_vwl
 from .spice import Corner, SimulationError, emit, read_table, run_ngspice
 
 TRIM_VDD = 1.62
 TRIM_TEMP = 25
-TOP_CODE = 31
 
 MIN_POINTS = 20
 
@@ -281,7 +281,6 @@ def main(argv):
         return
 
     from .codestep import find_code, report
-    from .regulator import loaded_vwl
 
     step = find_code(corner)
     code = int(step.code)

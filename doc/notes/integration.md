@@ -102,7 +102,7 @@ The sign-off's CPU was then to fall to at most 60% of that of commit 7829837, me
 | 7829837, before | 22.1 | 6,955 | 1,028 | 247 | 129 |
 | 5f7e4e0, attempt 1 | 15.0 | 5,648 (81%) | 802 | 58 | 106 |
 | bf12fbc, the same benches | 16.2 | 5,600 (81%) | 835 | 86 | 189 |
-| 4cb3d12, the same benches | 14.5 | 5,503 (79%) | | | 115 |
+| 4cb3d12, the same benches | 14.5 | 5,503 (79%) | 780 | 56 | 115 |
 
 The run at bf12fbc, in which only the input timing bench (outside CI), the plots target and the notes had changed, gave every figure of values.csv and of the datasheet to the last printed digit as at 5f7e4e0, with 281 tests, and so did the run at 4cb3d12, whose only change to a bench was where margins reads the top code. 60% of 6,955 CPU-seconds is 4,173. Each job's time, from its folder (command file to log), summed by bench; eight jobs ran at once, so a job's time is close to its CPU:
 

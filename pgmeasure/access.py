@@ -217,6 +217,19 @@ def window_of(cycle):
     return EDGES[cycle], end
 
 
+def rise_time(wave, low, high, start, end):
+    """Time from the first rise through low to the next rise through high, in a window."""
+    if not low < high:
+        raise SimulationError("a rise time needs its low level below its high level")
+    lows = [t for t in crossings(wave, low, True) if start <= t < end]
+    if not lows:
+        raise SimulationError(f"no rise through {low:.3g} V")
+    highs = [t for t in crossings(wave, high, True) if lows[0] <= t < end]
+    if not highs:
+        raise SimulationError(f"no rise through {high:.3g} V after {low:.3g} V")
+    return highs[0] - lows[0]
+
+
 def pulses(wave, level, start, end):
     """Rising and falling crossings of level inside a window."""
     rises = [t for t in crossings(wave, level, True) if start <= t < end]
@@ -268,6 +281,7 @@ def access_figures(waves, vdd, vwl):
     t_wordline = first(waves[f"wl{FAR_ROW}"], vwl / 2, True, "word-line rise")
     t_close = first(waves[f"wl{FAR_ROW}"], vwl / 2, False, "word-line fall")
     t_sae = first(waves["sae"], vdd / 2, True, "sae rise")
+    sae_rise = rise_time(waves["sae"], 0.1 * vdd, 0.9 * vdd, start, end)
     if not t_clock < t_wordline < t_sae:
         raise SimulationError("clock, word line and sae are out of order")
     if not t_sae < t_close:
@@ -305,6 +319,7 @@ def access_figures(waves, vdd, vwl):
     return {"clk_to_out_ns": max(c["clk_to_out_ns"] for c in columns),
             "clk_to_wl_ns": (t_wordline - t_clock) * 1e9,
             "clk_to_sae_ns": (t_sae - t_clock) * 1e9,
+            "sae_rise_ns": sae_rise * 1e9,
             "wl_open_ns": (t_close - t_wordline) * 1e9,
             "kickback_mv": max(c["kickback_mv"] for c in columns),
             "cell_dip_mv": max(c["cell_dip_mv"] for c in columns),
@@ -413,7 +428,8 @@ def point_skews(points, histories, drift=0.0):
 
 def measure(corner, vwl, workdir=None):
     workdir = corner.workdir if workdir is None else workdir
-    histories = offset_histories(corner, workdir)
+    edges = []
+    histories = offset_histories(corner, workdir, edges=edges)
     drift = latch_drift(corner, workdir, histories[0][0])
     spread = read_current_spread(corner, vwl, workdir)
     points = design_points()
@@ -433,6 +449,7 @@ def measure(corner, vwl, workdir=None):
         figures[f"offset{history}_sigma_mv"] = sigma * 1e3
         figures[f"offset{history}_sigma_upper_mv"] = upper * 1e3
     figures["latch_drift_mv"] = drift * 1e3
+    figures["offset_sae_rise_ns"] = max(edges) * 1e9
     figures.update(spread)
     figures["weakest_shift_mv"] = weaks[-1] * 1e3
     figures["sense_margin_sigmas"], worst = joint_margin(columns, points, histories, drift)
@@ -464,7 +481,8 @@ FIGURES = ["offset0_mean_mv", "offset0_sigma_mv", "offset0_sigma_upper_mv",
            "read_current_ua", "read_current_sigma_ua", "cell_sigma_mv", "cell_sigma_upper_mv",
            "weakest_shift_mv", "sae_dv_mv", "sae_dv_needed_mv", "kick_diff_mv", "sae_dv_weakest_mv",
            "sense_margin_sigmas", "worst_column",
-           "kickback_mv", "cell_dip_mv", "wl_open_ns", "clk_to_wl_ns", "clk_to_sae_ns", "clk_to_out_ns"]
+           "kickback_mv", "cell_dip_mv", "wl_open_ns", "clk_to_wl_ns", "clk_to_sae_ns", "clk_to_out_ns",
+           "sae_rise_ns", "offset_sae_rise_ns"]
 
 
 def main():

@@ -214,6 +214,30 @@ def holds(card, l, w, nf):
         any(inside(width, edges["wmin"], edges["wmax"]) for width in widths)
 
 
+SAE_GATES = ("sky130_fd_sc_hd__clkdlybuf4s50_1", "sky130_fd_sc_hd__o21a_4")
+
+
+def subckts(library, names):
+    """The named subcircuits of a library, each from its .subckt to its .ends."""
+    found = {}
+    current = None
+    for line in library.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in names:
+            current = words[1]
+            found[current] = [line]
+        elif current is not None:
+            found[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    if current is not None:
+        raise SimulationError(f"{current} has no .ends")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the library lacks {missing}")
+    return "\n".join(line for name in names for line in found[name]) + "\n"
+
+
 def flattened_files(header, netlists, workdir):
     """Writes the flattened models and standard-cell library to workdir; returns
     ({included path: its replacement}, [rewritten netlists])."""
@@ -231,8 +255,13 @@ def flattened_files(header, netlists, workdir):
     (workdir / "models_fet_cells.spice").write_text(flattener.models(keep_devices=False, used_bins=True))
     replacements = {}
     for index, path in enumerate(p for p in includes if p.endswith("sky130_fd_sc_hd.spice")):
+        library = Path(path).read_text()
+        # the sense-enable gates, for offset decks that are otherwise leaf decks
+        if index == 0:
+            (workdir / "sae_gates.spice").write_text(flattener.rewrite(subckts(library, SAE_GATES)))
+            (workdir / "models_fet_sae.spice").write_text(flattener.models(keep_devices=False, used_bins=True))
         target = workdir / f"library{index}.spice"
-        target.write_text(flattener.rewrite(Path(path).read_text()))
+        target.write_text(flattener.rewrite(library))
         replacements[path] = str(target)
     # the kit's own subcircuits stay, for any line that names them directly
     models = workdir / "models_fet_flat.spice"
@@ -251,19 +280,24 @@ def replace_includes(header, replacements):
     return "\n".join(out) + "\n"
 
 
-def leaf_header(header, replacements):
+def leaf_header(header, replacements, sae_gates=False):
     """A flattened header for decks of the leaf cells alone: the cells' own
     model cards, and neither the standard-cell library nor the kit's special
     devices (a third of each load of a threshold deck, which none of the
-    leaves uses)."""
+    leaves uses). sae_gates adds the sense-enable gates and their cards."""
     out = []
     for line in header.splitlines():
         found = re.match(INCLUDE, line)
         if found and found.group(1).endswith(("sky130_fd_sc_hd.spice", "specialized_cells.spice")):
             continue
         if found and found.group(1).endswith("models_fet.spice"):
-            flat = Path(replacements[found.group(1)]).with_name("models_fet_cells.spice")
-            line = f".include {flat}"
+            folder = Path(replacements[found.group(1)]).parent
+            if sae_gates:
+                if not (folder / "sae_gates.spice").is_file():
+                    raise SimulationError("no sense-enable gates: the header lacks the standard cells")
+                line = f".include {folder / 'models_fet_sae.spice'}\n.include {folder / 'sae_gates.spice'}"
+            else:
+                line = f".include {folder / 'models_fet_cells.spice'}"
         out.append(line)
     return "\n".join(out) + "\n"
 

@@ -3,8 +3,11 @@ import math
 from .netlist import schematic_netlist, shifted_variant
 from .spice import SimulationError, read_values, run_ngspice
 
-COPIES = 24
+COPIES = 32
 SEED = 7
+# sae reaches 16 latches in the macro, from the timing block's o21a_4, so the
+# copies are driven in groups of 16 by the same gates
+GROUP = 16
 STEPS = 11
 BRACKET = 0.3
 COMMON_MODE_DROP = 0.05
@@ -21,6 +24,7 @@ LATCH_AGED_BY_ZEROS = {"XPXL": "dvt_pu_aged", "XNXR": "dvt_pd_aged"}
 # the last read, which biases the flip point towards it; sae stays high for
 # most of the high phase, so the decision is read 8 ns after sae
 SAE_AT = 1e-9
+ARMED_AT = 0.2e-9
 DECIDE_AT = 9e-9
 
 
@@ -138,8 +142,15 @@ def offset_deck(header, netlist, differences, vdd, history=0, amplifier="sense_a
     lines = ["* sense amplifier offset, one mismatch draw a copy", header, netlist,
              ".option num_threads=1",
              f"Vdd vdd 0 {vdd:g}",
-             f"Vsae sae_source 0 pulse(0 {vdd:g} {SAE_AT:g} 60p 60p 10n 20n)",
-             "Rsae sae_source sae 200"]
+             f"Vsense sense_source 0 pulse(0 {vdd:g} {SAE_AT:g} 60p 60p 10n 20n)",
+             f"Varmed armed 0 pwl(0 0 {ARMED_AT:g} 0 {ARMED_AT + 60e-12:g} {vdd:g})"]
+
+    # the end of the macro's sense chain and its sae gate, one pair a group;
+    # armed starts low so that the gate's hold of sae starts cleared
+    groups = (len(differences) + GROUP - 1) // GROUP
+    for group in range(groups):
+        lines += [f"Xchain{group} sense_source 0 0 vdd vdd sense_tap{group} sky130_fd_sc_hd__clkdlybuf4s50_1",
+                  f"Xsae{group} sense_tap{group} sae{group} armed 0 0 vdd vdd sae{group} sky130_fd_sc_hd__o21a_4"]
     common = vdd - COMMON_MODE_DROP
 
     # each input sits on a bitline-sized capacitor behind a high source
@@ -153,7 +164,7 @@ def offset_deck(header, netlist, differences, vdd, history=0, amplifier="sense_a
                   f"Vblb{index} blb{index}_source 0 dc {common - difference / 2:.9g}",
                   f"Rblb{index} blb{index}_source blb{index} 100k",
                   f"Cblb{index} blb{index} 0 {BITLINE_CAP:g}",
-                  f"Xsa{index} bl{index} blb{index} sae dout{index} vdd 0 {amplifier}",
+                  f"Xsa{index} bl{index} blb{index} sae{index // GROUP} dout{index} vdd 0 {amplifier}",
                   f"Cout{index} dout{index} 0 5f"]
 
     # the output latch starts from the last read. Left to the operating point it
@@ -165,15 +176,29 @@ def offset_deck(header, netlist, differences, vdd, history=0, amplifier="sense_a
     lines += [f".ic v(xsa{index}.q)={q:g} v(xsa{index}.qb)={qb:g}" for index in range(len(differences))]
     lines += [f".tran 25p {DECIDE_AT + 0.1e-9:g} 0 50p"]
     lines += [f".meas tran out{index} find v(dout{index}) at={DECIDE_AT:g}" for index in range(len(differences))]
+    for group in range(groups):
+        lines += [f".meas tran sae_low{group} when v(sae{group})={0.1 * vdd:g} rise=1",
+                  f".meas tran sae_high{group} when v(sae{group})={0.9 * vdd:g} rise=1"]
     lines += [".end"]
     return "\n".join(lines) + "\n"
 
 
-def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS, history=0, aged=None):
+def sae_rise(values, groups):
+    """The slowest 10 to 90% rise of sae over the groups of a deck, in seconds."""
+    if groups < 1:
+        raise SimulationError("a deck without a sae group")
+    rises = [values[f"sae_high{group}"] - values[f"sae_low{group}"] for group in range(groups)]
+    if not all(math.isfinite(rise) and rise > 0 for rise in rises):
+        raise SimulationError("a sae rise time is not a positive number")
+    return max(rises)
+
+
+def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS, history=0, aged=None, edges=None):
     """Flip points of copies of sense_amp in one fixed-seed mismatch run, each
     output latch holding the last read. The same seed draws the same copies in
-    either history. aged gives threshold shifts of latch devices in volts."""
-    header = corner.header(mismatch=True, seed=seed, leaf=True)
+    either history. aged gives threshold shifts of latch devices in volts, and
+    edges, where given, gets the sae rise time of every deck."""
+    header = corner.header(mismatch=True, seed=seed, sae_gates=True)
     netlist = corner.netlist()
     amplifier, prefix = "sense_amp", f"offset{history}"
     if aged:
@@ -185,19 +210,23 @@ def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS, histo
         name = f"{prefix}_{len(runs):02d}"
         deck = offset_deck(header, netlist, differences, corner.vdd, history, amplifier)
         log = run_ngspice(deck, workdir, name)
+        groups = (len(differences) + GROUP - 1) // GROUP
         names = [f"out{index}" for index in range(len(differences))]
-        values = read_values(log, names)
+        values = read_values(log, names + [f"sae_{level}{group}" for group in range(groups)
+                                           for level in ("low", "high")])
+        if edges is not None:
+            edges.append(sae_rise(values, groups))
         runs.append(name)
         return [decision_of(values[n], corner.vdd) for n in names]
 
     return bisect_flips(decide, copies, steps=steps)
 
 
-def offset_histories(corner, workdir, copies=COPIES, seed=SEED):
+def offset_histories(corner, workdir, copies=COPIES, seed=SEED, edges=None):
     """Mean, sample sigma and sigma's upper bound after a read of 0 and after a read of 1."""
     histories = {}
     for history in HISTORIES:
-        mean, sigma = offset_stats(measure_offset(corner, workdir, copies, seed, history=history))
+        mean, sigma = offset_stats(measure_offset(corner, workdir, copies, seed, history=history, edges=edges))
         if sigma <= 0:
             raise SimulationError(f"offset sigma after a read of {history} is not positive")
         histories[history] = (mean, sigma, sigma_upper(sigma, copies))

@@ -57,9 +57,10 @@ class Corner:
                 self._flat = ({}, [netlist])
         return self._flat
 
-    def header(self, vdd=None, temp=None, mismatch=None, seed=None, leaf=False):
+    def header(self, vdd=None, temp=None, mismatch=None, seed=None, leaf=False, sae_gates=False):
         """The kit header, with the supply, temperature or mismatch replaced where
-        asked; leaf gives one for decks of the leaf cells alone, which load faster."""
+        asked; leaf gives one for decks of the leaf cells alone, which load
+        faster, and sae_gates one for leaf decks with the sense-enable gates."""
         if not self.header_path.is_file():
             raise SimulationError(f"no header at {self.header_path}")
         lines = []
@@ -77,8 +78,8 @@ class Corner:
         from .kit import leaf_header, replace_includes
         text = "\n".join(lines) + "\n"
         replacements = self._flattened()[0]
-        if leaf and replacements:
-            return leaf_header(text, replacements)
+        if (leaf or sae_gates) and replacements:
+            return leaf_header(text, replacements, sae_gates)
         return replace_includes(text, replacements)
 
     def netlist(self):

@@ -1,9 +1,10 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from pgmeasure import access
+from pgmeasure import access, offset
 from pgmeasure.access import (WAVES, access_deck, access_figures, check_pulses, crossings, lowest,
                               read_waves, required_difference, sense_margin, value_at)
 from pgmeasure.offset import (bisect_flips, chi2_quantile, decision_of, offset_deck, offset_stats,
@@ -117,7 +118,54 @@ def test_sense_target_adds_the_drift_whole_of_either_sign():
 def test_offset_deck_loads_each_input_with_the_bitline():
     deck = offset_deck("* header", "* netlist", [0.01], 1.8, 0, "sense_amp_aged")
     assert "Cbl0 bl0 0 1.5e-14" in deck and "Cblb0 blb0 0 1.5e-14" in deck
-    assert "Xsa0 bl0 blb0 sae dout0 vdd 0 sense_amp_aged" in deck
+    assert "Xsa0 bl0 blb0 sae0 dout0 vdd 0 sense_amp_aged" in deck
+
+
+def test_offset_deck_drives_sae_as_the_macro_in_groups_of_sixteen():
+    deck = offset_deck("* header", "* netlist", [0.0] * 20, 1.8)
+    lines = deck.splitlines()
+    for group, count in ((0, 16), (1, 4)):
+        assert sum(1 for line in lines if re.match(r"Xsa\d", line) and f" sae{group} " in line) == count
+        assert f"Xsae{group} sense_tap{group} sae{group} armed 0 0 vdd vdd sae{group} sky130_fd_sc_hd__o21a_4" in lines
+        assert f"Xchain{group} sense_source 0 0 vdd vdd sense_tap{group} sky130_fd_sc_hd__clkdlybuf4s50_1" in lines
+        assert f".meas tran sae_low{group} when v(sae{group})=0.18 rise=1" in lines
+        assert f".meas tran sae_high{group} when v(sae{group})=1.62 rise=1" in lines
+    assert not any("sae2" in line for line in lines)
+    # armed is low at the operating point, so the gate's hold starts cleared
+    armed = next(line for line in lines if line.startswith("Varmed"))
+    assert armed.startswith("Varmed armed 0 pwl(0 0 ")
+
+
+def test_sae_rise_is_the_slowest_group():
+    fast = {"low": 2.0e-9, "high": 2.4e-9}
+    slow = {"low": 1.9e-9, "high": 2.5e-9}
+
+    def values(first, second):
+        return {f"sae_{level}{group}": edge[level] for group, edge in enumerate((first, second))
+                for level in ("low", "high")}
+    assert offset.sae_rise(values(fast, slow), 2) == pytest.approx(0.6e-9)
+    assert offset.sae_rise(values(slow, fast), 2) == pytest.approx(0.6e-9)
+    # swapped levels give a fall
+    with pytest.raises(SimulationError):
+        offset.sae_rise({"sae_low0": 2.4e-9, "sae_high0": 2.0e-9}, 1)
+    with pytest.raises(SimulationError):
+        offset.sae_rise({"sae_low0": float("nan"), "sae_high0": 2.0e-9}, 1)
+    with pytest.raises(SimulationError):
+        offset.sae_rise({}, 0)
+
+
+def test_rise_time_from_low_to_high_level():
+    ramp = ([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.0, 1.8, 1.8, 0.0])
+    assert access.rise_time(ramp, 0.18, 1.62, 0.0, 4.0) == pytest.approx(0.8)
+    # a fall is no rise
+    with pytest.raises(SimulationError):
+        access.rise_time(ramp, 0.18, 1.62, 2.5, 4.0)
+    with pytest.raises(SimulationError):
+        access.rise_time(ramp, 1.62, 0.18, 0.0, 4.0)
+    # a rise that stops short of the high level
+    short = ([0.0, 1.0, 2.0], [0.0, 1.0, 1.0])
+    with pytest.raises(SimulationError):
+        access.rise_time(short, 0.18, 1.62, 0.0, 2.0)
 
 
 def test_sense_target_needs_both_histories():
@@ -210,6 +258,7 @@ def test_figures_known_answer():
     figures = access_figures(read_waves_case(), VDD, VWL)
     assert figures["clk_to_wl_ns"] == pytest.approx(1.5)
     assert figures["clk_to_sae_ns"] == pytest.approx(2.5)
+    assert figures["sae_rise_ns"] == pytest.approx(0.08)
     assert figures["clk_to_out_ns"] == pytest.approx(3.0)
     assert figures["wl_open_ns"] == pytest.approx(2.0)
     assert figures["kickback_mv"] == pytest.approx(100.0)

@@ -171,3 +171,56 @@ def test_leaf_cards_keep_one_mismatch_draw_per_instance(tmp_path):
     leaf = twin_spread(tmp_path, "leaf_twins", kit.leaf_header(header(mismatch=1), replacements), leaf_body, count)
     assert plain > 0.02
     assert 0.6 < leaf / plain < 1.6
+
+
+def test_subckts_takes_the_named_cells_whole():
+    library = """* cells
+.subckt a x y
+m1 x y 0 0 n
+.ends
+.subckt b x
+r1 x 0 1
+.ends
+.subckt c x
+.ends
+"""
+    text = kit.subckts(library, ("c", "a"))
+    assert text.splitlines() == [".subckt c x", ".ends", ".subckt a x y", "m1 x y 0 0 n", ".ends"]
+    with pytest.raises(SimulationError):
+        kit.subckts(library, ("a", "d"))
+    with pytest.raises(SimulationError):
+        kit.subckts(".subckt a x\nm1 x 0 0 0 n\n", ("a",))
+
+
+# the outputs high into small loads, so the currents are set by the output devices
+GATES = """vin a 0 1.8
+vb b 0 1.8
+vdd vdd 0 1.8
+XA a vss vss vdd vdd y1 sky130_fd_sc_hd__clkdlybuf4s50_1
+XB a y1 b vss vss vdd vdd y2 sky130_fd_sc_hd__o21a_4
+vss vss 0 0
+vy1 y1 o1 0
+vy2 y2 o2 0
+r1 o1 0 500
+r2 o2 0 500
+"""
+
+
+def test_leaf_header_with_the_sae_gates_gives_the_library_currents(tmp_path):
+    assert COMBINED.is_dir(), "the sky130A kit is not installed"
+    names = ["i(vy1)", "i(vy2)"]
+    plain = currents(tmp_path, "plain_gates", header(), GATES, names)
+    replacements, (body,) = kit.flattened_files(header(), [LEAF_DEVICES], tmp_path / "flat")
+    gates = currents(tmp_path, "leaf_gates", kit.leaf_header(header(), replacements, sae_gates=True), GATES, names)
+    assert "sky130_fd_sc_hd__o21a_4" in (tmp_path / "flat/sae_gates.spice").read_text()
+    for probe in names:
+        assert abs(plain[probe]) > 1e-7
+        assert gates[probe] == pytest.approx(plain[probe], rel=1e-6)
+
+
+def test_leaf_header_without_the_library_has_no_sae_gates(tmp_path):
+    assert COMBINED.is_dir(), "the sky130A kit is not installed"
+    bare = "\n".join(line for line in header().splitlines() if "sky130_fd_sc_hd" not in line) + "\n"
+    replacements, _ = kit.flattened_files(bare, [LEAF_DEVICES], tmp_path / "flat")
+    with pytest.raises(SimulationError):
+        kit.leaf_header(bare, replacements, sae_gates=True)

@@ -20,11 +20,16 @@ build/xschem/%.spice: cells/xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-layout: build/layout/sram_array.gds
+layout: build/layout/sram_array.gds build/layout/wl_regulator.gds
 
 build/layout/sram_array.gds: layout/sram_array.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1 </dev/null || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
+
+build/layout/wl_regulator.gds: layout/wl_regulator.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc $< > build/layout/wl_regulator.log 2>&1 </dev/null || { tail -20 build/layout/wl_regulator.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
 
 trim: build/trim/trim.spice
@@ -92,6 +97,7 @@ plots: layout vwl-sweep plot-packages
 	$(PYTHON) doc/plots/plot_main_curves.py $(RUN) --vwl build/signoff/vwl_sweep/vwl_codes.csv \
 	  --retention build/signoff/retention
 	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/sram_array.gds
+	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/wl_regulator.gds regulator_layout.png
 
 # the production trim RTL under d_cosim against the core on transistors at
 # 1.62 V and 25 C, outside CI; it runs for hours on one core

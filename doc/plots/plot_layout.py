@@ -1,6 +1,7 @@
-"""Draws array_layout.png beside itself from the built array:
+"""Draws a drawn block beside itself, array_layout.png unless another name is given:
 
     $PYTHON_EXE doc/plots/plot_layout.py build/layout/sram_array.gds
+    $PYTHON_EXE doc/plots/plot_layout.py build/layout/wl_regulator.gds regulator_layout.png
 """
 import os
 import sys
@@ -11,11 +12,12 @@ import klayout.lay as lay
 
 HERE = Path(__file__).resolve().parent
 
-# drawing layers only; implants, markers and the cell boundary would hide them
-SHOWN = {"64/20", "65/20", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44", "69/20"}
+# drawing layers and the MIM caps' outline; implants, markers, the cell
+# boundary and the plates would hide them
+SHOWN = {"64/20", "65/20", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44", "69/20", "89/44"}
 
 
-def main(gds):
+def main(gds, name="array_layout.png"):
     if not Path(gds).is_file():
         raise SystemExit(f"{gds} is missing; run make layout")
     view = lay.LayoutView()
@@ -30,7 +32,7 @@ def main(gds):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(str(HERE / "array_layout.png"), 600, 280)
+    view.save_image(str(HERE / name), 600, 280)
 
     top = view.cellview(0).layout().top_cell()
     box = top.dbbox()
@@ -38,6 +40,6 @@ def main(gds):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: plot_layout.py GDS")
-    main(sys.argv[1])
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: plot_layout.py GDS [PNG]")
+    main(*sys.argv[1:])

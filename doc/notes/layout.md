@@ -91,3 +91,116 @@ The benches that edit a device inside sense_amp or wl_regulator (the latch skew 
 | Magic's full rules flagged the inverter gate contacts (licon.9 with psdm.5a). | The contacts were 0.21 um from the p diffusions, and the p implant's margin makes that 0.235 um. | Contacts moved to 0.24 um, and the cell widened from 4.6 to 4.7 um. |
 | The well tap failed licon.7. | The n tap enclosed its contact by 0.115 um on each side, and one direction needs 0.12 um. | n tap widened to 0.5 um. |
 | The first precharge row failed with the column circuits in the bench. | The bench instantiated sense_amp and write_driver, which have no layout, so the row was judged on the schematic. | The column circuits are represented by their measured bitline load, 14 fF a line. |
+
+# Regulator
+
+`wl_regulator` is drawn as a block of its own by `layout/wl_regulator.tcl`, which `make layout` runs in Magic to write `build/layout/wl_regulator.gds`. The transistors are painted by one procedure that lays fingers on a diffusion and brings every source, drain and gate to metal 1. The res_high_po units and the cap_mim_m3_1 capacitors come from the kit's generators. Every connection is painted by hand on li, metal 1 and metal 2 under the capacitors, with metal 3 and metal 4 only for the plates.
+
+![regulator layout](../plots/regulator_layout.png)
+
+The plot shows the drawing layers and the capm outlines (`$PYTHON_EXE doc/plots/plot_layout.py build/layout/wl_regulator.gds regulator_layout.png`, part of `make plots`), from the GDS of `make layout` at commit b8aefdb.
+
+## Floorplan
+
+The block measures 164.1 um by 65.8 um (10,797.8 um2, wl_regulator.area_um2), four times the array. Its size is set by the capacitors, 7,513 um2 of capm in nine units in two rows.
+
+| y (um) | layer of the floorplan | drawn in |
+|---|---|---|
+| 0.2 to 1.7 | vdd and vss rails, the full width | metal 2, 0.6 um each |
+| 2.1 to 9.1 | device row, 41 transistors on 5 um fingers or less, each over a tap strip of its own | diffusion, poly, li, metal 1 |
+| 9.9 to 25.4 | 32 tracks at a 0.5 um pitch, one net each, with the resistor nets nearest the resistor row | metal 2 over metal 1 stubs |
+| 30.4 to 35.4 | corridor between the two rows of capacitors, at least 1.34 um from every capm, with the vwl, miller and ref_comp tracks and the metal 3 islands that reach the top plates | metal 2, 3 and 4 |
+| 35.9 to 54.9 | resistor row in its p+ guard ring | the kit's res_high_po_0p69 generator |
+| 0 to 30.4 and 35.4 to 65.8 | capacitors over both rows | the kit's cap_mim_m3_1 generator |
+
+The device row follows the schematic from left to right. The servo pair and the bias devices come first, then the servo mirror loads and the reference mirror, the NMOS mirror and sink, the code inverters and the five segment switches under the ladder, and last the error amplifier, the bleeder and the output devices. Each source on vdd or vss drops on metal 1 to its rail, and every other column and gate rises to its track. A net shared with the resistor row leaves a unit's bottom head on a metal 1 stub down to the same track.
+
+Wells and the substrate are tied inside the block. Every transistor sits over a tap strip of its own, a p tap for an nfet and an n tap in its n-well for a pfet, with a contact to its rail beside the diffusion. The resistor row's guard ring is tied to vss at both dummies and at the end of Rref.
+
+## Resistor row
+
+All 130 units and two dummies stand in one row of 132 at a 1.17 um pitch, each res_high_po W 0.69 um, L 13.485 um. Series units are joined at their heads on metal 1, alternately at the top and bottom. Rref is split into two halves of 40 units on either side of the ladder, so that the ladder's centroid and Rref's coincide at unit 69 and a gradient along the row moves both by the same share. The two halves are joined by the ref_mid track.
+
+| units, left to right | string |
+|---|---|
+| 0 | dummy, both heads on the guard ring |
+| 1 to 10 | RZS[10] to RZS[1], ref_comp at unit 1 |
+| 11 to 50 | RREF[1] to RREF[40], ref_top between units 10 and 11 |
+| 51 to 87 | RLAD[1] to RLAD[37], vdd at unit 51 |
+| 88 to 127 | RREF[41] to RREF[80], vss at unit 127 |
+| 128 to 130 | RZ1 to RZ3, vwl at unit 128 |
+| 131 | dummy |
+
+Each string starts at a bottom head, so that the ladder's taps (ladder[6], [22], [30], [34], [36]) and the nodes of Rref all fall on bottom heads above their tracks. The ladder's last node, ladder_tap, and the Miller end of RZ3 fall on top heads, and each comes down on metal 1 in the 0.58 um gap beside its unit.
+
+The generator's unit extracts as sky130_fd_pr__res_high_po_0p69 at l 13.49, the kit's model for that width, while the schematic uses the generic sky130_fd_pr__res_high_po at W 0.69. LVS takes the two as one device. An ngspice run at tt, 27 C, with 0.1 V across one unit, gave 7034 ohm for the 0p69 model against 6726 ohm for the generic one, so every unit of the drawn block is 4.6% higher. The ratios that set the underdrive do not move, but the reference current and every current mirrored from it are 4.6% lower.
+
+## Matched pairs and fingers
+
+| devices | schematic | drawn |
+|---|---|---|
+| XMSIN, XMSFB | nfet 2/1 each | two fingers of 1/1 each on one diffusion, in the order A B B A about two shared servo_tail columns |
+| XMAIN, XMAFB | nfet 4/1 each | two fingers of 2/1 each, A B B A about two shared amp_tail columns |
+| XMHEAD, XMPASS | hvt 20/0.15, lvt 20/0.5 | one diffusion of eight 5 um fingers, vdd, header, pass_source, pass, vwl, pass, pass_source, header, vdd, twice |
+| XMSW4 to XMSW0 | pfet 20, 30, 40, 60 and 80/0.15 | 4, 6, 8, 12 and 16 fingers of 5 um, gates on one poly bar |
+| XMBLEED | nfet 5.8/4 | two fingers of 2.9/4 about a shared vss column |
+| XMSLO and XMSLD, XMREF and XMMIR, XMALO and XMALD, XMBIASD and XMSTAIL, XMND and XMSINK | mirror pairs | each pair on one diffusion about its shared source column |
+
+In the header and pass array the header gates join on a poly bar below the diffusion, and each pass gate has its own contact above it. The pass_source columns between a header and a pass gate are 0.8 um wide, because the kit keeps an LVTN edge 0.74 um from an HVTP one (lvtn.9). The extracted netlist holds each finger as a device of its own on the schematic's nets. The loop bench's break found both fingers of XMAFB and of XMSFB and moved their gates, with no change to pgmeasure.
+
+## Capacitors over the circuit
+
+Five 30 um reservoir units stand on the upper row over the resistor row. The lower row holds the servo's 22 um Miller capacitor at the left over the servo devices, two more reservoir units, and the main 27 um Miller capacitor at the right over the error amplifier and the output devices. The reservoir's bottom plates are one vss sheet in metal 3, joined across the corridor and tied to the vss rail through via2 in the plates' margins. Each Miller capacitor's bottom plate reaches its track (servo_out or pass_gate) the same way. The top plates come into the corridor on metal 4, where the seven reservoir plates share one bar, and metal 3 islands drop to the vwl, miller and ref_comp tracks. No via2 lies under a capm.
+
+## Ports
+
+Every port is labelled on metal 2 at the block's left edge, on the end of its track or rail.
+
+| port | layer | y (um) |
+|---|---|---|
+| vdd, vss | metal 2 rail | 0.5, 1.4 |
+| code0 to code4 | metal 2 track | 9.9 to 11.9 |
+| en, vref | metal 2 track | 14.9, 15.9 |
+| vwl | metal 2 track in the corridor | 31.9 |
+
+## Results
+
+`make layout` and `signoff run signoff/wl_regulator.toml -j 2` at commit b8aefdb ended SIGNOFF PASS.
+
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS | 180 devices and 10 ports match |
+| wiring capacitance | 1494.7 fF (wl_regulator.wiring_fF) |
+| area | 10,797.8 um2 |
+
+The row regulator_phase_margin takes the loop bench (`python3 -m pgmeasure.loop`) on the extracted block with its reservoir. The schematic figures are from `signoff sim signoff/wl_regulator.toml loop --corner tt,ss,ff,sf,fs --schematic -j 2` on the same tree.
+
+| corner | lowest margin, extracted (deg) | schematic (deg) | main crossover, idle, code 0, extracted (MHz) | schematic (MHz) | servo margin, extracted (deg) | schematic (deg) |
+|---|---|---|---|---|---|---|
+| tt | 56.0 | 59.9 | 0.84 | 0.93 | 77.1 | 82.3 |
+| ss | 58.7 | 62.8 | 0.70 | 0.78 | 85.4 | 88.7 |
+| ff | 54.4 | 58.1 | 0.95 | 1.05 | 62.8 | 69.8 |
+| sf | 56.6 | 60.3 | 0.93 | 1.03 | 81.4 | 88.0 |
+| fs | 59.7 | 62.2 | 0.67 | 0.75 | 72.8 | 76.9 |
+
+The lowest margin is still the main loop at idle and code 0 at every corner, and it falls by 2.5 to 4.1 deg, the servo's by 3.3 to 7.0 deg, while the crossovers fall by about 10%. The extraction adds 65 fF between miller and pass_gate and 43 fF between ref_comp and servo_out, the fringe of each Miller capacitor's plates beside its capm, which is 4% more Miller capacitance, and 21 and 19 fF from pass_gate and servo_out to vss. The bias currents are 4.6% lower with the 0p69 resistor model. How the loss of margin divides among these was not measured.
+
+The runs below were timed with `/usr/bin/time -v` at commit b8aefdb, one after another in one session on the shared machine. The loop bench costs about the same on the extracted block as on the schematic, within the machine's noise.
+
+| run | CPU, user and system (s) | peak memory (MB) |
+|---|---|---|
+| `signoff extract signoff/wl_regulator.toml wl_regulator` | 2.3 | 119 |
+| `signoff sim signoff/wl_regulator.toml loop --corner tt -j 1` | 7.1 | 119 |
+| the same with `--schematic` | 7.3 | 102 |
+| `signoff run signoff/wl_regulator.toml -j 2`, all checks and five corners | 35.6 | 442 |
+
+With the regulator's layout key added to passive_guard.toml, `signoff sim` of startup at tt gave start-up at code 31 in 3.82 us against 3.61 us on the schematic, the step 31 to 0 in 2.02 us against 1.77 us, and an idle current of 17.41 uA against 18.12 uA (13.5 s of CPU). The nominal trim at tt (`margins --samples 0`) kept code 7, at a vwl of 1.1429 V. The other whole-macro benches and corners were not run with the drawn regulator.
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| The first whole GDS had no segment switches and no metal 2 tracks or rails, and Magic printed Tcl errors but still wrote the file. | The switch procedure took the name of Tcl's own switch command, which Magic's generators use. | The procedure was renamed segment_switch. |
+| The first LVS found ref_top on vss and ladder_tap on ladder[36]. | A bottom-head stub coming down from the resistor row crossed a device stub going up at the same x, at the left dummy and beside the ladder's last unit. | The dummies are tied to the guard ring with no stub, and the device row starts at x = 1.7 um instead of 1.0 um, which clears every crossing. |
+| Magic's full rules flagged via1 and metal 1 spacing at the ladder[36] track. | Two stubs of the same net, one from unit 86 and one from a switch column, stood 0.2 um apart. | The ladder[36] stub leaves from unit 87, the other end of the same junction, where it overlaps the switch's stub. |

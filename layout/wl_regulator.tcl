@@ -407,6 +407,12 @@ foreach net {vdd vss} {
     port_label $net metal2 0.3 $rail($net)
 }
 
+# inner nets of both loops named on their tracks, so that a bench finds the
+# loop breaks by name on a drawing that no longer matches the schematic
+foreach net {amp_tail amp_mirror pass_gate servo_tail servo_mirror servo_out ref_top} {
+    port_label $net metal2 [lindex $reach($net) 0] $track($net)
+}
+
 select top cell
 gds write $out/wl_regulator.gds
 puts "wrote $out/wl_regulator.gds"

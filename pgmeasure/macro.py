@@ -361,15 +361,29 @@ def written_transient_deck(deck, nodes):
                      + lines[start:]) + "\n"
 
 
-def run_from_written_state(deck, workdir, name, timeout=1800, live=False):
+def joined_nodes(nodes, same_as):
+    """The solved value of each net in same_as, taken from the net it is joined to."""
+    joined = {}
+    for net, source in same_as.items():
+        if net.lower() in nodes:
+            raise SimulationError(f"{net} was solved already")
+        if source.lower() not in nodes:
+            raise SimulationError(f"{source} is not in the operating point")
+        joined[net.lower()] = nodes[source.lower()]
+    return joined
+
+
+def run_from_written_state(deck, workdir, name, timeout=1800, live=False, op_deck=None, same_as=None):
     """Runs a deck whose .ic lines write the cells: the operating point of the
     circuit without them first, then the transient from that point with the
-    written state laid over it."""
+    written state laid over it. op_deck, where given, is solved in place of
+    deck, and same_as names nets of deck that take the solved value of another."""
     table = f"{name}_op.txt"
     Path(workdir).mkdir(parents=True, exist_ok=True)
     Path(workdir, table).unlink(missing_ok=True)
-    log = run_ngspice(operating_point_deck(deck, table), workdir, f"{name}_op")
+    log = run_ngspice(operating_point_deck(deck if op_deck is None else op_deck, table), workdir, f"{name}_op")
     if re.search(r"(gmin stepping failed|source stepping failed|op failed)", log, re.IGNORECASE):
         raise SimulationError(f"{name}: the operating point did not converge")
     nodes = read_operating_point(Path(workdir, table))
+    nodes.update(joined_nodes(nodes, same_as or {}))
     return run_ngspice(written_transient_deck(deck, nodes), workdir, name, timeout=timeout, live=live)

@@ -132,3 +132,13 @@ def test_written_state_run_starts_from_the_solved_circuit(tmp_path):
                          ["a_start", "b_late"])
     assert values["a_start"] == pytest.approx(1.0, abs=1e-3)
     assert values["b_late"] == pytest.approx(0.5 * math.exp(-1), rel=0.02)
+
+
+def test_joined_nets_take_the_solved_value_of_their_net():
+    nodes = {"vdd": 1.8, "xtop.vwl": 1.2}
+    assert macro.joined_nodes(nodes, {"xtop.xcore.vdd_array": "vdd", "XTOP.X.V": "xtop.vwl"}) == \
+        {"xtop.xcore.vdd_array": 1.8, "xtop.x.v": 1.2}
+    with pytest.raises(SimulationError):
+        macro.joined_nodes(nodes, {"xtop.xcore.vdd_array": "vdd_missing"})
+    with pytest.raises(SimulationError):
+        macro.joined_nodes(nodes, {"xtop.vwl": "vdd"})

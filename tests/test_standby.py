@@ -3,6 +3,7 @@ import re
 import pytest
 
 from pgmeasure import standby
+from pgmeasure.spice import SimulationError
 
 
 class StubCorner:
@@ -47,3 +48,48 @@ def test_reads_wait_the_datasheet_wake_up_after_ret_falls():
     assert len(expected) == 3
     # every read comes after retention, none during it
     assert all(time > fall for time, row in samples)
+
+
+CORE = """.subckt passive_guard_core a vdd vss
+xio a b vdd vss io
+xtiming b c vdd vss timing
+xweak a vss vss vdd vdd w sky130_fd_sc_hd__dfxtp_1
+xretinv a vss vss vdd vdd e sky130_fd_sc_hd__inv_1
+xdecoder c d vdd vss decoder
+xdrivers d wl vwl vdd vss wl_drivers
+xregulator vwl e vdd vss wl_regulator
+xarray bl blb wl vdd vss sram_array
+xwrite0 bl blb vdd vss write_driver
+xwrite15 bl blb vdd vss write_driver
+xsense0 bl blb vdd vss sense_amp
+cdout0 a vss 5f
+.ends passive_guard_core
+"""
+
+
+def test_metered_core_moves_each_block_to_its_own_supply():
+    lines = standby.metered_core(CORE).splitlines()
+    assert "xweak a vss vss vdd_control vdd_control w sky130_fd_sc_hd__dfxtp_1" in lines
+    assert "xdrivers d wl vwl vdd_decoder vss wl_drivers" in lines
+    assert "xwrite15 bl blb vdd_write vss write_driver" in lines
+    assert "xsense0 bl blb vdd_sense vss sense_amp" in lines
+    assert "xarray bl blb wl vdd_array vss sram_array" in lines
+    assert "cdout0 a vss 5f" in lines
+    # every block's meter, inside the subcircuit, from vdd
+    meters = [line for line in lines if line.startswith("vmeter_")]
+    assert sorted(meters) == sorted(f"vmeter_{block} vdd vdd_{block} 0" for block in standby.BLOCKS)
+    assert lines.index(meters[-1]) < lines.index(".ends passive_guard_core")
+    assert not any(" vdd " in f" {line} " for line in lines if line.startswith("x"))
+
+
+def test_metered_core_fails_on_an_unknown_or_missing_block():
+    with pytest.raises(SimulationError):
+        standby.metered_core(CORE.replace("xsense0", "xsensor"))
+    with pytest.raises(SimulationError):
+        standby.metered_core(CORE.replace("xarray bl blb wl vdd vss sram_array\n", ""))
+
+
+def test_every_block_of_the_real_core_is_metered():
+    text = standby.metered_core((standby.ROOT / "cells/spice/passive_guard_core.sp").read_text())
+    assert text.count("vmeter_") == len(standby.BLOCKS)
+    assert "xsense15 bl15 blb15 sae q15 vdd_sense vss sense_amp" in text

@@ -180,24 +180,26 @@ foreach x [list $c0 $c1 $c2] {
     column pdc [mirrored $x] $yf $yf_top
 }
 
-# G: NXL with its dummy, dl outside, xl inside; its gate is PXL's poly
-both ndiff $d0 $yg $d1 $yg_top
-both poly $g0 [expr {$yg - 0.13}] [expr {$g0 + 0.5}] [expr {$yg_top + 0.13}]
+# G: NXL, dl outside, xl inside; its gate is PXL's poly. The dummies of G
+# and H are poly beside the diffusion's outer end, on vss: a dummy device
+# shorted to dl extracts with the area of its outer region on one side and
+# half its inner one on the other
+set gx [expr {$c1 - 0.72}]
+both ndiff [expr {$c1 - 0.145}] $yg $d1 $yg_top
+both poly $gx [expr {$yg - 0.13}] [expr {$gx + 0.5}] [expr {$yg_top + 0.13}]
 both poly $g1 $yf_top [expr {$g1 + 0.5}] [expr {$yg_top + 0.13}]
-foreach x [list $c0 $c1 $c2] {
+foreach x [list $c1 $c2] {
     column ndc $x $yg $yg_top
     column ndc [mirrored $x] $yg $yg_top
 }
 
-# H: INL with its dummy, tail shared in the middle
-set h0 0.625
-rect ndiff $h0 $yh [mirrored $h0] $yh_top
-both poly 0.915 [expr {$yh - 0.13}] 1.415 [expr {$yh_top + 0.13}]
+# H: INL, tail shared in the middle
+set hx 0.84
+rect ndiff 1.415 $yh [mirrored 1.415] $yh_top
+both poly $hx [expr {$yh - 0.13}] [expr {$hx + 0.5}] [expr {$yh_top + 0.13}]
 both poly 1.705 [expr {$yh - 0.13}] 2.205 [expr {$yh_top + 0.13}]
-foreach x {0.77 1.56} {
-    column ndc $x $yh $yh_top
-    column ndc [mirrored $x] $yh $yh_top
-}
+column ndc 1.56 $yh $yh_top
+column ndc [mirrored 1.56] $yh $yh_top
 column ndc $axis $yh $yh_top
 
 # I: TAIL across the axis, gate horizontal, tail below and vss above
@@ -235,25 +237,22 @@ mcon [mirrored $gl] $y2
 mcon $c2 $y2
 hline $y2 $c2 [mirrored $gl]
 
-# G: dummy shorted to dl, below the row
-both locali [expr {$c0 - 0.085}] [expr {$yg - 0.19}] [expr {$c1 + 0.085}] $yg
-
-# G-H gap: dummy gates of G and H on dl, dl from G to H
+# G-H gap: dummy poly of G and H joined and tied to vss, dl from G to H
 set yvss [expr {$yg_top + 0.505}]
-both poly $g0 $yg_top [expr {$g0 + 0.5}] [expr {$yvss + 0.165}]
-both poly $g0 [expr {$yvss - 0.165}] 1.415 [expr {$yvss + 0.165}]
-both poly 0.915 $yvss 1.415 $yh
-foreach x [list [expr {$g0 + 0.25}] [mirrored [expr {$g0 + 0.25}]]] {
+both poly $gx $yg_top [expr {$gx + 0.5}] [expr {$yvss + 0.165}]
+both poly $gx [expr {$yvss - 0.165}] [expr {$hx + 0.5}] [expr {$yvss + 0.165}]
+both poly $hx $yvss [expr {$hx + 0.5}] $yh
+foreach x [list [expr {$gx + 0.25}] [mirrored [expr {$gx + 0.25}]]] {
     pcon $x $yvss
+    mcon $x $yvss
 }
-both locali [expr {$g0 + 0.165}] [expr {$yvss - 0.085}] [expr {$c1 + 0.085}] [expr {$yvss + 0.085}]
-set yjog $yvss
-both locali [expr {$c1 - 0.085}] $yg_top [expr {$c1 + 0.085}] [expr {$yjog + 0.085}]
-both locali [expr {$c1 - 0.085}] [expr {$yjog - 0.085}] [expr {1.56 + 0.085}] [expr {$yjog + 0.085}]
-both locali [expr {1.56 - 0.085}] [expr {$yjog - 0.085}] [expr {1.56 + 0.085}] $yh
-
-# H: dummy shorted to dl, above the row
-both locali [expr {0.77 - 0.085}] $yh_top [expr {1.56 + 0.085}] [expr {$yh_top + 0.17}]
+hline $yvss 0 [expr {$gx + 0.25}]
+hline $yvss [mirrored [expr {$gx + 0.25}]] $W
+via 0 $yvss
+via $W $yvss
+both locali [expr {$c1 - 0.085}] $yg_top [expr {$c1 + 0.085}] [expr {$yvss + 0.085}]
+both locali [expr {$c1 - 0.085}] [expr {$yvss - 0.085}] [expr {1.56 + 0.085}] [expr {$yvss + 0.085}]
+both locali [expr {1.56 - 0.085}] [expr {$yvss - 0.085}] [expr {1.56 + 0.085}] $yh
 
 # H-I gap: input gates to bl and blb, tail up to the tail device
 set yin [expr {$yh_top + 0.275}]
@@ -308,13 +307,14 @@ foreach x [list $c1 [mirrored $c1]] {
 hline $yse $sae_x $c1
 hline $yse [mirrored $c1] [mirrored $sae_x]
 
-# dl: from E's outer contact up to G's outer contact on metal 1
+# dl: from E's outer contact up to G's on metal 1
 set ydl_e [expr {[lindex [spread $ye $ye_top] end] + 0.085}]
 set ydl_g [expr {[lindex [spread $yg $yg_top] 0] + 0.085}]
-foreach x [list $c0 [mirrored $c0]] {
+foreach {x to} [list $c0 $c1 [mirrored $c0] [mirrored $c1]] {
     mcon $x $ydl_e
-    mcon $x $ydl_g
+    mcon $to $ydl_g
     rect metal1 [expr {$x - 0.115}] $ydl_e [expr {$x + 0.115}] $ydl_g
+    hline $ydl_g $x $to
 }
 
 # xl and xr: from E's inner contact down to the output inverters

@@ -54,7 +54,7 @@ proc spread {lo hi} {
 }
 
 # a column of diffusion contacts centred at x across a device of y1 to y2, li over it
-proc column {type x y1 y2} {
+proc contact_column {type x y1 y2} {
     set places [spread $y1 $y2]
     foreach y $places {
         rect $type [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
@@ -64,7 +64,7 @@ proc column {type x y1 y2} {
 }
 
 # a row of diffusion contacts centred at y across x1 to x2, li over it
-proc crow {type y x1 x2} {
+proc contact_row {type y x1 x2} {
     set places [spread $x1 $x2]
     foreach x $places {
         rect $type $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
@@ -78,13 +78,13 @@ proc square {layer x y half} {
 }
 
 # poly contact with its li pad, long in y
-proc pcon {x y} {
+proc poly_contact {x y} {
     square pc $x $y 0.085
     rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
 # poly contact with its li pad, long in x
-proc pconx {x y} {
+proc poly_contact_wide {x y} {
     square pc $x $y 0.085
     rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
 }
@@ -103,14 +103,10 @@ proc via {x y} {
 }
 
 # horizontal metal 1 between two contact centres
-proc hline {y x1 x2} {
+proc wire_across {y x1 x2} {
     rect metal1 [expr {min($x1, $x2) - 0.145}] [expr {$y - 0.115}] [expr {max($x1, $x2) + 0.145}] [expr {$y + 0.115}]
 }
 
-# vertical metal 1 between two contact centres
-proc vline {x y1 y2} {
-    rect metal1 [expr {$x - 0.07}] [expr {min($y1, $y2)}] [expr {$x + 0.07}] [expr {max($y1, $y2)}]
-}
 
 # the kit's SRAM macros hold a cell of the same name, which load would open
 path search [join [lsearch -all -inline -not [path search] *sram_macros*]]
@@ -120,346 +116,346 @@ box values 0 0 0 0
 # rows from the bottom: output inverter nfet (A), latch nfets (B), latch
 # pfets (C), output inverter pfet (D), reset devices (E), cross-coupled
 # pfets (F), cross-coupled nfets (G), input pair (H), tail (I)
-set ya 0.70
-set yb [expr {$ya + 1.0}]
-set yb_top [expr {$yb + 0.42}]
-set ys [expr {$yb_top + 0.55}]
-set yc [expr {$yb_top + 0.90}]
-set yc_top [expr {$yc + 1.68}]
-set yqb [expr {$yc_top + 0.55}]
-set yq [expr {$yqb + 0.37}]
-set yd [expr {$yq + 0.32}]
-set yd_top [expr {$yd + 0.73}]
-set yx [expr {$yd_top + 0.24}]
-set yse [expr {$yx + 0.40}]
-set ye [expr {$yse + 0.32}]
-set ye_top [expr {$ye + 1.0}]
-set yf [expr {$ye_top + 0.85}]
-set yf_top [expr {$yf + 2.0}]
-set yg [expr {$yf_top + 1.0}]
-set yg_top [expr {$yg + 2.0}]
-set yh [expr {$yg_top + 0.86}]
-set yh_top [expr {$yh + 1.0}]
-set yi [expr {$yh_top + 0.65}]
-set yi_top [expr {$yi + 0.73}]
-set yrail [expr {$yi + 0.585}]
-set ysae [expr {$yrail + 0.40}]
-set H [expr {$ysae + 0.235}]
+set nout_y 0.70
+set latch_n_y [expr {$nout_y + 1.0}]
+set latch_n_top [expr {$latch_n_y + 0.42}]
+set sl_y [expr {$latch_n_top + 0.55}]
+set latch_p_y [expr {$latch_n_top + 0.90}]
+set latch_p_top [expr {$latch_p_y + 1.68}]
+set qb_y [expr {$latch_p_top + 0.55}]
+set q_y [expr {$qb_y + 0.37}]
+set pout_y [expr {$q_y + 0.32}]
+set pout_top [expr {$pout_y + 0.73}]
+set xl_y [expr {$pout_top + 0.24}]
+set reset_gate_y [expr {$xl_y + 0.40}]
+set reset_y [expr {$reset_gate_y + 0.32}]
+set reset_top [expr {$reset_y + 1.0}]
+set pcross_y [expr {$reset_top + 0.85}]
+set pcross_top [expr {$pcross_y + 2.0}]
+set ncross_y [expr {$pcross_top + 1.0}]
+set ncross_top [expr {$ncross_y + 2.0}]
+set input_y [expr {$ncross_top + 0.86}]
+set input_top [expr {$input_y + 1.0}]
+set tail_y [expr {$input_top + 0.65}]
+set tail_top [expr {$tail_y + 0.73}]
+set rail_y [expr {$tail_y + 0.585}]
+set sae_y [expr {$rail_y + 0.40}]
+set H [expr {$sae_y + 0.235}]
 
 property FIXED_BBOX "0 0 [grid $W] [grid $H]"
 
 # wells: one n well over the pfets, across the whole column
-rect nwell 0 [expr {$yb_top + 0.6}] $W [expr {$yf_top + 0.4}]
+rect nwell 0 [expr {$latch_n_top + 0.6}] $W [expr {$pcross_top + 0.4}]
 
-# ---- core: columns of the cross-coupled and reset rows, left half
+# columns of the reset and cross-coupled rows, left half
 # outer contact, dummy or first gate, contact, second gate, inner contact
 # the outer diffusion edge keeps the implants 0.38 from the next column's
-set d0 0.32
-set c0 [expr {$d0 + 0.145}]
-set g0 [expr {$d0 + 0.29}]
-set c1 [expr {$d0 + 0.935}]
-set g1 [expr {$d0 + 1.08}]
-set c2 [expr {$d0 + 1.725}]
-set d1 [expr {$d0 + 1.87}]
+set outer_x 0.32
+set outer_contact [expr {$outer_x + 0.145}]
+set outer_gate [expr {$outer_x + 0.29}]
+set middle_contact [expr {$outer_x + 0.935}]
+set inner_gate [expr {$outer_x + 1.08}]
+set inner_contact [expr {$outer_x + 1.725}]
+set inner_x [expr {$outer_x + 1.87}]
 
 # E: RDL and RXL on sae, dl outside and xl inside
-both pdiff $d0 $ye $d1 $ye_top
-both poly $g0 [expr {$ye - 0.13}] [expr {$g0 + 0.5}] [expr {$ye_top + 0.13}]
-both poly $g1 [expr {$ye - 0.13}] [expr {$g1 + 0.5}] [expr {$ye_top + 0.13}]
-foreach x [list $c0 $c1 $c2] {
-    column pdc $x $ye $ye_top
-    column pdc [mirrored $x] $ye $ye_top
+both pdiff $outer_x $reset_y $inner_x $reset_top
+both poly $outer_gate [expr {$reset_y - 0.13}] [expr {$outer_gate + 0.5}] [expr {$reset_top + 0.13}]
+both poly $inner_gate [expr {$reset_y - 0.13}] [expr {$inner_gate + 0.5}] [expr {$reset_top + 0.13}]
+foreach x [list $outer_contact $middle_contact $inner_contact] {
+    contact_column pdc $x $reset_y $reset_top
+    contact_column pdc [mirrored $x] $reset_y $reset_top
 }
 
 # F: PXL with its dummy, vdd outside, xl inside
-both pdiff $d0 $yf $d1 $yf_top
-both poly $g0 [expr {$yf - 0.13}] [expr {$g0 + 0.5}] [expr {$yf_top + 0.13}]
-both poly $g1 [expr {$yf - 0.13}] [expr {$g1 + 0.5}] [expr {$yf_top + 0.13}]
-foreach x [list $c0 $c1 $c2] {
-    column pdc $x $yf $yf_top
-    column pdc [mirrored $x] $yf $yf_top
+both pdiff $outer_x $pcross_y $inner_x $pcross_top
+both poly $outer_gate [expr {$pcross_y - 0.13}] [expr {$outer_gate + 0.5}] [expr {$pcross_top + 0.13}]
+both poly $inner_gate [expr {$pcross_y - 0.13}] [expr {$inner_gate + 0.5}] [expr {$pcross_top + 0.13}]
+foreach x [list $outer_contact $middle_contact $inner_contact] {
+    contact_column pdc $x $pcross_y $pcross_top
+    contact_column pdc [mirrored $x] $pcross_y $pcross_top
 }
 
 # G: NXL, dl outside, xl inside; its gate is PXL's poly. The dummies of G
 # and H are poly beside the diffusion's outer end, on vss: a dummy device
 # shorted to dl extracts with the area of its outer region on one side and
 # half its inner one on the other
-set gx [expr {$c1 - 0.72}]
-both ndiff [expr {$c1 - 0.145}] $yg $d1 $yg_top
-both poly $gx [expr {$yg - 0.13}] [expr {$gx + 0.5}] [expr {$yg_top + 0.13}]
-both poly $g1 $yf_top [expr {$g1 + 0.5}] [expr {$yg_top + 0.13}]
-foreach x [list $c1 $c2] {
-    column ndc $x $yg $yg_top
-    column ndc [mirrored $x] $yg $yg_top
+set ncross_dummy [expr {$middle_contact - 0.72}]
+both ndiff [expr {$middle_contact - 0.145}] $ncross_y $inner_x $ncross_top
+both poly $ncross_dummy [expr {$ncross_y - 0.13}] [expr {$ncross_dummy + 0.5}] [expr {$ncross_top + 0.13}]
+both poly $inner_gate $pcross_top [expr {$inner_gate + 0.5}] [expr {$ncross_top + 0.13}]
+foreach x [list $middle_contact $inner_contact] {
+    contact_column ndc $x $ncross_y $ncross_top
+    contact_column ndc [mirrored $x] $ncross_y $ncross_top
 }
 
 # H: INL, tail shared in the middle
-set hx 0.84
-rect ndiff 1.415 $yh [mirrored 1.415] $yh_top
-both poly $hx [expr {$yh - 0.13}] [expr {$hx + 0.5}] [expr {$yh_top + 0.13}]
-both poly 1.705 [expr {$yh - 0.13}] 2.205 [expr {$yh_top + 0.13}]
-column ndc 1.56 $yh $yh_top
-column ndc [mirrored 1.56] $yh $yh_top
-column ndc $axis $yh $yh_top
+set input_dummy 0.84
+rect ndiff 1.415 $input_y [mirrored 1.415] $input_top
+both poly $input_dummy [expr {$input_y - 0.13}] [expr {$input_dummy + 0.5}] [expr {$input_top + 0.13}]
+both poly 1.705 [expr {$input_y - 0.13}] 2.205 [expr {$input_top + 0.13}]
+contact_column ndc 1.56 $input_y $input_top
+contact_column ndc [mirrored 1.56] $input_y $input_top
+contact_column ndc $axis $input_y $input_top
 
 # I: TAIL across the axis, gate horizontal, tail below and vss above
-rect ndiff 1.85 $yi 2.85 $yi_top
-crow ndc [expr {$yi + 0.145}] 1.85 2.85
-crow ndc [expr {$yi + 0.585}] 1.85 2.85
-rect poly 1.44 [expr {$yi + 0.29}] [mirrored 1.44] [expr {$yi + 0.44}]
-both poly 1.44 [expr {$yi + 0.2}] 1.71 [expr {$yi + 0.53}]
+rect ndiff 1.85 $tail_y 2.85 $tail_top
+contact_row ndc [expr {$tail_y + 0.145}] 1.85 2.85
+contact_row ndc [expr {$tail_y + 0.585}] 1.85 2.85
+rect poly 1.44 [expr {$tail_y + 0.29}] [mirrored 1.44] [expr {$tail_y + 0.44}]
+both poly 1.44 [expr {$tail_y + 0.2}] 1.71 [expr {$tail_y + 0.53}]
 
 # E-F gap: dummy gates of F on vdd with F's outer contacts, and vdd to the track
-set ydum [expr {$ye_top + 0.505}]
-both poly $g0 [expr {$ydum - 0.165}] [expr {$g0 + 0.5}] $yf
-both pc [expr {$g0 + 0.165}] [expr {$ydum - 0.085}] [expr {$g0 + 0.335}] [expr {$ydum + 0.085}]
-both locali [expr {$c0 - 0.085}] [expr {$ydum - 0.085}] [expr {$c1 + 0.085}] [expr {$ydum + 0.085}]
-both locali [expr {$c0 - 0.085}] [expr {$ydum - 0.085}] [expr {$c0 + 0.085}] $yf
-both locali [expr {$c1 - 0.085}] $ye_top [expr {$c1 + 0.085}] $yf
-mcon $c1 $ydum
-mcon [mirrored $c1] $ydum
-hline $ydum $c1 [mirrored $c1]
-via $vdd_x $ydum
+set dummy_y [expr {$reset_top + 0.505}]
+both poly $outer_gate [expr {$dummy_y - 0.165}] [expr {$outer_gate + 0.5}] $pcross_y
+both pc [expr {$outer_gate + 0.165}] [expr {$dummy_y - 0.085}] [expr {$outer_gate + 0.335}] [expr {$dummy_y + 0.085}]
+both locali [expr {$outer_contact - 0.085}] [expr {$dummy_y - 0.085}] [expr {$middle_contact + 0.085}] [expr {$dummy_y + 0.085}]
+both locali [expr {$outer_contact - 0.085}] [expr {$dummy_y - 0.085}] [expr {$outer_contact + 0.085}] $pcross_y
+both locali [expr {$middle_contact - 0.085}] $reset_top [expr {$middle_contact + 0.085}] $pcross_y
+mcon $middle_contact $dummy_y
+mcon [mirrored $middle_contact] $dummy_y
+wire_across $dummy_y $middle_contact [mirrored $middle_contact]
+via $vdd_x $dummy_y
 
 # xl and xr straight from E through F to G
-both locali [expr {$c2 - 0.085}] $ye_top [expr {$c2 + 0.085}] $yg
+both locali [expr {$inner_contact - 0.085}] $reset_top [expr {$inner_contact + 0.085}] $ncross_y
 
 # F-G gap: the cross-coupling, one line a side at two heights
-set y1 [expr {$yf_top + 0.32}]
-set y2 [expr {$y1 + 0.37}]
-set gl [expr {$g1 + 0.25}]
-pcon $gl $y1
-mcon $gl $y1
-mcon [mirrored $c2] $y1
-hline $y1 $gl [mirrored $c2]
-pcon [mirrored $gl] $y2
-mcon [mirrored $gl] $y2
-mcon $c2 $y2
-hline $y2 $c2 [mirrored $gl]
+set cross_left_y [expr {$pcross_top + 0.32}]
+set cross_right_y [expr {$cross_left_y + 0.37}]
+set cross_gate [expr {$inner_gate + 0.25}]
+poly_contact $cross_gate $cross_left_y
+mcon $cross_gate $cross_left_y
+mcon [mirrored $inner_contact] $cross_left_y
+wire_across $cross_left_y $cross_gate [mirrored $inner_contact]
+poly_contact [mirrored $cross_gate] $cross_right_y
+mcon [mirrored $cross_gate] $cross_right_y
+mcon $inner_contact $cross_right_y
+wire_across $cross_right_y $inner_contact [mirrored $cross_gate]
 
 # G-H gap: dummy poly of G and H joined and tied to vss, dl from G to H
-set yvss [expr {$yg_top + 0.505}]
-both poly $gx $yg_top [expr {$gx + 0.5}] [expr {$yvss + 0.165}]
-both poly $gx [expr {$yvss - 0.165}] [expr {$hx + 0.5}] [expr {$yvss + 0.165}]
-both poly $hx $yvss [expr {$hx + 0.5}] $yh
-foreach x [list [expr {$gx + 0.25}] [mirrored [expr {$gx + 0.25}]]] {
-    pcon $x $yvss
-    mcon $x $yvss
+set dummy_vss_y [expr {$ncross_top + 0.505}]
+both poly $ncross_dummy $ncross_top [expr {$ncross_dummy + 0.5}] [expr {$dummy_vss_y + 0.165}]
+both poly $ncross_dummy [expr {$dummy_vss_y - 0.165}] [expr {$input_dummy + 0.5}] [expr {$dummy_vss_y + 0.165}]
+both poly $input_dummy $dummy_vss_y [expr {$input_dummy + 0.5}] $input_y
+foreach x [list [expr {$ncross_dummy + 0.25}] [mirrored [expr {$ncross_dummy + 0.25}]]] {
+    poly_contact $x $dummy_vss_y
+    mcon $x $dummy_vss_y
 }
-hline $yvss 0 [expr {$gx + 0.25}]
-hline $yvss [mirrored [expr {$gx + 0.25}]] $W
-via 0 $yvss
-via $W $yvss
-both locali [expr {$c1 - 0.085}] $yg_top [expr {$c1 + 0.085}] [expr {$yvss + 0.085}]
-both locali [expr {$c1 - 0.085}] [expr {$yvss - 0.085}] [expr {1.56 + 0.085}] [expr {$yvss + 0.085}]
-both locali [expr {1.56 - 0.085}] [expr {$yvss - 0.085}] [expr {1.56 + 0.085}] $yh
+wire_across $dummy_vss_y 0 [expr {$ncross_dummy + 0.25}]
+wire_across $dummy_vss_y [mirrored [expr {$ncross_dummy + 0.25}]] $W
+via 0 $dummy_vss_y
+via $W $dummy_vss_y
+both locali [expr {$middle_contact - 0.085}] $ncross_top [expr {$middle_contact + 0.085}] [expr {$dummy_vss_y + 0.085}]
+both locali [expr {$middle_contact - 0.085}] [expr {$dummy_vss_y - 0.085}] [expr {1.56 + 0.085}] [expr {$dummy_vss_y + 0.085}]
+both locali [expr {1.56 - 0.085}] [expr {$dummy_vss_y - 0.085}] [expr {1.56 + 0.085}] $input_y
 
 # H-I gap: input gates to bl and blb, tail up to the tail device
-set yin [expr {$yh_top + 0.275}]
-both poly 1.705 $yh_top 2.205 [expr {$yin + 0.165}]
+set input_gate_y [expr {$input_top + 0.275}]
+both poly 1.705 $input_top 2.205 [expr {$input_gate_y + 0.165}]
 foreach x {1.955} {
-    pcon $x $yin
-    mcon $x $yin
-    pcon [mirrored $x] $yin
-    mcon [mirrored $x] $yin
+    poly_contact $x $input_gate_y
+    mcon $x $input_gate_y
+    poly_contact [mirrored $x] $input_gate_y
+    mcon [mirrored $x] $input_gate_y
 }
-hline $yin $bl_x 1.955
-hline $yin [mirrored 1.955] $blb_x
-via $bl_x $yin
-via $blb_x $yin
-rect locali [expr {$axis - 0.085}] $yh_top [expr {$axis + 0.085}] [expr {$yi + 0.145}]
+wire_across $input_gate_y $bl_x 1.955
+wire_across $input_gate_y [mirrored 1.955] $blb_x
+via $bl_x $input_gate_y
+via $blb_x $input_gate_y
+rect locali [expr {$axis - 0.085}] $input_top [expr {$axis + 0.085}] [expr {$tail_y + 0.145}]
 
 # I: tail gate on sae at both ends, vss rail with taps at both sides
 foreach x [list 1.575 [mirrored 1.575]] {
-    square pc $x [expr {$yi + 0.365}] 0.085
-    rect locali [expr {$x - 0.085}] [expr {$yi + 0.2}] [expr {$x + 0.085}] [expr {$ysae + 0.085}]
-    mcon $x $ysae
+    square pc $x [expr {$tail_y + 0.365}] 0.085
+    rect locali [expr {$x - 0.085}] [expr {$tail_y + 0.2}] [expr {$x + 0.085}] [expr {$sae_y + 0.085}]
+    mcon $x $sae_y
 }
 foreach x {1.96 2.35 2.74} {
-    mcon $x $yrail
+    mcon $x $rail_y
 }
 foreach x [list 0.53 [mirrored 0.53]] {
-    rect psd [expr {$x - 0.21}] [expr {$yrail - 0.17}] [expr {$x + 0.21}] [expr {$yrail + 0.17}]
-    square psc $x $yrail 0.085
-    rect locali [expr {$x - 0.165}] [expr {$yrail - 0.085}] [expr {$x + 0.165}] [expr {$yrail + 0.085}]
-    mcon $x $yrail
+    rect psd [expr {$x - 0.21}] [expr {$rail_y - 0.17}] [expr {$x + 0.21}] [expr {$rail_y + 0.17}]
+    square psc $x $rail_y 0.085
+    rect locali [expr {$x - 0.165}] [expr {$rail_y - 0.085}] [expr {$x + 0.165}] [expr {$rail_y + 0.085}]
+    mcon $x $rail_y
 }
-rect metal1 0 [expr {$yrail - 0.115}] $W [expr {$yrail + 0.115}]
-via 0 $yrail
-via $W $yrail
+rect metal1 0 [expr {$rail_y - 0.115}] $W [expr {$rail_y + 0.115}]
+via 0 $rail_y
+via $W $rail_y
 
 # sae line across the column, and down to the reset gates on metal 2
-rect metal1 0 [expr {$ysae - 0.115}] $W [expr {$ysae + 0.115}]
+rect metal1 0 [expr {$sae_y - 0.115}] $W [expr {$sae_y + 0.115}]
 foreach x [list $sae_x [mirrored $sae_x]] {
-    via $x $ysae
-    via $x $yse
-    rect metal2 [expr {$x - 0.07}] $yse [expr {$x + 0.07}] $ysae
+    via $x $sae_y
+    via $x $reset_gate_y
+    rect metal2 [expr {$x - 0.07}] $reset_gate_y [expr {$x + 0.07}] $sae_y
 }
 
 # D-E gap: reset gates joined below E, sae contact between them
-both poly $g0 [expr {$yse - 0.165}] [expr {$g1 + 0.5}] [expr {$yse + 0.165}]
-both poly $g0 [expr {$yse - 0.165}] [expr {$g0 + 0.5}] $ye
-both poly $g1 [expr {$yse - 0.165}] [expr {$g1 + 0.5}] $ye
-foreach x [list $c1 [mirrored $c1]] {
-    pconx $x $yse
-    mcon $x $yse
+both poly $outer_gate [expr {$reset_gate_y - 0.165}] [expr {$inner_gate + 0.5}] [expr {$reset_gate_y + 0.165}]
+both poly $outer_gate [expr {$reset_gate_y - 0.165}] [expr {$outer_gate + 0.5}] $reset_y
+both poly $inner_gate [expr {$reset_gate_y - 0.165}] [expr {$inner_gate + 0.5}] $reset_y
+foreach x [list $middle_contact [mirrored $middle_contact]] {
+    poly_contact_wide $x $reset_gate_y
+    mcon $x $reset_gate_y
 }
-hline $yse $sae_x $c1
-hline $yse [mirrored $c1] [mirrored $sae_x]
+wire_across $reset_gate_y $sae_x $middle_contact
+wire_across $reset_gate_y [mirrored $middle_contact] [mirrored $sae_x]
 
 # dl: from E's outer contact up to G's on metal 1
-set ydl_e [expr {[lindex [spread $ye $ye_top] end] + 0.085}]
-set ydl_g [expr {[lindex [spread $yg $yg_top] 0] + 0.085}]
-foreach {x to} [list $c0 $c1 [mirrored $c0] [mirrored $c1]] {
-    mcon $x $ydl_e
-    mcon $to $ydl_g
-    rect metal1 [expr {$x - 0.115}] $ydl_e [expr {$x + 0.115}] $ydl_g
-    hline $ydl_g $x $to
+set dl_reset_y [expr {[lindex [spread $reset_y $reset_top] end] + 0.085}]
+set dl_ncross_y [expr {[lindex [spread $ncross_y $ncross_top] 0] + 0.085}]
+foreach {x to} [list $outer_contact $middle_contact [mirrored $outer_contact] [mirrored $middle_contact]] {
+    mcon $x $dl_reset_y
+    mcon $to $dl_ncross_y
+    rect metal1 [expr {$x - 0.115}] $dl_reset_y [expr {$x + 0.115}] $dl_ncross_y
+    wire_across $dl_ncross_y $x $to
 }
 
 # xl and xr: from E's inner contact down to the output inverters
-set xl_down 0.52
-set yxe [expr {[lindex [spread $ye $ye_top] 0] + 0.085}]
-foreach {from to} [list $c2 $xl_down [mirrored $c2] [mirrored $xl_down]] {
-    mcon $from $yxe
-    rect metal1 [expr {$from - 0.115}] [expr {$yx - 0.115}] [expr {$from + 0.115}] $yxe
-    hline $yx $from $to
+set xl_x 0.52
+set xl_reset_y [expr {[lindex [spread $reset_y $reset_top] 0] + 0.085}]
+foreach {from to} [list $inner_contact $xl_x [mirrored $inner_contact] [mirrored $xl_x]] {
+    mcon $from $xl_reset_y
+    rect metal1 [expr {$from - 0.115}] [expr {$xl_y - 0.115}] [expr {$from + 0.115}] $xl_reset_y
+    wire_across $xl_y $from $to
 }
 
-# ---- output stage: inverter and NOR latch a side
+# output stage: an inverter and a NOR of the latch a side
 # left, from the outside: sl, PSL/NSL gate xl, vdd or vss, gate sl, pqb or qb, gate q, qb or vss
-set r0 0.47
-set k1 0.615
-set r1 0.995
-set k2 1.165
-set r2 1.46
-set k3 1.605
-set r3 1.90
-set end_x 2.045
+set sl_x 0.47
+set xl_gate 0.615
+set supply_x 0.995
+set sl_gate 1.165
+set pqb_x 1.46
+set q_gate 1.605
+set qb_x 1.90
+set latch_end 2.045
 
 # B: nfets, 0.42 wide
-both ndiff 0.325 $yb $end_x $yb_top
-foreach k [list $k1 $k2 $k3] {
-    both poly $k [expr {$yb - 0.13}] [expr {$k + 0.15}] [expr {$yb_top + 0.13}]
+both ndiff 0.325 $latch_n_y $latch_end $latch_n_top
+foreach k [list $xl_gate $sl_gate $q_gate] {
+    both poly $k [expr {$latch_n_y - 0.13}] [expr {$k + 0.15}] [expr {$latch_n_top + 0.13}]
 }
-foreach x [list $r0 $r1 $r2 $r3] {
-    column ndc $x $yb $yb_top
-    column ndc [mirrored $x] $yb $yb_top
+foreach x [list $sl_x $supply_x $pqb_x $qb_x] {
+    contact_column ndc $x $latch_n_y $latch_n_top
+    contact_column ndc [mirrored $x] $latch_n_y $latch_n_top
 }
 
 # C: hvt pfets, PSL 0.84 wide and the NOR 1.68 wide; the step clears PSL's gate end
-set yc_psl [expr {$yc + 0.84}]
-both pdiff 0.325 $yc 0.84 $yc_psl
-both pdiff 0.84 $yc $end_x $yc_top
-both poly $k1 $yb_top [expr {$k1 + 0.15}] $yc_psl
-foreach k [list $k2 $k3] {
-    both poly $k $yb_top [expr {$k + 0.15}] [expr {$yc_top + 0.13}]
+set psl_top [expr {$latch_p_y + 0.84}]
+both pdiff 0.325 $latch_p_y 0.84 $psl_top
+both pdiff 0.84 $latch_p_y $latch_end $latch_p_top
+both poly $xl_gate $latch_n_top [expr {$xl_gate + 0.15}] $psl_top
+foreach k [list $sl_gate $q_gate] {
+    both poly $k $latch_n_top [expr {$k + 0.15}] [expr {$latch_p_top + 0.13}]
 }
-both pfethvt $k1 $yc [expr {$k1 + 0.15}] $yc_psl
-foreach k [list $k2 $k3] {
-    both pfethvt $k $yc [expr {$k + 0.15}] $yc_top
+both pfethvt $xl_gate $latch_p_y [expr {$xl_gate + 0.15}] $psl_top
+foreach k [list $sl_gate $q_gate] {
+    both pfethvt $k $latch_p_y [expr {$k + 0.15}] $latch_p_top
 }
-column pdc $r0 $yc $yc_psl
-column pdc [mirrored $r0] $yc $yc_psl
-foreach x [list $r1 $r3] {
-    column pdc $x $yc $yc_top
-    column pdc [mirrored $x] $yc $yc_top
+contact_column pdc $sl_x $latch_p_y $psl_top
+contact_column pdc [mirrored $sl_x] $latch_p_y $psl_top
+foreach x [list $supply_x $qb_x] {
+    contact_column pdc $x $latch_p_y $latch_p_top
+    contact_column pdc [mirrored $x] $latch_p_y $latch_p_top
 }
 
 # B-C gap: sl and sr into the NOR gates, qb and q from B up to C
-both locali [expr {$r0 - 0.085}] [expr {$yb_top - 0.1}] [expr {$r0 + 0.085}] [expr {$yc + 0.2}]
-both locali [expr {$r0 - 0.085}] [expr {$ys - 0.085}] [expr {$k2 + 0.24}] [expr {$ys + 0.085}]
-both poly [expr {$k2 - 0.06}] [expr {$ys - 0.165}] [expr {$k2 + 0.21}] [expr {$ys + 0.165}]
-both pc [expr {$k2 - 0.01}] [expr {$ys - 0.085}] [expr {$k2 + 0.16}] [expr {$ys + 0.085}]
-set yqj [expr {$yb_top + 0.125}]
-both locali [expr {$r2 - 0.085}] [expr {$yb_top - 0.2}] [expr {$r2 + 0.085}] [expr {$yqj + 0.17}]
-both locali [expr {$r2 - 0.085}] $yqj [expr {$r3 + 0.085}] [expr {$yqj + 0.17}]
-both locali [expr {$r3 - 0.085}] $yqj [expr {$r3 + 0.085}] [expr {$yc + 0.2}]
+both locali [expr {$sl_x - 0.085}] [expr {$latch_n_top - 0.1}] [expr {$sl_x + 0.085}] [expr {$latch_p_y + 0.2}]
+both locali [expr {$sl_x - 0.085}] [expr {$sl_y - 0.085}] [expr {$sl_gate + 0.24}] [expr {$sl_y + 0.085}]
+both poly [expr {$sl_gate - 0.06}] [expr {$sl_y - 0.165}] [expr {$sl_gate + 0.21}] [expr {$sl_y + 0.165}]
+both pc [expr {$sl_gate - 0.01}] [expr {$sl_y - 0.085}] [expr {$sl_gate + 0.16}] [expr {$sl_y + 0.085}]
+set qb_jog_y [expr {$latch_n_top + 0.125}]
+both locali [expr {$pqb_x - 0.085}] [expr {$latch_n_top - 0.2}] [expr {$pqb_x + 0.085}] [expr {$qb_jog_y + 0.17}]
+both locali [expr {$pqb_x - 0.085}] $qb_jog_y [expr {$qb_x + 0.085}] [expr {$qb_jog_y + 0.17}]
+both locali [expr {$qb_x - 0.085}] $qb_jog_y [expr {$qb_x + 0.085}] [expr {$latch_p_y + 0.2}]
 
 # C: xl and xr onto PSL's and PSR's gates beside the NOR
-set ypsl [expr {$yc_psl + 0.32}]
+set psl_gate_y [expr {$psl_top + 0.32}]
 foreach side {1 0} {
-    set x [expr {$side ? $xl_down : [mirrored $xl_down]}]
-    set k [expr {$side ? $k1 : [mirrored [expr {$k1 + 0.15}]]}]
-    rect poly [expr {min($x - 0.135, $k)}] [expr {$ypsl - 0.165}] [expr {max($x + 0.135, $k + 0.15)}] [expr {$ypsl + 0.165}]
-    rect poly $k $yc_psl [expr {$k + 0.15}] $ypsl
-    square pc $x $ypsl 0.085
-    rect locali [expr {$x - 0.165}] [expr {$ypsl - 0.085}] [expr {$x + 0.165}] [expr {$ypsl + 0.085}]
-    mcon $x $ypsl
-    rect metal1 [expr {$x - 0.07}] $ypsl [expr {$x + 0.07}] $yx
+    set x [expr {$side ? $xl_x : [mirrored $xl_x]}]
+    set k [expr {$side ? $xl_gate : [mirrored [expr {$xl_gate + 0.15}]]}]
+    rect poly [expr {min($x - 0.135, $k)}] [expr {$psl_gate_y - 0.165}] [expr {max($x + 0.135, $k + 0.15)}] [expr {$psl_gate_y + 0.165}]
+    rect poly $k $psl_top [expr {$k + 0.15}] $psl_gate_y
+    square pc $x $psl_gate_y 0.085
+    rect locali [expr {$x - 0.165}] [expr {$psl_gate_y - 0.085}] [expr {$x + 0.165}] [expr {$psl_gate_y + 0.085}]
+    mcon $x $psl_gate_y
+    rect metal1 [expr {$x - 0.07}] $psl_gate_y [expr {$x + 0.07}] $xl_y
 }
 
 # C-D gap: the latch's cross-coupling, q on the left gate, qb on the right one
-rect poly 1.325 [expr {$yq - 0.165}] [expr {$k3 + 0.15}] [expr {$yq + 0.165}]
-rect poly $k3 $yc_top [expr {$k3 + 0.15}] $yq
-pcon $r2 $yq
-mcon $r2 $yq
-rect locali [expr {[mirrored $r3] - 0.085}] $yc_top [expr {[mirrored $r3] + 0.085}] [expr {$yq + 0.085}]
-mcon [mirrored $r3] $yq
-hline $yq $r2 [mirrored $r3]
+rect poly 1.325 [expr {$q_y - 0.165}] [expr {$q_gate + 0.15}] [expr {$q_y + 0.165}]
+rect poly $q_gate $latch_p_top [expr {$q_gate + 0.15}] $q_y
+poly_contact $pqb_x $q_y
+mcon $pqb_x $q_y
+rect locali [expr {[mirrored $qb_x] - 0.085}] $latch_p_top [expr {[mirrored $qb_x] + 0.085}] [expr {$q_y + 0.085}]
+mcon [mirrored $qb_x] $q_y
+wire_across $q_y $pqb_x [mirrored $qb_x]
 
-set k3r [mirrored [expr {$k3 + 0.15}]]
-rect poly $k3r [expr {$yqb - 0.165}] [mirrored 1.325] [expr {$yqb + 0.165}]
-pcon [mirrored $r2] $yqb
-mcon [mirrored $r2] $yqb
-rect locali [expr {$r3 - 0.085}] $yc_top [expr {$r3 + 0.085}] [expr {$yqb + 0.085}]
-mcon $r3 $yqb
-hline $yqb $r3 [mirrored $r2]
+set qb_gate [mirrored [expr {$q_gate + 0.15}]]
+rect poly $qb_gate [expr {$qb_y - 0.165}] [mirrored 1.325] [expr {$qb_y + 0.165}]
+poly_contact [mirrored $pqb_x] $qb_y
+mcon [mirrored $pqb_x] $qb_y
+rect locali [expr {$qb_x - 0.085}] $latch_p_top [expr {$qb_x + 0.085}] [expr {$qb_y + 0.085}]
+mcon $qb_x $qb_y
+wire_across $qb_y $qb_x [mirrored $pqb_x]
 
 # qb's gate runs on to the output inverter, up to D and down to A
-rect poly $k3r $yc_top [expr {$k3r + 0.15}] [expr {$yd + 0.44}]
-rect poly $k3r [expr {$ya + 0.29}] [expr {$k3r + 0.15}] $yb
+rect poly $qb_gate $latch_p_top [expr {$qb_gate + 0.15}] [expr {$pout_y + 0.44}]
+rect poly $qb_gate [expr {$nout_y + 0.29}] [expr {$qb_gate + 0.15}] $latch_n_y
 
 # D: POUT, horizontal gate, vdd below and dout above, and the well tap
-set pout_x1 0.85
-set pout_x2 2.85
-rect pdiff $pout_x1 $yd $pout_x2 $yd_top
-rect poly 0.72 [expr {$yd + 0.29}] [expr {$k3r + 0.15}] [expr {$yd + 0.44}]
-rect pfethvt $pout_x1 [expr {$yd + 0.29}] $pout_x2 [expr {$yd + 0.44}]
-crow pdc [expr {$yd + 0.145}] $pout_x1 $pout_x2
-crow pdc [expr {$yd + 0.585}] $pout_x1 $pout_x2
-rect locali [expr {$r1 - 0.085}] $yc_top [expr {$r1 + 0.085}] [expr {$yd + 0.23}]
-set r1r [mirrored $r1]
-rect locali [expr {$r1r - 0.085}] $yc_top [expr {$r1r + 0.085}] [expr {$yd + 0.31}]
-rect locali [expr {$pout_x2 - 0.2}] [expr {$yd + 0.06}] [expr {$r1r + 0.085}] [expr {$yd + 0.23}]
-rect nsd [expr {$r1r - 0.25}] [expr {$yd + 0.145 - 0.2}] [expr {$r1r + 0.25}] [expr {$yd + 0.145 + 0.2}]
-square nsc $r1r [expr {$yd + 0.145}] 0.085
-mcon $vdd_x [expr {$yd + 0.145}]
-via $vdd_x [expr {$yd + 0.145}]
-mcon $dout_x [expr {$yd + 0.585}]
-via $dout_x [expr {$yd + 0.585}]
+set pout_left 0.85
+set pout_right 2.85
+rect pdiff $pout_left $pout_y $pout_right $pout_top
+rect poly 0.72 [expr {$pout_y + 0.29}] [expr {$qb_gate + 0.15}] [expr {$pout_y + 0.44}]
+rect pfethvt $pout_left [expr {$pout_y + 0.29}] $pout_right [expr {$pout_y + 0.44}]
+contact_row pdc [expr {$pout_y + 0.145}] $pout_left $pout_right
+contact_row pdc [expr {$pout_y + 0.585}] $pout_left $pout_right
+rect locali [expr {$supply_x - 0.085}] $latch_p_top [expr {$supply_x + 0.085}] [expr {$pout_y + 0.23}]
+set supply_right [mirrored $supply_x]
+rect locali [expr {$supply_right - 0.085}] $latch_p_top [expr {$supply_right + 0.085}] [expr {$pout_y + 0.31}]
+rect locali [expr {$pout_right - 0.2}] [expr {$pout_y + 0.06}] [expr {$supply_right + 0.085}] [expr {$pout_y + 0.23}]
+rect nsd [expr {$supply_right - 0.25}] [expr {$pout_y + 0.145 - 0.2}] [expr {$supply_right + 0.25}] [expr {$pout_y + 0.145 + 0.2}]
+square nsc $supply_right [expr {$pout_y + 0.145}] 0.085
+mcon $vdd_x [expr {$pout_y + 0.145}]
+via $vdd_x [expr {$pout_y + 0.145}]
+mcon $dout_x [expr {$pout_y + 0.585}]
+via $dout_x [expr {$pout_y + 0.585}]
 
 # A: NOUT, horizontal gate, dout below and vss above; vss rail with taps
-set nout_x1 1.1
-set nout_x2 2.1
-rect ndiff $nout_x1 $ya $nout_x2 [expr {$ya + 0.73}]
-rect poly 0.97 [expr {$ya + 0.29}] [expr {$k3r + 0.15}] [expr {$ya + 0.44}]
-crow ndc [expr {$ya + 0.145}] $nout_x1 $nout_x2
-crow ndc [expr {$ya + 0.585}] $nout_x1 $nout_x2
-mcon $dout_x [expr {$ya + 0.145}]
-via $dout_x [expr {$ya + 0.145}]
-set yvr [expr {$ya + 0.585}]
-rect locali 0.335 [expr {$yvr - 0.085}] [mirrored 0.335] [expr {$yvr + 0.085}]
-foreach x [list $r1 $r3] {
-    both locali [expr {$x - 0.085}] $yvr [expr {$x + 0.085}] [expr {$yb + 0.2}]
+set nout_left 1.1
+set nout_right 2.1
+rect ndiff $nout_left $nout_y $nout_right [expr {$nout_y + 0.73}]
+rect poly 0.97 [expr {$nout_y + 0.29}] [expr {$qb_gate + 0.15}] [expr {$nout_y + 0.44}]
+contact_row ndc [expr {$nout_y + 0.145}] $nout_left $nout_right
+contact_row ndc [expr {$nout_y + 0.585}] $nout_left $nout_right
+mcon $dout_x [expr {$nout_y + 0.145}]
+via $dout_x [expr {$nout_y + 0.145}]
+set vss_rail_y [expr {$nout_y + 0.585}]
+rect locali 0.335 [expr {$vss_rail_y - 0.085}] [mirrored 0.335] [expr {$vss_rail_y + 0.085}]
+foreach x [list $supply_x $qb_x] {
+    both locali [expr {$x - 0.085}] $vss_rail_y [expr {$x + 0.085}] [expr {$latch_n_y + 0.2}]
 }
 foreach x [list 0.53 [mirrored 0.53]] {
-    rect psd [expr {$x - 0.21}] [expr {$yvr - 0.135}] [expr {$x + 0.21}] [expr {$yvr + 0.135}]
-    square psc $x $yvr 0.085
-    mcon $x $yvr
+    rect psd [expr {$x - 0.21}] [expr {$vss_rail_y - 0.135}] [expr {$x + 0.21}] [expr {$vss_rail_y + 0.135}]
+    square psc $x $vss_rail_y 0.085
+    mcon $x $vss_rail_y
 }
 foreach x {1.40 1.80 2.8 3.7} {
-    mcon $x $yvr
+    mcon $x $vss_rail_y
 }
-rect metal1 0 [expr {$yvr - 0.115}] $W [expr {$yvr + 0.115}]
-via 0 $yvr
-via $W $yvr
+rect metal1 0 [expr {$vss_rail_y - 0.115}] $W [expr {$vss_rail_y + 0.115}]
+via 0 $vss_rail_y
+via $W $vss_rail_y
 
-# ---- metal 2 tracks edge to edge, dout from the output down
+# metal 2 tracks edge to edge, dout from the output down
 foreach x [list 0 $bl_x $vdd_x $blb_x $W] {
     rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $H
 }
-rect metal2 [expr {$dout_x - 0.13}] 0 [expr {$dout_x + 0.13}] [expr {$yd + 0.585 + 0.165}]
+rect metal2 [expr {$dout_x - 0.13}] 0 [expr {$dout_x + 0.13}] [expr {$pout_y + 0.585 + 0.165}]
 
 # ports, on metal drawn in the top cell
 proc port_label {name layer x y} {
@@ -468,7 +464,7 @@ proc port_label {name layer x y} {
 }
 port_label bl metal2 $bl_x [expr {$H - 0.2}]
 port_label blb metal2 $blb_x [expr {$H - 0.2}]
-port_label sae metal1 [expr {$W / 2}] $ysae
+port_label sae metal1 [expr {$W / 2}] $sae_y
 port_label dout metal2 $dout_x 0.2
 port_label vdd metal2 $vdd_x [expr {$H - 0.2}]
 port_label vss metal2 0 [expr {$H - 0.2}]

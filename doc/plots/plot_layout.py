@@ -1,6 +1,8 @@
-"""Draws array_layout.png beside itself from the built array:
+"""Draws a plot of a built layout beside itself, array_layout.png for the
+array and CELL_layout.png for another cell:
 
     $PYTHON_EXE doc/plots/plot_layout.py build/layout/sram_array.gds
+    $PYTHON_EXE doc/plots/plot_layout.py build/layout/sense_amp.gds
 """
 import os
 import sys
@@ -30,10 +32,14 @@ def main(gds):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(str(HERE / "array_layout.png"), 600, 280)
-
     top = view.cellview(0).layout().top_cell()
     box = top.dbbox()
+    name = "array_layout.png" if top.name == "sram_array" else f"{top.name}_layout.png"
+    if box.width() >= box.height():
+        view.save_image(str(HERE / name), 600, 280)
+    else:
+        view.save_image(str(HERE / name), round(800 * box.width() / box.height()), 800)
+
     print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")
 
 

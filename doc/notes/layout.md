@@ -91,3 +91,120 @@ The benches that edit a device inside sense_amp or wl_regulator (the latch skew 
 | Magic's full rules flagged the inverter gate contacts (licon.9 with psdm.5a). | The contacts were 0.21 um from the p diffusions, and the p implant's margin makes that 0.235 um. | Contacts moved to 0.24 um, and the cell widened from 4.6 to 4.7 um. |
 | The well tap failed licon.7. | The n tap enclosed its contact by 0.115 um on each side, and one direction needs 0.12 um. | n tap widened to 0.5 um. |
 | The first precharge row failed with the column circuits in the bench. | The bench instantiated sense_amp and write_driver, which have no layout, so the row was judged on the schematic. | The column circuits are represented by their measured bitline load, 14 fF a line. |
+
+# Sense amplifier
+
+The sense amplifier `sense_amp` is painted in Magic by `layout/sense_amp.tcl`, which `make layout` runs in batch to write `build/layout/sense_amp.gds`. It holds the 25 devices of the schematic in `cells/xschem/sense_amp.sch` at their sizes, in one column 4.70 um wide and 18.21 um tall that tiles at the array's pitch below its bottom tap row.
+
+![sense amplifier layout](../plots/sense_amp_layout.png)
+
+The plot is drawn by `$PYTHON_EXE doc/plots/plot_layout.py build/layout/sense_amp.gds` from the GDS of `make layout` at commit bef6c9a.
+
+## Column interface
+
+| port | drawn on | place |
+|---|---|---|
+| bl, blb | metal 2, 0.26 um | x = 0.81 and 3.89, edge to edge |
+| vdd | metal 2, 0.26 um | x = 2.35, edge to edge |
+| vss | metal 2, half of each in the cell | x = 0 and 4.70, edge to edge |
+| dout | metal 2, 0.26 um | x = 1.58, from the output inverter at y = 6.69 down to the bottom edge |
+| sae | metal 1, 0.23 um | y = 17.86 to 18.09, x = 0 to 4.70 |
+
+Nothing but the metal 2 tracks lies within 0.65 um of the bottom edge: the lowest diffusion is at 0.70 um and the lowest metal 1 at 0.715 um. The n well ends 6.3 um below the top edge, and the tail device, the nearest n diffusion to the array's n-well strip, stays 0.49 um below the edge. The vss rails and the dummy ties reach the vss tracks through vias centred on the column edges, whose pads overlap the neighbouring column's by 0.165 um, as the array's tap rows do.
+
+## Floor plan and devices
+
+The rows run from the bottom edge up. Every gate is vertical except those of the tail and the output inverter.
+
+| row | devices | well |
+|---|---|---|
+| A | XNOUT; vss rail with two p taps | p |
+| B | XNSL, XNBA, XNBB and their mirror images XNSR, XNQA, XNQB | p |
+| C | XPSL, XPBA, XPBB and XPSR, XPQA, XPQB | n |
+| D | XPOUT; the n tap | n |
+| E | XRDL, XRXL and XRDR, XRXR | n |
+| F | XPXL, XPXR, each with a dummy | n |
+| G | XNXL, XNXR, on the gate poly of F | p |
+| H | XINL, XINR about a shared tail contact | p |
+| I | XTAIL; vss rail with two p taps; the sae line | p |
+
+| device | size | drawn |
+|---|---|---|
+| XINL, XINR | nfet_01v8 W 1 L 0.5 | one diffusion, tail contact on the axis; bl and blb reach the gates above the row |
+| XNXL, XNXR | nfet_01v8 W 2 L 0.5 | dl outside, xl or xr inside; the gate continues from XPXL or XPXR |
+| XPXL, XPXR | pfet_01v8 W 2 L 0.5 | vdd outside, xl or xr inside |
+| XRDL, XRXL, XRDR, XRXR | pfet_01v8 W 1 L 0.5 | one diffusion a side, dl, XRDL, vdd, XRXL, xl; the gates are joined below the row |
+| XTAIL | nfet_01v8 W 1 L 0.15 | gate along x, centred on the axis and contacted to sae at both ends |
+| XPSL, XNSL, XPSR, XNSR | pfet_01v8_hvt W 0.84, nfet_01v8 W 0.42, L 0.15 | one gate poly each through rows B and C, at the outer edge |
+| the NOR latch | pfet_01v8_hvt W 1.68, nfet_01v8 W 0.42, L 0.15 | each half shares its diffusion with its side's inverter; pq and pqb have no contact |
+| XPOUT, XNOUT | pfet_01v8_hvt W 2, nfet_01v8 W 1, L 0.15 | gates along x, on the poly of XPQB and XNQB's gate, qb |
+
+Each device of the input pair and of both cross-coupled pairs has a dummy gate of L 0.5 at its outer edge. The dummies of XPXL and XPXR are devices on the same diffusion with every terminal on vdd, which LVS drops. The dummies of XNXL, XNXR, XINL and XINR are poly stripes 0.075 um beyond the outer end of the diffusion, those of G and H joined in the gap between the rows and tied to vss. A dummy device there would have to sit on dl or dr, and Magic's extraction gives it an area that differs between the two halves (see the design failures).
+
+## Symmetry
+
+The input pair, both cross-coupled pairs, the reset devices, the inverters that xl and xr drive, and the shapes of both NOR halves are mirror images about the column's axis, x = 2.35, with every contact and wire of xl, xr, dl, dr, sl and sr. The gates of the cross-coupled pairs take xl and xr on two metal 1 wires in the gap between rows F and G, at two heights, each the image of the other under a half turn about the axis, so each crosses the other's contact column once. dl reaches the reset device on a metal 1 wire at each outer edge, and xl and xr reach their inverters on mirrored metal 1 wires. sae is a metal 1 line across the column above the tail, contacted to both ends of the tail gate, with two metal 2 branches at x = 0.405 and 4.295 down to the joined gates of the reset devices.
+
+The latch's q and qb cross on two heights above row C. XPOUT, XNOUT, the n tap and the dout track are placed where they fit and are not mirrored. dout runs 0.51 um beside bl for 6.7 um and couples 0.42 fF into it and nothing into blb; it moves only after the decision.
+
+| net | capacitance (fF) | net | capacitance (fF) |
+|---|---|---|---|
+| xl | 3.21 | xr | 3.16 |
+| dl | 1.64 | dr | 1.64 |
+| sl | 0.66 | sr | 0.66 |
+| bl | 3.73 | blb | 3.57 |
+
+The table sums the capacitors of each net in `build/extracted/sense_amp.spice` from `signoff extract signoff/sense_amp.toml sense_amp` at commit bef6c9a.
+
+## Seams
+
+A scratch assembly outside the repository placed 16 copies of the cell at the 4.70 um pitch with their top edges on the bottom edge of the array of `make layout`, at y = -1.6 um in the array's coordinates. The kit's KLayout deck (sky130A_mr.drc) and Magic's full rules found no error in it at commit bef6c9a. The seam with the write driver was not assembled.
+
+## Latch bench
+
+`pgmeasure.latch`, run as `python3 -m pgmeasure.latch`, is the bench latch of `signoff/sense_amp.toml`, on the cell alone without mismatch. The flip point is bisected on one copy in `offset_deck` over plus and minus 300 mV in 14 steps (0.04 mV), once with the output latch preset to a read of 0 and once to a read of 1. The kickback deck drives sae as `offset_deck` does (a 60 ps edge through 200 ohm) and puts each input on 15 fF behind 100 kohm, and one copy reads +50 mV (bl minus blb) after a read of 0 and -50 mV after a read of 1, so that dout moves. The waveforms are written every 5 ps. The kickback is how far the difference in favour of the read falls below its value when sae crosses half supply, up to the time dout crosses half supply.
+
+| figure | meaning |
+|---|---|
+| flip0_mv, flip1_mv | flip point, bl minus blb, after a read of 0 and after a read of 1 |
+| systematic_offset_mv | the larger magnitude of the two |
+| kick0_mv, kick1_mv | kickback of a read of 0 and of a read of 1 |
+| kickback_mv | the larger of the two |
+
+## Results
+
+From `signoff run signoff/sense_amp.toml -j 2` at commit bef6c9a, which ended SIGNOFF PASS.
+
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS | 25 devices and 6 ports match; the two dummies of XPXL and XPXR are dropped |
+| wiring capacitance | 29.4 fF (sense_amp.wiring_fF) |
+| area | 4.70 um by 18.21 um (85.6 um2) inside the column's edges; sense_amp.area_um2 is 91.6 um2, with the half vias on the vss tracks |
+| planted fault sae_via_missing | caught by lvs |
+
+| corner | flip after 0 (mV) | flip after 1 (mV) | systematic offset (mV) | kickback, read of 0 (mV) | kickback, read of 1 (mV) | kickback (mV) | schematic kickback (mV) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 1.92 | 1.81 | 1.92 | 8.22 | 6.80 | 8.22 | 7.93 |
+| ss, 1.62 V, 0 C | 1.12 | 1.10 | 1.12 | 8.40 | 7.24 | 8.40 | 8.10 |
+| ff, 1.98 V, 70 C | 2.66 | 2.40 | 2.66 | 7.62 | 5.95 | 7.62 | 7.43 |
+| sf, 1.98 V, 0 C | 2.58 | 2.51 | 2.58 | 7.87 | 6.27 | 7.87 | 7.82 |
+| fs, 1.62 V, 70 C | 1.59 | 1.34 | 1.59 | 7.98 | 6.77 | 7.98 | 7.63 |
+
+The schematic column is from `signoff sim signoff/sense_amp.toml latch --corner X --schematic` at commit 4ce4d46, whose bench and schematic are those of bef6c9a; the schematic flips within 0.06 mV of zero at every corner. The row systematic_offset holds the larger flip at 5 mV, and the row kickback holds the kickback at 14 mV, the schematic's worst (8.10 mV at ss) plus 5 mV, rounded up. The drawing takes at most 2.66 mV of offset and 0.35 mV of kickback beyond the schematic's (at fs) out of the 10 mV that the sense budget at ss can spare.
+
+`/usr/bin/time -v signoff sim signoff/sense_amp.toml latch --corner tt -j 1` at commit bef6c9a took 6.8 s of CPU (6.06 s user, 0.72 s system) and 108 MB.
+
+## In the whole-macro benches
+
+`signoff/passive_guard.toml` does not yet give sense_amp a layout, so the whole-macro benches still simulate its schematic. The extracted netlist keeps the schematic's net names, so `.ic v(xsa.q)` and `v(xsa.qb)` reach it, as the latch bench shows. `pgmeasure.netlist.shifted_variant` on the extracted netlist at commit bef6c9a found XINL, XPXL and XNXR each as one device of the schematic's width on its nets, run by hand.
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| The first GDS held another circuit, 11.3 um tall. | The kit's SRAM macro library, on Magic's search path, has a cell named sense_amp, which `load` opened and `gds write` copied from the kit's GDS. | The script drops sky130_sram_macros from Magic's search path before it loads the cell. |
+| LVS found 14 nfets against 12. | The dummies of the cross-coupled nfets and the input pair had source and drain on dl or dr and the gate on vss, and LVS drops only a dummy whose terminals are all on one net. | The dummy gates were tied to dl and dr, and later replaced as below. |
+| The extracted latch flipped at +24.1 mV at tt after either read, against 0.02 mV on the schematic, and kicked back 9.3 mV on a read of 0 and 5.5 mV on a read of 1. | Magic gives a device whose source and drain are one net the area of one of its two regions only, the first found from its left. The left dummies got their outer regions (0.58 um2 in row G), the right ones half of the region they share with XNXR or XINR (0.29 um2), so dl carried 0.435 um2 more junction than dr. A hand run with the right dummies given the left ones' areas flipped at 2.7 mV. | The dummies of the cross-coupled nfets and the input pair are poly stripes beyond the diffusion's outer end, tied to vss. The flip fell to 1.9 mV at tt. |
+| The scratch assembly under the array failed nsdm.1 and psdm.1 at every column edge. | Diffusions and taps 0.29 to 0.30 um from the cell edge grew implants 0.33 to 0.35 um from the next column's, where 0.38 um is needed. | The outer diffusion edges and the taps moved to 0.32 um from the cell edge. |
+| Magic's full rules found 22 errors in the first drawing. | mcon spacing in the tail's vss row and on the bottom vss rail, li spacing at the reset gates' contact, li enclosure of the sl gate contact, and metal 1 spacing between the lower sae via and the xl wire. | The mcons were spaced out, the reset gates' li pad laid along x, the sl pad lengthened, and the reset rows raised 0.03 um. |

@@ -110,7 +110,7 @@ The plot is drawn by `$PYTHON_EXE doc/plots/plot_layout.py build/layout/sense_am
 | dout | metal 2, 0.26 um | x = 1.58, from the output inverter at y = 6.69 down to the bottom edge |
 | sae | metal 1, 0.23 um | y = 17.86 to 18.09, x = 0 to 4.70 |
 
-Nothing but the metal 2 tracks lies within 0.65 um of the bottom edge: the lowest diffusion is at 0.70 um and the lowest metal 1 at 0.715 um. The n well ends 6.3 um below the top edge, and the tail device, the nearest n diffusion to the array's n-well strip, stays 0.49 um below the edge. The vss rails and the dummy ties reach the vss tracks through vias centred on the column edges, whose pads overlap the neighbouring column's by 0.165 um, as the array's tap rows do.
+Nothing but the metal 2 tracks lies within 0.65 um of the bottom edge: the lowest diffusion is at 0.70 um and the lowest metal 1 at 0.715 um. The n well ends 6.3 um below the top edge, and the tail device, the nearest n diffusion to the array's n-well strip, stays 0.49 um below the edge. The vss rails and the dummy ties reach the vss tracks through vias centred on the column edges. Their pads reach 0.165 um into the neighbouring column and coincide with its own, as in the array's tap rows.
 
 ## Floor plan and devices
 
@@ -118,26 +118,26 @@ The rows run from the bottom edge up. Every gate is vertical except those of the
 
 | row | devices | well |
 |---|---|---|
-| A | XNOUT; vss rail with two p taps | p |
+| A | XNOUT, the vss rail with two p taps | p |
 | B | XNSL, XNBA, XNBB and their mirror images XNSR, XNQA, XNQB | p |
 | C | XPSL, XPBA, XPBB and XPSR, XPQA, XPQB | n |
-| D | XPOUT; the n tap | n |
+| D | XPOUT, the n tap | n |
 | E | XRDL, XRXL and XRDR, XRXR | n |
 | F | XPXL, XPXR, each with a dummy | n |
 | G | XNXL, XNXR, on the gate poly of F | p |
 | H | XINL, XINR about a shared tail contact | p |
-| I | XTAIL; vss rail with two p taps; the sae line | p |
+| I | XTAIL, the vss rail with two p taps, the sae line | p |
 
 | device | size | drawn |
 |---|---|---|
-| XINL, XINR | nfet_01v8 W 1 L 0.5 | one diffusion, tail contact on the axis; bl and blb reach the gates above the row |
-| XNXL, XNXR | nfet_01v8 W 2 L 0.5 | dl outside, xl or xr inside; the gate continues from XPXL or XPXR |
+| XINL, XINR | nfet_01v8 W 1 L 0.5 | one diffusion with the tail contact on the axis, bl and blb taken to the gates above the row |
+| XNXL, XNXR | nfet_01v8 W 2 L 0.5 | dl outside and xl or xr inside, on the gate poly of XPXL or XPXR |
 | XPXL, XPXR | pfet_01v8 W 2 L 0.5 | vdd outside, xl or xr inside |
-| XRDL, XRXL, XRDR, XRXR | pfet_01v8 W 1 L 0.5 | one diffusion a side, dl, XRDL, vdd, XRXL, xl; the gates are joined below the row |
+| XRDL, XRXL, XRDR, XRXR | pfet_01v8 W 1 L 0.5 | one diffusion a side (dl, XRDL, vdd, XRXL, xl) with the gates joined below the row |
 | XTAIL | nfet_01v8 W 1 L 0.15 | gate along x, centred on the axis and contacted to sae at both ends |
 | XPSL, XNSL, XPSR, XNSR | pfet_01v8_hvt W 0.84, nfet_01v8 W 0.42, L 0.15 | one gate poly each through rows B and C, at the outer edge |
-| the NOR latch | pfet_01v8_hvt W 1.68, nfet_01v8 W 0.42, L 0.15 | each half shares its diffusion with its side's inverter; pq and pqb have no contact |
-| XPOUT, XNOUT | pfet_01v8_hvt W 2, nfet_01v8 W 1, L 0.15 | gates along x, on the poly of XPQB and XNQB's gate, qb |
+| the NOR latch | pfet_01v8_hvt W 1.68, nfet_01v8 W 0.42, L 0.15 | each half on its side's inverter diffusion, pq and pqb without a contact |
+| XPOUT, XNOUT | pfet_01v8_hvt W 2, nfet_01v8 W 1, L 0.15 | gates along x, on the qb poly of XPQB and XNQB |
 
 Each device of the input pair and of both cross-coupled pairs has a dummy gate of L 0.5 at its outer edge. The dummies of XPXL and XPXR are devices on the same diffusion with every terminal on vdd, which LVS drops. The dummies of XNXL, XNXR, XINL and XINR are poly stripes 0.075 um beyond the outer end of the diffusion, those of G and H joined in the gap between the rows and tied to vss. A dummy device there would have to sit on dl or dr, and Magic's extraction gives it an area that differs between the two halves (see the design failures).
 

@@ -10,8 +10,7 @@ CELL = "sense_amp"
 # without mismatch every copy is the same, so one copy is bisected to 0.04 mV
 FLIP_STEPS = 14
 
-# the kickback is read a little off the flip point, where the latch resolves
-# slowly and the input pair kicks longest
+# kickback run, 50 mV off the flip point
 KICK_DIFFERENCE = 0.05
 KICK_STEP = 5e-12
 KICK_WAVES = ["sae", "bl", "blb", "dout"]

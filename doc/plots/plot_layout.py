@@ -1,7 +1,8 @@
-"""Draws a drawn block beside itself, array_layout.png unless another name is given:
+"""Draws a plot of a built layout beside itself, array_layout.png for the
+array and CELL_layout.png for another cell:
 
     $PYTHON_EXE doc/plots/plot_layout.py build/layout/sram_array.gds
-    $PYTHON_EXE doc/plots/plot_layout.py build/layout/wl_regulator.gds regulator_layout.png
+    $PYTHON_EXE doc/plots/plot_layout.py build/layout/sense_amp.gds
 """
 import os
 import sys
@@ -12,12 +13,11 @@ import klayout.lay as lay
 
 HERE = Path(__file__).resolve().parent
 
-# drawing layers and the MIM caps' outline; implants, markers, the cell
-# boundary and the plates would hide them
-SHOWN = {"64/20", "65/20", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44", "69/20", "89/44"}
+# drawing layers only; implants, markers and the cell boundary would hide them
+SHOWN = {"64/20", "65/20", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44", "69/20"}
 
 
-def main(gds, name="array_layout.png"):
+def main(gds):
     if not Path(gds).is_file():
         raise SystemExit(f"{gds} is missing; run make layout")
     view = lay.LayoutView()
@@ -32,14 +32,18 @@ def main(gds, name="array_layout.png"):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(str(HERE / name), 600, 280)
-
     top = view.cellview(0).layout().top_cell()
     box = top.dbbox()
+    name = "array_layout.png" if top.name == "sram_array" else f"{top.name}_layout.png"
+    if box.width() >= box.height():
+        view.save_image(str(HERE / name), 600, 280)
+    else:
+        view.save_image(str(HERE / name), round(800 * box.width() / box.height()), 800)
+
     print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3):
-        raise SystemExit("usage: plot_layout.py GDS [PNG]")
-    main(*sys.argv[1:])
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: plot_layout.py GDS")
+    main(sys.argv[1])

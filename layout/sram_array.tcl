@@ -47,10 +47,10 @@ proc via_stack {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc new_cell {name width height} {
+proc new_cell {name width height {bottom 0}} {
     load $name -silent
     box values 0 0 0 0
-    property FIXED_BBOX "0 0 [grid $width] [grid $height]"
+    property FIXED_BBOX "0 [grid $bottom] [grid $width] [grid [expr {$bottom + $height}]]"
 }
 
 proc tracks {y1 y2} {
@@ -160,8 +160,9 @@ foreach x [list $bl_x $blb_x] {
 }
 rect metal2 [expr {$vdd_x - 0.13}] 0 [expr {$vdd_x + 0.13}] 1.1
 
-# array: row r is mirrored when odd, so rows share their edge contacts
-new_cell sram_array [expr {$columns * $W}] [expr {$rows * $H + 2 * $tap_height + $pre_height}]
+# array: row r is mirrored when odd, so rows share their edge contacts; the
+# outline starts at the bottom tap row's lower edge, which the column abuts
+new_cell sram_array [expr {$columns * $W}] [expr {$rows * $H + 2 * $tap_height + $pre_height}] [expr {-$tap_height}]
 
 proc place {cell x y {orientation ""}} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]

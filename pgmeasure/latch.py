@@ -1,7 +1,7 @@
 import sys
 
-from .offset import (BITLINE_CAP, COMMON_MODE_DROP, DECIDE_AT, HISTORIES, SAE_AT, bisect_flips, decision_of,
-                     offset_deck)
+from .offset import (DECIDE_AT, GROUP, HISTORIES, bisect_flips, copy_lines, decision_of, history_lines,
+                     offset_deck, sae_drive)
 from .spice import Corner, SimulationError, emit, read_table, read_values, run_ngspice
 
 BENCH = "latch"
@@ -14,16 +14,19 @@ FLIP_STEPS = 14
 KICK_DIFFERENCE = 0.05
 KICK_STEP = 5e-12
 KICK_WAVES = ["sae", "bl", "blb", "dout"]
+# copy 0 is measured; the others load sae as the rest of the row does
+KICK_VECTORS = ["v(sae0)", "v(bl0)", "v(blb0)", "v(dout0)"]
 
 
 def flip_point(corner, header, netlist, history, workdir, steps=FLIP_STEPS):
-    """Input difference (bl minus blb) at which one copy without mismatch
-    turns from reading 0 to reading 1, its output latch holding history."""
+    """Input difference (bl minus blb) at which a copy without mismatch turns
+    from reading 0 to reading 1, its output latch holding history. The copy
+    is one of GROUP alike on the sae gate, as in a row of the macro."""
     runs = []
 
     def decide(differences):
         name = f"flip{history}_{len(runs):02d}"
-        deck = offset_deck(header, netlist, differences, corner.vdd, history)
+        deck = offset_deck(header, netlist, differences * GROUP, corner.vdd, history)
         values = read_values(run_ngspice(deck, workdir, name), ["out0"])
         runs.append(name)
         return [decision_of(values["out0"], corner.vdd)]
@@ -39,31 +42,18 @@ def systematic_offset(flips):
 
 
 def kick_deck(header, netlist, difference, vdd, history, data):
-    """One copy reading difference (bl minus blb) against the last read in
-    history, its inputs on the bitline capacitors of the offset deck and sae
-    driven as there; the waveforms go to data."""
-    if history not in HISTORIES:
-        raise SimulationError(f"history {history!r} is not a read of 0 or 1")
-    common = vdd - COMMON_MODE_DROP
-    q, qb = (vdd, 0.0) if history else (0.0, vdd)
-    vectors = " ".join(f"v({name})" for name in KICK_WAVES)
+    """GROUP copies reading difference (bl minus blb) against the last read in
+    history, each on the inputs of the offset deck and all on one sae gate
+    driven as there; the waveforms of copy 0 go to data."""
     lines = ["* sense amplifier kickback", header, netlist,
-             ".option num_threads=1",
-             f"Vdd vdd 0 {vdd:g}",
-             f"Vsae sae_source 0 pulse(0 {vdd:g} {SAE_AT:g} 60p 60p 10n 20n)",
-             "Rsae sae_source sae 200",
-             f"Vbl bl_source 0 dc {common + difference / 2:.9g}",
-             "Rbl bl_source bl 100k",
-             f"Cbl bl 0 {BITLINE_CAP:g}",
-             f"Vblb blb_source 0 dc {common - difference / 2:.9g}",
-             "Rblb blb_source blb 100k",
-             f"Cblb blb 0 {BITLINE_CAP:g}",
-             f"Xsa bl blb sae dout vdd 0 {CELL}",
-             "Cout dout 0 5f",
-             f".ic v(xsa.q)={q:g} v(xsa.qb)={qb:g}",
-             ".control", "set num_threads=1", f"save {vectors}",
-             f"tran {KICK_STEP:g} {DECIDE_AT:g} 0 {KICK_STEP:g}",
-             f"wrdata {data} {vectors}", ".endc", ".end"]
+             ".option num_threads=1", f"Vdd vdd 0 {vdd:g}"] + sae_drive(vdd, GROUP)
+    for index in range(GROUP):
+        lines += copy_lines(index, difference, vdd)
+    lines += history_lines(GROUP, vdd, history)
+    vectors = " ".join(KICK_VECTORS)
+    lines += [".control", "set num_threads=1", f"save {vectors}",
+              f"tran {KICK_STEP:g} {DECIDE_AT:g} 0 {KICK_STEP:g}",
+              f"wrdata {data} {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -145,7 +135,7 @@ def measure_kick(corner, header, netlist, bit, workdir):
 
 def measure(corner, workdir=None):
     workdir = corner.workdir if workdir is None else workdir
-    header = corner.header(mismatch=False, leaf=True)
+    header = corner.header(mismatch=False, sae_gates=True)
     netlist = corner.netlist()
     flips = {history: flip_point(corner, header, netlist, history, workdir) for history in HISTORIES}
     kicks = {bit: measure_kick(corner, header, netlist, bit, workdir) for bit in HISTORIES}

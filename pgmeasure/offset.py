@@ -138,45 +138,61 @@ def skew_of(target, mean, bit):
     return target - mean if bit else -(target + mean)
 
 
-def offset_deck(header, netlist, differences, vdd, history=0, amplifier="sense_amp"):
-    lines = ["* sense amplifier offset, one mismatch draw a copy", header, netlist,
-             ".option num_threads=1",
-             f"Vdd vdd 0 {vdd:g}",
-             f"Vsense sense_source 0 pulse(0 {vdd:g} {SAE_AT:g} 60p 60p 10n 20n)",
+def sae_drive(vdd, count):
+    """The end of the macro's sense chain and its sae gate, one pair for each
+    group of GROUP copies on net sae{group}; armed starts low so that the
+    gate's hold of sae starts cleared."""
+    lines = [f"Vsense sense_source 0 pulse(0 {vdd:g} {SAE_AT:g} 60p 60p 10n 20n)",
              f"Varmed armed 0 pwl(0 0 {ARMED_AT:g} 0 {ARMED_AT + 60e-12:g} {vdd:g})"]
-
-    # the end of the macro's sense chain and its sae gate, one pair a group;
-    # armed starts low so that the gate's hold of sae starts cleared
-    groups = (len(differences) + GROUP - 1) // GROUP
-    for group in range(groups):
+    for group in range(groups_of(count)):
         lines += [f"Xchain{group} sense_source 0 0 vdd vdd sense_tap{group} sky130_fd_sc_hd__clkdlybuf4s50_1",
                   f"Xsae{group} sense_tap{group} sae{group} armed 0 0 vdd vdd sae{group} sky130_fd_sc_hd__o21a_4"]
+    return lines
+
+
+def groups_of(count):
+    if count < 1:
+        raise SimulationError("a deck without a copy")
+    return (count + GROUP - 1) // GROUP
+
+
+def copy_lines(index, difference, vdd, amplifier="sense_amp"):
+    """One copy on its own inputs, each on a bitline-sized capacitor behind a
+    high source resistance, so kickback lands on the inputs much as it does in
+    the array. The extracted bitline with its column circuits took 17.7 fF in a
+    10 uA ramp at tt; the amplifier's own input gate, about 3 fF, is in the copy."""
     common = vdd - COMMON_MODE_DROP
+    return [f"Vbl{index} bl{index}_source 0 dc {common + difference / 2:.9g}",
+            f"Rbl{index} bl{index}_source bl{index} 100k",
+            f"Cbl{index} bl{index} 0 {BITLINE_CAP:g}",
+            f"Vblb{index} blb{index}_source 0 dc {common - difference / 2:.9g}",
+            f"Rblb{index} blb{index}_source blb{index} 100k",
+            f"Cblb{index} blb{index} 0 {BITLINE_CAP:g}",
+            f"Xsa{index} bl{index} blb{index} sae{index // GROUP} dout{index} vdd 0 {amplifier}",
+            f"Cout{index} dout{index} 0 5f"]
 
-    # each input sits on a bitline-sized capacitor behind a high source
-    # resistance, so kickback lands on the inputs much as it does in the array.
-    # The extracted bitline with its column circuits took 17.7 fF in a 10 uA
-    # ramp at tt; the amplifier's own input gate, about 3 fF, is in the copy
-    for index, difference in enumerate(differences):
-        lines += [f"Vbl{index} bl{index}_source 0 dc {common + difference / 2:.9g}",
-                  f"Rbl{index} bl{index}_source bl{index} 100k",
-                  f"Cbl{index} bl{index} 0 {BITLINE_CAP:g}",
-                  f"Vblb{index} blb{index}_source 0 dc {common - difference / 2:.9g}",
-                  f"Rblb{index} blb{index}_source blb{index} 100k",
-                  f"Cblb{index} blb{index} 0 {BITLINE_CAP:g}",
-                  f"Xsa{index} bl{index} blb{index} sae{index // GROUP} dout{index} vdd 0 {amplifier}",
-                  f"Cout{index} dout{index} 0 5f"]
 
-    # the output latch starts from the last read. Left to the operating point it
-    # sits at its metastable level and its resolution kicks back into the
-    # StrongARM's outputs while they regenerate, which no read in the array sees
+def history_lines(count, vdd, history):
+    """The output latch of every copy holding the last read. Left to the
+    operating point it sits at its metastable level and its resolution kicks
+    back into the StrongARM's outputs while they regenerate, which no read in
+    the array sees."""
     if history not in HISTORIES:
         raise SimulationError(f"history {history!r} is not a read of 0 or 1")
     q, qb = (vdd, 0.0) if history else (0.0, vdd)
-    lines += [f".ic v(xsa{index}.q)={q:g} v(xsa{index}.qb)={qb:g}" for index in range(len(differences))]
+    return [f".ic v(xsa{index}.q)={q:g} v(xsa{index}.qb)={qb:g}" for index in range(count)]
+
+
+def offset_deck(header, netlist, differences, vdd, history=0, amplifier="sense_amp"):
+    count = len(differences)
+    lines = ["* sense amplifier offset, one mismatch draw a copy", header, netlist,
+             ".option num_threads=1", f"Vdd vdd 0 {vdd:g}"] + sae_drive(vdd, count)
+    for index, difference in enumerate(differences):
+        lines += copy_lines(index, difference, vdd, amplifier)
+    lines += history_lines(count, vdd, history)
     lines += [f".tran 25p {DECIDE_AT + 0.1e-9:g} 0 50p"]
-    lines += [f".meas tran out{index} find v(dout{index}) at={DECIDE_AT:g}" for index in range(len(differences))]
-    for group in range(groups):
+    lines += [f".meas tran out{index} find v(dout{index}) at={DECIDE_AT:g}" for index in range(count)]
+    for group in range(groups_of(count)):
         lines += [f".meas tran sae_low{group} when v(sae{group})={0.1 * vdd:g} rise=1",
                   f".meas tran sae_high{group} when v(sae{group})={0.9 * vdd:g} rise=1"]
     lines += [".end"]
@@ -210,7 +226,7 @@ def measure_offset(corner, workdir, copies=COPIES, seed=SEED, steps=STEPS, histo
         name = f"{prefix}_{len(runs):02d}"
         deck = offset_deck(header, netlist, differences, corner.vdd, history, amplifier)
         log = run_ngspice(deck, workdir, name)
-        groups = (len(differences) + GROUP - 1) // GROUP
+        groups = groups_of(len(differences))
         names = [f"out{index}" for index in range(len(differences))]
         values = read_values(log, names + [f"sae_{level}{group}" for group in range(groups)
                                            for level in ("low", "high")])

@@ -56,17 +56,19 @@ def test_systematic_offset_needs_both_histories():
 
 def test_kick_deck_drives_sae_and_the_inputs_as_the_offset_deck():
     deck = kick_deck("* header", "* cells", 0.05, VDD, 0, "kick1.dat")
-    assert f"Vsae sae_source 0 pulse(0 {VDD:g} 1e-09 60p 60p 10n 20n)" in deck
-    assert "Rsae sae_source sae 200" in deck
-    assert "Vbl bl_source 0 dc 1.775" in deck
-    assert "Vblb blb_source 0 dc 1.725" in deck
-    assert "Rbl bl_source bl 100k" in deck and "Cbl bl 0 1.5e-14" in deck
-    assert ".ic v(xsa.q)=0 v(xsa.qb)=1.8" in deck
-    assert "wrdata kick1.dat v(sae) v(bl) v(blb) v(dout)" in deck
+    lines = deck.splitlines()
+    assert "Xsae0 sense_tap0 sae0 armed 0 0 vdd vdd sae0 sky130_fd_sc_hd__o21a_4" in lines
+    assert "Xsae1" not in deck
+    # sixteen copies on the gate, each on inputs of its own
+    assert sum(1 for line in lines if re.match(r"Xsa\d+ bl(\d+) blb\1 sae0 ", line)) == 16
+    assert "Vbl15 bl15_source 0 dc 1.775" in lines and "Vblb15 blb15_source 0 dc 1.725" in lines
+    assert "Rbl0 bl0_source bl0 100k" in lines and "Cbl0 bl0 0 1.5e-14" in lines
+    assert ".ic v(xsa0.q)=0 v(xsa0.qb)=1.8" in lines
+    assert "wrdata kick1.dat v(sae0) v(bl0) v(blb0) v(dout0)" in lines
 
 
 def test_kick_deck_presets_a_read_of_1():
-    assert ".ic v(xsa.q)=1.8 v(xsa.qb)=0" in kick_deck("*", "*", -0.05, VDD, 1, "kick0.dat")
+    assert ".ic v(xsa0.q)=1.8 v(xsa0.qb)=0" in kick_deck("*", "*", -0.05, VDD, 1, "kick0.dat")
     with pytest.raises(SimulationError):
         kick_deck("*", "*", -0.05, VDD, 2, "kick0.dat")
 

@@ -24,6 +24,8 @@ build/xschem/%.spice: cells/xschem/%.sch
 layout: $(LAYOUTS)
 
 # each block is one Magic script; the column block reads the blocks it assembles
+build/layout/sram_column.gds: build/layout/sram_array.gds build/layout/sense_amp.gds build/layout/write_driver.gds
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc $< > build/layout/$*.log 2>&1 </dev/null || { tail -20 build/layout/$*.log; exit 1; }
@@ -74,7 +76,7 @@ trim-dies: all python-packages
 # retention current against temperature, run once outside CI
 RETENTION_CORNERS := tt_0c,tt,tt_50c,tt_70c,ff_0c,ff_25c,ff_50c,ff
 retention-sweep: all
-	signoff sim benches/retention.toml standby --corner $(RETENTION_CORNERS) --samples 0 -j 3 \
+	signoff sim benches/retention.toml retention --corner $(RETENTION_CORNERS) --samples 0 -j 3 \
 	  --out build/signoff/retention
 
 # vwl of codes 28 to 31 under word-line pulses at 1.62 V, 0 and 70 C, run once outside CI

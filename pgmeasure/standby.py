@@ -1,3 +1,4 @@
+import argparse
 import sys
 
 from . import macro
@@ -55,7 +56,7 @@ def meter(block):
     return f"i(v.xtop.xcore.vmeter_{block})"
 
 
-def deck(corner, code, metered=True):
+def deck(corner, code, metered=False):
     vdd = corner.vdd
     period = macro.PERIOD
     writes = [macro.Access(True, row, macro.checkerboard(row, inverse=True)) for row in (0, 15)]
@@ -112,16 +113,23 @@ def deck(corner, code, metered=True):
     return "\n".join(lines) + "\n", names, samples, expected
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="retention current of the whole macro")
+    parser.add_argument("--by-block", action="store_true",
+                        help="meter each block's supply as well, which slows the transient")
+    args = parser.parse_args(argv)
     try:
         corner = Corner()
         result = find_code(corner)
         report(BENCH, result)
-        text, names, samples, expected = deck(corner, result.code)
-        # the meters are ideal wires, and the operating point is solved without them
-        plain = deck(corner, result.code, metered=False)[0]
-        log = macro.run_from_written_state(text, corner.workdir, "standby", op_deck=plain,
-                                           same_as={f"xtop.xcore.vdd_{block}": "vdd" for block in BLOCKS})
+        text, names, samples, expected = deck(corner, result.code, metered=args.by_block)
+        if args.by_block:
+            # the meters are ideal wires, and the operating point is solved without them
+            plain = deck(corner, result.code, metered=False)[0]
+            log = macro.run_from_written_state(text, corner.workdir, "standby", op_deck=plain,
+                                               same_as={f"xtop.xcore.vdd_{block}": "vdd" for block in BLOCKS})
+        else:
+            log = macro.run_from_written_state(text, corner.workdir, "standby")
         if operating_point_failed(log):
             raise SimulationError("the operating point did not converge")
         values = read_values(log, names)
@@ -131,9 +139,10 @@ def main():
         return 1
     errors, checked = macro.count_errors(values, samples, expected, corner.vdd)
     emit(BENCH, "supply_na", -1e9 * values["supply"])
-    for block in BLOCKS:
-        emit(BENCH, f"{block}_na", 1e9 * values[f"block_{block}"])
-    emit(BENCH, "trim_na", -1e9 * values["supply"] - sum(1e9 * values[f"block_{block}"] for block in BLOCKS))
+    if args.by_block:
+        for block in BLOCKS:
+            emit(BENCH, f"{block}_na", 1e9 * values[f"block_{block}"])
+        emit(BENCH, "trim_na", -1e9 * values["supply"] - sum(1e9 * values[f"block_{block}"] for block in BLOCKS))
     emit(BENCH, "supply_change_na", -1e9 * (values["supply_second"] - values["supply_first"]))
     emit(BENCH, "vwl_retention_mv", 1e3 * values["vwl_retention"])
     emit(BENCH, "word_line_retention_mv", 1e3 * max(values[f"word_line{r}"] for r in range(macro.ROWS)))

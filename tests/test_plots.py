@@ -116,7 +116,7 @@ def test_vwl_sweep_needs_every_code_and_clean_lines(tmp_path):
 
 
 def standby_run(folder, name, process, vdd, temp, log):
-    run = folder / "spec/standby" / name
+    run = folder / "spec/retention" / name
     run.mkdir(parents=True)
     (run / "header.spice").write_text(HEADER.format(name=name, process=process, temp=temp, vdd=vdd))
     (run / "command.log").write_text(log)

@@ -180,7 +180,7 @@ def underdrive_change(curves):
 
 def retention(folder):
     """Settled retention current of each run of the standby sweep, grouped by process and supply."""
-    runs = Path(folder) / "spec/standby"
+    runs = Path(folder) / "spec/retention"
     if not runs.is_dir():
         raise InputError(f"missing {runs}")
     series = {}
@@ -343,7 +343,7 @@ def draw(data, out, run):
     axis.set_title("Whole macro in retention, settled supply current", fontsize=10)
     axis.legend(fontsize=8, loc="upper left")
     axis.grid(alpha=0.3, which="both")
-    save(figure, "retention_current.png", sweep["folder"].name + "/spec/standby", "; ".join(parts))
+    save(figure, "retention_current.png", sweep["folder"].name + "/spec/retention", "; ".join(parts))
 
     # code step of the trim
     step = data["trim"]

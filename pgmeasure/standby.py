@@ -29,9 +29,10 @@ def block_of(instance):
     raise SimulationError(f"core instance {instance} belongs to no block")
 
 
-def metered_core(text):
+def metered_core(text, vdd):
     """passive_guard_core with the vdd pins of each block on a net of its own,
-    fed from vdd through a zero-volt meter."""
+    fed by a supply of its own at vdd. A meter in series with vdd slowed the
+    transient more than eightfold, so each block's supply is grounded."""
     out = []
     seen = set()
     inside = False
@@ -40,7 +41,7 @@ def metered_core(text):
         if words and words[0].lower() == ".subckt" and words[1] == "passive_guard_core":
             inside = True
         elif words and words[0].lower() == ".ends" and inside:
-            out += [f"vmeter_{block} vdd vdd_{block} 0" for block in BLOCKS if block in seen]
+            out += [f"vmeter_{block} vdd_{block} 0 {vdd:g}" for block in BLOCKS if block in seen]
             inside = False
         elif inside and words and words[0][0] in "xX":
             block = block_of(words[0].lower())
@@ -75,7 +76,7 @@ def deck(corner, code, metered=False):
     if not core.is_file():
         raise SimulationError(f"missing netlist {macro.CORE}")
     text = core.read_text()
-    levels = macro.core_includes_with(metered_core(text) if metered else text) + macro.trim_include() + \
+    levels = macro.core_includes_with(metered_core(text, vdd) if metered else text) + macro.trim_include() + \
         include(ROOT / "cells/spice/passive_guard.sp")
     lines = [f"* {BENCH}: passive_guard in retention, code {code}",
              corner.header(), corner.netlist(), levels, *macro.OPTIONS,
@@ -93,22 +94,26 @@ def deck(corner, code, metered=False):
               f"tran 1n {end:.12g} 0 10n"]
     lines += measures
     half = ret_off - MEASURE_S / 2
-    lines += [f"meas tran supply_first avg i(vsupply) from={ret_off - MEASURE_S:.12g} to={half:.12g}",
-              f"meas tran supply_second avg i(vsupply) from={half:.12g} to={ret_off:.12g}"]
+    # every supply's current, the macro's and each metered block's
+    lines += ["let total = i(vsupply)" + "".join(f" + {meter(block)}" for block in BLOCKS if metered)]
+    lines += [f"meas tran supply_first avg total from={ret_off - MEASURE_S:.12g} to={half:.12g}",
+              f"meas tran supply_second avg total from={half:.12g} to={ret_off:.12g}"]
     if metered:
         lines += [f"meas tran block_{block} avg {meter(block)} from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}"
                   for block in BLOCKS]
-    lines += [f"meas tran supply avg i(vsupply) from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}",
+        lines += [f"meas tran block_rest avg i(vsupply) from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}"]
+    lines += [f"meas tran supply avg total from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}",
               f"meas tran vwl_retention max v(xtop.vwl) from={ret_off - MEASURE_S:.12g} to={ret_off:.12g}",
               ]
     # the word lines float low once the regulator is off, and must stay low
     lines += [f"meas tran word_line{r} max v(xtop.xcore.wl{r}) from={ret_on:.12g} to={ret_off:.12g}"
               for r in range(macro.ROWS)]
     lines += macro.code_measures(ret_on) + ["print supply vwl_retention supply_first supply_second"]
-    lines += [f"print block_{block}" for block in BLOCKS if metered]
+    lines += [f"print block_{block}" for block in BLOCKS if metered] + (["print block_rest"] if metered else [])
     lines += [f"print word_line{r}" for r in range(macro.ROWS)] + [".endc", ".end"]
     names += ["supply", "vwl_retention", "supply_first", "supply_second"] + \
-        [f"block_{block}" for block in BLOCKS if metered] + [f"word_line{r}" for r in range(macro.ROWS)] + \
+        [f"block_{block}" for block in BLOCKS if metered] + (["block_rest"] if metered else []) + \
+        [f"word_line{r}" for r in range(macro.ROWS)] + \
         macro.CODE_NAMES
     return "\n".join(lines) + "\n", names, samples, expected
 
@@ -141,8 +146,8 @@ def main(argv=None):
     emit(BENCH, "supply_na", -1e9 * values["supply"])
     if args.by_block:
         for block in BLOCKS:
-            emit(BENCH, f"{block}_na", 1e9 * values[f"block_{block}"])
-        emit(BENCH, "trim_na", -1e9 * values["supply"] - sum(1e9 * values[f"block_{block}"] for block in BLOCKS))
+            emit(BENCH, f"{block}_na", -1e9 * values[f"block_{block}"])
+        emit(BENCH, "trim_na", -1e9 * values["block_rest"])
     emit(BENCH, "supply_change_na", -1e9 * (values["supply_second"] - values["supply_first"]))
     emit(BENCH, "vwl_retention_mv", 1e3 * values["vwl_retention"])
     emit(BENCH, "word_line_retention_mv", 1e3 * max(values[f"word_line{r}"] for r in range(macro.ROWS)))

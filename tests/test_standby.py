@@ -29,13 +29,20 @@ def ret_edges(deck):
 def test_supply_is_averaged_over_the_settled_end_of_retention():
     deck, names, samples, expected = standby.deck(StubCorner(), 12)
     rise, fall = ret_edges(deck)
-    window = re.search(r"^meas tran supply avg i\(vsupply\) from=(\S+) to=(\S+)$", deck, re.MULTILINE)
+    window = re.search(r"^meas tran supply avg total from=(\S+) to=(\S+)$", deck, re.MULTILINE)
     start, stop = float(window.group(1)), float(window.group(2))
     # the regulator's shut-down tail lasts about 6 us; the window is the last 2 us of 10
     assert stop == pytest.approx(fall, abs=1e-9)
     assert stop - start == pytest.approx(2e-6, rel=1e-6)
     assert start - rise == pytest.approx(8e-6, abs=0.1e-6)
     assert "supply" in names
+    assert "let total = i(vsupply)" in deck.splitlines()
+    # the two halves of the window, which show that the current has settled
+    first = re.search(r"^meas tran supply_first avg total from=(\S+) to=(\S+)$", deck, re.MULTILINE)
+    second = re.search(r"^meas tran supply_second avg total from=(\S+) to=(\S+)$", deck, re.MULTILINE)
+    assert float(first.group(1)) == pytest.approx(start) and float(second.group(2)) == pytest.approx(stop)
+    assert float(first.group(2)) == pytest.approx(float(second.group(1)))
+    assert float(first.group(2)) == pytest.approx((start + stop) / 2)
 
 
 def test_reads_wait_the_datasheet_wake_up_after_ret_falls():
@@ -68,7 +75,7 @@ cdout0 a vss 5f
 
 
 def test_metered_core_moves_each_block_to_its_own_supply():
-    lines = standby.metered_core(CORE).splitlines()
+    lines = standby.metered_core(CORE, 1.98).splitlines()
     assert "xweak a vss vss vdd_control vdd_control w sky130_fd_sc_hd__dfxtp_1" in lines
     assert "xdrivers d wl vwl vdd_decoder vss wl_drivers" in lines
     assert "xwrite15 bl blb vdd_write vss write_driver" in lines
@@ -77,19 +84,30 @@ def test_metered_core_moves_each_block_to_its_own_supply():
     assert "cdout0 a vss 5f" in lines
     # every block's meter, inside the subcircuit, from vdd
     meters = [line for line in lines if line.startswith("vmeter_")]
-    assert sorted(meters) == sorted(f"vmeter_{block} vdd vdd_{block} 0" for block in standby.BLOCKS)
+    assert sorted(meters) == sorted(f"vmeter_{block} vdd_{block} 0 1.98" for block in standby.BLOCKS)
     assert lines.index(meters[-1]) < lines.index(".ends passive_guard_core")
     assert not any(" vdd " in f" {line} " for line in lines if line.startswith("x"))
 
 
 def test_metered_core_fails_on_an_unknown_or_missing_block():
     with pytest.raises(SimulationError):
-        standby.metered_core(CORE.replace("xsense0", "xsensor"))
+        standby.metered_core(CORE.replace("xsense0", "xsensor"), 1.98)
     with pytest.raises(SimulationError):
-        standby.metered_core(CORE.replace("xarray bl blb wl vdd vss sram_array\n", ""))
+        standby.metered_core(CORE.replace("xarray bl blb wl vdd vss sram_array\n", ""), 1.98)
 
 
 def test_every_block_of_the_real_core_is_metered():
-    text = standby.metered_core((standby.ROOT / "cells/spice/passive_guard_core.sp").read_text())
+    text = standby.metered_core((standby.ROOT / "cells/spice/passive_guard_core.sp").read_text(), 1.8)
     assert text.count("vmeter_") == len(standby.BLOCKS)
     assert "xsense15 bl15 blb15 sae q15 vdd_sense vss sense_amp" in text
+
+
+def test_metered_deck_sums_every_supply_and_keeps_the_rest_apart(monkeypatch):
+    monkeypatch.setattr(standby.macro, "trim_include", lambda: "* trim\n")
+    deck, names, samples, expected = standby.deck(StubCorner(), 12, metered=True)
+    lines = deck.splitlines()
+    total = next(line for line in lines if line.startswith("let total"))
+    assert total.split(" = ")[1].split(" + ") == ["i(vsupply)"] + [standby.meter(b) for b in standby.BLOCKS]
+    assert any(line.startswith("meas tran block_rest avg i(vsupply) ") for line in lines)
+    assert "vmeter_array vdd_array 0 1.98" in lines
+    assert {f"block_{block}" for block in standby.BLOCKS} | {"block_rest"} <= set(names)

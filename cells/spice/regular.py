@@ -1,4 +1,5 @@
-"""Types out sram_array.sp, the schematic of the drawn array, beside itself."""
+"""Types out sram_array.sp and sram_column.sp, the schematics of the drawn
+array and column block, beside itself."""
 from pathlib import Path
 
 ROWS = 16
@@ -25,5 +26,24 @@ def sram_array():
     return "\n".join(lines) + "\n"
 
 
+def sram_column():
+    """The column block: the array with a sense amplifier and a write driver
+    under each column. Instance xarray, xsense{column} and xwrite{column}."""
+    bitlines = " ".join(f"bl{c}" for c in range(COLUMNS))
+    complements = " ".join(f"blb{c}" for c in range(COLUMNS))
+    word_lines = " ".join(f"wl{r}" for r in range(ROWS))
+    data = " ".join(f"d{c}" for c in range(COLUMNS))
+    outputs = " ".join(f"dout{c}" for c in range(COLUMNS))
+    lines = ["* written by cells/spice/regular.py",
+             f".subckt sram_column {word_lines} pre_n sae wen weak {data} {outputs} vdd vss", "",
+             f"xarray {bitlines} {complements} {word_lines} pre_n vdd vss sram_array", ""]
+    for c in range(COLUMNS):
+        lines.append(f"xsense{c} bl{c} blb{c} sae dout{c} vdd vss sense_amp")
+        lines.append(f"xwrite{c} bl{c} blb{c} d{c} wen weak vdd vss write_driver")
+    lines.append(".ends sram_column")
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "sram_array.sp").write_text(sram_array())
+    (HERE / "sram_column.sp").write_text(sram_column())

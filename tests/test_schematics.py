@@ -302,9 +302,68 @@ def before(cell):
 
 # the redrawn leaves
 
+# the weak divider, folded from one res_high_po unit on both sides: 38 units
+# on the side of PLEVEL, 5 on the side of NWEAK_ENABLE
+DIVIDER_UNIT = (0.35, 0.5)
+DIVIDER = {"XPLEVEL": 38, "XNWEAK_ENABLE": 5}
+
+
+def divider_side(ends):
+    sides = [device for device in DIVIDER if any(f"{device}." in net for net in ends)]
+    return sides[0] if len(sides) == 1 else None
+
+
+def divider_string(ends, old, new):
+    (unit_a, count_a), (unit_b, count_b) = old, new
+    model_a, _, _, body_a, rest_a = unit_a
+    model_b, width_b, length_b, body_b, rest_b = unit_b
+    if (model_a, body_a, rest_a) != (model_b, body_b, rest_b) or count_a != 1:
+        return False
+    side = divider_side(ends)
+    return side is not None and (width_b, length_b) == DIVIDER_UNIT and count_b == DIVIDER[side]
+
+
 @pytest.mark.parametrize("cell", LEAVES)
 def test_leaf_netlists_as_before(cell):
-    assert differences(before(cell), built(cell), nrd_change) == []
+    string = divider_string if cell == "write_driver" else None
+    assert differences(before(cell), built(cell), nrd_change, string) == []
+
+
+def high_po_ohms(width, length):
+    # the kit model's nominal unit: one head, then the body over its
+    # effective width and length
+    weff = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+    return 345.8312 / (weff + 0.1558) + 317.3885 * (length + 0.247) / weff
+
+
+def divider_ohms(netlist):
+    chains, _ = canonical(netlist)
+    ohms = {}
+    for ends, (_, width, length, _, _), count in chains:
+        side = divider_side(ends)
+        if side is not None:
+            ohms[side] = ohms.get(side, 0) + count * high_po_ohms(width, length)
+    return ohms["XPLEVEL"] / ohms["XNWEAK_ENABLE"]
+
+
+def test_unit_estimate_known_answer():
+    assert high_po_ohms(0.35, 4.8) == pytest.approx(5629, abs=1)
+    assert high_po_ohms(0.35, 43.08) == pytest.approx(42880, abs=2)
+
+
+def test_divider_ratio_as_before():
+    assert divider_ohms(built("write_driver")) == pytest.approx(divider_ohms(before("write_driver")), rel=0.005)
+
+
+def test_divider_split_that_drops_the_heads_is_caught():
+    # nine units of L 4.8 over one match the lengths, not the ratio
+    units = "".join(f"XRTOP{k} {'tail' if k == 9 else f'top_{k}'} {'top' if k == 1 else f'top_{k - 1}'} vss "
+                    "sky130_fd_pr__res_high_po W=0.35 L=4.8 mult=1 m=1\n" for k in range(1, 10))
+    text = (CASES / "write_driver_before_redraw.spice").read_text()
+    nine = parse(re.sub(r"^XRTOP .*\n", units, text, flags=re.MULTILINE))
+    assert divider_ohms(nine) == pytest.approx(9.0, rel=1e-3)
+    assert divider_ohms(nine) / divider_ohms(before("write_driver")) > 1.1
+    assert differences(before("write_driver"), nine, nrd_change, divider_string)
 
 
 @pytest.mark.parametrize("cell", LEAVES + ["wl_regulator"])

@@ -12,6 +12,9 @@ so the selected cell cannot discharge it and a weak write does not depend on its
 the wen_n device sits at the bitline, so in a read only its drain loads the bitline} 1700 -550 0 0 0.2 0.2 {}
 T {NDATA, NENABLE, NSTRONG W 1: a three-high stack takes a 20 fF bitline low in well under 1 ns} 1700 350 0 0 0.2 0.2 {}
 T {PLEVEL, RTOP, RBOTTOM: test-mode divider, the selected bitline held near 0.25 V at 1.62 V, ratio set by res_high_po} 1700 380 0 0 0.2 0.2 {}
+T {RTOP and RBOTTOM: 38 and 5 equal units, so the ratio holds heads and all;
+7.60 against 7.62 for the single resistors of L 43.08 and L 4.8 that they replace,
+whose heads were not in proportion; L 0.5 is the kit's shortest unit} 2440 -240 0 0 0.2 0.2 {}
 T {nrd, nrs 0.14/W on every MOSFET: the model's default, which an extracted device gets} -200 350 0 0 0.2 0.2 {}
 N -200 -440 2240 -440 {lab=vdd}
 N -200 320 2140 320 {lab=vss}
@@ -111,16 +114,12 @@ N 2020 -390 2020 -440 {lab=vdd}
 N 2020 -360 2040 -360 {lab=vdd}
 N 2040 -360 2040 -440 {lab=vdd}
 N 2020 -330 2020 -130 {lab=top}
-N 2020 -70 2020 0 {lab=tail}
-N 2000 -100 1980 -100 {lab=vss}
 N 1960 0 1960 70 {lab=tail}
 N 1960 130 1960 210 {lab=strong}
 N 1960 100 1980 100 {lab=vss}
 N 1980 100 1980 320 {lab=vss}
 N 1960 240 1980 240 {lab=vss}
 N 1960 270 1960 320 {lab=vss}
-N 2120 0 2120 40 {lab=tail}
-N 2100 70 2080 70 {lab=vss}
 N 2120 100 2120 130 {lab=bottom}
 N 2120 190 2120 230 {lab=weak_tail}
 N 2120 160 2140 160 {lab=vss}
@@ -156,8 +155,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 2260 -60 0 1 {name=NDATA_BLB W=1 L=0.15 nf=1 mult
 C {sky130_fd_pr/nfet_01v8.sym} 1940 100 0 0 {name=NENABLE W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 240 0 0 {name=NSTRONG W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -360 0 0 {name=PLEVEL W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2020 -100 0 0 {name=RTOP W=0.35 L=43.08 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2120 70 0 0 {name=RBOTTOM W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 -130 0 0 {name=l47 lab=top}
+C {sky130_fd_pr/res_high_po.sym} 2520 -100 0 0 {name=RTOP[1:38] W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2520 -130 0 0 {name=l48 lab=top,rtop[1:37]}
+C {devices/lab_pin.sym} 2520 -70 0 0 {name=l49 lab=rtop[1:37],tail}
+C {devices/lab_pin.sym} 2500 -100 0 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 2120 100 0 0 {name=l51 lab=bottom}
+C {sky130_fd_pr/res_high_po.sym} 2520 70 0 0 {name=RBOTTOM[1:5] W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2520 40 0 0 {name=l52 lab=tail,rbottom[1:4]}
+C {devices/lab_pin.sym} 2520 100 0 0 {name=l53 lab=rbottom[1:4],bottom}
+C {devices/lab_pin.sym} 2500 70 0 0 {name=l54 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=NWEAK_ENABLE W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=NWEAK W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -360 0 0 {name=PINV_WEN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -206,11 +213,9 @@ C {devices/lab_pin.sym} 1820 -20 0 1 {name=l29 lab=vss}
 C {devices/lab_wire.sym} 1880 0 0 0 {name=l30 lab=tail}
 C {devices/lab_pin.sym} 1980 -360 0 0 {name=l31 lab=test_n}
 C {devices/lab_wire.sym} 2020 -230 0 0 {name=l32 lab=top}
-C {devices/lab_pin.sym} 1980 -100 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1920 100 0 0 {name=l34 lab=wen}
 C {devices/lab_wire.sym} 1960 170 0 0 {name=l35 lab=strong}
 C {devices/lab_pin.sym} 1920 240 0 0 {name=l36 lab=weak_n}
-C {devices/lab_pin.sym} 2080 70 0 0 {name=l37 lab=vss}
 C {devices/lab_wire.sym} 2120 120 0 0 {name=l38 lab=bottom}
 C {devices/lab_pin.sym} 2080 160 0 0 {name=l39 lab=wen}
 C {devices/lab_wire.sym} 2120 210 0 0 {name=l40 lab=weak_tail}

@@ -304,7 +304,7 @@ def before(cell):
 
 # the weak divider, folded from one res_high_po unit on both sides: 38 units
 # on the side of PLEVEL, 5 on the side of NWEAK_ENABLE
-DIVIDER_UNIT = (0.35, 0.5)
+DIVIDER_UNIT = (0.35, 0.51)
 DIVIDER = {"XPLEVEL": 38, "XNWEAK_ENABLE": 5}
 
 

@@ -14,7 +14,7 @@ T {NDATA, NENABLE, NSTRONG W 1: a three-high stack takes a 20 fF bitline low in 
 T {PLEVEL, RTOP, RBOTTOM: test-mode divider, the selected bitline held near 0.25 V at 1.62 V, ratio set by res_high_po} 1700 380 0 0 0.2 0.2 {}
 T {RTOP and RBOTTOM: 38 and 5 equal units, so the ratio holds heads and all;
 7.60 against 7.62 for the single resistors of L 43.08 and L 4.8 that they replace,
-whose heads were not in proportion; L 0.5 is the kit's shortest unit} 2440 -240 0 0 0.2 0.2 {}
+whose heads were not in proportion; L 0.51 is the shortest unit that DRC passes} 2440 -240 0 0 0.2 0.2 {}
 T {nrd, nrs 0.14/W on every MOSFET: the model's default, which an extracted device gets} -200 350 0 0 0.2 0.2 {}
 N -200 -440 2240 -440 {lab=vdd}
 N -200 320 2140 320 {lab=vss}
@@ -156,12 +156,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 1940 100 0 0 {name=NENABLE W=1 L=0.15 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 1940 240 0 0 {name=NSTRONG W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -360 0 0 {name=PLEVEL W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l47 lab=top}
-C {sky130_fd_pr/res_high_po.sym} 2520 -100 0 0 {name=RTOP[1:38] W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 -100 0 0 {name=RTOP[1:38] W=0.35 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 -130 0 0 {name=l48 lab=top,rtop[1:37]}
 C {devices/lab_pin.sym} 2520 -70 0 0 {name=l49 lab=rtop[1:37],tail}
 C {devices/lab_pin.sym} 2500 -100 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 2120 100 0 0 {name=l51 lab=bottom}
-C {sky130_fd_pr/res_high_po.sym} 2520 70 0 0 {name=RBOTTOM[1:5] W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 70 0 0 {name=RBOTTOM[1:5] W=0.35 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 40 0 0 {name=l52 lab=tail,rbottom[1:4]}
 C {devices/lab_pin.sym} 2520 100 0 0 {name=l53 lab=rbottom[1:4],bottom}
 C {devices/lab_pin.sym} 2500 70 0 0 {name=l54 lab=vss}

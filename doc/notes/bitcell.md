@@ -6,11 +6,11 @@
 |---|---|---|
 | bitcell | bl blb wl vdd vss | PDL, PDR, PGL, PGR nfet_01v8 W 0.42 L 0.15; PUL, PUR pfet_01v8_hvt W 0.42 L 0.8 |
 | precharge | bl blb pre_n vdd | PPRE_BL, PPRE_BLB pfet_01v8 W 0.84; PEQUALIZE W 0.42 |
-| write_driver | bl blb d wen weak vdd vss | data devices NDATA_BL, NDATA_BLB into a shared tail; strong tail NENABLE, NSTRONG (W 1); test-mode divider PLEVEL, RTOP 43.08 um and RBOTTOM 4.8 um of res_high_po W 0.35, NWEAK_ENABLE, NWEAK; bitline hold PHOLD_BL_EN, PHOLD_BL, PHOLD_BLB_EN, PHOLD_BLB (pfet_01v8 W 1, two in series a side); inverters for d and weak and a NAND of wen and weak |
+| write_driver | bl blb d wen weak vdd vss | data devices NDATA_BL, NDATA_BLB into a shared tail; strong tail NENABLE, NSTRONG (W 1); test-mode divider PLEVEL, RTOP of 38 and RBOTTOM of 5 equal res_high_po units W 0.35 L 0.51, NWEAK_ENABLE, NWEAK; bitline hold PHOLD_BL_EN, PHOLD_BL, PHOLD_BLB_EN, PHOLD_BLB (pfet_01v8 W 2, two in series a side); inverters for d and weak and a NAND of wen and weak |
 
 The read margin comes from the word-line underdrive, so the pull-downs are no wider than the access devices. The write trip of this cell is set by the access device against the pull-up that holds the high node, so the pull-ups are long high-vt devices.
 
-In a normal write the data device pulls the selected bitline through the three-high strong stack to ground. In test mode (wen and weak high) the strong stack is off and a res_high_po divider from vdd to ground holds the tail, and with it the selected bitline, near 0.25 V at 1.62 V. A weak write therefore passes only a cell that flips with its bitline at that level. The ratio is set by two resistors, so it moves little across process (0.24 to 0.26 V at the trip over the five processes). The divider draws about 35 uA per column in test mode and nothing otherwise. The other bitline is held at vdd for the whole write by two PMOS in series, one gated by wen_n and one by its own side's data gate, so the stack conducts only on the side that is not pulled low and only while wen is high. Without it the other bitline floats from its precharge, and in a weak write the selected cell discharges it within a nanosecond, which clamps the cell's low node and turns the write into a race (design notes, integration).
+In a normal write the data device pulls the selected bitline through the three-high strong stack to ground. In test mode (wen and weak high) the strong stack is off and a res_high_po divider from vdd to ground holds the tail, and with it the selected bitline, near 0.25 V at 1.62 V. A weak write therefore passes only a cell that flips with its bitline at that level. The ratio is set by two strings of one resistor unit, so it moves little across process (0.24 to 0.26 V at the trip over the five processes). The divider draws about 35 uA per column in test mode and nothing otherwise. The other bitline is held at vdd for the whole write by two PMOS in series, one gated by wen_n and one by its own side's data gate, so the stack conducts only on the side that is not pulled low and only while wen is high. Without it the other bitline floats from its precharge, and in a weak write the selected cell discharges it within a nanosecond, which clamps the cell's low node and turns the write into a race (design notes, integration).
 
 The precharge restores a bitline of 16 cells plus a 20 fF wire estimate from 0 V to 99% in 0.71 ns at ss, 1.62 V, 0 C.
 

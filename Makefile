@@ -20,11 +20,16 @@ build/xschem/%.spice: cells/xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-layout: build/layout/sram_array.gds
+layout: build/layout/sram_array.gds build/layout/write_driver.gds
 
 build/layout/sram_array.gds: layout/sram_array.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1 </dev/null || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
+
+build/layout/write_driver.gds: layout/write_driver.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc $< > build/layout/write_driver.log 2>&1 </dev/null || { tail -20 build/layout/write_driver.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
 
 trim: build/trim/trim.spice

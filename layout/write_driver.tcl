@@ -99,10 +99,12 @@ load write_driver -silent
 box values 0 0 0 0
 
 # weak divider: 43 equal res_high_po units W 0.35 L 0.51, five to a row at
-# the pitch of W / 5, so the resistor implant runs on into the next column;
-# the string runs from top down column 4, up 3, down 2, up 1 (36 units),
-# then down column 0 through rows 8 and 7 (RTOP ends at tail) and rows 6 to
-# 2 (RBOTTOM ends at bottom); rows 0 and 1 of column 0 stay empty
+# the pitch of W / 5, so the resistor implant runs on into the next column.
+# The string runs from top down column 4, up 3, down 2 to row 2, up 1 (34
+# units), then down column 0 through rows 8 to 5 (RTOP ends at tail) and 4
+# to 0 (RBOTTOM ends at bottom). The two spare slots, rows 0 and 1 of column
+# 2, lie inside the implant, which magic closes over gaps under 0.84 um; at
+# a column edge they would leave a gap to the neighbour's implant.
 set head 2.16
 set body 0.35
 set unit [expr {2 * $head + $body}]
@@ -142,30 +144,29 @@ proc res_across {column1 column2 row end} {
     rect metal1 [expr {[res_x $column1] - 0.125}] $y [expr {[res_x $column2] + 0.125}] [expr {$y + 0.28}]
 }
 
-foreach column {1 2 3 4} {
+foreach column {0 1 3 4} {
     for {set row 0} {$row < 9} {incr row} {
         res_unit $column $row
         if {$row > 0} { res_up $column $row }
     }
 }
 for {set row 2} {$row < 9} {incr row} {
-    res_unit 0 $row
-    if {$row > 2} { res_up 0 $row }
+    res_unit 2 $row
+    if {$row > 2} { res_up 2 $row }
 }
 res_across 3 4 0 bottom
 res_across 2 3 8 top
+vwire metal1 [res_x 2] [expr {$res_y + 0.025}] [expr {[res_y 2] + 0.3}] 0.25
 res_across 1 2 0 bottom
 
-# column 1 to 0 on li, so the tail wire can pass over it on metal 1
+# column 1 to 0 on li, so the bottom wire can pass over it on metal 1
 rect locali [expr {[res_x 0] + 0.175}] [expr {$res_top - 0.4}] [expr {[res_x 1] - 0.175}] [expr {$res_top - 0.03}]
 
-# tail between rows 6 and 7 of column 0, out along the left edge; bottom
-# from row 2 up the gap between columns 0 and 1, wide for its divider current
-set tail_stub [expr {[res_y 7] - 0.15}]
+# tail between rows 4 and 5 of column 0, out along the left edge; bottom
+# from row 0 up the gap between columns 0 and 1, wide for its divider current
+set tail_stub [expr {[res_y 5] - 0.15}]
 hwire metal1 $tail_stub 0.06 [res_x 0]
-set bottom_x 0.94
-rect metal1 [res_x 0] [expr {[res_y 2] + 0.05}] 1.135 [expr {[res_y 2] + 0.35}]
-
+rect metal1 [res_x 0] [expr {[res_y 0] + 0.05}] 1.135 [expr {[res_y 0] + 0.35}]
 
 # runs out of the divider: tail up the left edge, bottom up the gap beside
 # column 0, top up the right side to PLEVEL
@@ -202,7 +203,7 @@ vwire metal1 $tail_x $tail_stub [expr {$tail_run_y + 0.07}]
 hwire metal1 $tail_run_y [expr {$tail_x - 0.07}] [expr {$vdd_x + 0.07}]
 vwire metal1 $vdd_x $tail_run_y [expr {$strong_y + 0.5}]
 mcon $vdd_x [expr {$strong_y + 0.5}]
-rect metal1 0.745 [expr {[res_y 2] + 0.05}] 1.135 [expr {$bottom_run_y + 0.07}]
+rect metal1 0.745 [expr {[res_y 0] + 0.05}] 1.135 [expr {$bottom_run_y + 0.07}]
 hwire metal1 $bottom_run_y 0.745 3.02
 vwire metal1 2.95 $bottom_run_y [expr {$strong_y + 0.5}]
 mcon 2.95 [expr {$strong_y + 0.5}]

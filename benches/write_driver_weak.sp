@@ -29,7 +29,6 @@ xdrive1 bl1 blb1 high wen weak vdd vss write_driver
 
 .nodeset v(xarray.xcell_r0_c0.q)={vdd} v(xarray.xcell_r0_c0.qb)=0 v(xarray.xcell_r0_c1.q)=0 v(xarray.xcell_r0_c1.qb)={vdd}
 
-
 .control
 set num_threads=1
 save v(vdd) v(bl0) v(blb1) v(xarray.xcell_r0_c0.q) v(xarray.xcell_r0_c0.qb) v(xarray.xcell_r0_c1.q) v(xarray.xcell_r0_c1.qb)
@@ -64,7 +63,7 @@ set trip1 = "$&trip1"
 
 * 5 mV (a third of a code) below the lower threshold both cells fight the
 * driver for the whole write and hold, as the cell that sets the code does
-* at the code below
+* at the code below the one that writes it
 let level = min($trip0, $trip1) - 0.005
 alter vprecharge pwl = [ 0 0 0.1n 0 0.2n $supply ]
 alter venable pwl = [ 0 0 1.1n 0 1.2n $supply ]

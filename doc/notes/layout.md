@@ -91,3 +91,80 @@ The benches that edit a device inside sense_amp or wl_regulator (the latch skew 
 | Magic's full rules flagged the inverter gate contacts (licon.9 with psdm.5a). | The contacts were 0.21 um from the p diffusions, and the p implant's margin makes that 0.235 um. | Contacts moved to 0.24 um, and the cell widened from 4.6 to 4.7 um. |
 | The well tap failed licon.7. | The n tap enclosed its contact by 0.115 um on each side, and one direction needs 0.12 um. | n tap widened to 0.5 um. |
 | The first precharge row failed with the column circuits in the bench. | The bench instantiated sense_amp and write_driver, which have no layout, so the row was judged on the schematic. | The column circuits are represented by their measured bitline load, 14 fF a line. |
+
+# Write driver
+
+The write driver, `write_driver`, is painted in Magic by `layout/write_driver.tcl`, and `make layout` writes `build/layout/write_driver.gds`. It is one column wide and sits at the bottom of the column, under the sense amplifier. The cell measures 4.70 um by 66.75 um (313.7 um2). Two thirds of the height is the weak divider. signoff's figure write_driver.area_um2 is 390.49 um2, because it measures the bounding box, and that includes the implant of the substrate taps shared with the neighbouring columns.
+
+From the bottom up, the cell holds the divider block, the strong and weak tail devices, the gates of the weak path with PLEVEL, the two control lines, the data devices, the NOR gates, the bitline hold and the inverters of d and wen. Metal 2 carries only the column's tracks, and the top 0.65 um of the cell holds nothing else.
+
+| part | devices | drawn |
+|---|---|---|
+| divider | RTOP, RBOTTOM | 43 res_high_po units in 9 rows of 5, described below |
+| tail | NSTRONG, NENABLE, NWEAK_ENABLE, NWEAK | two W 1 diffusions with tail between them, under the tail contact of the data devices, and the two wen gates joined below |
+| weak path | NINV_WEAK, NNAND_WEAK, NNAND_WEN, their PMOS and PLEVEL | one NMOS and one PMOS diffusion with shared gates, where PLEVEL (W 1) continues the PMOS diffusion from its vdd contact, so test_n stays on li |
+| lines | wen, weak | metal 1, 0.2 um wide, from x = 0 to 4.7 |
+| data | NDATA_BL, NDATA_BLB | one W 1 diffusion bl, tail, blb, symmetric about the vdd track |
+| NOR gates | NNOR_*, PNOR_* (hvt) | NMOS and PMOS diffusions of five contacts with shared gates, gbl and gblb on li to the data and hold gates |
+| hold | PHOLD_BL_EN, PHOLD_BL, PHOLD_BLB, PHOLD_BLB_EN | one W 2 diffusion bl, hold_bl, vdd, hold_blb, blb, whose wen_n gates are the NOR gates' poly carried up and joined above |
+| inverters | PINV_D, PINV_WEN (hvt), NINV_D, NINV_WEN | at the top, d from its track and wen up the right side |
+
+| port | layer | place |
+|---|---|---|
+| bl, blb | metal 2 | tracks at x = 0.81 and 3.89, edge to edge |
+| vdd | metal 2 | track at x = 2.35, edge to edge |
+| vss | metal 2 | tracks at x = 0 and 4.7, edge to edge, half in the cell |
+| d | metal 2 | track at x = 3.12, from the bottom edge to the inverter at the top |
+| wen, weak | metal 1 | lines at y = 53.40 and 52.90 um |
+
+The dout track at x = 1.58 runs through edge to edge and joins nothing in the cell. Substrate taps sit on the cell edges under the vss tracks, half in each column as in the array's tap rows. The n-wells have taps of their own.
+
+## Divider units
+
+RTOP is 38 and RBOTTOM is 5 units of res_high_po W 0.35 L 0.51 (design notes, bitcell). Because the units are equal, the ratio is 7.60 in every process and at every temperature, with heads and bodies alike. In the kit's model a unit of W 0.35 has one head of about 718 ohm and a body of 973 ohm a micrometre of effective length. The single resistors of L 43.08 and 4.8 um that the units replace therefore had a ratio of 7.62 (42.9 kohm over 5.63 kohm), and 38 over 5 is the shortest split of equal units within 0.5% of it. At L 0.51 a unit is 1.45 kohm, so RTOP is 55 kohm and RBOTTOM 7.3 kohm. L 0.51 is the shortest unit that Magic's rules pass, with 0.35 um of body drawn between the 2.16 um heads.
+
+Each unit is 4.67 um tall. The units lie in rows of five at a pitch of 0.94 um, W / 5, so the resistor implant runs on without a break into the next column. The string runs down column 4, up column 3, down column 2 to row 2, up column 1 and down column 0. tail is the join of rows 4 and 5 of column 0. top leaves from the top of column 4, and bottom from the foot of column 0. Metal 1 joins the heads, except at the top of columns 1 and 0, where li does so that the bottom wire can cross on metal 1. The two spare slots are rows 0 and 1 of column 2, which lie inside the implant. tail runs up the left edge. bottom runs up the gap between columns 0 and 1 on a 0.39 um wire, because it carries the divider current.
+
+## Weak level bench
+
+`benches/write_driver_weak.sp` loads the two drivers with the extracted array. Column 0 drives bl0 with d low against the row 0 cell that holds q high. Column 1 drives blb1 with d high against the row 0 cell that holds qb high. A coarse and a fine dc sweep of wl0 find each cell's static write threshold in test mode. The transient then holds wl0 5 mV (a third of a code) below the lower threshold and times precharge and wen as the code step does. The level of each driven bitline is read 20 ns after the start, 18.8 ns after wen rises. A run prints no level if either cell has flipped, or if either bitline moved by 1 mV or more in the last 5 ns. The cell at its threshold is the load that sets the trim's code, and the current that it feeds through its access device raises the level.
+
+`/usr/bin/time -v signoff sim signoff/write_driver.toml weak --corner tt -j 1` took 53 s of CPU and 1.19 GB at commit 35b16ac. ngspice alone takes about 45 s of that, and the extracted array sets the memory.
+
+## Results
+
+From `make layout` and `signoff run signoff/write_driver.toml -j 2` at commit 35b16ac, which ended SIGNOFF PASS. The schematic column is `signoff sim signoff/write_driver.toml weak --corner tt,ss,ff,sf,fs -j 2 --schematic` at the same commit. All corners are at 1.62 V and 25 C, the code step's conditions, and the two bitlines agree to 0.01 mV.
+
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS | 72 devices (29 MOSFETs and 43 resistor units) and 7 ports match |
+| wiring capacitance | 117.2 fF (write_driver.wiring_fF) |
+
+| corner | write threshold (V) | weak level, extracted (V) | weak level, schematic (V) |
+|---|---|---|---|
+| tt | 1.106 | 0.2575 | 0.2575 |
+| ss, res and cap high | 1.167 | 0.2538 | 0.2538 |
+| ff, res and cap low | 1.054 | 0.2605 | 0.2604 |
+| sf | 0.971 | 0.2471 | 0.2471 |
+| fs | 1.244 | 0.2685 | 0.2685 |
+
+The row weak_level asks for 0.22 to 0.28 V, and the level ranges from 0.247 V (sf) to 0.268 V (fs). The bench's first version, with the schematic bitcell as load (commit 5ba6f92, `signoff sim signoff/write_driver.toml weak --corner tt,ss,ff,sf,fs -j 2 --schematic` on hand-edited copies of the netlist), gave 0.246 to 0.269 V for the driver with its single resistors. The thresholds moved by no more than 2 mV, under a seventh of a code.
+
+The bitline tracks run through the full height of the cell, and in this cell they carry 13.7 fF of wiring on bl and 12.8 fF on blb (extracted netlist). That alone is about the 14 fF per bitline that the array's restore row allows for the sense amplifier and the write driver together. Four fifths of the track length lie below the data devices, where nothing else uses the bitlines.
+
+Seams were checked with a scratch Magic script that places three drivers side by side, and then three drivers directly under the array's first three columns without a sense amplifier between them. Neither assembly showed a violation in Magic's full rules or in the KLayout deck.
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| The first proposed split, nine units of L 4.8 over one, lowered the weak level by 25 mV and every write threshold by 28 mV of word line (two codes) on the schematic. | It matched the lengths, not the resistances. Each unit carries a head of about 718 ohm, so the ratio rose from 7.62 to 9.0. | 38 units over 5, a ratio of 7.60, which keeps levels and thresholds within 2 mV. |
+| A unit of L 0.5 failed Magic's poly.1a. | The drawn body is L less 0.16 um, 0.34 um, under the 0.35 um minimum. | L 0.51. |
+| The script drew into the kit's own write_driver. | The kit's sram macros put a cell of that name on Magic's search path, and load read it. | The cell is created in memory before it is loaded. |
+| The first LVS merged gbl into vdd. | The n-well tap's li overlapped gbl's li by 0.005 um, which made one shape of the two and so broke no spacing rule. | The tap moved 0.2 um left. |
+| Three drivers side by side failed the KLayout deck's rpm rule. | The spare slots sat in column 0 and left a 0.61 um gap to the next column's implant. Magic closes such gaps only inside one cell. | Spare slots moved into column 2. |
+| With the schematic bitcell as load, the row was met on the schematic but not signed off. | signoff judges a row only on cells that are drawn, and the bitcell is drawn only inside the array. | The extracted array is the load. |
+| At ss the dc sweep found the cell flipped and unflipped by turns at low word-line levels. | KLU, tried to halve the time, lost the cells' state between the steps of a sweep. | The default solver. |
+| At sf the fine sweep ended before the flip. | The coarse crossing is interpolated between 20 mV steps and can lie up to one step below the flip. | The fine sweep runs to one coarse step above the coarse crossing. |
+| PLEVEL's W 1 diffusion failed poly.4 and licon.5a beside PNAND_WEN's gate end. | The wider diffusion began 0.03 um from that gate. | It begins 0.075 um from the gate, and its vdd contact sits 0.025 um further out. |

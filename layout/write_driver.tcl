@@ -466,9 +466,15 @@ set H [expr {$d_top_y + 0.85}]
 puts "cell height $H"
 
 
-# metal 2 tracks edge to edge; d from the bottom edge to its last via
-foreach x [list 0 $bl_x $dout_x $vdd_x $blb_x $W] {
+# metal 2 tracks edge to edge, but bl and blb only down to their lowest
+# devices, since below them the tracks would only load the bitlines; d from
+# the bottom edge to its last via
+foreach x [list 0 $dout_x $vdd_x $W] {
     vwire metal2 $x 0 $H 0.26
+}
+set bitline_end [expr {min($data_mid, $hold_mid) - 0.165}]
+foreach x [list $bl_x $blb_x] {
+    vwire metal2 $x $bitline_end $H 0.26
 }
 vwire metal2 $d_x 0 [expr {$d_top_y + 0.2}] 0.26
 

@@ -228,7 +228,7 @@ From the bottom up, the cell holds the divider block, the strong and weak tail d
 
 | port | layer | place |
 |---|---|---|
-| bl, blb | metal 2 | tracks at x = 0.81 and 3.89, edge to edge |
+| bl, blb | metal 2 | tracks at x = 0.81 and 3.89, from the top edge down to the data devices |
 | vdd | metal 2 | track at x = 2.35, edge to edge |
 | vss | metal 2 | tracks at x = 0 and 4.7, edge to edge, half in the cell |
 | d | metal 2 | track at x = 3.12, from the bottom edge to the inverter at the top |
@@ -268,7 +268,7 @@ From `make layout` and `signoff run signoff/write_driver.toml -j 2` at commit 35
 
 The row weak_level asks for 0.22 to 0.28 V, and the level ranges from 0.247 V (sf) to 0.268 V (fs). The bench's first version, with the schematic bitcell as load (commit 5ba6f92, `signoff sim signoff/write_driver.toml weak --corner tt,ss,ff,sf,fs -j 2 --schematic` on hand-edited copies of the netlist), gave 0.246 to 0.269 V for the driver with its single resistors. The thresholds moved by no more than 2 mV, under a seventh of a code.
 
-The bitline tracks run through the full height of the cell, and in this cell they carry 13.7 fF of wiring on bl and 12.8 fF on blb (extracted netlist). That alone is about the 14 fF per bitline that the array's restore row allows for the sense amplifier and the write driver together. Four fifths of the track length lie below the data devices, where nothing else uses the bitlines.
+The bitline tracks first ran through the full height of the cell and carried 13.7 fF of wiring on bl and 12.8 fF on blb, about the 14 fF per bitline that the array's restore row allows for the sense amplifier and the write driver together, though four fifths of their length lay below the data devices. The driver is the lowest cell of the column, so the tracks now stop at the data devices, and the extracted cell carries 2.5 fF on bl and 2.6 fF on blb (`signoff extract signoff/write_driver.toml write_driver`).
 
 Seams were checked with a scratch Magic script that places three drivers side by side, and then three drivers directly under the array's first three columns without a sense amplifier between them. Neither assembly showed a violation in Magic's full rules or in the KLayout deck.
 
@@ -285,6 +285,27 @@ Seams were checked with a scratch Magic script that places three drivers side by
 | At ss the dc sweep found the cell flipped and unflipped by turns at low word-line levels. | KLU, tried to halve the time, lost the cells' state between the steps of a sweep. | The default solver. |
 | At sf the fine sweep ended before the flip. | The coarse crossing is interpolated between 20 mV steps and can lie up to one step below the flip. | The fine sweep runs to one coarse step above the coarse crossing. |
 | PLEVEL's W 1 diffusion failed poly.4 and licon.5a beside PNAND_WEN's gate end. | The wider diffusion began 0.03 um from that gate. | It begins 0.075 um from the gate, and its vdd contact sits 0.025 um further out. |
+
+# Column block
+
+The column block, `sram_column`, is the array with a sense amplifier and a write driver under each of its 16 columns, assembled by `layout/sram_column.tcl` from the three drawings that `make layout` builds first. The script reads their GDS, takes each block's outline from its boundary, and stacks the write drivers at the bottom, the sense amplifiers above them and the array on top, at the column pitch of 4.70 um. It paints nothing of its own but the port labels, each on a small piece of metal over the label of the block that carries the port. The block measures 75.20 um by 118.26 um inside its outline. LVS compares it with `cells/spice/sram_column.sp`, which `cells/spice/regular.py` types out (instances xarray, xsense{column} and xwrite{column}).
+
+![column block layout](../plots/sram_column_layout.png)
+
+| port | layer | place |
+|---|---|---|
+| wl0 to wl15, pre_n | metal 1 | the array's own label places |
+| sae | metal 1 | the line across every sense amplifier |
+| wen, weak | metal 1 | the lines across every write driver |
+| d0 to d15 | metal 2 | bottom edge, x = 4.70c + 3.12 |
+| dout0 to dout15 | metal 2 | the seam between sense amplifier and write driver, on the track that runs to the bottom edge at x = 4.70c + 1.58 |
+| vdd, vss | metal 2 | the tracks at x = 2.35 and 0 of column 0, bottom edge |
+
+## Seams
+
+Three joins repeat in every column. The sense amplifier meets the array's bottom tap row, whose n-well strip lies flush with the edge (finding E7 of the design review); the sense amplifier's nearest n diffusion, the tail, stays 0.49 um below that edge, and its own well ends 6.3 um below it. The write driver meets the sense amplifier where both cells keep everything but the metal 2 tracks 0.65 um or more from the edge. Neighbouring columns share the vss tracks and the taps under them. Every metal 2 track of a column lines up across both joins at the same x.
+
+The whole-macro benches simulate the parts (sram_array, sense_amp and write_driver, each extracted from its own drawing), which keeps the names of passive_guard_core and the benches' hooks on xsense{column}. The column block's own configuration checks the assembly, which is where a seam fault would show, and its row repeats the precharge restore with the drawn sense amplifiers and write drivers in place of the 14 fF estimate of the array's row.
 
 # Regulator
 

@@ -77,6 +77,15 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 place sram_array 0 $amplifier_top
 
+# dout of each sense amplifier down through its write driver to the bottom
+# edge, on the track that the driver leaves free
+lassign [dict get $ports sense_amp dout] dout_x dout_y
+for {set c 0} {$c < $columns} {incr c} {
+    set x [expr {[grid [expr {$c * $W}]] + $dout_x}]
+    box values [expr {$x - [grid 0.13]}] 0 [expr {$x + [grid 0.13]}] [expr {$driver_top + $dout_y}]
+    paint metal2
+}
+
 # ports, on metal drawn in the top cell over the blocks' own labels
 proc port_label {name layer x y} {
     box values [expr {$x - 14}] [expr {$y - 14}] [expr {$x + 14}] [expr {$y + 14}]
@@ -94,7 +103,7 @@ set array_dy [expr {$amplifier_top - $array_y1}]
 for {set c 0} {$c < $columns} {incr c} {
     set x [grid [expr {$c * $W}]]
     port_from write_driver d d$c metal2 $x 0
-    port_from sense_amp dout dout$c metal2 $x $driver_top
+    port_from sense_amp dout dout$c metal2 $x [expr {-$dout_y + [grid 0.2]}]
 }
 for {set r 0} {$r < 16} {incr r} {
     port_from sram_array wl$r wl$r metal1 0 $array_dy

@@ -468,8 +468,9 @@ puts "cell height $H"
 
 # metal 2 tracks edge to edge, but bl and blb only down to their lowest
 # devices, since below them the tracks would only load the bitlines; d from
-# the bottom edge to its last via
-foreach x [list 0 $dout_x $vdd_x $W] {
+# the bottom edge to its last via. The column block draws the dout track
+# through the cell, which would float in the cell alone
+foreach x [list 0 $vdd_x $W] {
     vwire metal2 $x 0 $H 0.26
 }
 set bitline_end [expr {min($data_mid, $hold_mid) - 0.165}]

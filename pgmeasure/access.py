@@ -21,6 +21,9 @@ SETUP = 5e-9
 STOP = EDGES[-1] + 6e-9
 SETTLED = 0.1e-9
 EDGE = 100e-12
+# each output's wire: the track down through the drawn write driver, 11.2 fF
+# in the extracted column block, and on to the macro edge, 5 fF (estimate)
+DOUT_LOAD = 16e-15
 
 CELL_COPIES = 100
 CELL_SEED = 11
@@ -119,12 +122,12 @@ def access_deck(header, netlist, corner, vwl, skews, weaks):
     lines += ["* extracted array, every far cell aged and weakened by its column's point",
               f"Xarray {bitlines} {wls} pre_n vdd 0 sram_array_aged", ""]
 
-    lines += ["* column circuits, each output with a buffer input and its wire (estimate)"]
+    lines += ["* column circuits, each output with a buffer input and its wire"]
     for column in range(COLUMNS):
         lines += [f"Xwrite{column} bl{column} blb{column} d{column}_q wen 0 vdd 0 write_driver",
                   f"Xsense{column} bl{column} blb{column} sae dout{column} vdd 0 sense_amp_skew{column}",
                   f"Xoutput{column} dout{column} 0 0 vdd vdd dout_buffered{column} sky130_fd_sc_hd__buf_1",
-                  f"Cdout{column} dout{column} 0 5f"]
+                  f"Cdout{column} dout{column} 0 {DOUT_LOAD:g}"]
     lines += [""]
 
     # the far row holds 0 and the rest of the array holds 1, whose leakage

@@ -203,7 +203,7 @@ def latch_deck(header, netlist, vdd):
         lines += [f"Vbl{column} bl{column} 0 {vdd - difference:g}",
                   f"Xsense{column} bl{column} blb sae dout{column} vdd 0 sense_amp",
                   f"Xoutput{column} dout{column} 0 0 vdd vdd dout_buffered{column} sky130_fd_sc_hd__buf_1",
-                  f"Cdout{column} dout{column} 0 5f",
+                  f"Cdout{column} dout{column} 0 {access.DOUT_LOAD:g}",
                   f".ic v(xsense{column}.q)={vdd:g} v(xsense{column}.qb)=0"]
     lines += [".control", "set num_threads=1", "save v(sae) v(dout0) v(dout1)",
               f"tran 10p {LATCH_STOP:.6g} 0 20p", "wrdata latch.dat v(sae) v(dout0) v(dout1)",

@@ -49,21 +49,22 @@ xsense13 bl13 blb13 sae q13 vdd vss sense_amp
 xsense14 bl14 blb14 sae q14 vdd vss sense_amp
 xsense15 bl15 blb15 sae q15 vdd vss sense_amp
 
-* dout wire to the macro edge, estimate
-cdout0 q0 vss 5f
-cdout1 q1 vss 5f
-cdout2 q2 vss 5f
-cdout3 q3 vss 5f
-cdout4 q4 vss 5f
-cdout5 q5 vss 5f
-cdout6 q6 vss 5f
-cdout7 q7 vss 5f
-cdout8 q8 vss 5f
-cdout9 q9 vss 5f
-cdout10 q10 vss 5f
-cdout11 q11 vss 5f
-cdout12 q12 vss 5f
-cdout13 q13 vss 5f
-cdout14 q14 vss 5f
-cdout15 q15 vss 5f
+* dout wire: the track down through the drawn write driver, 11.2 fF in the
+* extracted column block, and on to the macro edge, 5 fF (estimate)
+cdout0 q0 vss 16f
+cdout1 q1 vss 16f
+cdout2 q2 vss 16f
+cdout3 q3 vss 16f
+cdout4 q4 vss 16f
+cdout5 q5 vss 16f
+cdout6 q6 vss 16f
+cdout7 q7 vss 16f
+cdout8 q8 vss 16f
+cdout9 q9 vss 16f
+cdout10 q10 vss 16f
+cdout11 q11 vss 16f
+cdout12 q12 vss 16f
+cdout13 q13 vss 16f
+cdout14 q14 vss 16f
+cdout15 q15 vss 16f
 .ends passive_guard_core

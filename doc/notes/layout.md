@@ -234,7 +234,7 @@ From the bottom up, the cell holds the divider block, the strong and weak tail d
 | d | metal 2 | track at x = 3.12, from the bottom edge to the inverter at the top |
 | wen, weak | metal 1 | lines at y = 53.40 and 52.90 um |
 
-The dout track at x = 1.58 runs through edge to edge and joins nothing in the cell. Substrate taps sit on the cell edges under the vss tracks, half in each column as in the array's tap rows. The n-wells have taps of their own.
+The cell leaves the track at x = 1.58 free, and the column block draws dout there. Substrate taps sit on the cell edges under the vss tracks, half in each column as in the array's tap rows. The n-wells have taps of their own.
 
 ## Divider units
 
@@ -288,7 +288,7 @@ Seams were checked with a scratch Magic script that places three drivers side by
 
 # Column block
 
-The column block, `sram_column`, is the array with a sense amplifier and a write driver under each of its 16 columns, assembled by `layout/sram_column.tcl` from the three drawings that `make layout` builds first. The script reads their GDS, takes each block's outline from its boundary, and stacks the write drivers at the bottom, the sense amplifiers above them and the array on top, at the column pitch of 4.70 um. It paints nothing of its own but the port labels, each on a small piece of metal over the label of the block that carries the port. The block measures 75.20 um by 118.26 um inside its outline. LVS compares it with `cells/spice/sram_column.sp`, which `cells/spice/regular.py` types out (instances xarray, xsense{column} and xwrite{column}).
+The column block, `sram_column`, is the array with a sense amplifier and a write driver under each of its 16 columns, assembled by `layout/sram_column.tcl` from the three drawings that `make layout` builds first. The script reads their GDS, takes each block's outline from its boundary, and stacks the write drivers at the bottom, the sense amplifiers above them and the array on top, at the column pitch of 4.70 um. It paints nothing of its own but the dout tracks, from each sense amplifier's output down through the write driver to the bottom edge, and the port labels, each on a small piece of metal over the label of the block that carries the port. The dout track lies in the column block and not in the write driver, where it would be a floating net of the driver alone. It carries 11.2 fF of the 12.9 fF of wiring on dout in the extracted block, and passive_guard_core loads each dout with 16 fF for it and the wire on to the macro edge. The block measures 75.20 um by 118.26 um inside its outline. LVS compares it with `cells/spice/sram_column.sp`, which `cells/spice/regular.py` types out (instances xarray, xsense{column} and xwrite{column}).
 
 ![column block layout](../plots/sram_column_layout.png)
 
@@ -298,7 +298,7 @@ The column block, `sram_column`, is the array with a sense amplifier and a write
 | sae | metal 1 | the line across every sense amplifier |
 | wen, weak | metal 1 | the lines across every write driver |
 | d0 to d15 | metal 2 | bottom edge, x = 4.70c + 3.12 |
-| dout0 to dout15 | metal 2 | the seam between sense amplifier and write driver, on the track that runs to the bottom edge at x = 4.70c + 1.58 |
+| dout0 to dout15 | metal 2 | bottom edge, x = 4.70c + 1.58 |
 | vdd, vss | metal 2 | the tracks at x = 2.35 and 0 of column 0, bottom edge |
 
 ## Seams

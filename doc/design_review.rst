@@ -8,7 +8,7 @@ plan was fixed. A second reading of the fixed plan found five more cases
 the code step judge each cell by a transient was read the same way (W0 to
 W5). The macro with every locked row met and its array drawn was then read
 against the plan's next steps, and the findings that this work addresses
-are E1, E2, E4, E5, E6 and E11. Each row gives the failing case, its severity, the fix, and the
+are E1 to E7 and E11. Each row gives the failing case, its severity, the fix, and the
 test or run that covers it. Where a covering run is not yet in place the row
 says so, and the open item is listed in ``signoff/pending``.
 
@@ -384,6 +384,22 @@ test or run that covers it.
      - logic bench cases read_refused_after_reset,
        read_granted_after_code_load and read_after_code_load_returns_data;
        flow rows
+   * - E3
+     - The offset decks drove sae from a 60 ps source edge through 200 ohm
+       shared by every copy, while in the macro sae rises in 1.03 ns (10 to
+       90%) at ss from the timing block's o21a_4 into 16 latches, and a
+       StrongARM's offset and kickback depend on how fast its tail turns on.
+     - likely miss of the sense margin
+     - The offset decks, the latch drift and the sense amplifier's own
+       latch bench drive sae as the macro does: the sense chain's last cell
+       (clkdlybuf4s50_1) into the o21a_4, each pair into 16 copies of the
+       extracted sense amplifier, with 32 copies in two groups for the
+       offset. The access bench prints the macro's sae rise beside the
+       decks'.
+     - deck and rise-time tests in ``tests/test_access.py`` and
+       ``tests/test_latch.py``; access at every corner prints sae_rise_ns
+       and offset_sae_rise_ns, and sense_margin and sense_margin_corners
+       hold on that offset
    * - E4
      - The latch skew, the latch drift and the loop's break found their
        devices by schematic name, which an extracted netlist renumbers and
@@ -419,6 +435,19 @@ test or run that covers it.
        machine: 15.0 minutes and 94.1 CPU-minutes (81%) against 22.1 and
        115.9. The 60% is open as signoff_cpu and the code step as
        codestep_cpu, each with its attempts in the integration notes
+   * - E7
+     - With the sense amplifier and the write driver drawn as blocks that
+       abut the array, no DRC or LVS saw the joins: the array's bottom tap
+       row leaves an n-well strip flush with its edge in every column, and a
+       bitline pin a track off at a join is invisible to each block's own LVS.
+     - likely DRC errors and a miswired column on silicon
+     - ``layout/sram_column.tcl`` assembles the array, the sense amplifiers
+       and the write drivers from their drawings into ``sram_column``, whose
+       configuration runs DRC and LVS on the assembly and repeats the
+       precharge restore with the drawn column circuits. The whole-macro
+       benches simulate the parts.
+     - ``signoff/sram_column.toml``: DRC clean, LVS matched and
+       column_restore met in ``.ci/run``
    * - E11
      - Every leaf device set nrd=0 and nrs=0, so the schematic cells lacked
        the source and drain resistance that the extracted array carries, and

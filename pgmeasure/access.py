@@ -34,6 +34,11 @@ WAVES = ["clk", "sae", "wen"] + [f"wl{r}" for r in range(ROWS)] + \
     [f"{name}{column}" for column in range(COLUMNS) for name in COLUMN_WAVES]
 DATA = "access.dat"
 
+# KLU lost the time step (below 1e-21 s) at 0.98 ns at ss and at 18 ns at tt
+# once the column circuits were drawn, where Sparse 1.3 runs the read in
+# about 60 s of CPU
+READ_OPTIONS = [".option sparse" if option == ".option klu" else option for option in OPTIONS]
+
 
 def design_points(sigmas=SKEW_SIGMAS, count=COLUMNS):
     """Points on the circle of radius sigmas, one a column: the far cell's
@@ -95,7 +100,7 @@ def access_deck(header, netlist, corner, vwl, skews, weaks):
     lines = ["* clock to sense output, far row of the extracted array", header, netlist, aged, amplifiers,
              include("cells/spice/io.sp"), include("cells/spice/timing.sp"),
              include("cells/spice/decoder.sp"), include("cells/spice/wl_drivers.sp"),
-             *OPTIONS, ""]
+             *READ_OPTIONS, ""]
 
     lines += ["* supplies",
               f"Vdd vdd 0 {vdd:g}",

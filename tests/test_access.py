@@ -511,3 +511,10 @@ def test_point_skews_oppose_the_read_of_0_in_either_order():
     swapped = {0: HISTORIES[1], 1: HISTORIES[0]}
     other = access.point_skews(points, swapped, drift=-0.05)
     assert other[0] == pytest.approx(-(0.003 + 6 * 0.022 + 0.05 + 0.001))
+
+
+def test_read_deck_solves_with_sparse_not_klu():
+    netlist = (CASES / "access_array.spice").read_text()
+    deck = access_deck("* header", netlist, FakeCorner(), 1.5, SKEWS, WEAKS)
+    assert ".option sparse" in deck.splitlines()
+    assert ".option klu" not in deck

@@ -20,7 +20,7 @@ passive-guard is a 256-bit retention SRAM hard macro on SKY130 at 1.8 V (1.62 to
  trim (sc_hd): rst_n, trim_start, code_in, code_load -> code[4:0], test_weak, code_out, trim_done, trim_fail
 ```
 
-The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are xschem schematics in `cells/xschem`, netlisted at build time. The array with its precharge, `sram_array`, is drawn in Magic by `layout/sram_array.tcl` (`make layout`), signed off by `signoff/sram_array.toml`, and simulated in the whole-macro benches and the access bench from its extracted layout. All five are drawn by hand. The levels above them are SPICE in `cells/spice`: decoder, wl_drivers, timing, io, passive_guard_core, and passive_guard, which adds the trim's sc_hd netlist, are hand-written, and sram_array, the schematic that LVS compares with the layout, is typed out by `regular.py` beside them. The trim is `rtl/trim.sv`, synthesised with Yosys to sky130_fd_sc_hd and written out as SPICE by `synth/netlist_to_spice.py`. The flow bench takes it through OpenROAD-flow-scripts with the settings in `synth/flow` (`make flow`). The benches and their measurements are the Python package `pgmeasure`. Design notes, with the failures met and their fixes, are in `doc/notes`, and the design review's table is `doc/design_review.rst`.
+The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are xschem schematics in `cells/xschem`, netlisted at build time. The whole analog part is drawn in Magic, each block by a short script in `layout` (`make layout`): the array with its precharge (`sram_array`), the sense amplifier and the write driver, each one column wide, the column block that assembles those three (`sram_column`), and the regulator. Each has its own configuration in `signoff/` with DRC, LVS and a row on the block alone, and the whole-macro benches simulate the array, the sense amplifier, the write driver and the regulator from their extracted layouts. The levels above them are SPICE in `cells/spice`: decoder, wl_drivers, timing, io, passive_guard_core, and passive_guard, which adds the trim's sc_hd netlist, are hand-written, and sram_array and sram_column, the schematics that LVS compares with the drawn array and column block, are typed out by `regular.py` beside them. The decoder, the word-line drivers, the timing, the flops and the trim are standard cells that are not placed. The trim is `rtl/trim.sv`, synthesised with Yosys to sky130_fd_sc_hd and written out as SPICE by `synth/netlist_to_spice.py`. The flow bench takes it through OpenROAD-flow-scripts with the settings in `synth/flow` (`make flow`). The benches and their measurements are the Python package `pgmeasure`. Design notes, with the failures met and their fixes, are in `doc/notes`, and the design review's table is `doc/design_review.rst`.
 
 ## Results
 

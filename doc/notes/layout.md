@@ -76,7 +76,7 @@ The limit of 10 ns is well inside the precharge window, the 25 ns low half of th
 
 ## In the whole-macro benches
 
-signoff/passive_guard.toml lists sram_array as a cell with its layout, so a command bench that names it in its cell list (function, standby and power) finds in `$SIGNOFF_NETLIST` the flat subcircuit sram_array that Magic extracted (1584 devices and 6659 capacitors, nets named after the schematic's instances), ahead of the schematic leaf cells. A bench that does not name it, such as loop, gets its own cells only. passive_guard_core instantiates sram_array in place of the schematic array with its estimated loads, which was removed, and wl_drivers has lost its 12 fF word-line estimate, since the extracted array carries about 19 fF of word-line wire. `pgmeasure.netlist.aged_cell` raises the threshold of chosen inverter devices of one cell of such a flat netlist, finding them by their gate and channel nets.
+signoff/passive_guard.toml lists sram_array, sense_amp, write_driver and wl_regulator as cells with their layouts, so a command bench that names one of them in its cell list finds in `$SIGNOFF_NETLIST` the flat subcircuit that Magic extracted, ahead of the schematic leaf cells (sram_array has 1584 devices and 6659 capacitors, nets named after the schematic's instances). A bench that does not name a cell gets the cells it names only, as loop gets the regulator alone. passive_guard_core instantiates sram_array in place of the schematic array with its estimated loads, which was removed, and wl_drivers has lost its 12 fF word-line estimate, since the extracted array carries about 19 fF of word-line wire. `pgmeasure.netlist.aged_cell` raises the threshold of chosen inverter devices of one cell of such a flat netlist, finding them by their gate and channel nets.
 
 The benches that edit a device inside sense_amp or wl_regulator (the latch skew on XINL, the latch aging on XPXL and XNXR, the loop break at XMAFB and XMSFB) name it as the schematic does, so that they still hold once those cells are drawn and extracted. `pgmeasure.netlist.gates_moved` reads the device's kind, gate net, channel nets and width from the cell's schematic netlist in build/xschem, and takes every device of that kind on those nets in the bench's netlist as one of its fingers. The bench stops unless the fingers' widths add up to the schematic's width, so a missing finger cannot leave part of the device unskewed or part of the loop closed. Every finger's gate moves to one node, which one series source or the break network drives. A dummy sits on other nets and is left alone. A device that shares its kind and nets with another device of the schematic stops the bench, because the two cannot be told apart by nets. On the present schematic netlists the edited copies are the same text as when the devices were found by name, and `signoff sim signoff/passive_guard.toml loop --corner tt -j 1` and `... access --corner tt -j 1` at commit ea89d45 gave the same figures as at commit 7829837 (phase margin 60.217 degrees, latch drift -65.686 mV, sense margin 34.826 sigma).
 
@@ -197,7 +197,7 @@ The schematic column is from `signoff sim signoff/sense_amp.toml latch --corner 
 
 ## In the whole-macro benches
 
-`signoff/passive_guard.toml` does not yet give sense_amp a layout, so the whole-macro benches still simulate its schematic. The extracted netlist keeps the schematic's net names, so `.ic v(xsa.q)` and `v(xsa.qb)` reach it, as the latch bench shows. `pgmeasure.netlist.shifted_variant` on the extracted netlist at commit bef6c9a found XINL, XPXL and XNXR each as one device of the schematic's width on its nets, run by hand.
+`signoff/passive_guard.toml` gives sense_amp its layout, so the whole-macro benches and the offset decks simulate it extracted. The extracted netlist keeps the schematic's net names, so `.ic v(xsa.q)` and `v(xsa.qb)` reach it, and `pgmeasure.netlist.shifted_variant` finds XINL, XPXL and XNXR each as one device of the schematic's width on its nets (checked by hand at commit bef6c9a). The dummies of XPXL and XPXR, whose terminals are all on vdd, match no hook.
 
 ## Design failures
 

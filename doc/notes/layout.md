@@ -162,7 +162,7 @@ A scratch assembly outside the repository placed 16 copies of the cell at the 4.
 
 ## Latch bench
 
-`pgmeasure.latch`, run as `python3 -m pgmeasure.latch`, is the bench latch of `signoff/sense_amp.toml`, on the cell alone without mismatch. The flip point is bisected on one copy in `offset_deck` over plus and minus 300 mV in 14 steps (0.04 mV), once with the output latch preset to a read of 0 and once to a read of 1. The kickback deck drives sae as `offset_deck` does (a 60 ps edge through 200 ohm) and puts each input on 15 fF behind 100 kohm, and one copy reads +50 mV (bl minus blb) after a read of 0 and -50 mV after a read of 1, so that dout moves. The waveforms are written every 5 ps. The kickback is how far the difference in favour of the read falls below its value when sae crosses half supply, up to the time dout crosses half supply.
+`pgmeasure.latch`, run as `python3 -m pgmeasure.latch`, is the bench latch of `signoff/sense_amp.toml`, on the cell alone without mismatch. The flip point is bisected in `offset_deck` over plus and minus 300 mV in 14 steps (0.04 mV), once with the output latch preset to a read of 0 and once to a read of 1. Both decks drive sae as the macro does (finding E3 of the design review): the sense chain's last cell, clkdlybuf4s50_1, into the timing block's o21a_4, which drives 16 copies alike, each on its own inputs on 15 fF behind 100 kohm. Copy 0 is measured, and the kickback deck reads +50 mV (bl minus blb) after a read of 0 and -50 mV after a read of 1, so that dout moves. The waveforms are written every 5 ps. The kickback is how far the difference in favour of the read falls below its value when sae crosses half supply, up to the time dout crosses half supply.
 
 | figure | meaning |
 |---|---|
@@ -173,7 +173,7 @@ A scratch assembly outside the repository placed 16 copies of the cell at the 4.
 
 ## Results
 
-From `signoff run signoff/sense_amp.toml -j 2` at commit bef6c9a, which ended SIGNOFF PASS.
+From `signoff run signoff/sense_amp.toml -j 1` at commit b535ab4, which ended SIGNOFF PASS.
 
 | check | result |
 |---|---|
@@ -185,15 +185,15 @@ From `signoff run signoff/sense_amp.toml -j 2` at commit bef6c9a, which ended SI
 
 | corner | flip after 0 (mV) | flip after 1 (mV) | systematic offset (mV) | kickback, read of 0 (mV) | kickback, read of 1 (mV) | kickback (mV) | schematic kickback (mV) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 1.92 | 1.81 | 1.92 | 8.22 | 6.80 | 8.22 | 7.93 |
-| ss, 1.62 V, 0 C | 1.12 | 1.10 | 1.12 | 8.40 | 7.24 | 8.40 | 8.10 |
-| ff, 1.98 V, 70 C | 2.66 | 2.40 | 2.66 | 7.62 | 5.95 | 7.62 | 7.43 |
-| sf, 1.98 V, 0 C | 2.58 | 2.51 | 2.58 | 7.87 | 6.27 | 7.87 | 7.82 |
-| fs, 1.62 V, 70 C | 1.59 | 1.34 | 1.59 | 7.98 | 6.77 | 7.98 | 7.63 |
+| tt, 1.8 V, 25 C | 1.15 | 1.08 | 1.15 | 4.70 | 4.01 | 4.70 | 4.46 |
+| ss, 1.62 V, 0 C | 0.59 | 0.31 | 0.59 | 9.24 | 8.21 | 9.24 | 8.70 |
+| ff, 1.98 V, 70 C | 1.45 | 1.37 | 1.45 | 1.27 | 0.97 | 1.27 | 1.15 |
+| sf, 1.98 V, 0 C | 1.26 | 1.26 | 1.26 | 1.20 | 1.04 | 1.20 | 0.81 |
+| fs, 1.62 V, 70 C | 1.15 | 1.01 | 1.15 | 8.66 | 7.46 | 8.66 | 8.17 |
 
-The schematic column is from `signoff sim signoff/sense_amp.toml latch --corner X --schematic` at commit 4ce4d46, whose bench and schematic are those of bef6c9a; the schematic flips within 0.06 mV of zero at every corner. The row systematic_offset holds the larger flip at 5 mV, and the row kickback holds the kickback at 14 mV, the schematic's worst (8.10 mV at ss) plus 5 mV, rounded up. The drawing takes at most 2.66 mV of offset and 0.35 mV of kickback beyond the schematic's (at fs) out of the 10 mV that the sense budget at ss can spare.
+The schematic column is from `signoff sim signoff/sense_amp.toml latch --corner tt,ss,ff,sf,fs --schematic` on the same bench at commit 7de43c5; the schematic flips within 0.17 mV of zero at every corner. The row systematic_offset holds the larger flip at 5 mV, and the row kickback holds the kickback at 14 mV, the schematic's worst (8.70 mV at ss) plus 5 mV, rounded up. The drawing takes at most 1.45 mV of offset and 0.54 mV of kickback beyond the schematic's (at ss) out of the 10 mV that the sense budget at ss can spare. With the earlier drive, a 60 ps edge through 200 ohm into one copy, the same drawing flipped at up to 2.66 mV and kicked back up to 8.40 mV (commit bef6c9a): the slower edge of the macro's gate into 16 latches roughly halves the kickback at tt and ff and adds 0.8 mV to it at ss.
 
-`/usr/bin/time -v signoff sim signoff/sense_amp.toml latch --corner tt -j 1` at commit bef6c9a took 6.8 s of CPU (6.06 s user, 0.72 s system) and 108 MB.
+`/usr/bin/time -v signoff sim signoff/sense_amp.toml latch --corner tt -j 1` at commit f978341 took 49.9 s of CPU (48.6 s user, 1.3 s system) and 108 MB, against 6.8 s with one copy on the earlier drive.
 
 ## In the whole-macro benches
 

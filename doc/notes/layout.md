@@ -191,7 +191,7 @@ From `signoff run signoff/sense_amp.toml -j 1` at commit b535ab4, which ended SI
 | sf, 1.98 V, 0 C | 1.26 | 1.26 | 1.26 | 1.20 | 1.04 | 1.20 | 0.81 |
 | fs, 1.62 V, 70 C | 1.15 | 1.01 | 1.15 | 8.66 | 7.46 | 8.66 | 8.17 |
 
-The schematic column is from `signoff sim signoff/sense_amp.toml latch --corner tt,ss,ff,sf,fs --schematic` on the same bench at commit 7de43c5; the schematic flips within 0.17 mV of zero at every corner. The row systematic_offset holds the larger flip at 5 mV, and the row kickback holds the kickback at 14 mV, the schematic's worst (8.70 mV at ss) plus 5 mV, rounded up. The drawing takes at most 1.45 mV of offset and 0.54 mV of kickback beyond the schematic's (at ss) out of the 10 mV that the sense budget at ss can spare. With the earlier drive, a 60 ps edge through 200 ohm into one copy, the same drawing flipped at up to 2.66 mV and kicked back up to 8.40 mV (commit bef6c9a): the slower edge of the macro's gate into 16 latches roughly halves the kickback at tt and ff and adds 0.8 mV to it at ss.
+The schematic column is from `signoff sim signoff/sense_amp.toml latch --corner tt,ss,ff,sf,fs --schematic` on the tree of commit 29dd1ab, with the same bench and schematic; the schematic flips within 0.17 mV of zero at every corner. The row systematic_offset holds the larger flip at 5 mV, and the row kickback holds the kickback at 14 mV, the schematic's worst (8.70 mV at ss) plus 5 mV, rounded up. The drawing takes at most 1.45 mV of offset and 0.54 mV of kickback beyond the schematic's (at ss) out of the 10 mV that the sense budget at ss can spare. With the earlier drive, a 60 ps edge through 200 ohm into one copy, the same drawing flipped at up to 2.66 mV and kicked back up to 8.40 mV (commit bef6c9a): the slower edge of the macro's gate into 16 latches takes the kickback from 8.22 to 4.70 mV at tt and from 7.62 to 1.27 mV at ff, and adds 0.84 mV to it at ss.
 
 `/usr/bin/time -v signoff sim signoff/sense_amp.toml latch --corner tt -j 1` at commit f978341 took 49.9 s of CPU (48.6 s user, 1.3 s system) and 108 MB, against 6.8 s with one copy on the earlier drive.
 

@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SC_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 export LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all netlist trim layout python-packages plot-packages test signoff function-tt logic flow crossings trim-dies input-timing whole-trim retention-sweep vwl-sweep top-codes plots clean
+.PHONY: all area netlist trim layout python-packages plot-packages test signoff function-tt logic flow crossings trim-dies input-timing whole-trim retention-sweep vwl-sweep top-codes plots clean
 
 all: netlist trim layout
 
@@ -107,6 +107,10 @@ whole-trim: all
 input-timing: all
 	signoff sim benches/input_timing.toml input_timing --corner tt,ss,ff,sf,fs --samples 0 -j 5 \
 	  --out build/signoff/input_timing
+
+# cell area of the levels that stay standard cells
+area:
+	$(PYTHON) -m pgmeasure.area
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off
 signoff: all python-packages

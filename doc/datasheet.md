@@ -71,7 +71,23 @@ After rst_n the code is 31, where an aged cell keeps little read margin, so the 
 
 While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. ret is not sampled by the clock, so it must change only while no access is under way: cen must be low at the rising edges of clk before and after each edge of ret. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.55 us at ss, run A).
 
-![Settled retention current against temperature at tt, 1.8 V and ff, 1.98 V (extracted, run B)](plots/retention_current.png)
+Retention current of the whole macro by block, on the extracted array, sense amplifiers, write drivers and regulator, averaged over the last 2 us of 10 us in retention after a checkerboard is written (run B). Each block draws vdd from a supply of its own in that run. The decoder's figure holds the vdd of the word-line drivers, whose output stages run from vwl and so count with the regulator, and the trim logic is the rest of the macro. All figures are in nA.
+
+| block | tt, 1.8 V, 0 C | tt, 1.8 V, 70 C | ff, 1.98 V, 0 C | ff, 1.98 V, 70 C |
+|---|---|---|---|---|
+| array (cells and precharge) | 2.54 | 2.90 | 3.14 | 6.38 |
+| sense amplifiers | 0.44 | 0.55 | 0.70 | 1.80 |
+| write drivers | 0.81 | 18.83 | 7.22 | 27.43 |
+| regulator | 0.29 | 0.60 | 0.29 | 1.90 |
+| decoder and word-line drivers | 1.04 | 1.10 | 1.13 | 1.97 |
+| flops and timing | 0.86 | 0.51 | 1.23 | 3.46 |
+| trim logic | 3.75 | 4.56 | 6.22 | 18.82 |
+| whole macro | 9.73 | 29.04 | 19.94 | 61.76 |
+| change from the first to the second microsecond | -0.22 | -1.25 | -0.74 | -3.39 |
+
+The current has not quite settled at the end of the window: the second microsecond draws 2.3 to 5.5% less than the first, so each figure overstates the settled current by a few percent. The write drivers set the rise with temperature. In retention the bitlines float, and each driver's off bitline-hold PMOS leaks from vdd into its bitline, more as the bitline sinks, which it does faster when hot. The trim logic's 615 cells are the next largest share.
+
+![Retention current against temperature at tt, 1.8 V and ff, 1.98 V (extracted blocks, run B)](plots/retention_current.png)
 
 ## Production trim
 
@@ -124,9 +140,33 @@ Aged read SNM mean minus 4 sigma, from the lowest mean and the highest sigma (bo
 
 ## Area
 
-The array with its precharge and tap rows is 76.35 um by 34.90 um, 2,664.6 um2 or 10.4 um2 a bit (run D). The rest of the macro (regulator, decoder, drivers, timing, flops and the trim) is not laid out.
+The analog part of the macro is drawn as two blocks, the column block and the regulator, which are not yet placed together. Outlines are the drawn boundaries of the blocks (`make layout`); signoff's CELL.area_um2 figures (run D) are bounding boxes, which include the half tracks, taps and implants that each block shares with its neighbour.
 
-![The drawn array (run D)](plots/array_layout.png)
+| block | outline (um) | area (um2) | signoff's figure (um2) |
+|---|---|---|---|
+| sram_array: 256 cells, precharge and two tap rows | 75.20 by 33.30 | 2,504.2 | 2,542.5 |
+| sense_amp, one of 16 | 4.70 by 18.21 | 85.6 | 91.6 |
+| write_driver, one of 16 | 4.70 by 66.75 | 313.7 | 390.5 |
+| sram_column: the array, 16 sense amplifiers and 16 write drivers | 75.20 by 118.26 | 8,893.2 | 9,029.2 |
+| wl_regulator, with its reservoir and Miller capacitors over the circuit | 164.10 by 65.80 | 10,797.8 | 10,797.8 |
+| drawn analog core: the column block and the regulator | | 19,691.0 (76.9 a bit) | |
+
+Two thirds of each write driver is its weak test-mode divider, 43 resistor units at the kit's narrowest width, and the regulator's area is set by its capacitors.
+
+The logic is not drawn. Its cell area, from the Liberty file (`make area`) and for the trim from the OpenROAD flow (run A), is listed apart and not added to the outline above.
+
+| logic | cells | cell area (um2) |
+|---|---|---|
+| decoder | 28 | 165.2 |
+| word-line drivers (buf_8) | 16 | 240.2 |
+| timing | 16 | 141.4 |
+| input flops | 22 | 600.6 |
+| test_weak flop and retention inverter | 2 | 23.8 |
+| trim | 615 | 5,048.6 |
+
+![The column block (run D)](plots/sram_column_layout.png)
+
+![The regulator (run D)](plots/wl_regulator_layout.png)
 
 ## Model
 

@@ -60,6 +60,10 @@ Every moved cell is one that the per-level decks read too early (see below). The
 
 **A data-gated hold device loaded the read.** In the same run the read at ss failed in four columns. The data-gated device sat at the bitline and is on in a read, so its inner node hung on the bitline, 4.4 fF against 0.7 fF for the old driver near vdd at ss. The device gated by wen_n now sits at the bitline, so a read sees only its off drain.
 
+**KLU lost the read's time step with the drawn column circuits.** With the sense amplifier, the write driver and the regulator extracted, the access deck stopped with a time step below 1e-21 s at 0.98 ns at ss and at 18.0 ns at tt (`signoff sim signoff/passive_guard.toml access`), where the function deck on the same blocks ran through at every corner. A first suspect, the write driver's dout track, which signoff tied to ground through 1e15 ohm as a net floating in the driver alone, moved the failure at tt from 0.83 ns to 18 ns without removing it, and was moved into the column block anyway (design notes, layout). Run by hand on the deck that signoff wrote, gear integration and a 50 ps step limit were still stepping below 1 fs after minutes, while Sparse 1.3 ran the whole read in 57 s of CPU at tt and 60 s at ss. The read deck now uses Sparse 1.3, and the whole-macro decks keep KLU, which runs the function deck about twice as fast (both run by hand on the function deck at tt).
+
+**A meter in series with each block's supply slowed retention eightfold.** The first breakdown of the retention current put a 0 V source between vdd and each block's supply pin. The standby deck then ran more than 30 minutes at ff, against about 4, and its operating point fell back from dynamic to true gmin stepping, which converged on a state with 2 A through the supply. The breakdown now runs only in the retention sweep, as its own bench, with each block on a grounded supply of its own at vdd and the operating point solved without the meters. At ff it took 222 s of CPU. CI's standby bench keeps its single supply.
+
 ## Whole-macro trim on transistors
 
 `make whole-trim` runs the production trim on transistors and holds its code against the code step's. It runs `signoff sim benches/whole_trim.toml whole_trim --corner trim_tt`, a configuration that includes the models configuration and adds the corner trim_tt (tt, 1.62 V, 25 C, both aging shifts zero), so the bench gets the kit header and the same netlists as the other whole-macro benches, with the array extracted. The bench first runs the code step and prints its code as model_code. `rtl/trim.sv` then runs in Icarus under ngspice's d_cosim, inside the wrapper `benches/whole_trim.sv`, against passive_guard_core on transistors. Each trim output reaches the core through a dac_bridge and an sc_hd buffer on the bench supply, 0.8 ns after the clock edge, and the core's clock and outputs return through adc_bridges that switch at vdd/2. The run starts from reset with the cells holding the checkerboard, every output latch holding a read of 0 and the reset code 31, and it stops 4 cycles after the 2,184 cycles that the trim takes. It prints the code, trim_done and trim_fail read on the core's pins, the cycles from trim_start to trim_done from the RTL's own line in the log (which must agree with the pins), and the CPU time. A trim that does not finish fails the bench. The deck uses KLU, a 2 ns step limit as in the function deck, and saves vwl, the code pins and the two flags.
@@ -146,18 +150,20 @@ Every row that these benches carry is met at every crossing: the lowest phase ma
 
 ## Retention against temperature
 
-The standby bench of the whole macro was run once, outside CI, at 0, 25, 50 and 70 C at tt, 1.8 V and at ff, 1.98 V (low resistors and capacitors, as the ff corner), with the corners of `benches/retention.toml`. `make retention-sweep` on the tree of commit 5f7e4e0 (the 6-unit ladder, the kit's nrd and nrs on the leaves, the transient from the solved circuit) ran
+The retention current of the whole macro was measured once, outside CI, at 0, 25, 50 and 70 C at tt, 1.8 V and at ff, 1.98 V (low resistors and capacitors, as the ff corner), with the corners of `benches/retention.toml`. Its bench, retention, is the standby deck with each block of passive_guard_core on a supply of its own (`python3 -m pgmeasure.standby --by-block`). `make retention-sweep` on the tree of commit d3b588c, with the array, the sense amplifiers, the write drivers and the regulator extracted, ran
 
-    signoff sim benches/retention.toml standby --corner tt_0c,tt,tt_50c,tt_70c,ff_0c,ff_25c,ff_50c,ff -j 3 --samples 0 --out build/signoff/retention
+    signoff sim benches/retention.toml retention --corner tt_0c,tt,tt_50c,tt_70c,ff_0c,ff_25c,ff_50c,ff -j 3 --samples 0 --out build/signoff/retention
 
 | temp (C) | tt, 1.8 V (nA) | ff, 1.98 V (nA) |
 |---|---|---|
-| 0 | 9.92 | 16.03 |
-| 25 | 11.70 | 17.68 |
-| 50 | 13.97 | 21.37 |
-| 70 | 15.31 | 36.80 |
+| 0 | 9.73 | 19.94 |
+| 25 | 12.10 | 29.91 |
+| 50 | 18.80 | 42.25 |
+| 70 | 29.04 | 61.76 |
 
-Every run read its 48 bits back without error after retention, and the word lines stayed below 0.2 mV. The figure at ff, 70 C equals that of the full `.ci/run` at the same commit. The same sweep at commit e29a29c, with 9 ladder units, nrd and nrs of zero and the old start, gave 9.70, 11.65, 13.20 and 14.62 nA at tt and 15.69, 16.62, 21.51 and 37.14 nA at ff, within 0.8 nA of these at every point but ff, 25 C (1.1 nA). The current grows by only half from 0 to 70 C at tt, because in the kit's models the off current of a device with the full supply on its drain depends little on temperature in this range. Single devices of W 1 um and L 0.15 um, run by hand at tt with 1.8 V on the drain, gave 1.8 to 5.1 pA (nfet_01v8) and 3.3 to 3.9 pA (pfet_01v8_hvt) from 0 to 70 C, while the nfet's subthreshold current at 50 mV of drain grew eight times. The sweep took 1,744 CPU-seconds (3.6 CPU-minutes a run) and 11.3 minutes on three cores, beside other simulations; the run at e29a29c took 3,735 CPU-seconds.
+Every run read its 48 bits back without error after retention. The datasheet gives the share of each block at 0 and 70 C. The write drivers carry most of the rise with temperature, 0.81 to 18.83 nA at tt and 7.22 to 27.43 nA at ff, and the array 2.54 to 2.90 nA at tt. In retention the bitlines float with precharge off, and each driver's bitline-hold PMOS, off with its gate at vdd, leaks into its bitline. A lone driver, run by hand at ff and 70 C from the run's header, drew 0.08 nA with its bitlines at 1.98 V, 3.5 nA at 1.5 V and 16.2 nA at 0.9 V, the extracted driver and its schematic within 0.1% of each other, so the share follows how far the floating bitlines sink in the 10 us. The total still falls by 2.3 to 5.5% from the first to the second microsecond of the window at these four points, so the figures are a few percent above the settled current.
+
+The sweep before the column circuits and the regulator were drawn (commit 5f7e4e0, standby bench, schematic sense amplifier, write driver and regulator) gave 9.92, 11.70, 13.97 and 15.31 nA at tt and 16.03, 17.68, 21.37 and 36.80 nA at ff. The sweep took 13 minutes on three cores, beside other simulations, and its CPU time was not recorded. The CI standby row (ff, 70 C) measures the same deck without the block supplies.
 
 ## Datasheet curves
 
@@ -168,8 +174,8 @@ Every run read its 48 bits back without error after retention, and the word line
 | read_butterfly.png | aged read butterfly of the nominal cell at the corner of the lowest mean read SNM, at its trimmed code | RUN/spec/margins/CORNER, spec/values.csv |
 | read_cycle.png | clk, word line 15, sae, dout, bl and blb of the measured read at ss, in the column whose output falls last | RUN/spec/access/ss/access.dat |
 | vwl_codes.png | vwl against code under 20 MHz word-line pulses at 1.62 and 1.98 V, tt, 25 C | build/signoff/vwl_sweep/vwl_codes.csv |
-| retention_current.png | settled retention current against temperature at tt and ff | build/signoff/retention/spec/standby |
+| retention_current.png | retention current against temperature at tt and ff | build/signoff/retention/spec/retention |
 | trim_tt.png | the code step of mismatch sample 1 at tt, with the weak-write threshold of each cell | RUN/spec/margins/tt_sample_1 |
-| array_layout.png | the drawn array, drawing layers only | build/layout/sram_array.gds |
+| array_layout.png, sense_amp_layout.png, write_driver_layout.png, sram_column_layout.png, wl_regulator_layout.png | each drawn block, drawing layers only (and the capacitor outlines) | build/layout/CELL.gds |
 
 The committed PNGs come from the sign-off of passive_guard in `.ci/run` at commit 5f7e4e0 (`make plots RUN=` its folder), the retention sweep above on the same tree, and the layout as built at that commit. The worst corner for read stability there is ff (mean 254.2 mV, the nominal cell 321.3 mV at code 4), the slowest column at ss is column 14 (5.51 ns), and the underdrive changes by at most 3.3 mV from 1.62 to 1.98 V over all codes. The code step's plot shows only the worst weak-write level of the sample, because in a sampled step the other cells' levels are bounds. `make plots` installs matplotlib, which only the plots import.

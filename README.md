@@ -24,35 +24,43 @@ The leaf cells (bitcell, precharge, sense_amp, write_driver, wl_regulator) are x
 
 ## Results
 
-From `.ci/run` of 2026-12-26 at commit 5f7e4e0, in a fresh clone with an empty HOME on eight cores: 279 tests passed, and `signoff run signoff/passive_guard.toml` and `signoff run signoff/sram_array.toml` both ended SIGNOFF PASS, with every row, project row and the goal met and every planted fault caught. The leaf cells are simulated on their schematics, and the function, access, model, standby and power benches hold the extracted array.
+From `.ci/run` of 2026-12-26 at commit 6e1bd8d, in a fresh clone with an empty HOME on eight cores: 316 tests passed, `signoff run signoff/passive_guard.toml` ended SIGNOFF OPEN with every locked row and the goal met and one project row open, and the configurations of the drawn blocks (sram_array, sense_amp, write_driver, sram_column and wl_regulator) each ended SIGNOFF PASS. The whole-macro benches hold the array, the sense amplifiers, the write drivers and the regulator as extracted from their drawings.
 
 | row | limit | figure | corner |
 |---|---|---|---|
 | function_typical | 0 bit errors | 0 of 288 bits, every latch skewed against its data | tt |
 | function | 0 bit errors | 0 of 288 bits at each corner, every latch skewed against its data | tt, ss, ff, sf, fs |
-| read_access | at most 8 ns | 5.51 ns on the extracted array, the weakest point of the sense budget | ss |
-| read_snm_mean | at least 60 mV | 254.2 mV, the lowest mean of 20 samples | ff |
-| read_snm_sigma | at most 232.5 mV | 38.9 mV, the highest | ff |
-| mean minus 4 sigma (goal) | at least 60 mV | 98.7 mV | worst mean and worst sigma |
+| read_access | at most 8 ns | 6.25 ns, the weakest point of the sense budget | ss |
+| read_snm_mean | at least 60 mV | 252.3 mV, the lowest mean of 20 samples | ff |
+| read_snm_sigma | at most 232.5 mV | 42.0 mV, the highest | ff |
+| mean minus 4 sigma (goal) | at least 60 mV | 84.4 mV | worst mean and worst sigma |
 | writability | at least 250 mV | 278.9 mV, the lowest | ss |
-| standby | at most 1000 nA | 36.8 nA, the last 2 us of 10 us in retention | ff |
-| standby_stretch | at most 500 nA | 36.8 nA | ff |
-| active_current | at most 100 uA | 78.1 uA at code 7 | tt |
-| regulator_phase_margin | at least 45 deg | 58.1 deg, the lowest | ff |
-| regulator_startup | at most 10 us | 5.55 us, the slowest | ss |
-| model_agreement | at most 15 % | 1.2 %, the largest (model 2.50 ns against 2.53 ns on the extracted column) | ff; 0.5 to 1.0 % at the others |
+| standby | at most 1000 nA | 61.7 nA, the last 2 us of 10 us in retention | ff |
+| standby_stretch | at most 500 nA | 61.7 nA | ff |
+| active_current | at most 100 uA | 97.0 uA at code 7 | tt |
+| regulator_phase_margin | at least 45 deg | 54.4 deg, the lowest | ff |
+| regulator_startup | at most 10 us | 5.87 us, the slowest | ss |
+| model_agreement | at most 15 % | 2.1 %, the largest (model 3.15 ns against 3.22 ns on the extracted column) | sf; 0.9 to 2.0 % at the others |
 | read_pfail_stretch | at most 1e-6 per cell | 4.8e-16, the largest, under a normal tail (design notes, model) | ff |
 | logic_bench | 0 failed checks | 0 | none |
 | logic_reset | 0 unknown outputs | 0 | none |
 | flow_violations | 0 violations | 0 | slow and fast in the bench |
 | flow_setup_slack | at least 0 ns, 5% derate | 28.76 ns, at slow | slow and fast in the bench |
 | flow_hold_slack | at least 0 ns, 5% derate | 0.257 ns, at fast | slow and fast in the bench |
-| trim_yield (project) | 0 trim_fail in each of 20 samples | 0 at every corner; codes 4 to 28 | tt, ss, ff, sf, fs |
-| code_room (project) | at least 3 codes above each of 20 samples | 3, the least (a die at code 28) | fs; 8 to 21 at the others |
-| sense_margin (project) | at least 6 sigma | 7.1 sigma | ss |
-| sense_margin_corners (project) | at least 6 sigma | 14.7 sigma, the lowest | fs |
+| trim_yield (project) | 0 trim_fail in each of 20 samples | 0 at every corner; codes 5 to 29 | tt, ss, ff, sf, fs |
+| code_room (project) | at least 3 codes above each of 20 samples | 2 at fs (a die at code 29), open in `signoff/pending` | fs; 7 to 19 at the others |
+| sense_margin (project) | at least 6 sigma | 8.0 sigma | ss |
+| sense_margin_corners (project) | at least 6 sigma | 14.0 sigma, the lowest | fs |
 
-The array with its precharge measures 76.35 um by 34.90 um, 2664.6 um2 or 10.4 um2 a bit; its sign-off in the same run was DRC clean in KLayout and Magic, LVS matched, met precharge_restore and caught the planted fault bitline_via_wrong_edge. The trim through the OpenROAD flow has 615 cells and 5048.6 um2 of cell area. In the same run the planted faults miller_cap_to_vss, settle_skipped and sense_chain_short were caught. `make trim-dies` trimmed 100 fixed-seed dies at fs and at ss without a trim_fail, at codes 23 to 30 and 17 to 25 (design notes, bitcell). vwl of the top codes at 1.62 V, 0 and 70 C comes from `make top-codes`, every code within 2.0 mV of its staircase (design notes, regulator). Setup and hold of the inputs come from `make input-timing` (design notes, sense and timing). The crossings of the ranges were run outside CI by `make crossings` at commit d80c97e, before the 6-unit ladder, with every row met, and the whole-macro trim on transistors at tt (`make whole-trim` at commit 229096e) judged every probe as the code step's model did and ended at code 10 without trim_fail, the code step's code (design notes, integration); neither has been run on the present ladder.
+| drawn block | its own row | figure | result |
+|---|---|---|---|
+| sram_array | precharge_restore, at most 10 ns | 1.30 ns at ss | DRC clean, LVS matched |
+| sense_amp | systematic_offset, at most 5 mV; kickback, at most 14 mV | 1.45 mV at ff; 9.24 mV at ss | DRC clean, LVS matched |
+| write_driver | weak_level, 0.22 to 0.28 V at 1.62 V and 25 C | 0.247 to 0.268 V | DRC clean, LVS matched |
+| sram_column | column_restore, at most 10 ns | 1.10 ns at ss | DRC clean, LVS matched on the assembly |
+| wl_regulator | regulator_phase_margin, at least 45 deg | 54.4 deg at ff | DRC clean, LVS matched |
+
+The drawn analog core, the column block (75.20 um by 118.26 um) and the regulator (164.10 um by 65.80 um), covers 19,691 um2, 76.9 um2 a bit; the array alone is 9.8 um2 a bit, and the logic that is not drawn has 6,220 um2 of cell area (datasheet, area). In the same run the planted faults bitline_via_wrong_edge, sae_via_missing and miller_cap_to_supply (in the regulator's configuration and in passive_guard's), settle_skipped and sense_chain_half were caught. sense_chain_short, the loss of the sense chain's third cell, was not: on the drawn sense amplifier the margin at ss with that cell gone is 6.86 sigma, and the case stays in as a listed miss. `make trim-dies` trimmed 100 fixed-seed dies at fs and at ss without a trim_fail, at codes 23 to 30 and 17 to 25, on the schematic write driver and regulator at commit 5f7e4e0 (design notes, bitcell). vwl of the top codes at 1.62 V, 0 and 70 C comes from `make top-codes` on the schematic regulator, every code within 2.0 mV of its staircase (design notes, regulator). Setup and hold of the inputs come from `make input-timing` (design notes, sense and timing). The crossings of the ranges were run outside CI by `make crossings` at commit d80c97e, before the 6-unit ladder, with every row met, and the whole-macro trim on transistors at tt (`make whole-trim` at commit 229096e) judged every probe as the code step's model did and ended at code 10 without trim_fail, the code step's code (design notes, integration); neither has been run on the present ladder or the drawn blocks.
 
 ## Tools
 
@@ -76,19 +84,22 @@ A trim of the whole macro on transistors is too long for CI, so every bench that
 
 ## Run table
 
-CPU time of each bench at one corner, one core each, from `/usr/bin/time -v` around `signoff sim signoff/passive_guard.toml BENCH --corner tt -j 1 --samples 0` on the tree of commit 5f7e4e0 on 2026-12-26, the benches run side by side on the eight cores (at most eight at once). margins ran with its 20 samples (no `--samples 0`), and logic and flow without a corner. Peak memory is that of the largest single process.
+CPU time of each bench at one corner, one core each, from `/usr/bin/time -v` around `signoff sim CONFIG BENCH --corner CORNER -j 1 --samples 0` on 2026-12-26, on the trees named, with the drawn blocks extracted; several of these ran side by side on the eight cores. Peak memory is that of the largest single process.
 
-| bench | rows | corner | CPU time (s) | peak memory (MB) |
-|---|---|---|---|---|
-| function | function_typical, function | tt | 258 | 176 |
-| access | read_access, sense_margin, sense_margin_corners | tt | 74 | 157 |
-| margins (nominal and 20 samples) | read_snm_mean, read_snm_sigma, writability, trim_yield, code_room | tt | 442 | 464 |
-| standby | standby, standby_stretch | tt | 229 | 260 |
-| power | active_current | tt | 275 | 259 |
-| loop | regulator_phase_margin | tt | 4.2 | 104 |
-| startup | regulator_startup | tt | 6.6 | 104 |
-| logic | logic_bench, logic_reset | none | 1.5 | 104 |
-| flow | flow_violations, flow_setup_slack, flow_hold_slack | none | 137 | 601 |
-| model | model_agreement, read_pfail_stretch | tt | 112 | 198 |
+| configuration, bench | rows | corner | commit | CPU time (s) | peak memory (MB) |
+|---|---|---|---|---|---|
+| passive_guard, function | function_typical, function | tt | b3cea1d | 374 | 177 |
+| passive_guard, access | read_access, sense_margin, sense_margin_corners | ss | d3b588c | 206 | 158 |
+| passive_guard, margins (nominal) | read_snm_mean, read_snm_sigma, writability, trim_yield, code_room | fs | cbdc85b | 17 | 119 |
+| passive_guard, standby | standby, standby_stretch | ff | d3b588c | 280 | 259 |
+| passive_guard, power | active_current | tt | d3b588c | 377 | 258 |
+| passive_guard, startup | regulator_startup | ss | d3b588c | 13 | 118 |
+| passive_guard, model | model_agreement, read_pfail_stretch | tt | d3b588c | 209 | 182 |
+| sense_amp, latch | systematic_offset, kickback | tt | f978341 | 50 | 105 |
+| write_driver, weak | weak_level | tt | 35b16ac | 53 | 1,190 |
+| wl_regulator, loop | regulator_phase_margin | tt | b8aefdb | 7.1 | 119 |
+| retention (outside CI), retention | none | ff | d3b588c | 276 | 259 |
 
-`.ci/run` runs the two configurations side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME on eight cores, with nothing else running, it took 15.0 minutes at commit 5f7e4e0, with 5,648 CPU-seconds (94.1 CPU-minutes) of sign-off for passive_guard and 106 for sram_array, against 22.1 minutes and 6,955 CPU-seconds at commit 7829837 on the same machine in the same session. At commit bf12fbc, with the same benches, it took 16.2 minutes and 5,600 CPU-seconds, passed 281 tests, and gave every figure to the last printed digit as at 5f7e4e0. The sign-off CPU is 81% of that, over the 60% aimed at (signoff_cpu in `signoff/pending`, design notes, integration). Scaled by the two machines' times for commit 7829837 (64.8 and 22.1 minutes), a machine that took 64.8 minutes would take about 44.
+The margins bench's samples each run their own code step, which took 49 s of CPU on average in `.ci/run` at commit a35091e (20 samples at each of five corners). logic and flow run without a corner and were not timed again (1.5 s and 137 s at commit 5f7e4e0).
+
+`.ci/run` runs the six configurations side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME on eight cores, with nothing else running, it took 32.8 minutes at commit a35091e, with 11,541 CPU-seconds (192.3 CPU-minutes) of sign-off for passive_guard and 1,689 for the five drawn blocks' configurations together. At commit 4cb3d12, before the column circuits and the regulator were drawn, it took 14.5 minutes and 5,503 CPU-seconds for passive_guard on the same machine. The sampled code step and the whole-macro decks on the drawn blocks doubled the sign-off CPU, and the CI time is over the 30 minutes aimed at (ci_time, signoff_cpu and codestep_cpu in `signoff/pending`, design notes, integration).

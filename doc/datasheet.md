@@ -45,19 +45,19 @@ Underdrive of the top codes at 1.62 V under 20 MHz word-line pulses, over tt, ss
 
 ## Timing
 
-The inputs pass the trim's multiplexer before the core's flops, so setup and hold hold at the pins of the whole macro. Clock to q is given three ways. The model's figure and the column's nominal figure read an aged far cell with a latch that has no offset, and the model's read is built from separately simulated parts (clock to word line, cell current into the extracted bitline capacitance, word line to sae, latch and output). The worst figure is the access bench's, whose columns carry the six-sigma points of cell current and latch offset, so its latch resolves a small net input. Clock to q is measured from clk at 50% to q at 50% with 5 fF and a buf_1 on q.
+The inputs pass the trim's multiplexer before the core's flops, so setup and hold hold at the pins of the whole macro. Clock to q is given three ways. The model's figure and the column's nominal figure read an aged far cell with a latch that has no offset, and the model's read is built from separately simulated parts (clock to word line, cell current into the extracted bitline capacitance, word line to sae, latch and output). The worst figure is the access bench's, whose columns carry the six-sigma points of cell current and latch offset, so its latch resolves a small net input. Clock to q is measured from clk at 50% to q at 50% with 16 fF and a buf_1 on q, the wire through the write driver and on to the macro's edge.
 
 | parameter | tt | ss | ff | sf | fs | source, run |
 |---|---|---|---|---|---|---|
 | setup, cen, a, d (ns) | 0.26 | 0.36 | 0.19 | 0.24 | 0.30 | schematic (trim netlist and flops), C |
 | setup, we (ns) | 0.52 | 0.82 | 0.41 | 0.49 | 0.61 | schematic, C |
 | hold, any input (ns) | -0.06 | -0.11 | -0.06 | -0.08 | -0.08 | schematic, C |
-| clock to q, model (ns) | 3.27 | 5.11 | 2.50 | 2.76 | 3.95 | model, A |
-| clock to q, nominal aged cell (ns) | 3.29 | 5.16 | 2.53 | 2.79 | 3.97 | extracted, A (model bench) |
-| model against the column | 0.7% | 1.0% | 1.2% | 1.0% | 0.5% | A, at most 15% |
-| clock to q, six-sigma point (ns) | 3.29 | 5.51 | 2.53 | 2.79 | 4.04 | extracted, A (access bench); at most 8 ns at ss |
+| clock to q, model (ns) | 3.69 | 5.86 | 2.83 | 3.15 | 4.43 | model, A |
+| clock to q, nominal aged cell (ns) | 3.76 | 5.97 | 2.89 | 3.22 | 4.48 | extracted, A (model bench) |
+| model against the column | 1.7% | 1.7% | 2.0% | 2.1% | 0.9% | A, at most 15% |
+| clock to q, six-sigma point (ns) | 3.76 | 6.25 | 2.90 | 3.23 | 4.55 | extracted, A (access bench); at most 8 ns at ss |
 | clock to word line (ns) | 1.41 | 2.44 | 1.06 | 1.20 | 1.65 | extracted, A |
-| clock to sae (ns) | 2.71 | 4.22 | 2.10 | 2.35 | 3.15 | extracted, A |
+| clock to sae (ns) | 2.97 | 4.64 | 2.35 | 2.66 | 3.39 | extracted, A |
 
 Every hold is negative, so an input may change at the clock edge itself. q holds the last read through writes and idle cycles, and changes only in a read.
 
@@ -65,11 +65,11 @@ Every hold is negative, so an input may change at the clock edge itself. q holds
 
 ## Code restore
 
-After rst_n the code is 31, where an aged cell keeps little read margin, so the macro ignores cen until code_load or a trim that ends without trim_fail has set a code. A read or write issued before that leaves the array and q unchanged (logic bench, cases read_refused_after_reset and read_granted_after_code_load). The system restores the stored code through code_in and code_load, and must not access the macro for 3.2 us (64 cycles at 20 MHz) after code_load, so that vwl can settle on the new code. The slowest simulated full-range code step is 2.07 us (code 31 to 0 at ss, run A), and it was 2.28 us at the crossings of the ranges with the earlier 9-unit ladder (design notes, integration). Hold code_in and code_load for the whole clock cycle around the edge that takes them, as the benches do: their setup and hold have not been measured.
+After rst_n the code is 31, where an aged cell keeps little read margin, so the macro ignores cen until code_load or a trim that ends without trim_fail has set a code. A read or write issued before that leaves the array and q unchanged (logic bench, cases read_refused_after_reset and read_granted_after_code_load). The system restores the stored code through code_in and code_load, and must not access the macro for 3.2 us (64 cycles at 20 MHz) after code_load, so that vwl can settle on the new code. The slowest simulated full-range code step is 2.39 us (code 31 to 0 at ss, run A, drawn regulator), and it was 2.28 us at the crossings of the ranges with the earlier 9-unit ladder on the schematic (design notes, integration). Hold code_in and code_load for the whole clock cycle around the edge that takes them, as the benches do: their setup and hold have not been measured.
 
 ## Retention
 
-While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. ret is not sampled by the clock, so it must change only while no access is under way: cen must be low at the rising edges of clk before and after each edge of ret. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.55 us at ss, run A).
+While ret is high the regulator's bias is off, vwl is pulled to vss, and precharge, the sense amplifiers and the write drivers are off. The clock should be stopped. The cells hold their data at vdd. ret is not sampled by the clock, so it must change only while no access is under way: cen must be low at the rising edges of clk before and after each edge of ret. After ret falls the first access must wait 6 us, which covers the slowest simulated start-up (5.87 us at ss on the drawn regulator, run A) by 0.13 us.
 
 Retention current of the whole macro by block, on the extracted array, sense amplifiers, write drivers and regulator, averaged over the last 2 us of 10 us in retention after a checkerboard is written (run B). Each block draws vdd from a supply of its own in that run. The decoder's figure holds the vdd of the word-line drivers, whose output stages run from vwl and so count with the regulator, and the trim logic is the rest of the macro. All figures are in nA.
 
@@ -111,30 +111,31 @@ The limits are the specification's. Codes are those that the trim selects at eac
 | parameter | tt | ss | ff | sf | fs | limit | source, run |
 |---|---|---|---|---|---|---|---|
 | bit errors, checkerboard and inverse, every latch skewed by its offset target | 0 of 288 | 0 of 288 | 0 of 288 | 0 of 288 | 0 of 288 | 0 | extracted, A |
-| selected code, nominal cells | 7 | 11 | 4 | 2 | 16 | | schematic, A |
-| selected code, 20 mismatch samples | 14-19 | 18-23 | 10-15 | 4-10 | 23-28 | | schematic, A |
-| trim_fail in the 20 samples | 0 | 0 | 0 | 0 | 0 | 0 (project row) | schematic, A |
-| codes left above the highest of the 20 samples | 12 | 8 | 16 | 21 | 3 | at least 3 (project row) | schematic, A |
-| aged read SNM, mean of 20 samples (mV) | 319.6 | 328.8 | 254.2 | 282.6 | 325.9 | at least 60 | schematic, A |
-| aged read SNM, sigma of 20 samples (mV) | 35.5 | 33.6 | 38.9 | 37.1 | 34.2 | at most 232.5 | schematic, A |
-| aged read SNM, mean and sigma of 40 copies at the nominal code (mV) | 384 / 34.8 | 401 / 32.4 | 309 / 38.5 | 315 / 37.3 | 401 / 33.0 | | schematic, A (model bench) |
-| aged read failure probability a cell | 1.2e-28 | 1.6e-35 | 4.8e-16 | 1.5e-17 | 3.7e-34 | at most 1e-6 (stretch) | model, A |
-| aged writability, lowest of 20 samples (mV) | 480.1 | 340.5 | 641.5 | 589.7 | 380.2 | | schematic, A |
-| aged writability, nominal cell (mV) | 420.7 | 278.9 | 580.6 | 581.5 | 317.0 | at least 250 | schematic, A |
-| sense margin, lowest over the six-sigma circle (sigma) | 36.6 | 7.1 | 81.4 | 85.7 | 14.7 | at least 6 (project rows) | extracted, A |
-| sense amplifier offset sigma, 95% upper bound (mV) | 19.3 | 17.4 | 19.8 | 19.2 | 18.0 | | schematic, A |
-| aged cell read current (uA) | 56.5 | 27.6 | 94.4 | 93.3 | 32.3 | | schematic, A |
-| bitline capacitance near vdd, largest column (fF) | 18.5 | 19.7 | 17.3 | 17.1 | 20.0 | | extracted, A (model bench) |
-| vwl droop in a read or write (mV) | 10.7 | 9.0 | 13.2 | 10.5 | 11.9 | | extracted, A |
-| retention current (nA) | 8.9 | 6.7 | 36.4 | 12.5 | 20.4 | | extracted halves, A (model bench) |
-| retention current, whole macro settled (nA) | 11.7 | | 36.8 | | | at most 1000 at ff (500 stretch) | extracted, B (tt), A (ff) |
-| active current, alternating write and read (uA) | 78.1 | | | | | at most 100 | extracted, A |
-| regulator idle current (uA) | 18.1 | 15.7 | 21.3 | 19.2 | 17.3 | | schematic, A |
-| regulator phase margin, lowest of main and servo loops (deg) | 59.9 | 62.8 | 58.1 | 60.3 | 62.2 | at least 45 | schematic, A |
-| regulator start-up, ret falls to vwl within 1% (us) | 3.61 | 5.55 | 2.49 | 3.77 | 3.34 | at most 10 | schematic, A |
-| code step 31 to 0 / 0 to 31 (us) | 1.77 / 0.98 | 2.07 / 1.24 | 1.49 / 0.78 | 1.73 / 0.93 | 1.97 / 1.08 | | schematic, A |
+| selected code, nominal cells | 7 | 11 | 4 | 2 | 16 | | extracted driver and regulator, A |
+| selected code, 20 mismatch samples | 14-20 | 18-24 | 11-17 | 5-12 | 23-29 | | extracted driver and regulator, A |
+| trim_fail in the 20 samples | 0 | 0 | 0 | 0 | 0 | 0 (project row) | extracted driver and regulator, A |
+| codes left above the highest of the 20 samples | 11 | 7 | 14 | 19 | 2 | at least 3 (project row, pending at fs) | extracted driver and regulator, A |
+| aged read SNM, mean of 20 samples (mV) | 317.7 | 327.7 | 252.3 | 281.4 | 324.1 | at least 60 | schematic cell, A |
+| aged read SNM, sigma of 20 samples (mV) | 37.9 | 36.5 | 42.0 | 40.7 | 36.9 | at most 232.5 | schematic cell, A |
+| aged read SNM, mean and sigma of 40 copies at the nominal code (mV) | 384 / 34.8 | 401 / 32.4 | 309 / 38.5 | 315 / 37.3 | 400 / 33.0 | | schematic cell, A (model bench) |
+| aged read failure probability a cell | 1.2e-28 | 1.6e-35 | 4.8e-16 | 1.5e-17 | 4.4e-34 | at most 1e-6 (stretch) | model, A |
+| aged writability, lowest of 20 samples (mV) | 472.9 | 332.4 | 633.7 | 573.9 | 368.8 | | schematic cell, A |
+| aged writability, nominal cell (mV) | 419.3 | 278.9 | 580.5 | 579.8 | 318.7 | at least 250 | schematic cell, A |
+| sense margin, lowest over the six-sigma circle (sigma) | 39.7 | 8.0 | 87.9 | 98.0 | 14.0 | at least 6 (project rows) | extracted, A |
+| sense amplifier offset sigma, 95% upper bound (mV) | 16.8 | 15.8 | 17.6 | 16.7 | 16.9 | | extracted, A |
+| sae rise, 10 to 90%, in the macro / in the offset decks (ns) | 1.28 / 1.28 | 1.91 / 1.91 | 1.15 / 1.15 | 1.33 / 1.34 | 1.27 / 1.27 | | extracted, A |
+| aged cell read current (uA) | 56.5 | 27.6 | 94.4 | 93.3 | 32.4 | | schematic cell, A |
+| bitline capacitance near vdd, largest column (fF) | 24.5 | 25.7 | 23.3 | 23.1 | 26.0 | | extracted, A (model bench) |
+| vwl droop in a read or write (mV) | 11.6 | 9.9 | 14.1 | 11.3 | 12.8 | | extracted, A |
+| retention current (nA) | 8.8 | 6.5 | 36.5 | 12.6 | 20.3 | | extracted halves, A (model bench) |
+| retention current, whole macro (nA) | 12.1 | | 61.7 | | | at most 1000 at ff (500 stretch) | extracted, B (tt), A (ff) |
+| active current, alternating write and read (uA) | 97.0 | | | | | at most 100 | extracted, A |
+| regulator idle current (uA) | 17.4 | 14.9 | 20.7 | 18.6 | 16.6 | | extracted, A |
+| regulator phase margin, lowest of main and servo loops (deg) | 56.0 | 58.7 | 54.4 | 56.6 | 59.7 | at least 45 | extracted, A |
+| regulator start-up, ret falls to vwl within 1% (us) | 3.82 | 5.87 | 2.65 | 4.00 | 3.53 | at most 10 | extracted, A |
+| code step 31 to 0 / 0 to 31 (us) | 2.02 / 1.04 | 2.39 / 1.31 | 1.69 / 0.82 | 2.00 / 0.98 | 2.28 / 1.13 | | extracted, A |
 
-Aged read SNM mean minus 4 sigma, from the lowest mean and the highest sigma (both ff), is 98.7 mV against a goal of at least 60 mV (run A). The model's retention current is the sum of two halves of the macro, each held in retention from the start and averaged over its second microsecond. The whole macro, written and then held in retention for 10 us, gives 11.7 nA at tt and 36.8 nA at ff, 32% and 1% above the halves, so the model's figure is an estimate, low by about a quarter at tt. The read failure probability assumes a normal tail of the aged SNM beyond the 40 copies (design notes, model), so its very small values say only that the mean lies far more than six sigma from zero.
+Aged read SNM mean minus 4 sigma, from the lowest mean and the highest sigma (both ff), is 84.4 mV against a goal of at least 60 mV (run A). The read SNM and writability are those of the bitcell's schematic with the kit's nrd and nrs, at the code that the code step finds on the extracted write driver and regulator; the cell is drawn only inside the array. The model's retention current is the sum of two halves of the macro, each held in retention from the start and averaged over its second microsecond. The whole macro, written and then held in retention for 10 us, gives 12.1 nA at tt and 61.7 nA at ff, above the halves, so the model's figure is an estimate, low by about a quarter at tt and by two fifths at ff, where the write drivers' share grows with how far the floating bitlines have sunk (see Retention). The read failure probability assumes a normal tail of the aged SNM beyond the 40 copies (design notes, model), so its very small values say only that the mean lies far more than six sigma from zero.
 
 ![Aged read butterfly of the nominal cell at ff, the corner with the lowest mean read SNM, at its code (schematic, run A)](plots/read_butterfly.png)
 
@@ -174,21 +175,25 @@ The logic is not drawn. Its cell area, from the Liberty file (`make area`) and f
 
 ## Runs
 
-- A: `signoff run signoff/passive_guard.toml` in `.ci/run` of 2026-12-26 at commit 5f7e4e0, in a fresh clone with an empty HOME. Every row, project row and the goal were met, the planted faults miller_cap_to_vss, settle_skipped and sense_chain_short were caught, and it ended SIGNOFF PASS. `.ci/run` at commit bf12fbc, with the same benches, gave every figure to the last printed digit.
-- B: `make retention-sweep` on the tree of commit 5f7e4e0 (design notes, integration); its tt, 25 C figure is the whole macro settled in retention.
+- A: `signoff run signoff/passive_guard.toml` in `.ci/run` of 2026-12-26 at commit 6e1bd8d, in a fresh clone with an empty HOME, with the array, the sense amplifiers, the write drivers and the regulator extracted from their drawings and the bitcell and precharge on their schematics only where a bench uses them alone. Every locked row and the goal were met, and of the project rows all but code_room at fs; the planted faults miller_cap_to_supply, settle_skipped and sense_chain_half were caught and sense_chain_short was not. It ended SIGNOFF OPEN, with the two misses on the pending list. `.ci/run` at commit a35091e gave the same figures.
+- B: `make retention-sweep` on the tree of commit d3b588c (design notes, integration), every block extracted as in run A; its tt, 25 C figure is the whole macro in retention.
 - C: `make input-timing` on the tree of commit a1d9f80 (design notes, sense and timing), whose bench sets a code with code_load before its sweeps. It holds the trim's netlist and the io flops alone.
-- D: `signoff run signoff/sram_array.toml` in the same `.ci/run` as run A, which ended SIGNOFF PASS.
+- D: `signoff run` of signoff/sram_array.toml, sense_amp.toml, write_driver.toml, sram_column.toml and wl_regulator.toml in the same `.ci/run` as run A, each of which ended SIGNOFF PASS.
 - E: `make vwl-sweep` on the loop folder of run A at tt.
-- F: `make trim-dies` on the tree of commit 5f7e4e0 (design notes, bitcell).
-- G: `make top-codes` on the tree of commit 5f7e4e0 (design notes, regulator).
+- F: `make trim-dies` on the tree of commit 5f7e4e0 (design notes, bitcell), on the schematic write driver and regulator.
+- G: `make top-codes` on the tree of commit 5f7e4e0 (design notes, regulator), on the schematic regulator.
 
 The plots are drawn by `make plots` (`doc/plots/plot_main_curves.py` and `doc/plots/plot_layout.py`) from the folders of runs A, B and E and the layout of run D.
 
 ## Known limitations
 
-Read access at ss is 5.51 ns, within the 8 ns of the specification but 1.0 ns above the design aim of 4.5 ns. The sense-enable delay covers the weakest cell's read current and the latch's offset together, with enough margin that a new draw of the fixed-seed mismatch sets still leaves 6 sigma (design notes, sense and timing).
+Read access at ss is 6.25 ns on the drawn column circuits, within the 8 ns of the specification but 1.75 ns above the design aim of 4.5 ns. The timing block's o21a_4 raises sae across the 16 drawn sense amplifiers in 1.91 ns at ss, where it took 1.03 ns on their schematics, and clock to sae grew from 4.22 to 4.64 ns. The sense-enable delay covers the weakest cell's read current and the latch's offset together, with enough margin that a new draw of the fixed-seed mismatch sets still leaves 6 sigma (design notes, sense and timing).
 
-At fs the highest of 100 dies trims to code 30, one code below the top of the window (run F), so the trim yield at fs rests on the tail of the code's spread: a die that would need code 32 lies about 4.2 sigma out if the tail is normal (design notes, bitcell).
+Active current at tt is 97.0 uA against the 100 uA of the specification, 3% below it, where it was 78.1 uA on the schematic column circuits and regulator (run A against commit 5f7e4e0). How the rise divides among the drawn blocks has not been measured.
+
+At fs one of the 20 sampled dies trims to code 29, two codes below the top of the window, against the project's row of at least three (run A, listed in `signoff/pending`).
+
+On the schematic write driver and regulator the highest of 100 dies at fs trimmed to code 30, one code below the top of the window (run F), so the trim yield at fs rests on the tail of the code's spread: a die that would need code 32 lay about 4.2 sigma out if the tail is normal (design notes, bitcell). The 100-die trim has not been run on the drawn blocks, on which the highest of the 20 sampled fs codes moved from 28 to 29.
 
 The codes in this datasheet are those of the code step, which judges every cell by a transient weak write on a model of the trim. The production trim RTL against the whole core on transistors at tt, 1.62 V, 25 C (`make whole-trim` at commit 229096e, design notes, integration) judged every probe as the model did and ended at the same code, 10. It was run for the nominal die only, since it takes about 3 CPU-hours.
 

@@ -128,6 +128,25 @@ Attempt 2 ran the function deck of attempt 1 at tt by hand with gear integration
 
 Where the rest goes. A function deck spends about 190 s of its corner's 300 s in the whole-macro transient: 21,765 Newton iterations over 4,217 time points, 64% of it in evaluating the 1,755 kit MOSFETs, 1,536 of them the array's (rusage of the tt deck). A sampled code step spends about 12 s in the 166 transients of its 128 threshold decks (100 time points and 70 ms each) and 3 s in their loads, and about 7 s in the regulator's two runs. The sense-amplifier offset decks take about 45 s of each function and access job and 15 s of each model job (39 or 13 decks of about 0.9 s, a third of it loading). Loading the offset decks once a measurement would save about 140 s in all. The 60% are therefore open as signoff_cpu in `signoff/pending`, with these three attempts, and codestep_cpu stays open with its fifth.
 
+### With every analog block drawn
+
+The array, the sense amplifiers, the write drivers and the regulator were then simulated from their drawings in every bench that names them, and four configurations of kind analog joined the one of the array. `.ci/run` in a fresh clone with an empty HOME at commit a35091e, on the same eight-core machine with nothing else running, took 32.8 minutes and ended with passive_guard at SIGNOFF FAIL (code_room at fs and the fault sense_chain_short, both now on the pending list), the five drawn blocks' configurations at SIGNOFF PASS, and 316 tests passed.
+
+| configuration | CPU (s) | wall (s) |
+|---|---|---|
+| passive_guard | 11,541 | 1,923 |
+| sram_column | 597 | 409 |
+| write_driver | 515 | 295 |
+| sense_amp | 297 | 187 |
+| sram_array | 208 | 219 |
+| wl_regulator | 72 | 58 |
+
+passive_guard's CPU doubled from 5,503 s at 4cb3d12, and the CI time is over its 30 minutes (ci_time). Its spec stage took 1,701 s and its faults stage 221 s. The sampled code step took 49 s of CPU on average, against 22.4 s, in fs sample 2 about 10 s for the regulator's vwl sweep, 3 s for its code steps and 31 s for the threshold decks (file times of its folder). Every threshold deck holds eight write drivers, each now with the 43 units of its divider, every unit a kit subcircuit of two voltage-dependent resistors, where the driver had two resistors before, and the regulator carries its extracted wiring. Each function job took about 495 s of CPU against 300 s, with 32 offset copies on the sae gates against 24 on an ideal edge and the drawn blocks in the transient. No attempt at the CPU rows was made with the blocks drawn, so signoff_cpu, codestep_cpu and ci_time stay open with the attempts recorded above.
+
+### code_room at fs
+
+In the same run fs sample 2 trimmed to code 29, two codes below the top of the window, where the project's row holds at least three. The 20 fs dies trimmed to codes 23 to 29, against 23 to 28 on the schematic write driver and regulator at commit 5f7e4e0, and every other die of the run kept 3 codes or more. Which of the two drawn blocks moved the code was not separated. No attempt at the row has been made yet. The window was moved before by taking fixed units out of the ladder (design notes, regulator), which would now change the drawn ladder as well. The row is open in `signoff/pending`.
+
 ## Crossings of the ranges
 
 Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges in `benches/crossings.toml`, by `make crossings` on the tree of commit d80c97e, with the bitline hold and the longer sense chain (nominal cells, no mismatch samples; the first run, at commit 5737c67, met every row too). The regulator is held by loop and startup, the cell and the trim by margins, and the read path (decoder, word-line drivers, timing, sense amplifier, precharge and the extracted array) by access. The function, standby and power benches of the whole macro were not run there.

@@ -32,7 +32,7 @@ The data register (edfxtp_1) loads din only when we is set, and each write drive
 
 ## Sense budget
 
-The read fails when the bitline difference that the weakest aged cell develops by sae falls short of the latch's offset. Both spread with mismatch. The cell's read current is measured in a fixed-seed mismatch run (seed 11, 100 copies of the aged cell holding 0, bitline at vdd, word line at the corner's vwl), and its sigma is referred to the access device's threshold through the nominal aged cell's slope (a 10 mV step of that threshold). That threshold sigma is taken at the upper end of its 95% confidence interval. The latch's offset is measured as described under the access bench, with sigma at the upper end of its 95% interval (1.40 times the sample sigma for 24 copies).
+The read fails when the bitline difference that the weakest aged cell develops by sae falls short of the latch's offset. Both spread with mismatch. The cell's read current is measured in a fixed-seed mismatch run (seed 11, 100 copies of the aged cell holding 0, bitline at vdd, word line at the corner's vwl), and its sigma is referred to the access device's threshold through the nominal aged cell's slope (a 10 mV step of that threshold). That threshold sigma is taken at the upper end of its 95% confidence interval. The latch's offset is measured as described under the access bench, with sigma at the upper end of its 95% interval (1.33 times the sample sigma for 32 copies).
 
 The budget takes both at once. A point (u, v) with u^2 + v^2 = 36 puts the far cell's access threshold u sigmas high and the latch v sigmas against the read, on top of the latch's |mean| and its aging drift. At every point on that circle the read must still succeed, which places the whole failure region beyond six sigma of the two together. The access bench puts one point in each of the 16 columns (u = 6 sin a, v = 6 cos a, with a stepped from 0 to 90 degrees), so one transient tests them all. Column 0 reads the aged cell without mismatch against the full |mean| + 6 sigma, which is the budget at sae:
 
@@ -44,7 +44,7 @@ The bench prints sense_margin_sigmas: for each column, the latch sigmas that its
 
 ## Access bench
 
-The bench measures the offset of sense_amp in a fixed-seed mismatch run (seed 7, 24 copies in one deck, each copy's flip point found by an 11-step bisection over plus and minus 300 mV, inputs on 15 fF behind 100 kOhm so that kickback acts as it does on a bitline). The extracted bitline with its column circuits took 17.7 fF in a 10 uA ramp at tt, run by hand, and the amplifier's own input gate, about 3 fF, is in the copy. It runs twice with the same seed, so with the same copies, once with every output latch preset to a read of 0 and once to a read of 1, and a third time with the latch aged by reads of 0 for the drift. The decision is read 8 ns after sae, since sae holds for most of the high phase. A copy whose flip point lies outside the bracket fails the bench.
+The bench measures the offset of the extracted sense_amp in a fixed-seed mismatch run (seed 7, 32 copies in one deck, each copy's flip point found by an 11-step bisection over plus and minus 300 mV, inputs on 15 fF behind 100 kOhm so that kickback acts as it does on a bitline). sae reaches the copies as it reaches the 16 latches of the macro (finding E3 of the design review): a pulse into the sense chain's last cell, clkdlybuf4s50_1, drives the timing block's o21a_4, whose hold input starts cleared, and each such pair drives 16 copies. The deck measures each group's sae rise from 10 to 90% of vdd, and the bench prints the slowest as offset_sae_rise_ns beside the macro's own, sae_rise_ns, from the read below. The decks take the leaf cells' model cards with the two gates' cards added. The extracted bitline with its column circuits took 17.7 fF in a 10 uA ramp at tt, run by hand, and the amplifier's own input gate, about 3 fF, is in the copy. It runs twice with the same seed, so with the same copies, once with every output latch preset to a read of 0 and once to a read of 1, and a third time with the latch aged by reads of 0 for the drift. The decision is read 8 ns after sae, since sae holds for most of the high phase. A copy whose flip point lies outside the bracket fails the bench.
 
 It then runs three cycles on the extracted array (sram_array from `$SIGNOFF_NETLIST`) with every column's precharge, write driver, sense amplifier and output load, under a 20 ns clock, high for 10 ns. That is faster than the macro's 20 MHz and halves the CPU time, and the read does not depend on the length of the high phase once the word line has closed. The first cycle writes 0 to row 0, which leaves the data register at 0 through the read. The second, measured, reads 0 from row 15 in every column while the other rows hold 1, every address bit switches and din rises. Every cell of row 15 is aged (PDL raised by dvt_pd_aged, PUR by dvt_pu_aged, found in the flat netlist by their nets), and the cell and latch of column c carry the point (u, v) of the sense budget. The third edge has no access. Column 15's bitlines carry as much wiring as any inner column (6.25 fF on bl), and word-line resistance is left out because the extraction is of capacitance only (about 32 ohm of metal 1 across the row).
 
@@ -67,6 +67,8 @@ The bench writes the waveforms with wrdata and deletes the file before each run,
 | cell_dip_mv | vdd minus the lowest level of any read cell's stored-high node in the measured cycle |
 | wl_open_ns | word line above half vwl |
 | clk_to_wl_ns, clk_to_sae_ns, clk_to_out_ns | from the clock at half vdd to the word line at half vwl, sae and the slowest dout at half vdd |
+| sae_rise_ns | the macro's sae from 10 to 90% of vdd in the measured read |
+| offset_sae_rise_ns | the slowest sae rise of the offset decks, 10 to 90% |
 
 ## Function bench with skewed latches
 

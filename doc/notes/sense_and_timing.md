@@ -134,6 +134,20 @@ Three of the chains meet 6 sigma at ss. The one ending in clkdlybuf4s25_1 was ta
 
 The last was taken. With every model card, so on the old draws, the hold alone took the margin of the old chain from 7.11 to 6.81 sigma. Clock to q is longer than clock to sae by the time the latch takes to resolve the small net input of the worst point, so a later sae shortens it at first. Buffering sae after a weaker hold gate made the rise sharper but took margin and slowed the latch. ss sets the chain. At every other corner the margin is 14 sigma or more, since the chain speeds up with the supply while the aged cell at ss develops its difference slowly. Read access at ss is 5.50 ns against the 8 ns of the specification, 1.0 ns over the aim of 4.5 ns, and the sense budget with the cell's mismatch in it, held against a redraw of that mismatch, is what costs that time.
 
+### On the drawn column circuits
+
+With the sense amplifiers, the write drivers and the regulator extracted from their drawings and the offset decks on the macro's sae gate (`.ci/run` at commit a35091e):
+
+| corner | sae rise in the macro / offset decks (ns) | offset sigma, upper bound (mV) | kick (mV) | sense margin (sigma) | worst column | clock to sae (ns) | clock to q (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.28 / 1.28 | 16.8 | 104.5 | 39.7 | 14 | 2.97 | 3.76 |
+| ss | 1.91 / 1.91 | 15.8 | 11.2 | 8.0 | 14 | 4.64 | 6.25 |
+| ff | 1.15 / 1.15 | 17.6 | 92.3 | 87.9 | 14 | 2.35 | 2.90 |
+| sf | 1.33 / 1.34 | 16.7 | 92.4 | 98.0 | 14 | 2.66 | 3.23 |
+| fs | 1.27 / 1.27 | 16.9 | 34.3 | 14.0 | 14 | 3.39 | 4.55 |
+
+The o21a_4 now drives the sae wiring of 16 drawn amplifiers, and its edge at ss slowed from 1.03 to 1.91 ns, which delays sae by 0.42 ns and q by 0.74 ns. The decks' edge matches the macro's within 0.01 ns at every corner. The later sae lets the weakest cell develop more difference, and on the slower edge the offset's sigma and the differential kickback at ss are smaller, so the margin at ss rose from 7.1 to 8.0 sigma. That is why the planted fault sense_chain_short, the loss of the chain's third cell, now leaves 6.86 sigma and is no longer caught; the fault sense_chain_half, which drops the second cell as well, leaves 5.73 sigma. A faster sae would need a larger gate than the o21a_4 or a buffer, which was not tried.
+
 ## Setup and hold of the inputs
 
 The inputs reach the core's flops through the trim's multiplexer, so their setup and hold are those of the multiplexer in the trim's sc_hd netlist and the io flops together. `make input-timing` (the bench `pgmeasure.input_timing` in `benches/input_timing.toml`, outside CI) runs that netlist into io with every pin from a bench buf_2. It moves cen, a and d across the clock edge in 50 ps steps from a lag of 0.6 ns to a lead of 0.9 ns, rising and falling, with we held high because it enables the data register, and then we alone, falling first. Setup is the smallest lead from which every flop took the new value, and hold the smallest lag from which every flop kept the old one, both measured between the pins' 50% crossings. The run on the tree of commit a1d9f80 (`make input-timing`, that is `signoff sim benches/input_timing.toml input_timing --corner tt,ss,ff,sf,fs --samples 0 -j 5`) took 1,881 s of CPU in all, about 376 s a corner, and 6.8 minutes on five cores. It holds the trim's netlist after the trim gained its code_set flop, which changed the multiplexer's synthesised gates. The run at commit 5ca0442, before that, gave the same figures within 0.01 ns except the setup of cen, a and d at ss (0.42 ns) and fs (0.27 ns).

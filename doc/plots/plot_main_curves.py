@@ -340,7 +340,7 @@ def draw(data, out, run):
     axis.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("retention current (nA)")
-    axis.set_title("Whole macro in retention, settled supply current", fontsize=10)
+    axis.set_title("Whole macro in retention, last 2 us of 10 us", fontsize=10)
     axis.legend(fontsize=8, loc="upper left")
     axis.grid(alpha=0.3, which="both")
     save(figure, "retention_current.png", sweep["folder"].name + "/spec/retention", "; ".join(parts))

@@ -90,7 +90,7 @@ CPU time of each bench at one corner, one core each, from `/usr/bin/time -v` aro
 |---|---|---|---|---|---|
 | passive_guard, function | function_typical, function | tt | b3cea1d | 374 | 177 |
 | passive_guard, access | read_access, sense_margin, sense_margin_corners | ss | d3b588c | 206 | 158 |
-| passive_guard, margins (nominal) | read_snm_mean, read_snm_sigma, writability, trim_yield, code_room | fs | cbdc85b | 17 | 119 |
+| passive_guard, margins (nominal) | read_snm_mean, read_snm_sigma, writability, trim_yield, code_room | fs | 1b968fb | 25 | 119 |
 | passive_guard, standby | standby, standby_stretch | ff | d3b588c | 280 | 259 |
 | passive_guard, power | active_current | tt | d3b588c | 377 | 258 |
 | passive_guard, startup | regulator_startup | ss | d3b588c | 13 | 118 |
@@ -98,8 +98,9 @@ CPU time of each bench at one corner, one core each, from `/usr/bin/time -v` aro
 | sense_amp, latch | systematic_offset, kickback | tt | f978341 | 50 | 105 |
 | write_driver, weak | weak_level | tt | 35b16ac | 53 | 1,190 |
 | wl_regulator, loop | regulator_phase_margin | tt | b8aefdb | 7.1 | 119 |
+| sram_column, restore | column_restore | tt | 1b968fb | 145 | 1,784 |
 | retention (outside CI), retention | none | ff | d3b588c | 276 | 259 |
 
 The margins bench's samples each run their own code step, which took 49 s of CPU on average in `.ci/run` at commit a35091e (20 samples at each of five corners). logic and flow run without a corner and were not timed again (1.5 s and 137 s at commit 5f7e4e0).
 
-`.ci/run` runs the six configurations side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME on eight cores, with nothing else running, it took 32.8 minutes at commit a35091e, with 11,541 CPU-seconds (192.3 CPU-minutes) of sign-off for passive_guard and 1,689 for the five drawn blocks' configurations together. At commit 4cb3d12, before the column circuits and the regulator were drawn, it took 14.5 minutes and 5,503 CPU-seconds for passive_guard on the same machine. The sampled code step and the whole-macro decks on the drawn blocks doubled the sign-off CPU, and the CI time is over the 30 minutes aimed at (ci_time, signoff_cpu and codestep_cpu in `signoff/pending`, design notes, integration).
+`.ci/run` runs the six configurations side by side and prints the CPU time of each and their total at its end. In a fresh clone with an empty HOME on eight cores, with nothing else running, it took 31.5 minutes at commit 6e1bd8d, with 11,196 CPU-seconds (186.6 CPU-minutes) of sign-off for passive_guard and 1,409 for the five drawn blocks' configurations together, and 32.8 minutes (11,541 and 1,689 CPU-seconds) at commit a35091e. At commit 4cb3d12, before the column circuits and the regulator were drawn, it took 14.5 minutes and 5,503 CPU-seconds for passive_guard on the same machine. The sampled code step and the whole-macro decks on the drawn blocks doubled the sign-off CPU, and the CI time is over the 30 minutes aimed at (ci_time, signoff_cpu and codestep_cpu in `signoff/pending`, design notes, integration).

@@ -141,7 +141,7 @@ The array, the sense amplifiers, the write drivers and the regulator were then s
 | sram_array | 208 | 219 |
 | wl_regulator | 72 | 58 |
 
-passive_guard's CPU doubled from 5,503 s at 4cb3d12, and the CI time is over its 30 minutes (ci_time). Its spec stage took 1,701 s and its faults stage 221 s. The sampled code step took 49 s of CPU on average, against 22.4 s, in fs sample 2 about 10 s for the regulator's vwl sweep, 3 s for its code steps and 31 s for the threshold decks (file times of its folder). Every threshold deck holds eight write drivers, each now with the 43 units of its divider, every unit a kit subcircuit of two voltage-dependent resistors, where the driver had two resistors before, and the regulator carries its extracted wiring. Each function job took about 495 s of CPU against 300 s, with 32 offset copies on the sae gates against 24 on an ideal edge and the drawn blocks in the transient. No attempt at the CPU rows was made with the blocks drawn, so signoff_cpu, codestep_cpu and ci_time stay open with the attempts recorded above.
+After those two went on the pending list and the fault sense_chain_half was added, `.ci/run` at commit 6e1bd8d passed in 31.5 minutes, with passive_guard at SIGNOFF OPEN (11,196 CPU-seconds, 1,838 s wall), the other five at SIGNOFF PASS (1,409 CPU-seconds together) and every figure of values.csv as at a35091e. passive_guard's CPU doubled from 5,503 s at 4cb3d12, and the CI time is over its 30 minutes (ci_time). Its spec stage took 1,701 s and its faults stage 221 s. The sampled code step took 49 s of CPU on average, against 22.4 s, in fs sample 2 about 10 s for the regulator's vwl sweep, 3 s for its code steps and 31 s for the threshold decks (file times of its folder). Every threshold deck holds eight write drivers, each now with the 43 units of its divider, every unit a kit subcircuit of two voltage-dependent resistors, where the driver had two resistors before, and the regulator carries its extracted wiring. Each function job took about 495 s of CPU against 300 s, with 32 offset copies on the sae gates against 24 on an ideal edge and the drawn blocks in the transient. No attempt at the CPU rows was made with the blocks drawn, so signoff_cpu, codestep_cpu and ci_time stay open with the attempts recorded above.
 
 ### code_room at fs
 
@@ -197,4 +197,4 @@ The sweep before the column circuits and the regulator were drawn (commit 5f7e4e
 | trim_tt.png | the code step of mismatch sample 1 at tt, with the weak-write threshold of each cell | RUN/spec/margins/tt_sample_1 |
 | array_layout.png, sense_amp_layout.png, write_driver_layout.png, sram_column_layout.png, wl_regulator_layout.png | each drawn block, drawing layers only (and the capacitor outlines) | build/layout/CELL.gds |
 
-The committed PNGs come from the sign-off of passive_guard in `.ci/run` at commit 5f7e4e0 (`make plots RUN=` its folder), the retention sweep above on the same tree, and the layout as built at that commit. The worst corner for read stability there is ff (mean 254.2 mV, the nominal cell 321.3 mV at code 4), the slowest column at ss is column 14 (5.51 ns), and the underdrive changes by at most 3.3 mV from 1.62 to 1.98 V over all codes. The code step's plot shows only the worst weak-write level of the sample, because in a sampled step the other cells' levels are bounds. `make plots` installs matplotlib, which only the plots import.
+The committed PNGs come from the sign-off of passive_guard in `.ci/run` at commit 6e1bd8d (`make plots RUN=` its folder), the retention sweep above at d3b588c, and the layouts as built at commit 1b968fb. The worst corner for read stability there is ff (mean 252.3 mV, the nominal cell 321.4 mV at code 4), the slowest column at ss is column 14 (6.25 ns), and the underdrive changes by at most 3.0 mV from 1.62 to 1.98 V over all codes. The code step's plot shows only the worst weak-write level of the sample, because in a sampled step the other cells' levels are bounds. `make plots` installs matplotlib, which only the plots import.

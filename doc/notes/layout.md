@@ -4,7 +4,7 @@ The array with its precharge, `sram_array`, is painted in Magic by `layout/sram_
 
 ![array layout](../plots/array_layout.png)
 
-The plot is drawn by `$PYTHON_EXE doc/plots/plot_layout.py build/layout/sram_array.gds` (part of `make plots`) from the GDS of `make layout` at commit e41b125.
+The plot is drawn by `$PYTHON_EXE doc/plots/plot_layout.py build/layout/sram_array.gds` (part of `make plots`) from the GDS of `make layout` at commit 1b968fb.
 
 ## Bitcell
 
@@ -98,7 +98,7 @@ The sense amplifier `sense_amp` is painted in Magic by `layout/sense_amp.tcl`, w
 
 ![sense amplifier layout](../plots/sense_amp_layout.png)
 
-The plot is drawn by `$PYTHON_EXE doc/plots/plot_layout.py build/layout/sense_amp.gds` from the GDS of `make layout` at commit bef6c9a.
+The plot is drawn by `$PYTHON_EXE doc/plots/plot_layout.py build/layout/sense_amp.gds` from the GDS of `make layout` at commit 1b968fb, which draws the same cell.
 
 ## Column interface
 
@@ -292,6 +292,8 @@ The column block, `sram_column`, is the array with a sense amplifier and a write
 
 ![column block layout](../plots/sram_column_layout.png)
 
+The plot is drawn by `$PYTHON_EXE doc/plots/plot_layout.py build/layout/sram_column.gds` (part of `make plots`) from the GDS of `make layout` at commit 1b968fb.
+
 | port | layer | place |
 |---|---|---|
 | wl0 to wl15, pre_n | metal 1 | the array's own label places |
@@ -313,7 +315,7 @@ The whole-macro benches simulate the parts (sram_array, sense_amp and write_driv
 
 ![regulator layout](../plots/wl_regulator_layout.png)
 
-The plot shows the drawing layers and the capm outlines (`$PYTHON_EXE doc/plots/plot_layout.py build/layout/wl_regulator.gds`, part of `make plots`), from the GDS of `make layout` at commit b8aefdb.
+The plot shows the drawing layers and the capm outlines (`$PYTHON_EXE doc/plots/plot_layout.py build/layout/wl_regulator.gds`, part of `make plots`), from the GDS of `make layout` at commit 1b968fb.
 
 ## Floorplan
 

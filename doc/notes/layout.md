@@ -412,7 +412,7 @@ The runs below were timed with `/usr/bin/time -v` at commit b8aefdb, one after a
 | the same with `--schematic` | 7.3 | 102 |
 | `signoff run signoff/wl_regulator.toml -j 2`, all checks and five corners | 35.6 | 442 |
 
-With the regulator's layout key added to passive_guard.toml, `signoff sim` of startup at tt gave start-up at code 31 in 3.82 us against 3.61 us on the schematic, the step 31 to 0 in 2.02 us against 1.77 us, and an idle current of 17.41 uA against 18.12 uA (13.5 s of CPU). The nominal trim at tt (`margins --samples 0`) kept code 7, at a vwl of 1.1429 V. The other whole-macro benches and corners were not run with the drawn regulator.
+With the regulator's layout key added to passive_guard.toml, `signoff sim` of startup at tt gave start-up at code 31 in 3.82 us against 3.61 us on the schematic, the step 31 to 0 in 2.02 us against 1.77 us, and an idle current of 17.41 uA against 18.12 uA (13.5 s of CPU). The nominal trim at tt (`margins --samples 0`) kept code 7, at a vwl of 1.1429 V. Since then every whole-macro bench has run on the drawn regulator at every corner (`.ci/run` at commit 6e1bd8d, design notes, integration): start-up at ss is 5.87 us, the step 31 to 0 at ss 2.39 us, and the lowest phase margin 54.4 deg at ff.
 
 ## Design failures
 

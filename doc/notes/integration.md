@@ -145,7 +145,7 @@ After those two went on the pending list and the fault sense_chain_half was adde
 
 ### code_room at fs
 
-In the same run fs sample 2 trimmed to code 29, two codes below the top of the window, where the project's row holds at least three. The 20 fs dies trimmed to codes 23 to 29, against 23 to 28 on the schematic write driver and regulator at commit 5f7e4e0, and every other die of the run kept 3 codes or more. Which of the two drawn blocks moved the code was not separated. No attempt at the row has been made yet. The window was moved before by taking fixed units out of the ladder (design notes, regulator), which would now change the drawn ladder as well. The row is open in `signoff/pending`.
+In the same run fs sample 2 trimmed to code 29, two codes below the top of the window, where the project's row holds at least three. The 20 fs dies trimmed to codes 23 to 29, against 23 to 28 on the schematic write driver and regulator at commit 5f7e4e0, and every other die of the run kept 3 codes or more. Two runs by hand then separated the blocks, each `signoff sim CONFIG margins --corner fs --samples 20 -j 4` on the tree of commit 1b968fb with a copy of passive_guard.toml that left one block's layout key out. With the write driver on its schematic and the regulator drawn, the fs dies trimmed to codes 23 to 29 (least room 2), and with the regulator on its schematic and the write driver drawn to codes 24 to 27 (least room 4). The drawn regulator gives a slightly higher staircase (code 24 at 1.4063 V against 1.3975 V, code 29 at 1.4843 V against 1.4754 V in sample 2), which alone would lower the codes, yet sample 2 trimmed to code 29 with it and to code 25 without it. The leaf decks keep only the model cards whose bins hold a size that the netlists use (see Fewer model cards moved the draws above), and the regulator's drawn fingers bring other bins into them, so the cells of every sample are drawn afresh. The miss at fs is therefore a redraw of the fixed-seed dies, whose highest fs code moves by one or two either way between draws, and not a shift of the code by the drawing. No attempt at the row has been made yet. The window was moved before by taking fixed units out of the ladder (design notes, regulator), which would now change the drawn ladder as well. The row is open in `signoff/pending`.
 
 ## Crossings of the ranges
 

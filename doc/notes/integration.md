@@ -145,7 +145,9 @@ After those two went on the pending list and the fault sense_chain_half was adde
 
 ### code_room at fs
 
-In the same run fs sample 2 trimmed to code 29, two codes below the top of the window, where the project's row holds at least three. The 20 fs dies trimmed to codes 23 to 29, against 23 to 28 on the schematic write driver and regulator at commit 5f7e4e0, and every other die of the run kept 3 codes or more. Two runs by hand then separated the blocks, each `signoff sim CONFIG margins --corner fs --samples 20 -j 4` on the tree of commit 1b968fb with a copy of passive_guard.toml that left one block's layout key out. With the write driver on its schematic and the regulator drawn, the fs dies trimmed to codes 23 to 29 (least room 2), and with the regulator on its schematic and the write driver drawn to codes 24 to 27 (least room 4). The drawn regulator gives a slightly higher staircase (code 24 at 1.4063 V against 1.3975 V, code 29 at 1.4843 V against 1.4754 V in sample 2), which alone would lower the codes, yet sample 2 trimmed to code 29 with it and to code 25 without it. The leaf decks keep only the model cards whose bins hold a size that the netlists use (see Fewer model cards moved the draws above), and the regulator's drawn fingers bring other bins into them, so the cells of every sample are drawn afresh. The miss at fs is therefore a redraw of the fixed-seed dies, whose highest fs code moves by one or two either way between draws, and not a shift of the code by the drawing. No attempt at the row has been made yet. The window was moved before by taking fixed units out of the ladder (design notes, regulator), which would now change the drawn ladder as well. The row is open in `signoff/pending`.
+In the same run fs sample 2 trimmed to code 29, two codes below the top of the window, where the project's row holds at least three. The 20 fs dies trimmed to codes 23 to 29, against 23 to 28 on the schematic write driver and regulator at commit 5f7e4e0, and every other die of the run kept 3 codes or more. Two runs by hand then separated the blocks, each `signoff sim CONFIG margins --corner fs --samples 20 -j 4` on the tree of commit 1b968fb with a copy of passive_guard.toml that left one block's layout key out. With the write driver on its schematic and the regulator drawn, the fs dies trimmed to codes 23 to 29 (least room 2), and with the regulator on its schematic and the write driver drawn to codes 24 to 27 (least room 4). The drawn regulator gives a slightly higher staircase (code 24 at 1.4063 V against 1.3975 V, code 29 at 1.4843 V against 1.4754 V in sample 2), which alone would lower the codes, yet sample 2 trimmed to code 29 with it and to code 25 without it. The leaf decks keep only the model cards whose bins hold a size that the netlists use (see Fewer model cards moved the draws above), and the regulator's drawn fingers bring other bins into them, so the cells of every sample are drawn afresh. The miss at fs is therefore a redraw of the fixed-seed dies, whose highest fs code moves by one or two either way between draws, and not a shift of the code by the drawing.
+
+Attempt 1 at code_room, on a copy of the tree of commit 1429162, not adopted: the ladder's fixed string cut from 6 units to 5, which moves the window by one unit toward smaller underdrive (code 31 at 75 mV of nominal underdrive instead of 90 mV). In the schematic RLAD[1:6] became RLAD[1:5] from vdd to ladder[6]; in the drawing the first ladder unit (unit 51 of the row) is tied to vdd at both ends by one more descent, so LVS drops it as a shorted dummy and the row keeps its order and its end dummies; `regulator.FIXED_UNITS` became 5. `signoff run signoff/wl_regulator.toml --only drc,lvs` passed, and `signoff sim signoff/passive_guard.toml margins --corner fs,ss --samples 20 -j 8` gave fs codes 22 to 28 (least room 3, sample 2 at code 28, nominal code 15) and ss codes 17 to 23 (nominal code 10), with the same nominal vwl within 0.6 mV, writability at ss 278.96 mV against 278.93 mV, and the read SNM means at fs and ss 324.1 and 328.0 mV. The row was met there. It was not adopted, because the tests that hold the ladder's constants and the regulator's redraw (test_regulator, test_schematics, test_topcodes) name six fixed units and needed more changes than were left time for a `.ci/run` after them; adopting it means those tests, the top-codes table and the notes of the regulator, and a full run. The window was moved before by taking fixed units out of the ladder (design notes, regulator), which would now change the drawn ladder as well. The row is open in `signoff/pending`.
 
 ## Crossings of the ranges
 

@@ -160,11 +160,11 @@ def access_deck(header, netlist, corner, vwl, skews, weaks):
     return "\n".join(lines) + "\n"
 
 
-def read_waves(path):
-    """The bench's waveforms from a wrdata file, by name; each keeps its own time column."""
-    columns = read_table(path, list(range(2 * len(WAVES))))
+def read_waves(path, names=WAVES):
+    """A bench's waveforms from a wrdata file, by name; each keeps its own time column."""
+    columns = read_table(path, list(range(2 * len(names))))
     waves = {}
-    for index, name in enumerate(WAVES):
+    for index, name in enumerate(names):
         times, values = columns[2 * index], columns[2 * index + 1]
         if any(b <= a for a, b in zip(times, times[1:])):
             raise SimulationError(f"time of {name} does not increase")

@@ -1,8 +1,9 @@
 import sys
 
+from .access import crossings, read_waves, value_at
 from .offset import (DECIDE_AT, GROUP, HISTORIES, bisect_flips, copy_lines, decision_of, history_lines,
                      offset_deck, sae_drive)
-from .spice import Corner, SimulationError, emit, read_table, read_values, run_ngspice
+from .spice import Corner, SimulationError, emit, read_values, run_ngspice
 
 BENCH = "latch"
 CELL = "sense_amp"
@@ -59,35 +60,12 @@ def kick_deck(header, netlist, difference, vdd, history, data):
 
 def read_kick_waves(path):
     """The kickback deck's waveforms by name, each with its own time column."""
-    columns = read_table(path, list(range(2 * len(KICK_WAVES))))
-    waves = {}
-    for index, name in enumerate(KICK_WAVES):
-        times, values = columns[2 * index], columns[2 * index + 1]
-        if any(b <= a for a, b in zip(times, times[1:])):
-            raise SimulationError(f"time of {name} does not increase")
-        waves[name] = (times, values)
-    return waves
+    return read_waves(path, KICK_WAVES)
 
 
-def _first_crossing(wave, level, rising, after=float("-inf")):
-    times, values = wave
-    for index in range(1, len(times)):
-        a, b = values[index - 1], values[index]
-        if times[index] <= after:
-            continue
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            t0, t1 = times[index - 1], times[index]
-            return t0 + (level - a) * (t1 - t0) / (b - a)
-    return None
-
-
-def _at(wave, time):
-    times, values = wave
-    for index in range(1, len(times)):
-        if times[index] >= time:
-            t0, t1 = times[index - 1], times[index]
-            return values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
-    raise SimulationError(f"no sample at {time:g} s")
+def first_crossing(wave, level, rising, after=float("-inf")):
+    later = [t for t in crossings(wave, level, rising) if t > after]
+    return later[0] if later else None
 
 
 def kickback(waves, vdd, bit):
@@ -97,10 +75,10 @@ def kickback(waves, vdd, bit):
     The latch must hold the other bit before, so that dout moves."""
     if bit not in HISTORIES:
         raise SimulationError(f"bit {bit!r} is not 0 or 1")
-    t_sae = _first_crossing(waves["sae"], vdd / 2, True)
+    t_sae = first_crossing(waves["sae"], vdd / 2, True)
     if t_sae is None:
         raise SimulationError("sae never rose")
-    t_out = _first_crossing(waves["dout"], vdd / 2, bool(bit), after=t_sae)
+    t_out = first_crossing(waves["dout"], vdd / 2, bool(bit), after=t_sae)
     if t_out is None:
         raise SimulationError(f"dout never crossed half supply towards {bit} after sae")
     sign = 1.0 if bit else -1.0
@@ -109,7 +87,7 @@ def kickback(waves, vdd, bit):
         raise SimulationError("bl and blb are not on one time column")
 
     def favour(time):
-        return sign * (_at(bl, time) - _at(blb, time))
+        return sign * (value_at(bl, time) - value_at(blb, time))
 
     at_sae = favour(t_sae)
     if at_sae <= 0:

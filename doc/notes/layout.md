@@ -47,7 +47,7 @@ LVS compares the layout with `cells/spice/sram_array.sp`, which `cells/spice/reg
 
 ## Area
 
-The array measures 76.35 um by 34.90 um, 2664.6 um2 (sram_array.area_um2 of `signoff run signoff/sram_array.toml`), which is 10.4 um2 a bit with the tap rows and the precharge. The 256 cells alone take 75.2 um by 27.2 um.
+The array's outline is 75.20 um by 33.30 um, 2504.2 um2 or 9.8 um2 a bit with the tap rows and the precharge. sram_array.area_um2 of `signoff run signoff/sram_array.toml` is 2542.5 um2 (76.35 um by 33.30 um), since its bounding box holds the taps and tracks shared with the neighbours at both ends. The 256 cells alone take 75.2 um by 27.2 um.
 
 ## Bitline symmetry
 
@@ -91,6 +91,7 @@ The benches that edit a device inside sense_amp or wl_regulator (the latch skew 
 | Magic's full rules flagged the inverter gate contacts (licon.9 with psdm.5a). | The contacts were 0.21 um from the p diffusions, and the p implant's margin makes that 0.235 um. | Contacts moved to 0.24 um, and the cell widened from 4.6 to 4.7 um. |
 | The well tap failed licon.7. | The n tap enclosed its contact by 0.115 um on each side, and one direction needs 0.12 um. | n tap widened to 0.5 um. |
 | The first precharge row failed with the column circuits in the bench. | The bench instantiated sense_amp and write_driver, which have no layout, so the row was judged on the schematic. | The column circuits are represented by their measured bitline load, 14 fF a line. |
+| The array's outline lay 1.6 um above its drawing, 76.35 um by 34.90 um by signoff (2664.6 um2), and the column script placed it by that outline. | The script set the outline from 0 while the bottom tap row is drawn from -1.6 um, so the outline left the bottom tap row out and added 1.6 um of nothing above the precharge. | The outline starts at the bottom tap row's lower edge, 33.30 um tall (2542.5 um2 by signoff). |
 
 # Sense amplifier
 
@@ -309,6 +310,13 @@ Three joins repeat in every column. The sense amplifier meets the array's bottom
 
 The whole-macro benches simulate the parts (sram_array, sense_amp and write_driver, each extracted from its own drawing), which keeps the names of passive_guard_core and the benches' hooks on xsense{column}. The column block's own configuration checks the assembly, which is where a seam fault would show, and its row repeats the precharge restore with the drawn sense amplifiers and write drivers in place of the 14 fF estimate of the array's row.
 
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| The write driver's bitline tracks carried 13.7 fF on bl and 12.8 fF on blb, about the whole load that the array's restore row allowed for both column circuits. | The column interface asked every column cell for its tracks edge to edge, and the driver is the lowest cell, so four fifths of its tracks served nothing. | The tracks stop at the data devices (2.5 and 2.6 fF). |
+| The read deck lost its time step with the drawn column circuits, first at 0.83 ns at tt. | One suspect was the write driver's dout track, a net that floats in the driver alone and that signoff ties to ground through 1e15 ohm. | The column block draws the dout track and the driver leaves it free. The failure then moved to 18 ns, and the read deck took Sparse 1.3 (design notes, integration). |
+
 # Regulator
 
 `wl_regulator` is drawn as a block of its own by `layout/wl_regulator.tcl`, which `make layout` runs in Magic to write `build/layout/wl_regulator.gds`. The transistors are painted by one procedure that lays fingers on a diffusion and brings every source, drain and gate to metal 1. The res_high_po units and the cap_mim_m3_1 capacitors come from the kit's generators. Every connection is painted by hand on li, metal 1 and metal 2 under the capacitors, with metal 3 and metal 4 only for the plates.
@@ -421,3 +429,6 @@ With the regulator's layout key added to passive_guard.toml, `signoff sim` of st
 | The first whole GDS had no segment switches and no metal 2 tracks or rails, and Magic printed Tcl errors but still wrote the file. | The switch procedure took the name of Tcl's own switch command, which Magic's generators use. | The procedure was renamed segment_switch. |
 | The first LVS found ref_top on vss and ladder_tap on ladder[36]. | A bottom-head stub coming down from the resistor row crossed a device stub going up at the same x, at the left dummy and beside the ladder's last unit. | The dummies are tied to the guard ring with no stub, and the device row starts at x = 1.7 um instead of 1.0 um, which clears every crossing. |
 | Magic's full rules flagged via1 and metal 1 spacing at the ladder[36] track. | Two stubs of the same net, one from unit 86 and one from a switch column, stood 0.2 um apart. | The ladder[36] stub leaves from unit 87, the other end of the same junction, where it overlaps the switch's stub. |
+| The regulator's planted fault, the Miller capacitor to vss in the schematic, could no longer change the phase margin (not run). | With the regulator's layout key the loop bench simulates the drawing, not the schematic. | The fault patches the drawing (miller_cap_to_supply), in both passive_guard's configuration and the regulator's. |
+| The first drawn fault gave a singular matrix. | It put the Miller capacitor's via on the vss rail, below the capacitor's plate, which left the plate floating. | The plate goes to the vdd track, which lies under it. |
+| On the drawn fault the loop bench stopped without finding XMAFB. | A drawing that LVS no longer matches keeps only the net names labelled in its top cell. | The inner nets of both loops are labelled on their tracks; the loop then read 12.3 deg at ff under the fault. |

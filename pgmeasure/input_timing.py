@@ -23,10 +23,23 @@ PACE_SPAN = 3e-9
 OFFSETS = [round(-0.6e-9 + 0.05e-9 * step, 12) for step in range(31)]
 SAMPLE_AFTER = 4e-9
 # each sweep moves one group of inputs across the clock edge; we is held
-# high while the others move, since it enables the data register
-SWEEPS = (("cen, a, d", ["cen", "a0", "a1", "a2", "a3"] + [f"d{c}" for c in range(COLUMNS)]), ("we", ["we"]))
+# high while cen, a and d move, since it enables the data register
+SWEEPS = (("cen, a, d", ["cen", "a0", "a1", "a2", "a3"] + [f"d{c}" for c in range(COLUMNS)]),
+          ("we", ["we"] + [f"d{c}" for c in range(COLUMNS)]))
 CAPTURED = {"cen": "cen_q", "we": "we_q", **{f"a{b}": f"a{b}_q" for b in range(4)},
             **{f"d{c}": f"d{c}_q" for c in range(COLUMNS)}}
+# we is judged on the we flop and on the sixteen data flops that it
+# enables, each judged edge writing a word unlike the register's; the
+# sweep reaches a lead of 2.1 ns, past the data register's setup at ss
+WE_OFFSETS = [round(-0.6e-9 + 0.05e-9 * step, 12) for step in range(55)]
+# d is set this long before a judged edge, well ahead of we's largest lead
+D_LEAD = 5e-9
+# after a write that a read follows, and after a judged fall, we returns
+# this long after the edge, clear of its hold
+WE_RETURN = 2.5e-9
+# each bit changes in every judged edge, eight rising and eight falling;
+# the two words swap from one lead to the next, so each flop sees both
+WORDS = (0xAAAA, 0x5555)
 
 
 def trim_instance():
@@ -38,18 +51,71 @@ def trim_instance():
 
 
 def timing_schedule():
-    """For every cycle: its clock edge, the sweep, the direction of the inputs
-    that move and the offset of their change ahead of the edge (negative
-    after it). Each offset is run rising and falling."""
+    """For every cycle: its clock edge, the sweep and its role. A judged
+    cycle of the sweep of cen, a and d carries the direction of the inputs
+    and their lead on the edge (negative after it), run rising and falling
+    at each lead. In the sweep of we, each judged cycle also carries the
+    word that d brings (word) and the word that the register holds before
+    it (held), set by a write just before: we falls across the edge after a
+    write, and rises across it after a write and a read."""
     cycles = []
-    for sweep, _ in SWEEPS:
-        # we starts high, so its sweep falls first
-        directions = (False, True) if sweep == "we" else (True, False)
-        for offset in OFFSETS:
-            for rising in directions:
-                edge = TIMING_FIRST + len(cycles) * TIMING_PERIOD
-                cycles.append({"edge": edge, "sweep": sweep, "rising": rising, "offset": offset})
+
+    def add(**fields):
+        fields["edge"] = TIMING_FIRST + len(cycles) * TIMING_PERIOD
+        cycles.append(fields)
+
+    for offset in OFFSETS:
+        for rising in (True, False):
+            add(sweep="cen, a, d", role="judged", rising=rising, offset=offset)
+    # we is high from the other sweep, so the sweep of we falls first
+    for step, offset in enumerate(WE_OFFSETS):
+        held, word = WORDS if step % 2 == 0 else WORDS[::-1]
+        add(sweep="we", role="write", word=held)
+        add(sweep="we", role="judged", rising=False, offset=offset, word=word, held=held)
+        add(sweep="we", role="write", word=held)
+        add(sweep="we", role="read", word=held)
+        add(sweep="we", role="judged", rising=True, offset=offset, word=word, held=held)
     return cycles
+
+
+def bit(word, column):
+    return bool(word >> column & 1)
+
+
+def expected_new(cycle):
+    """The level that each flop judged in a cycle takes when its inputs meet
+    the edge: in the sweep of cen, a and d the new level of the inputs, and
+    in the sweep of we the new level of we on we_q, and on each data flop
+    the word's bit when we rises, the held word's bit when it falls."""
+    if cycle["sweep"] != "we":
+        return {pin: cycle["rising"] for pin in dict(SWEEPS)[cycle["sweep"]]}
+    kept = cycle["word"] if cycle["rising"] else cycle["held"]
+    return {"we": cycle["rising"], **{f"d{c}": bit(kept, c) for c in range(COLUMNS)}}
+
+
+def input_levels(cycles, vdd):
+    """(time, level) of each input's source: in the sweep of cen, a and d the
+    moving pins change at their lead; in the sweep of we, d takes the cycle's
+    word D_LEAD before each edge, we moves at the judged lead, and we
+    returns WE_RETURN after a write that a read follows and after a judged
+    fall."""
+    levels = {pin: [(0.0, vdd if pin == "we" else 0.0)] for pin in CAPTURED}
+    for index, cycle in enumerate(cycles):
+        edge = cycle["edge"]
+        if cycle["sweep"] != "we":
+            for pin in dict(SWEEPS)[cycle["sweep"]]:
+                levels[pin].append((edge - cycle["offset"], vdd if cycle["rising"] else 0.0))
+            continue
+        for c in range(COLUMNS):
+            levels[f"d{c}"].append((edge - D_LEAD, vdd if bit(cycle["word"], c) else 0.0))
+        following = cycles[index + 1]["role"] if index + 1 < len(cycles) else None
+        if cycle["role"] == "write" and following == "read":
+            levels["we"].append((edge + WE_RETURN, 0.0))
+        if cycle["role"] == "judged":
+            levels["we"].append((edge - cycle["offset"], vdd if cycle["rising"] else 0.0))
+            if not cycle["rising"]:
+                levels["we"].append((edge + WE_RETURN, vdd))
+    return {pin: sorted(points) for pin, points in levels.items()}
 
 
 def pace_points():
@@ -67,11 +133,7 @@ def input_timing_deck(corner):
     vdd = corner.vdd
     cycles = timing_schedule()
     stop = cycles[-1]["edge"] + TIMING_PERIOD
-    levels = {pin: [(0.0, vdd if pin == "we" else 0.0)] for pin in CAPTURED}
-    for cycle in cycles:
-        moving = dict(SWEEPS)[cycle["sweep"]]
-        for pin in moving:
-            levels[pin].append((cycle["edge"] - cycle["offset"], vdd if cycle["rising"] else 0.0))
+    levels = input_levels(cycles, vdd)
     clock = [(0.0, 0.0), (CODE_LOAD_EDGE, vdd), (CODE_LOAD_EDGE + TIMING_PERIOD / 2, 0.0)]
     for cycle in cycles:
         clock += [(cycle["edge"], vdd), (cycle["edge"] + TIMING_PERIOD / 2, 0.0)]
@@ -90,7 +152,7 @@ def input_timing_deck(corner):
     lines += [f"Rcode{b} quiet code_in{b} 1k" for b in range(5)]
     lines += [f"Rq{c} quiet q{c} 1k" for c in range(COLUMNS)]
     for pin, points in levels.items():
-        lines += [f"V{pin} {pin}_source 0 {pwl(sorted(points))}",
+        lines += [f"V{pin} {pin}_source 0 {pwl(points)}",
                   f"X{pin} {pin}_source 0 0 vio vio {pin} sky130_fd_sc_hd__buf_2"]
     lines += [trim_instance(), f"Xio clk {core} {captured} vdd vss io"]
     probes = "v(clk) v(cen) v(we) " + " ".join(f"v({CAPTURED[pin]})" for pin in CAPTURED)
@@ -134,20 +196,32 @@ def input_timing(corner):
     waves = dict(zip(names, columns[1:]))
     vdd = corner.vdd
     found = {}
+    cycles = timing_schedule()
     for sweep, pins in SWEEPS:
         reference = "we" if sweep == "we" else "cen"
+        largest_lead = max(WE_OFFSETS if sweep == "we" else OFFSETS)
         for rising in (True, False):
             results = {pin: [] for pin in pins}
-            for cycle in timing_schedule():
-                if cycle["sweep"] != sweep or cycle["rising"] != rising:
+            for cycle in cycles:
+                if cycle["sweep"] != sweep or cycle["role"] != "judged" or cycle["rising"] != rising:
                     continue
-                t_clock = crossing(times, waves["clk"], vdd / 2, True, cycle["edge"] - 2e-9)
-                t_pin = crossing(times, waves[reference], vdd / 2, rising, cycle["edge"] - 2e-9)
+                search_from = cycle["edge"] - largest_lead - 1.1e-9
+                t_clock = crossing(times, waves["clk"], vdd / 2, True, search_from)
+                t_pin = crossing(times, waves[reference], vdd / 2, rising, search_from)
+                if sweep == "we":
+                    # the judgement holds only if the register held its word
+                    before = cycle["edge"] - 0.5e-9
+                    for c in range(COLUMNS):
+                        level = value_at(times, waves[f"d{c}_q"], before)
+                        if (level > vdd / 2) != bit(cycle["held"], c) or 0.2 * vdd < level < 0.8 * vdd:
+                            raise SimulationError(f"d{c}_q did not hold the written word before the edge at "
+                                                  f"{cycle['edge'] * 1e9:.6g} ns")
+                new = expected_new(cycle)
                 for pin in pins:
                     level = value_at(times, waves[CAPTURED[pin]], cycle["edge"] + SAMPLE_AFTER)
                     if 0.2 * vdd < level < 0.8 * vdd:
                         raise SimulationError(f"{CAPTURED[pin]} sits between the rails after a capture")
-                    results[pin].append(((t_clock - t_pin) * 1e9, (level > vdd / 2) == rising))
+                    results[pin].append(((t_clock - t_pin) * 1e9, (level > vdd / 2) == new[pin]))
             for pin in pins:
                 setup, hold = capture_window(results[pin])
                 previous = found.get(sweep, (-math.inf, -math.inf))

@@ -2,8 +2,8 @@ import pytest
 
 import re
 
-from pgmeasure.input_timing import (CODE_LOAD_EDGE, OFFSETS, SWEEPS, TIMING_FIRST, capture_window,
-                                     input_timing_deck, timing_schedule)
+from pgmeasure.input_timing import (CODE_LOAD_EDGE, D_LEAD, OFFSETS, TIMING_FIRST, WE_OFFSETS, capture_window,
+                                     expected_new, input_levels, input_timing_deck, timing_schedule)
 from pgmeasure.spice import SimulationError
 
 
@@ -39,14 +39,81 @@ def test_capture_window_refuses_a_sweep_that_never_crosses():
 
 def test_schedule_runs_each_offset_both_ways_and_we_falls_first():
     cycles = timing_schedule()
-    assert len(cycles) == len(SWEEPS) * len(OFFSETS) * 2
+    judged = [cycle for cycle in cycles if cycle["role"] == "judged"]
+    assert len(judged) == 2 * len(OFFSETS) + 2 * len(WE_OFFSETS)
     edges = [cycle["edge"] for cycle in cycles]
     assert edges == sorted(edges)
-    we = [cycle for cycle in cycles if cycle["sweep"] == "we"]
+    we = [cycle for cycle in judged if cycle["sweep"] == "we"]
     assert we[0]["rising"] is False
-    others = [cycle for cycle in cycles if cycle["sweep"] != "we"]
+    others = [cycle for cycle in judged if cycle["sweep"] != "we"]
     assert others[0]["rising"] is True
     assert [c["rising"] for c in others[:4]] == [True, False, True, False]
+    assert sorted({c["offset"] for c in we if c["rising"]}) == WE_OFFSETS
+    assert sorted({c["offset"] for c in we if not c["rising"]}) == WE_OFFSETS
+
+
+def test_we_sweep_reaches_past_the_data_registers_setup():
+    # at ss the register took a word with we 1.21 ns ahead and missed it at
+    # 0.93 ns, so the sweep must lead by well over 1.21 ns
+    assert max(WE_OFFSETS) >= 2.0e-9
+    assert min(WE_OFFSETS) == min(OFFSETS)
+
+
+def test_each_judged_write_of_we_follows_a_write_of_another_word():
+    cycles = timing_schedule()
+    for index, cycle in enumerate(cycles):
+        if cycle["sweep"] != "we" or cycle["role"] != "judged":
+            continue
+        # every bit of the register changes, so each flop is judged
+        assert cycle["word"] ^ cycle["held"] == 0xFFFF
+        before = [c["role"] for c in cycles[index - 2:index]]
+        assert before == (["write", "read"] if cycle["rising"] else ["judged", "write"])
+        assert cycles[index - 1]["word"] == cycle["held"]
+    words = [c["word"] for c in cycles if c["sweep"] == "we" and c["role"] == "judged" and c["rising"]]
+    assert words[0] != words[1]
+
+
+def test_expected_values_of_the_we_sweep():
+    rise = {"sweep": "we", "role": "judged", "rising": True, "offset": 1e-9, "word": 0x5555, "held": 0xAAAA}
+    fall = dict(rise, rising=False)
+    # we rising lets the register take the word, we falling keeps the held one
+    assert expected_new(rise)["we"] is True and expected_new(fall)["we"] is False
+    assert expected_new(rise)["d0"] is True and expected_new(rise)["d1"] is False
+    assert expected_new(fall)["d0"] is False and expected_new(fall)["d1"] is True
+    assert len(expected_new(rise)) == 17
+    other = {"sweep": "cen, a, d", "role": "judged", "rising": False, "offset": 0.0}
+    assert set(expected_new(other).values()) == {False} and "cen" in expected_new(other)
+
+
+def _level(points, time):
+    level = points[0][1]
+    for when, new in points:
+        if when <= time:
+            level = new
+    return level
+
+
+def test_we_sweep_levels_at_each_edge():
+    cycles = timing_schedule()
+    levels = input_levels(cycles, 1.8)
+    for cycle in cycles:
+        if cycle["sweep"] != "we":
+            continue
+        edge = cycle["edge"]
+        for c in (0, 1, 15):
+            # d is at the cycle's word from D_LEAD before the edge to after it
+            want = 1.8 if cycle["word"] >> c & 1 else 0.0
+            assert _level(levels[f"d{c}"], edge - D_LEAD + 0.01e-9) == want
+            assert _level(levels[f"d{c}"], edge + 1e-9) == want
+        if cycle["role"] == "write":
+            assert _level(levels["we"], edge - 3e-9) == 1.8 == _level(levels["we"], edge + 1e-9)
+        if cycle["role"] == "read":
+            assert _level(levels["we"], edge - 5e-9) == 0.0 == _level(levels["we"], edge + 5e-9)
+        if cycle["role"] == "judged":
+            move = edge - cycle["offset"]
+            before, after = (0.0, 1.8) if cycle["rising"] else (1.8, 0.0)
+            assert _level(levels["we"], move - 0.01e-9) == before
+            assert _level(levels["we"], move + 0.01e-9) == after
 
 
 class _Corner:

@@ -457,3 +457,9 @@ test or run that covers it.
        that an extracted device gets.
      - schematic test (no zero nrd or nrs); nominal margins and code step
        at every corner with and without them (design notes, bitcell)
+   * - T1
+     - The datasheet's setup of we held for the we flop but not the data
+       register, so a write timed to it stored a wrong word.
+     - wrong data
+     - The we sweep also judges the data flops.
+     - ``make input-timing``, five corners

@@ -22,8 +22,9 @@ PACE_STEP = 0.05e-9
 PACE_SPAN = 3e-9
 OFFSETS = [round(-0.6e-9 + 0.05e-9 * step, 12) for step in range(31)]
 SAMPLE_AFTER = 4e-9
-# each sweep moves one group of inputs across the clock edge; we is held
-# high while cen, a and d move, since it enables the data register
+# each sweep moves one group of inputs across the clock edge and judges the
+# flops of the pins listed; we is held high while cen, a and d move, since
+# it enables the data register
 SWEEPS = (("cen, a, d", ["cen", "a0", "a1", "a2", "a3"] + [f"d{c}" for c in range(COLUMNS)]),
           ("we", ["we"] + [f"d{c}" for c in range(COLUMNS)]))
 CAPTURED = {"cen": "cen_q", "we": "we_q", **{f"a{b}": f"a{b}_q" for b in range(4)},
@@ -32,7 +33,8 @@ CAPTURED = {"cen": "cen_q", "we": "we_q", **{f"a{b}": f"a{b}_q" for b in range(4
 # enables, each judged edge writing a word unlike the register's; the
 # sweep reaches a lead of 2.1 ns, past the data register's setup at ss
 WE_OFFSETS = [round(-0.6e-9 + 0.05e-9 * step, 12) for step in range(55)]
-# d is set this long before a judged edge, well ahead of we's largest lead
+# in the sweep of we, d takes each cycle's word this long before its edge,
+# well ahead of we's largest lead
 D_LEAD = 5e-9
 # after a write that a read follows, and after a judged fall, we returns
 # this long after the edge, clear of its hold
@@ -192,9 +194,14 @@ def input_timing(corner):
     run_ngspice(input_timing_deck(corner), corner.workdir, "timing")
     names = ["clk", "cen", "we"] + [CAPTURED[pin] for pin in CAPTURED]
     columns = read_table(corner.workdir / "timing.dat", list(range(len(names) + 1)))
-    times = columns[0]
-    waves = dict(zip(names, columns[1:]))
-    vdd = corner.vdd
+    return judge(columns[0], dict(zip(names, columns[1:])), corner.vdd)
+
+
+def judge(times, waves, vdd):
+    """Setup and hold of each sweep from the waves of clk, cen, we and the
+    flops' outputs; fails where a flop sits between the rails, where the
+    register did not hold its written word before a judged edge of we, or
+    where a sweep's window does not close."""
     found = {}
     cycles = timing_schedule()
     for sweep, pins in SWEEPS:

@@ -2,8 +2,9 @@ import pytest
 
 import re
 
-from pgmeasure.input_timing import (CODE_LOAD_EDGE, D_LEAD, OFFSETS, TIMING_FIRST, WE_OFFSETS, capture_window,
-                                     expected_new, input_levels, input_timing_deck, timing_schedule)
+from pgmeasure.input_timing import (CAPTURED, CODE_LOAD_EDGE, D_LEAD, OFFSETS, TIMING_FIRST, WE_OFFSETS,
+                                     capture_window, expected_new, input_levels, input_timing_deck, judge,
+                                     timing_schedule)
 from pgmeasure.spice import SimulationError
 
 
@@ -153,3 +154,87 @@ def test_pace_covers_the_code_load_edge_in_small_steps():
     gaps = [b - a for a, b in zip(times, times[1:])]
     assert times[0] < CODE_LOAD_EDGE < CODE_LOAD_EDGE + 2e-9 < times[-1] < TIMING_FIRST
     assert max(gaps) <= 0.05e-9 * 1.001 and min(gaps) > 0
+
+
+def _ideal_waves(we_flop_setup, register_setup, other_setup, garble_before=None):
+    """Waves of an ideal bench at 1.8 V: sources as scheduled with 1 ps
+    edges, and flops that take the new level where the lead reaches their
+    setup, 0.3 ns after each edge. garble_before turns d0_q over just
+    before that judged edge of the sweep of we."""
+    vdd = 1.8
+    cycles = timing_schedule()
+    levels = input_levels(cycles, vdd)
+    flops = {pin: [(0.0, vdd if pin == "we" else 0.0)] for pin in ["we"] + [f"d{c}" for c in range(16)]}
+    flops.update({pin: [(0.0, 0.0)] for pin in ["cen", "a0", "a1", "a2", "a3"]})
+    state = {pin: points[0][1] > 0 for pin, points in flops.items()}
+    for cycle in cycles:
+        after = cycle["edge"] + 0.3e-9
+        if cycle["role"] == "judged":
+            new = expected_new(cycle)
+            for pin, level in new.items():
+                setup = other_setup if cycle["sweep"] != "we" else (
+                    we_flop_setup if pin == "we" else register_setup)
+                if cycle["offset"] >= setup:
+                    state[pin] = level
+                elif cycle["sweep"] == "we" and pin != "we" and not cycle["rising"]:
+                    state[pin] = bool(cycle["word"] >> int(pin[1:]) & 1)
+                elif cycle["sweep"] == "we" and pin != "we":
+                    state[pin] = bool(cycle["held"] >> int(pin[1:]) & 1)
+                else:
+                    state[pin] = not level
+        else:
+            state["we"] = cycle["role"] == "write"
+            if cycle["role"] == "write":
+                state.update({f"d{c}": bool(cycle["word"] >> c & 1) for c in range(16)})
+        if garble_before is not None and cycle["edge"] == garble_before - 10e-9:
+            state["d0"] = not state["d0"]
+        for pin in flops:
+            flops[pin].append((after, vdd if state[pin] else 0.0))
+    clock = [(0.0, 0.0)]
+    for cycle in cycles:
+        clock += [(cycle["edge"], vdd), (cycle["edge"] + 5e-9, 0.0)]
+    sources = {"clk": clock, "cen": levels["cen"], "we": levels["we"],
+               **{CAPTURED[pin]: points for pin, points in flops.items()}}
+    times = sorted({0.0, cycles[-1]["edge"] + 10e-9} | {t for points in sources.values() for t, _ in points[1:]}
+                   | {t + 1e-12 for points in sources.values() for t, _ in points[1:]})
+    waves = {}
+    for name, points in sources.items():
+        steps = sorted(points)
+        wave, k, level = [], 0, steps[0][1]
+        for t in times:
+            while k < len(steps) and steps[k][0] < t - 0.5e-12:
+                level = steps[k][1]
+                k += 1
+            wave.append(level)
+        waves[name] = wave
+    return times, waves
+
+
+def test_judge_known_answer_takes_the_data_register():
+    # the register needs 0.90 ns, the we flop 0.70 ns and cen, a, d 0.30 ns;
+    # each setup lands on the first lead of the grid at or above it, and the
+    # hold is the we flop's, which stays old only up to 0.65 ns
+    times, waves = _ideal_waves(0.70e-9, 0.90e-9, 0.30e-9)
+    figures = judge(times, waves, 1.8)
+    assert figures["setup_we_ns"] == pytest.approx(0.90, abs=0.002)
+    assert figures["hold_we_ns"] == pytest.approx(-0.65, abs=0.002)
+    assert figures["setup_cen_a_d_ns"] == pytest.approx(0.30, abs=0.002)
+    assert figures["hold_cen_a_d_ns"] == pytest.approx(-0.25, abs=0.002)
+    assert figures["t_setup_ns"] == pytest.approx(0.90, abs=0.002)
+    # the other order: a we flop slower than the register sets the figure
+    times, waves = _ideal_waves(1.20e-9, 0.60e-9, 0.30e-9)
+    assert judge(times, waves, 1.8)["setup_we_ns"] == pytest.approx(1.20, abs=0.002)
+
+
+def test_judge_refuses_a_register_that_lost_its_word():
+    cycles = timing_schedule()
+    edge = next(c["edge"] for c in cycles if c["sweep"] == "we" and c["role"] == "judged")
+    times, waves = _ideal_waves(0.70e-9, 0.90e-9, 0.30e-9, garble_before=edge)
+    with pytest.raises(SimulationError):
+        judge(times, waves, 1.8)
+
+
+def test_judge_refuses_a_register_that_never_takes_the_word():
+    times, waves = _ideal_waves(0.70e-9, 5e-9, 0.30e-9)
+    with pytest.raises(SimulationError):
+        judge(times, waves, 1.8)

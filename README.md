@@ -100,6 +100,7 @@ CPU time of each bench at one corner, one core each, from `/usr/bin/time -v` aro
 | wl_regulator, loop | regulator_phase_margin | tt | b8aefdb | 7.1 | 119 |
 | sram_column, restore | column_restore | tt | 1b968fb | 145 | 1,784 |
 | retention (outside CI), retention | none | ff | d3b588c | 276 | 259 |
+| input_timing (outside CI), input_timing | none | ss | 63313c8 | 1,038 | 149 |
 
 The margins bench's samples each run their own code step, which took 49 s of CPU on average in `.ci/run` at commit a35091e (20 samples at each of five corners). logic and flow run without a corner and were not timed again (1.5 s and 137 s at commit 5f7e4e0).
 

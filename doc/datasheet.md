@@ -45,13 +45,14 @@ Underdrive of the top codes at 1.62 V under 20 MHz word-line pulses, over tt, ss
 
 ## Timing
 
-The inputs pass the trim's multiplexer before the core's flops, so setup and hold hold at the pins of the whole macro. Clock to q is given three ways. The model's figure and the column's nominal figure read an aged far cell with a latch that has no offset, and the model's read is built from separately simulated parts (clock to word line, cell current into the extracted bitline capacitance, word line to sae, latch and output). The worst figure is the access bench's, whose columns carry the six-sigma points of cell current and latch offset, so its latch resolves a small net input. Clock to q is measured from clk at 50% to q at 50% with 16 fF and a buf_1 on q, the wire through the write driver and on to the macro's edge.
+The inputs pass the trim's multiplexer before the core's flops, so setup and hold hold at the pins of the whole macro. we also drives the enable of the sixteen data flops, which need it settled earlier than the we flop needs we, so the setup of we in the table is the data register's; a write timed to the we flop alone can store a wrong word. Clock to q is given three ways. The model's figure and the column's nominal figure read an aged far cell with a latch that has no offset, and the model's read is built from separately simulated parts (clock to word line, cell current into the extracted bitline capacitance, word line to sae, latch and output). The worst figure is the access bench's, whose columns carry the six-sigma points of cell current and latch offset, so its latch resolves a small net input. Clock to q is measured from clk at 50% to q at 50% with 16 fF and a buf_1 on q, the wire through the write driver and on to the macro's edge.
 
 | parameter | tt | ss | ff | sf | fs | source, run |
 |---|---|---|---|---|---|---|
 | setup, cen, a, d (ns) | 0.26 | 0.36 | 0.19 | 0.24 | 0.30 | schematic (trim netlist and flops), C |
-| setup, we (ns) | 0.52 | 0.82 | 0.41 | 0.49 | 0.61 | schematic, C |
-| hold, any input (ns) | -0.06 | -0.11 | -0.06 | -0.08 | -0.08 | schematic, C |
+| hold, cen, a, d (ns) | -0.06 | -0.11 | -0.06 | -0.08 | -0.08 | schematic, C |
+| setup, we (ns) | 0.61 | 0.97 | 0.51 | 0.58 | 0.71 | schematic, C |
+| hold, we (ns) | -0.44 | -0.72 | -0.34 | -0.43 | -0.49 | schematic, C |
 | clock to q, model (ns) | 3.69 | 5.86 | 2.83 | 3.15 | 4.43 | model, A |
 | clock to q, nominal aged cell (ns) | 3.76 | 5.97 | 2.89 | 3.22 | 4.48 | extracted, A (model bench) |
 | model against the column | 1.7% | 1.7% | 2.0% | 2.1% | 0.9% | A, at most 15% |
@@ -177,7 +178,7 @@ The logic is not drawn. Its cell area, from the Liberty file (`make area`) and f
 
 - A: `signoff run signoff/passive_guard.toml` in `.ci/run` of 2026-12-26 at commit 6e1bd8d, in a fresh clone with an empty HOME, with the array, the sense amplifiers, the write drivers and the regulator extracted from their drawings and the bitcell and precharge on their schematics only where a bench uses them alone. Every locked row and the goal were met, and of the project rows all but code_room at fs; the planted faults miller_cap_to_supply, settle_skipped and sense_chain_half were caught and sense_chain_short was not. It ended SIGNOFF OPEN, with the two misses on the pending list. `.ci/run` at commit a35091e gave the same figures.
 - B: `make retention-sweep` on the tree of commit d3b588c (design notes, integration), every block extracted as in run A; its tt, 25 C figure is the whole macro in retention.
-- C: `make input-timing` on the tree of commit a1d9f80 (design notes, sense and timing), whose bench sets a code with code_load before its sweeps. It holds the trim's netlist and the io flops alone.
+- C: `make input-timing` on the tree of commit 63313c8 (design notes, sense and timing), whose sweep of we writes a word unlike the data register's and judges the sixteen data flops beside the we flop. It holds the trim's netlist and the io flops alone.
 - D: `signoff run` of signoff/sram_array.toml, sense_amp.toml, write_driver.toml, sram_column.toml and wl_regulator.toml in the same `.ci/run` as run A, each of which ended SIGNOFF PASS.
 - E: `make vwl-sweep` on the loop folder of run A at tt.
 - F: `make trim-dies` on the tree of commit 5f7e4e0 (design notes, bitcell), on the schematic write driver and regulator.

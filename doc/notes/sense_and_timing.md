@@ -90,6 +90,7 @@ The whole-macro function bench runs the same fixed-seed offset run in both histo
 | a copy of the aged latch read 1 at -100 mV at tt | ten years of reads of 0 shift the flip point by -65 mV at tt and -50 mV at ss, beyond the old bracket | the bracket is plus and minus 300 mV with 11 steps, and the drift joins the budget |
 | with the far cell at six sigma of read current and the latch at six sigma, the difference at sae was 159 mV against 176 mV at ss with four delay cells, and clock to dout 6.65 ns | the two tails taken at once put the weakest read at 12 sigma in all | the joint budget on the circle of six sigma |
 | after the write driver gained its bitline hold and every leaf deck's mismatch was drawn again, the far cell of column 13 read back 1 at ss | the new draws raised the upper bound of the cell current's threshold sigma at ss from 63.4 to 69.5 mV, which takes about 1 sigma of the budget, and the hold's drain adds to the bitline | the chain's third cell became clkdlybuf4s25_1 and its last clkdlybuf4s50_1 (see Results) |
+| the datasheet's setup of we, 0.82 ns at ss, did not hold for the data register: at ss with we 0.93 ns ahead at the pins, a write of 0x5555 after a write of 0xAAAA and a read left the register at 0xFFFF, and on the whole macro at 20 MHz row 15 read back 0xFFFF (hand runs at ss with 20 and 50 ps steps, not kept as benches) | one net from the trim's mux2_1 drives the we flop's D and the DE pins of the sixteen edfxtp_1, and a data flop needs its DE settled earlier than the we flop needs its D: a DE still rising at the edge lets the flops whose bit falls keep their old bit (at ss, with we 0.92 ns ahead, a write of 0xAAAA over 0x5555 left 0xFFFF, in the run at 63313c8). The input-timing bench judged only the we flop in its sweep of we, where d never changed, and held we high while cen, a and d moved | the sweep of we writes a word unlike the register's, d 5 ns ahead, judges the sixteen data flops beside the we flop and leads by up to 2.1 ns; its run at 63313c8 gives the setup of we as 0.97 ns at ss, and the datasheet's timing table takes it. The circuit is unchanged |
 
 ## Results
 
@@ -150,17 +151,19 @@ The o21a_4 now drives the sae wiring of 16 drawn amplifiers, and its edge at ss 
 
 ## Setup and hold of the inputs
 
-The inputs reach the core's flops through the trim's multiplexer, so their setup and hold are those of the multiplexer in the trim's sc_hd netlist and the io flops together. `make input-timing` (the bench `pgmeasure.input_timing` in `benches/input_timing.toml`, outside CI) runs that netlist into io with every pin from a bench buf_2. It moves cen, a and d across the clock edge in 50 ps steps from a lag of 0.6 ns to a lead of 0.9 ns, rising and falling, with we held high because it enables the data register, and then we alone, falling first. Setup is the smallest lead from which every flop took the new value, and hold the smallest lag from which every flop kept the old one, both measured between the pins' 50% crossings. The run on the tree of commit a1d9f80 (`make input-timing`, that is `signoff sim benches/input_timing.toml input_timing --corner tt,ss,ff,sf,fs --samples 0 -j 5`) took 1,881 s of CPU in all, about 376 s a corner, and 6.8 minutes on five cores. It holds the trim's netlist after the trim gained its code_set flop, which changed the multiplexer's synthesised gates. The run at commit 5ca0442, before that, gave the same figures within 0.01 ns except the setup of cen, a and d at ss (0.42 ns) and fs (0.27 ns).
+The inputs reach the core's flops through the trim's multiplexer, so their setup and hold are those of the multiplexer in the trim's sc_hd netlist and the io flops together. `make input-timing` (the bench `pgmeasure.input_timing` in `benches/input_timing.toml`, outside CI) runs that netlist into io with every pin from a bench buf_2, in two sweeps of 10 ns cycles. The first moves cen, a and d across the clock edge in 50 ps steps from a lag of 0.6 ns to a lead of 0.9 ns, rising and falling, with we held high because it enables the data register. The second moves we in 50 ps steps from a lag of 0.6 ns to a lead of 2.1 ns and judges the sixteen data flops beside the we flop. At each lead it runs a write of one word and an edge with we falling across it, then a write of that word, a read and an edge with we rising across it; before each judged edge d brings the other word, 5 ns ahead, so every bit changes, eight rising and eight falling. The words are 0xAAAA and 0x5555 and swap from one lead to the next, so each flop meets both directions of its bit. With we rising the register must take the new word, with we falling it must keep the written one, and the bench fails unless it held the written word just before each judged edge. Setup is the smallest lead from which every flop took the new value (for the data flops on a falling we, kept the written word), and hold the smallest lag from which every flop kept the old one, both measured between the pins' 50% crossings.
+
+The run on the tree of commit 63313c8 (`make input-timing`, that is `signoff sim benches/input_timing.toml input_timing --corner tt,ss,ff,sf,fs --samples 0 -j 5`) took 6,050 s of CPU in all, about 1,210 s a corner, and 21.1 minutes on five cores (`/usr/bin/time -v`).
 
 | corner | setup, cen, a, d (ns) | hold, cen, a, d (ns) | setup, we (ns) | hold, we (ns) |
 |---|---|---|---|---|
-| tt | 0.26 | -0.06 | 0.52 | -0.44 |
-| ss | 0.36 | -0.11 | 0.82 | -0.67 |
-| ff | 0.19 | -0.06 | 0.41 | -0.34 |
-| sf | 0.24 | -0.08 | 0.49 | -0.38 |
-| fs | 0.30 | -0.08 | 0.61 | -0.49 |
+| tt | 0.26 | -0.06 | 0.61 | -0.44 |
+| ss | 0.36 | -0.11 | 0.97 | -0.72 |
+| ff | 0.19 | -0.06 | 0.51 | -0.34 |
+| sf | 0.24 | -0.08 | 0.58 | -0.43 |
+| fs | 0.30 | -0.08 | 0.71 | -0.49 |
 
-we is the slowest input because it passes the trim's multiplexer and also enables the sixteen data flops. Every hold is negative, so an input may change at the clock edge itself. The sweep's largest lead is 0.9 ns, which the setup of we at ss (0.82 ns) comes close to, so a slower condition needs a wider sweep.
+we is the slowest input because it passes the trim's multiplexer, a mux2_1 whose output drives the D pin of the we flop and the DE pins of the sixteen edfxtp_1 data flops. Judged flop by flop from the run's waveforms with the bench's own functions, the setup of we is set at every corner by the data flops on a rising we, 0.10 ns (0.15 ns at ss) above the we flop's own, and the hold of we by the we flop (at ff the data flops give the same). Between those two setups a write can take we and leave the register at its old word, or at a mix: at ss with we 0.92 ns ahead, the register that held 0x5555 took 0xAAAA as 0xFFFF, since the eight flops whose bit falls kept it. Every hold is negative, so an input may change at the clock edge itself.
 
-Two failures were met while the bench was built. The first deck capped the step at 50 ps over its 124 cycles and had not finished one corner after six minutes, when it was stopped. The final deck caps the step at 0.5 ns and leaves the edges to ngspice's breakpoints and error control, and takes about 430 s a corner. The first sweep of we then began with a rising move while we was already high from the other sweep, so the capture at the largest lag read as new and the bench stopped. The we sweep now falls first. After the trim began to refuse cen from rst_n until a code is set, the bench's cen never reached the flops, and its sweep stopped on a capture that never came. The deck now raises code_load over one clock edge before the sweeps (code 0). At ff that first edge still left the code unset: with the 0.5 ns step limit the code_set flop, clocked by the trim's gated clock, which rose over about 1.5 ns, did not take its input, while the same deck with 0.05 ns steps did. A source of breakpoints every 0.05 ns over the 3 ns after that edge now paces the step there, and the five corners' figures outside it are the same to the last digit as without it at tt, ss, sf and fs. `tests/test_input_timing.py` checks that the deck sets a code before the first sweep and paces its edge.
+Two failures were met while the bench was built. The first deck capped the step at 50 ps over its 124 cycles and had not finished one corner after six minutes, when it was stopped. The final deck caps the step at 0.5 ns and leaves the edges to ngspice's breakpoints and error control. The first sweep of we then began with a rising move while we was already high from the other sweep, so the capture at the largest lag read as new and the bench stopped. The we sweep now falls first. After the trim began to refuse cen from rst_n until a code is set, the bench's cen never reached the flops, and its sweep stopped on a capture that never came. The deck now raises code_load over one clock edge before the sweeps (code 0). At ff that first edge still left the code unset: with the 0.5 ns step limit the code_set flop, clocked by the trim's gated clock, which rose over about 1.5 ns, did not take its input, while the same deck with 0.05 ns steps did. A source of breakpoints every 0.05 ns over the 3 ns after that edge now paces the step there, and the five corners' figures outside it are the same to the last digit as without it at tt, ss, sf and fs. `tests/test_input_timing.py` checks that the deck sets a code before the first sweep and paces its edge, and that each judged edge of the sweep of we follows a write of the other word, with d at its new word 5 ns ahead and we moving at the judged lead.
 

@@ -212,6 +212,8 @@ def judge(times, waves, vdd):
             for cycle in cycles:
                 if cycle["sweep"] != sweep or cycle["role"] != "judged" or cycle["rising"] != rising:
                     continue
+                # from 1.1 ns before the sweep's largest lead, clear of the
+                # last clock edge and of the pin's previous move
                 search_from = cycle["edge"] - largest_lead - 1.1e-9
                 t_clock = crossing(times, waves["clk"], vdd / 2, True, search_from)
                 t_pin = crossing(times, waves[reference], vdd / 2, rising, search_from)

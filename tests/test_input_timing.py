@@ -3,7 +3,7 @@ import pytest
 import re
 
 from pgmeasure.input_timing import (CAPTURED, CODE_LOAD_EDGE, D_LEAD, OFFSETS, TIMING_FIRST, WE_OFFSETS,
-                                     capture_window, expected_new, input_levels, input_timing_deck, judge,
+                                     bit, capture_window, expected_new, input_levels, input_timing_deck, judge,
                                      timing_schedule)
 from pgmeasure.spice import SimulationError
 
@@ -156,40 +156,37 @@ def test_pace_covers_the_code_load_edge_in_small_steps():
     assert max(gaps) <= 0.05e-9 * 1.001 and min(gaps) > 0
 
 
-def _ideal_waves(we_flop_setup, register_setup, other_setup, garble_before=None):
+def _ideal_waves(we_flop_setup, register_setup, other_setup, garble=None):
     """Waves of an ideal bench at 1.8 V: sources as scheduled with 1 ps
-    edges, and flops that take the new level where the lead reaches their
-    setup, 0.3 ns after each edge. garble_before turns d0_q over just
-    before that judged edge of the sweep of we."""
+    edges, and flops that see an input's new level where it moved at least
+    their setup ahead of the edge, and change 0.3 ns after each edge.
+    garble turns d0_q over after the edge of cycle number garble."""
     vdd = 1.8
     cycles = timing_schedule()
     levels = input_levels(cycles, vdd)
     flops = {pin: [(0.0, vdd if pin == "we" else 0.0)] for pin in ["we"] + [f"d{c}" for c in range(16)]}
     flops.update({pin: [(0.0, 0.0)] for pin in ["cen", "a0", "a1", "a2", "a3"]})
     state = {pin: points[0][1] > 0 for pin, points in flops.items()}
-    for cycle in cycles:
-        after = cycle["edge"] + 0.3e-9
-        if cycle["role"] == "judged":
-            new = expected_new(cycle)
-            for pin, level in new.items():
-                setup = other_setup if cycle["sweep"] != "we" else (
-                    we_flop_setup if pin == "we" else register_setup)
-                if cycle["offset"] >= setup:
-                    state[pin] = level
-                elif cycle["sweep"] == "we" and pin != "we" and not cycle["rising"]:
-                    state[pin] = bool(cycle["word"] >> int(pin[1:]) & 1)
-                elif cycle["sweep"] == "we" and pin != "we":
-                    state[pin] = bool(cycle["held"] >> int(pin[1:]) & 1)
-                else:
-                    state[pin] = not level
+    for index, cycle in enumerate(cycles):
+        if cycle["sweep"] != "we":
+            # cen, a and d take their new level when they move in time
+            seen = cycle["rising"] if cycle["offset"] >= other_setup else not cycle["rising"]
+            state.update({pin: seen for pin in state if pin != "we"})
         else:
-            state["we"] = cycle["role"] == "write"
-            if cycle["role"] == "write":
-                state.update({f"d{c}": bool(cycle["word"] >> c & 1) for c in range(16)})
-        if garble_before is not None and cycle["edge"] == garble_before - 10e-9:
+            # the we flop takes we as it stands at the edge, and the data
+            # flops take the word only where their enable, we, stands high
+            moved = cycle["role"] == "judged"
+            we_at_flop = cycle["rising"] if moved and cycle["offset"] >= we_flop_setup else (
+                not cycle["rising"] if moved else cycle["role"] == "write")
+            we_at_register = cycle["rising"] if moved and cycle["offset"] >= register_setup else (
+                not cycle["rising"] if moved else cycle["role"] == "write")
+            state["we"] = we_at_flop
+            if we_at_register:
+                state.update({f"d{c}": bit(cycle["word"], c) for c in range(16)})
+        if index == garble:
             state["d0"] = not state["d0"]
         for pin in flops:
-            flops[pin].append((after, vdd if state[pin] else 0.0))
+            flops[pin].append((cycle["edge"] + 0.3e-9, vdd if state[pin] else 0.0))
     clock = [(0.0, 0.0)]
     for cycle in cycles:
         clock += [(cycle["edge"], vdd), (cycle["edge"] + 5e-9, 0.0)]
@@ -228,13 +225,14 @@ def test_judge_known_answer_takes_the_data_register():
 
 def test_judge_refuses_a_register_that_lost_its_word():
     cycles = timing_schedule()
-    edge = next(c["edge"] for c in cycles if c["sweep"] == "we" and c["role"] == "judged")
-    times, waves = _ideal_waves(0.70e-9, 0.90e-9, 0.30e-9, garble_before=edge)
-    with pytest.raises(SimulationError):
+    first = next(index for index, c in enumerate(cycles) if c["sweep"] == "we" and c["role"] == "judged")
+    assert cycles[first - 1]["role"] == "write"
+    times, waves = _ideal_waves(0.70e-9, 0.90e-9, 0.30e-9, garble=first - 1)
+    with pytest.raises(SimulationError, match="did not hold the written word"):
         judge(times, waves, 1.8)
 
 
 def test_judge_refuses_a_register_that_never_takes_the_word():
     times, waves = _ideal_waves(0.70e-9, 5e-9, 0.30e-9)
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="largest lead did not capture"):
         judge(times, waves, 1.8)
